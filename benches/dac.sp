@@ -1,0 +1,26 @@
+wendac dac: the whole macro on a 100-update code sequence (architecture, "Benches and make targets")
+* Reset, then phase A: 100 updates at the mode's period tp (250 ns fast, 1.5 us slow) with
+* full-scale steps, the 0x7F/0x80 carry, one-LSB steps and random codes; phase B: each distinct
+* code held for th (four times the settling limit). benches/dac_post.py compares VOUT 1 ns before
+* each next edge with the code's settled level from phase B: worst_err_lsb. MODE is clocked in on
+* the first edge; prints v_mq over phase A. Stimulus: benches/dac_stim.inc (generated).
+.param mode=1
+.param tp={mode > 0.5 ? 250n : 1.5u}
+.param th={mode > 0.5 ? 1u : 6u}
+.param t0=200n
+.include inc/macro.inc
+.include dac_stim.inc
+.param tend={t0 + n_updates*tp + n_holds*th}
+vrst rst_i 0 pwl(0 0 100n 0 100.1n {vdd})
+vmode mode_i 0 {mode*vdd}
+vptp ptp 0 {tp}
+.save v(vout) v(xdut.mq) v(ptp)
+.tran 1n {tend} 0 {tp/50}
+.control
+run
+let tp = v(ptp)[0]
+let ta = 200n + 100*tp
+meas tran v_mq avg v(xdut.mq) from=200n to=ta
+wrdata dac_vout.txt v(vout)
+.endc
+.end

@@ -1,0 +1,82 @@
+wendac inl: static transfer of the ladder and buffer over all 256 codes (Specification, "INL and DNL")
+* wendac_ladder into wendac_buf in unity gain, load 20 kOhm (10 pF is open at DC); references
+* 0.8 V and 0.2 V behind 30 Ohm; B7..B0 and MQ through buf_2 cells. Each code is an operating
+* point of one DC sweep of the code, which is VOUT after settling. Endpoint line through codes 0 and 255,
+* LSB = (V255 - V0)/255, INL and DNL as the largest magnitudes. The whole sweep runs again with
+* 0 Ohm references (inl_ref_lsb, dnl_ref_lsb: the part that the 30 Ohm sources do not cause).
+* gain_err_lsb and offset_err_lsb are against the ideal line 0.2 V + code x 0.6 V / 256.
+* ron_h_ohm and ron_l_ohm: the MSB switches' on-resistance on each side (1/gds at the operating
+* point). One mismatch sample a run. State: prints v_mq and span_mv (V255 - V0).
+.param mode=1
+.include ../spice/wendac_buf.spice
+.include inc/state.inc
+vvdd vdd 0 {vdd}
+vibr vibr 0 {vdd}
+ibias vibr ibias 10u
+vrefh_src refh_s 0 0.8
+rrefh refh_s vrefh 30
+vrefl_src refl_s 0 0.2
+rrefl refl_s vrefl 30
+vmq mq_i 0 {mode*vdd}
+* the code as a swept source; each bit's drive (0 or vdd) into its buf_2 follows from it
+vcode code 0 0
+bd7 b7_i 0 v={vdd}*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
+bd6 b6_i 0 v={vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
+bd5 b5_i 0 v={vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+bd4 b4_i 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+bd3 b3_i 0 v={vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bd2 b2_i 0 v={vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bd1 b1_i 0 v={vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bd0 b0_i 0 v={vdd}*(floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2))
+xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder
+xbuf vdd 0 ibias mq vlad out out wendac_buf
+rl out 0 20k
+.option itl2=400
+.control
+let lsbi = 0.6/256
+let ron_h_ohm = 0
+let ron_l_ohm = 0
+* the MSB switches' on-resistance at their operating points (finding R11): the VREFH gate (lvt
+* nfet and pfet in parallel) at code 0xFF, the VREFL nfet at code 0x00
+alter vcode dc = 255
+op
+let ron_h_ohm = 1 / (@m.xlad.xsnh7.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xlad.xsph7.msky130_fd_pr__pfet_01v8_lvt[gds])
+alter vcode dc = 0
+op
+let ron_l_ohm = 1 / @m.xlad.xsnl7.msky130_fd_pr__nfet_01v8[gds]
+* the 256 codes in one DC sweep, with the 30 Ohm references
+dc vcode 0 255 1
+set p30 = $curplot
+* the same with ideal (0 Ohm) references
+alter rrefh = 0.001
+alter rrefl = 0.001
+dc vcode 0 255 1
+let vv = {$p30}.v(out)
+let vr = v(out)
+let vq = {$p30}.v(mq)[0]
+let idx = vector(256)
+let lsb = (vv[255] - vv[0]) / 255
+let inl = (vv - vv[0]) / lsb - idx
+let dnl = (vv[1,255] - vv[0,254]) / lsb - 1
+let inl_lsb = vecmax(abs(inl))
+let dnl_lsb = vecmax(abs(dnl))
+let gain_err_lsb = (vv[255] - vv[0] - 255*lsbi) / lsbi
+let offset_err_lsb = (vv[0] - 0.2) / lsbi
+let span_mv = (vv[255] - vv[0]) * 1e3
+let lsbr = (vr[255] - vr[0]) / 255
+let inlr = (vr - vr[0]) / lsbr - idx
+let dnlr = (vr[1,255] - vr[0,254]) / lsbr - 1
+let inl_ref_lsb = vecmax(abs(inlr))
+let dnl_ref_lsb = vecmax(abs(dnlr))
+echo "inl_lsb = $&inl_lsb"
+echo "dnl_lsb = $&dnl_lsb"
+echo "gain_err_lsb = $&gain_err_lsb"
+echo "offset_err_lsb = $&offset_err_lsb"
+echo "inl_ref_lsb = $&inl_ref_lsb"
+echo "dnl_ref_lsb = $&dnl_ref_lsb"
+echo "span_mv = $&span_mv"
+echo "ron_h_ohm = $&ron_h_ohm"
+echo "ron_l_ohm = $&ron_l_ohm"
+echo "v_mq = $&vq"
+.endc
+.end

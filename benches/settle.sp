@@ -1,0 +1,76 @@
+wendac settle: full-scale settling and slew of the whole macro (Specification, "settling time", "slew rate")
+* Reset, then MODE and code 0x00 clocked in on the first CLK rising edge; 0x00 -> 0xFF on the
+* second edge and 0xFF -> 0x00 on the third. D changes at CLK falling edges. Each window is tw,
+* four times the limit (1 us fast, 6 us slow); a final value is the mean of VOUT over the last 5%
+* of its window. Settling runs from the CLK edge at the pin until VOUT last leaves +/-1.2 mV.
+* Prints the state it ran in: step_mv (the full-scale step seen, the smaller of the two) and v_mq.
+.param mode=1
+.param tw={mode > 0.5 ? 1u : 6u}
+.param tmax={mode > 0.5 ? 0.25n : 1n}
+.param t1=200n
+.param t2={t1+tw}
+.param t3={t1+2*tw}
+.param tend={t1+3*tw}
+.include inc/macro.inc
+vclk clk_i 0 pulse(0 {vdd} {t1} 0.1n 0.1n {tw/2} {tw})
+vrst rst_i 0 pwl(0 0 100n 0 100.1n {vdd})
+vmode mode_i 0 {mode*vdd}
+* D: 0x00, then 0xFF from the falling edge after t1, then 0x00 from the falling edge after t2
+vdall dall 0 pwl(0 0 {t1+tw/2} 0 {t1+tw/2+0.1n} {vdd} {t2+tw/2} {vdd} {t2+tw/2+0.1n} 0)
+vd7 d7_i dall 0
+vd6 d6_i dall 0
+vd5 d5_i dall 0
+vd4 d4_i dall 0
+vd3 d3_i dall 0
+vd2 d2_i dall 0
+vd1 d1_i dall 0
+vd0 d0_i dall 0
+* the window length as a node, for the .control section
+vptw ptw 0 {tw}
+.save v(vout) v(clk) v(ptw) v(vdd) v(xdut.mq)
+.tran 0.1n {tend} 0 {tmax}
+.control
+run
+let tw = v(ptw)[0]
+let vh = v(vdd)[0]/2
+meas tran tc1 when v(clk)=vh rise=1
+meas tran tc2 when v(clk)=vh rise=2
+meas tran tc3 when v(clk)=vh rise=3
+let tend = vecmax(time)
+let a0 = tc2 - 0.05*tw
+let a1 = tc3 - 0.05*tw
+let a2 = tend - 0.05*tw
+meas tran v00 avg v(vout) from=a0 to=tc2
+meas tran vff avg v(vout) from=a1 to=tc3
+meas tran v00e avg v(vout) from=a2 to=tend
+let step_rise = vff - v00
+let step_fall = vff - v00e
+* last time VOUT is outside +/-1.2 mV of the final value, in each window
+let outr = (abs(v(vout) - vff) gt 1.2e-3) * (time ge tc2) * (time lt tc3)
+let outf = (abs(v(vout) - v00e) gt 1.2e-3) * (time ge tc3)
+let settle_rise_ns = (vecmax(outr * time) - tc2) * 1e9
+let settle_fall_ns = (vecmax(outf * time) - tc3) * 1e9
+let settle_ns = (settle_rise_ns gt settle_fall_ns)*settle_rise_ns + (settle_rise_ns le settle_fall_ns)*settle_fall_ns
+* slew, 20% to 80% of each step
+let lr20 = v00 + 0.2*step_rise
+let lr80 = v00 + 0.8*step_rise
+let lf20 = vff - 0.2*step_fall
+let lf80 = vff - 0.8*step_fall
+meas tran tr20 when v(vout)=lr20 cross=1 from=tc2
+meas tran tr80 when v(vout)=lr80 cross=1 from=tc2
+meas tran tf20 when v(vout)=lf20 cross=1 from=tc3
+meas tran tf80 when v(vout)=lf80 cross=1 from=tc3
+let slew_rise_vus = 0.6*step_rise / (tr80 - tr20) * 1e-6
+let slew_fall_vus = 0.6*step_fall / (tf80 - tf20) * 1e-6
+let sr = abs(step_rise)
+let sf = abs(step_fall)
+let step_mv = ((sr lt sf)*sr + (sr ge sf)*sf) * 1e3
+meas tran v_mq avg v(xdut.mq) from=a1 to=tc3
+echo "settle_rise_ns = $&settle_rise_ns"
+echo "settle_fall_ns = $&settle_fall_ns"
+echo "settle_ns = $&settle_ns"
+echo "slew_rise_vus = $&slew_rise_vus"
+echo "slew_fall_vus = $&slew_fall_vus"
+echo "step_mv = $&step_mv"
+.endc
+.end

@@ -1,0 +1,15 @@
+* wendac_comp: Miller compensation of the wendac op-amp, N1 -> Mz -> X -> Cc -> OUT.
+* Mz is a nfet_01v8_lvt in triode (Vds = 0 at DC) whose gate VGZ comes from wendac_rzbias, so
+* that Rz = m/gm5 with m about 1.3 (slow) to 2.0 (fast) at VOUT = 0.5 V: it removes the
+* right-half-plane zero gm5/Cc in both modes.
+.subckt wendac_comp VSS N1 OUT VGZ
+* Mz: k = 17 fingers of M5's finger (w=14 l=0.6), the size of the replica Mzr, at Mzr's VGS (its
+* source sits at V(N1) = V(M5R), so body effects match). At M5's current density its channel
+* conductance is about k*n*gm(Mzr), so Rz*gm5 ~ (I5/IREP)/(n*k): k = 17 sets m near 2.0 fast and
+* 1.3 slow at mid-range. m moves 0.8 to 2.5 over modes, 0.2 to 0.8 V and corners: M5 carries
+* I6 less the load current, the replica I6/30, so m falls with VOUT. m= is fine here.
+xmz  N1  VGZ X   VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.6 m=17
+* Cc = 3.0 pF (budget, one capacitor for both modes): 38.6 x 38.6 um at 2 fF/um^2 plus edge;
+* bottom plate (c1, second port) on the low-impedance OUT, top plate on X
+xcc  X   OUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+.ends wendac_comp

@@ -1,0 +1,97 @@
+# wendac design notes
+
+Each design failure met on the way, with its cause and its fix, newest last. Figures name the run
+that made them; "scratch" runs were block benches outside the project, at the corner given, run
+with `signoff sim` on the block files as they then were.
+
+## First cut (issue 2)
+
+### Op-amp, compensation, replica
+
+1. **Feedback polarity reversed.** The first wiring put INP on the mirror's diode side; in unity
+   gain VOUT railed near 0 V (offset -497 mV, scratch op at tt). Cause: with a PMOS pair into an
+   NMOS mirror, the input whose drain is N1 (the mirror's output side) is the non-inverting one,
+   since M5 inverts once more. Fix: INN on M1 (diode side), INP on M2 (N1 side).
+2. **Loop gain collapsed at VOUT = 0.2 V** (38.9 dB against 55.5 dB at 0.5 V, scratch loop-gain
+   bench at tt) with a 100/0.5 lvt pair whose body sat on its source. Cause: N1 sits at VGS(M5),
+   so M2 had only 0.08 V of Vsd at 0.2 V input, and the lvt pfet's Early voltage is about 1 V at
+   L = 0.5 um. The headroom budget of finding R3 was met, but it is not enough by itself. Fix:
+   L = 1 um and the pair's body on VDD (the body effect raises |Vtp| most where the input is
+   lowest): 0.38 V of Vsd and 58.6 dB.
+3. **Slow-mode gain 50.4 dB** (scratch, tt), under the 56 dB target: the first stage gave 23 dB at
+   L = 0.5 um. Fixed by the same L = 1 um (31 dB).
+4. **Rz did not track gm5 across modes** (Rz*gm5 2.6 fast, 1.6 slow, scratch, tt). Cause: the
+   replica Mzr ran at another current density than M5, and the replica carries a fixed share of
+   I6 while M5 carries I6 less the load current. Fix: Mzr is one finger of M5 (so of Mz), M5r is
+   M5/26, the mean of the two modes' current ratios. A narrower M5r made it worse (mode ratio
+   1.51 to 1.74) and was reverted. The spread left (Rz*gm5 0.85 to 2.4 over levels and modes at
+   tt, run `make stab`) comes from the load current and is printed by the stab bench.
+5. **Open-loop gain spread 6.6 dB over 0.2 to 0.8 V** with M5 at L = 0.5 um (scratch, tt): gds5 at
+   Vds = 0.2 V. Fix: L = 0.6 um, 14 um a finger.
+6. **A mirror at L = 3 um** (for gain and offset) pulled the phase margin at ff_hot to 63.4 deg
+   (scratch), under the 65 deg target. Cause: the mirror pole-zero pair moves down with L. Fix:
+   40/2 (80 um^2, the least L that finding R6 allows): 65.2 deg.
+7. **Cc = 2.6 pF to reach the 12 MHz target at ss_hot** gave only 10.9 to 11.3 MHz and cut the
+   phase margin at ff_hot to 61.9 deg (scratch). Rejected: Cc stays 3.0 pF and the fast-mode
+   unity-gain frequency at ss_hot stays near 10 MHz, under the plan's 12 MHz target, while the
+   settling it serves is met with room (see the README's table).
+
+### Bias and register
+
+8. **Yosys `check -assert` found B and MQ without drivers** after `dfflibmap`. Cause: the kit's
+   flip-flops were black boxes without pin directions. Fix: `read_liberty -lib` of the Liberty
+   before synthesis.
+9. **A constant output could not be netlisted**: the generator refused a register output tied to
+   a constant (as the planted fault that holds MQ low produces). Cause: Yosys leaves constants as
+   constants unless told. Fix: `hilomap` turns them into sky130_fd_sc_hd__conb_1 tie cells, as a
+   flow does, and the generator gives an unread tie output a net of its own.
+
+### Ladder
+
+12. **MSB VREFH gate too resistive**: the first gate (nfet 10 um, pfet 40 um) gave 146 Ohm at tt
+    (scratch ron bench), against 90 Ohm at ss_cold. Cause: the lvt nfet has little overdrive at
+    0.8 V, and the pfet adds little there. Fix: size on the nfet: 100/0.15 at the MSB.
+13. **Side imbalance bowed the INL**: VREFH 34 Ohm against VREFL 72 Ohm at tt gave 0.125 LSB of INL
+    with ideal references (scratch sweep). Cause: a leg's resistance depended on the side it was
+    switched to. Fix: both sides small and kept near each other over the corners (VREFH 15 to
+    37 Ohm, VREFL 25 Ohm): the switch term fell to 0.05 LSB or less.
+14. **Binary scaling down to the minimum width hit the DNL budget** (0.050 LSB at the bit-3 carries,
+    ss_cold, scratch sweep). Cause: up to 128 times the MSB's resistance in the low legs multiplied
+    the side difference. Fix: scaling stops at bit 3; bits 2 to 0 and the termination keep bit 3's
+    switches (0.034 LSB).
+15. **The ladder is slower than its budget**: its output pole is 17 to 22 ns over the corners
+    (scratch unit and step benches), not the plan's 13 ns. Cause: each 884 um^2 unit has about
+    94 fF of poly-to-substrate capacitance (2.4 pF in all), which the plan left out; the area is
+    set by the matching budget. Not fixed: the whole macro still settles within its limits (see
+    the README), and the model must treat the ladder as more than one pole.
+16. **The ladder's carry glitch**: 61 to 70 mV on VLAD at 0x7F/0x80 (scratch carry bench, tt and
+    ss_cold), from the ladder's distributed RC, not from the switches' timing. No budget covered
+    it; it is part of what the dac bench's worst update error measures.
+17. **Cross-fed NOR drivers and the operating point**: the first break-before-make driver was a
+    pair of NORs, each waiting for the other side's gate. Adding delay stages inside that loop
+    made every operating point fall back to gmin stepping (scratch sweep 88 s instead of 12 s);
+    longer NORs widened the gap instead (0.30 ns at ff_hot, 0.07 ns from the VREFH gate's release
+    to the VREFL gate's turn-on at ff_hot once the gate edges were counted). Fix, in a second
+    cut: a feed-forward non-overlap cell (the VREFH gate is AND(B, BD), the VREFL gate NOR(B, BD),
+    BD being B after four inverters, three of them L = 1 um), with no loop: gaps of 0.78 to 2.0 ns
+    at ff_hot and ss_cold (scratch step bench), at about 1 ns more ladder settling.
+18. **The INL sweep still falls back to gmin stepping** at about 70% of its points when the
+    ladder drives the buffer, in the kit's hsa compatibility mode (the mode signoff runs), even
+    with the feed-forward drivers: about 100 s a run at ff_hot against 9 s for the ladder alone.
+    Cause not found: neither the driver, the replica's metal strap, smaller code steps (a ramped
+    sweep did worse) nor ngspice's gmin and iteration options changed it; without the hsa mode the
+    sweep converges directly but the kit's mismatch is not drawn the same way. Not fixed; it sets
+    most of CI's time (160 runs).
+
+### Benches
+
+10. **The INL sweep took 6 minutes a run** (512 operating points, tt), far too long for 160 runs.
+    Causes: every `op` is a new analysis, whose set-up of the kit's model set costs about 0.7 s;
+    and in a DC sweep, each code's jump in the drive made Newton's iteration from the previous
+    point fail, so every point fell back to gmin stepping. Fix: one `dc` sweep of a code source
+    that drives the eight buf_2 inputs, with `.option itl2=400`: 12 s a run, the same INL and DNL
+    to 0.001 LSB.
+11. **ngspice's control language traps** met while writing the benches: `>` and `<` in `let` are
+    redirections (use `gt`, `lt`); a vector first made after an analysis lives in that analysis's
+    plot and is gone after the next one (make it before the first analysis); there is no `max()`
+    of two scalars.
