@@ -1,12 +1,18 @@
 wendac inl: static transfer of the ladder and buffer over all 256 codes (Specification, "INL and DNL")
-* wendac_ladder into wendac_buf in unity gain, load 20 kOhm (10 pF is open at DC); references
-* 0.8 V and 0.2 V behind 30 Ohm; B7..B0 and MQ through buf_2 cells. Each code is an operating
-* point of one DC sweep of the code, which is VOUT after settling. Endpoint line through codes 0 and 255,
-* LSB = (V255 - V0)/255, INL and DNL as the largest magnitudes. The whole sweep runs again with
-* 0 Ohm references (inl_ref_lsb, dnl_ref_lsb: the part that the 30 Ohm sources do not cause).
-* gain_err_lsb and offset_err_lsb are against the ideal line 0.2 V + code x 0.6 V / 256.
-* ron_h_ohm and ron_l_ohm: the MSB switches' on-resistance on each side (1/gds at the operating
-* point). One mismatch sample a run. State: prints v_mq and span_mv (V255 - V0).
+* wendac_ladder with B7..B0 and MQ through buf_2 cells, references 0.8 V and 0.2 V behind 30 Ohm,
+* and wendac_buf in unity gain into 20 kOhm (10 pF is open at DC). VOUT after settling is the DC
+* solution at each code, found in two exact steps: the buffer's input is a MOS gate, which draws no
+* DC current in the kit's models (igcmod = igbmod = 0), so at DC VOUT(code) = F(VLAD(code)), with
+* VLAD(code) from one DC sweep of the ladder and F, the buffer's transfer, from one fine DC sweep of
+* its input (5 mV steps, interpolated linearly: the transfer is smooth, and the
+* error of the interpolation is below 1e-5 LSB). Both belong to the same sample: one deck, one mismatch
+* draw. (Solved as one circuit, about 70% of the points fell back to gmin stepping in the kit's hsa
+* mode, 100 to 270 s a run; design notes, item 18.)
+* Endpoint line through codes 0 and 255, LSB = (V255 - V0)/255, INL and DNL as the largest
+* magnitudes. The ladder's sweep runs again with 0 Ohm references (inl_ref_lsb, dnl_ref_lsb: what
+* is left without the 30 Ohm sources). gain_err_lsb and offset_err_lsb are against the ideal line
+* 0.2 V + code x 0.6 V / 256. ron_h_ohm and ron_l_ohm: the MSB switches' on-resistance on each
+* side (1/gds at the operating point). State: prints v_mq and span_mv (V255 - V0).
 .param mode=1
 .include ../spice/wendac_buf.spice
 .include inc/state.inc
@@ -29,7 +35,9 @@ bd2 b2_i 0 v={vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
 bd1 b1_i 0 v={vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
 bd0 b0_i 0 v={vdd}*(floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2))
 xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder
-xbuf vdd 0 ibias mq vlad out out wendac_buf
+* the buffer's input, swept over the ladder's range in the third sweep
+vinp inp 0 0.5
+xbuf vdd 0 ibias mq inp out out wendac_buf
 rl out 0 20k
 .option itl2=400
 .control
@@ -44,15 +52,28 @@ let ron_h_ohm = 1 / (@m.xlad.xsnh7.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xlad.x
 alter vcode dc = 0
 op
 let ron_l_ohm = 1 / @m.xlad.xsnl7.msky130_fd_pr__nfet_01v8[gds]
-* the 256 codes in one DC sweep, with the 30 Ohm references
+* VLAD at the 256 codes, with the 30 Ohm references
 dc vcode 0 255 1
 set p30 = $curplot
 * the same with ideal (0 Ohm) references
 alter rrefh = 0.001
 alter rrefl = 0.001
 dc vcode 0 255 1
-let vv = {$p30}.v(out)
-let vr = v(out)
+set p0 = $curplot
+* the buffer's transfer F over the ladder's range
+dc vinp 0.19 0.81 5m
+set pf = $curplot
+* VOUT(code) = F(VLAD(code)), for each reference case
+setplot new
+let vl = {$p30}.v(vlad)
+setscale vl
+let vv = interpolate({$pf}.v(out))
+set pa = $curplot
+setplot new
+let vl0 = {$p0}.v(vlad)
+setscale vl0
+let vr = interpolate({$pf}.v(out))
+let vv = {$pa}.vv
 let vq = {$p30}.v(mq)[0]
 let idx = vector(256)
 let lsb = (vv[255] - vv[0]) / 255

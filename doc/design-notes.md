@@ -75,13 +75,19 @@ with `signoff sim` on the block files as they then were.
     cut: a feed-forward non-overlap cell (the VREFH gate is AND(B, BD), the VREFL gate NOR(B, BD),
     BD being B after four inverters, three of them L = 1 um), with no loop: gaps of 0.78 to 2.0 ns
     at ff_hot and ss_cold (scratch step bench), at about 1 ns more ladder settling.
-18. **The INL sweep still falls back to gmin stepping** at about 70% of its points when the
-    ladder drives the buffer, in the kit's hsa compatibility mode (the mode signoff runs), even
-    with the feed-forward drivers: about 100 s a run at ff_hot against 9 s for the ladder alone.
-    Cause not found: neither the driver, the replica's metal strap, smaller code steps (a ramped
-    sweep did worse) nor ngspice's gmin and iteration options changed it; without the hsa mode the
-    sweep converges directly but the kit's mismatch is not drawn the same way. Not fixed; it sets
-    most of CI's time (160 runs).
+18. **The INL sweep fell back to gmin stepping** at about 70% of its points when the ladder
+    drove the buffer, in the kit's hsa compatibility mode (the mode signoff runs), even with the
+    feed-forward drivers: 100 to 270 s a run against 9 s for the ladder alone. Found by parts: the
+    buffer alone, with its PB from the diode-connected pfet of wendac_bias, fails direct Newton at
+    nearly every step of a DC sweep of its input; the op-amp with an ideal PB source does not.
+    Neither the replica's metal strap, smaller code steps (a ramped sweep did worse) nor ngspice's
+    gmin, gminsteps, itl2 and tolerance options changed it. Fix, in the bench: the buffer's input
+    is a MOS gate that draws no DC current (igcmod = igbmod = 0), so VOUT(code) = F(VLAD(code))
+    exactly; the bench sweeps the ladder alone over the 256 codes and the buffer alone over its
+    input in 5 mV steps, and reads VOUT by interpolation. Checked against the joined solve with
+    1 mV steps: the same INL and DNL to 1e-5 LSB (scratch, ff_hot, 2 samples). Now 38 s a run
+    (signoff sim inl, ff_hot, 2 samples, 2 at a time). The cause of the buffer's Newton failures
+    in hsa mode is still not found; the transient benches are not hit by it.
 
 ### Benches
 
