@@ -4,10 +4,10 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * solution at each code, found in two exact steps: the buffer's input is a MOS gate, which draws no
 * DC current in the kit's models (igcmod = igbmod = 0), so at DC VOUT(code) = F(VLAD(code)), with
 * VLAD(code) from one DC sweep of the ladder and F, the buffer's transfer, from one fine DC sweep of
-* its input (5 mV steps, interpolated linearly: the transfer is smooth, and the
-* error of the interpolation is below 1e-5 LSB). Both belong to the same sample: one deck, one mismatch
-* draw. (Solved as one circuit, about 70% of the points fell back to gmin stepping in the kit's hsa
-* mode, 100 to 270 s a run; design notes, item 18.)
+* its input (10 mV steps, interpolated linearly: the transfer is smooth; against 5 mV steps the
+* figures moved by 4e-5 LSB, scratch check at tt, session 2). Both belong to the same sample: one
+* deck, one mismatch draw. (Solved as one circuit, about 70% of the points fell back to gmin
+* stepping in the kit's hsa mode, 100 to 270 s a run; design notes, items 18 and 19.)
 * Endpoint line through codes 0 and 255, LSB = (V255 - V0)/255, INL and DNL as the largest
 * magnitudes. The ladder's sweep runs again with 0 Ohm references (inl_ref_lsb, dnl_ref_lsb: what
 * is left without the 30 Ohm sources). gain_err_lsb and offset_err_lsb are against the ideal line
@@ -39,7 +39,21 @@ xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder
 vinp inp 0 0.5
 xbuf vdd 0 ibias mq inp out out wendac_buf
 rl out 0 20k
-.option itl2=400
+* Tolerance: ngspice's default reltol of 1e-3 lets a node stop up to 0.1% from its solution,
+* 0.5 mV at VOUT or 0.2 LSB, which showed as steps of up to 0.37 mV in the buffer's transfer (design
+* notes, item 19); 1e-6 holds VOUT to about 1 uV.
+.option itl2=400 reltol=1e-6
+* Starting values for the buffer's inner nodes, from its operating point at tt with the input at
+* 0.5 V, per mode (scratch op, session 2). In the kit's hsa compatibility mode each point of a DC
+* sweep is solved again nearly from the start, and the buffer's loop then ran Newton into its
+* iteration limit and gmin stepping at nearly every point of the ladder's sweeps (200 to 450 s a
+* run at tt; 14 s with it). A nodeset only seeds the first iterations and is then released: the solution is
+* the same (to 1e-6 LSB, scratch check at tt, session 2).
+.nodeset v(xbuf.pb)={0.706 - 0.093*mode} v(xbuf.irep)={1.024 + 0.105*mode}
++ v(xbuf.vgz)={1.024 + 0.105*mode} v(xbuf.xrz.m5r)={0.471 + 0.050*mode}
++ v(xbuf.n1)={0.463 + 0.058*mode} v(xbuf.xcc.x)={0.463 + 0.058*mode}
++ v(xbuf.xoa.d1)={0.456 + 0.055*mode} v(xbuf.xoa.ts)={1.090 + 0.055*mode}
++ v(xbuf.xbias.ns)={0.606*mode} v(ibias)=0.684 v(out)=0.5
 .control
 let lsbi = 0.6/256
 let ron_h_ohm = 0
@@ -61,7 +75,7 @@ alter rrefl = 0.001
 dc vcode 0 255 1
 set p0 = $curplot
 * the buffer's transfer F over the ladder's range
-dc vinp 0.19 0.81 5m
+dc vinp 0.19 0.81 10m
 set pf = $curplot
 * VOUT(code) = F(VLAD(code)), for each reference case
 setplot new

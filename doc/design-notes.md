@@ -76,18 +76,28 @@ with `signoff sim` on the block files as they then were.
     BD being B after four inverters, three of them L = 1 um), with no loop: gaps of 0.78 to 2.0 ns
     at ff_hot and ss_cold (scratch step bench), at about 1 ns more ladder settling.
 18. **The INL sweep fell back to gmin stepping** at about 70% of its points when the ladder
-    drove the buffer, in the kit's hsa compatibility mode (the mode signoff runs), even with the
-    feed-forward drivers: 100 to 270 s a run against 9 s for the ladder alone. Found by parts: the
-    buffer alone, with its PB from the diode-connected pfet of wendac_bias, fails direct Newton at
-    nearly every step of a DC sweep of its input; the op-amp with an ideal PB source does not.
-    Neither the replica's metal strap, smaller code steps (a ramped sweep did worse) nor ngspice's
-    gmin, gminsteps, itl2 and tolerance options changed it. Fix, in the bench: the buffer's input
-    is a MOS gate that draws no DC current (igcmod = igbmod = 0), so VOUT(code) = F(VLAD(code))
-    exactly; the bench sweeps the ladder alone over the 256 codes and the buffer alone over its
-    input in 5 mV steps, and reads VOUT by interpolation. Checked against the joined solve with
-    1 mV steps: the same INL and DNL to 1e-5 LSB (scratch, ff_hot, 2 samples). Now 38 s a run
-    (signoff sim inl, ff_hot, 2 samples, 2 at a time). The cause of the buffer's Newton failures
-    in hsa mode is still not found; the transient benches are not hit by it.
+    drove the buffer: 100 to 270 s a run at ff_hot, against 9 s for the ladder alone. Cause, found
+    in two steps. In the kit's hsa compatibility mode (set by the kit's ngspice start-up file, the
+    mode signoff runs) ngspice solves every point of a DC sweep as a new operating point from the
+    initial guess, not from the previous point; the ladder copes, but the buffer's loop runs
+    Newton into its iteration limit from a cold start and falls back to gmin stepping. Neither
+    smaller code steps, the replica's metal strap nor ngspice's gmin, itl1, itl2 and tolerance
+    options changed it. First fix (first cut): split the solve; the buffer's input is a MOS gate
+    that draws no DC current (igcmod = igbmod = 0), so VOUT(code) = F(VLAD(code)) exactly, with
+    VLAD from a sweep of the ladder and F from a sweep of the buffer's input. It was not enough:
+    the buffer, still in the same deck, was solved again at each of the ladder's 512 points, and
+    CI's first try ran 200 to 450 s a run at tt and was stopped at 35 minutes (CI-0). Second fix:
+    a nodeset on the buffer's inner nodes and on VOUT at its tt operating point, per mode; it
+    seeds the cold start and is released, so the solution stays the same. 14 to 24 s a run at tt
+    (signoff sim inl, tt, 2 samples, both modes), the same figures as the gmin-stepped solve to
+    4e-5 LSB.
+19. **Solver noise of 0.1 LSB in the INL** once the nodeset was in: tt sample 1 read INL 0.31 LSB
+    against 0.20 LSB from the gmin-stepped solve. Cause: ngspice's default reltol of 1e-3 lets a
+    node stop within 0.1% of its solution, 0.5 mV at VOUT; the buffer's transfer showed steps of up
+    to 0.37 mV (scratch sweep, tt). Gmin stepping ends in a tight solve and had hidden it. Fix:
+    `reltol=1e-6` in the INL bench; the transfer is then smooth to 0.4 uV and the figures agree
+    with the gmin-stepped solve (0.2027 against 0.2025 LSB, tt sample 1). The offset bench's one
+    operating point read the same to 0.1 uV with either tolerance and is left as it was.
 
 ### Benches
 
