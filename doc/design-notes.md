@@ -76,28 +76,38 @@ with `signoff sim` on the block files as they then were.
     BD being B after four inverters, three of them L = 1 um), with no loop: gaps of 0.78 to 2.0 ns
     at ff_hot and ss_cold (scratch step bench), at about 1 ns more ladder settling.
 18. **The INL sweep fell back to gmin stepping** at about 70% of its points when the ladder
-    drove the buffer: 100 to 270 s a run at ff_hot, against 9 s for the ladder alone. Cause, found
-    in two steps. In the kit's hsa compatibility mode (set by the kit's ngspice start-up file, the
-    mode signoff runs) ngspice solves every point of a DC sweep as a new operating point from the
-    initial guess, not from the previous point; the ladder copes, but the buffer's loop runs
-    Newton into its iteration limit from a cold start and falls back to gmin stepping. Neither
-    smaller code steps, the replica's metal strap nor ngspice's gmin, itl1, itl2 and tolerance
-    options changed it. First fix (first cut): split the solve; the buffer's input is a MOS gate
-    that draws no DC current (igcmod = igbmod = 0), so VOUT(code) = F(VLAD(code)) exactly, with
-    VLAD from a sweep of the ladder and F from a sweep of the buffer's input. It was not enough:
-    the buffer, still in the same deck, was solved again at each of the ladder's 512 points, and
-    CI's first try ran 200 to 450 s a run at tt and was stopped at 35 minutes (CI-0). Second fix:
-    a nodeset on the buffer's inner nodes and on VOUT at its tt operating point, per mode; it
-    seeds the cold start and is released, so the solution stays the same. 14 to 24 s a run at tt
-    (signoff sim inl, tt, 2 samples, both modes), the same figures as the gmin-stepped solve to
-    4e-5 LSB.
+    drove the buffer: 100 to 270 s a run at ff_hot, against 9 s for the ladder alone. Cause: in
+    the kit's hsa compatibility mode (set by the kit's ngspice start-up file; the mode signoff
+    runs) ngspice solves every point of a DC sweep as a new operating point from a cold start,
+    not from the previous point. Neither smaller code steps, the replica's metal strap nor
+    ngspice's gmin, itl1, itl2, gminsteps or tolerance options changed it. First fix (first cut):
+    split the solve, since the buffer's input is a MOS gate that draws no DC current (igcmod =
+    igbmod = 0): VOUT(code) = F(VLAD(code)), VLAD from a sweep of the ladder, F from a sweep of
+    the buffer's input. Not enough: both circuits are in one deck, so the buffer was cold-started
+    at each of the ladder's points too; CI's first try ran 200 to 450 s an INL run at tt and was
+    stopped at 35 minutes (CI-0). Second fix: a nodeset on the buffer's inner nodes: 14 to 24 s a
+    run at tt. Not enough either (item 20).
 19. **Solver noise of 0.1 LSB in the INL** once the nodeset was in: tt sample 1 read INL 0.31 LSB
     against 0.20 LSB from the gmin-stepped solve. Cause: ngspice's default reltol of 1e-3 lets a
-    node stop within 0.1% of its solution, 0.5 mV at VOUT; the buffer's transfer showed steps of up
-    to 0.37 mV (scratch sweep, tt). Gmin stepping ends in a tight solve and had hidden it. Fix:
-    `reltol=1e-6` in the INL bench; the transfer is then smooth to 0.4 uV and the figures agree
-    with the gmin-stepped solve (0.2027 against 0.2025 LSB, tt sample 1). The offset bench's one
-    operating point read the same to 0.1 uV with either tolerance and is left as it was.
+    node stop within 0.1% of its solution, 0.5 mV at VOUT; the buffer's DC transfer showed steps
+    of up to 0.37 mV (scratch sweep, tt). Gmin stepping ends in a tight solve and had hidden it.
+    Fix then: reltol 1e-6 (smooth to 0.4 uV). The offset bench's one operating point read the same
+    to 0.1 uV with either tolerance. The transient of item 20 does not depend on it: at a settled
+    point each step starts from the last, and it agrees with the tight DC solve.
+20. **The cold corners stayed slow**: CI's second try (CI-0b, stopped at 21 minutes) ran the INL
+    bench at 340 s a run at ff_cold in slow mode, and up to 265 s at ss_cold. Cause, found by
+    taking the deck apart at ff_cold: the ladder alone, without the buffer, fell back to gmin
+    stepping at every code, and so did one break-before-make cell, one inverter and in the end one
+    kit nfet_01v8 of W = 1 um, L = 0.15 um, gate at VDD, drain through 1 MOhm: from a cold start
+    Newton fails for W >= 0.84 um and converges for W <= 0.65 um (scratch decks, ff_cold). It is
+    the kit's model in hsa mode, not the circuit, and every DC sweep of kit logic meets it. Fix:
+    the INL bench finds the transfer with a transient, the code counting up one step every 2 us,
+    VOUT read at the end of each hold, where each time step starts from the last. Against the
+    exact DC solve: the same INL and DNL to 2e-4 LSB (tt, both modes, and ff_cold slow mode, 2
+    samples each); VOUT moves by at most 5 uV over the last quarter of a hold (hold_drift_uv).
+    Time: 25 to 30 s a run at tt, 80 s at ff_cold. The second pass with 0 Ohm references
+    (inl_ref_lsb, dnl_ref_lsb) doubled that and is left out; finding R1 is tested by the rows at
+    the rated 30 Ohm.
 
 ### Benches
 

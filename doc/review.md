@@ -8,7 +8,7 @@ signoff/wendac.toml`) of issue 2, whose figures the README's table lists.
 
 | # | finding | tested by | state now |
 |---|---|---|---|
-| R1 | reference source impedance breaks INL and DNL | inl bench: inl_lsb and dnl_lsb with the rated 30 Ohm references, inl_ref_lsb and dnl_ref_lsb with 0 Ohm, at every corner and seed; rows inl, dnl | held: unit R 30 kOhm; see the README for INL/DNL at every corner (CI-1) |
+| R1 | reference source impedance breaks INL and DNL | inl bench: inl_lsb and dnl_lsb with the rated 30 Ohm references, at every corner and seed; rows inl, dnl | held: unit R 30 kOhm; see the README for INL/DNL at every corner (CI-1) |
 | R2 | the nulling MOS cannot be turned on at ss_cold | stab bench prints vgz_headroom_mv and rz_gm5 at every corner and mode; project row vgz_headroom (at least 300 mV) | held: stacked lvt replica (wendac_rzbias); headroom figure in the README (CI-1) |
 | R3 | the input pair leaves saturation at 0.2 V at fast-hot | rows inl, dnl and offset at ff_hot (in CI from now on); stab prints gain_db, the least over 0.2, 0.5 and 0.8 V | held at ff_hot: see below and the README (CI-1) |
 | R4 | a macro stuck in reset or in the wrong mode passes the benches | every bench prints its state; project rows settle_step (step_mv at least 590 mV), mode_fast and mode_slow (supply.v_mq); planted fault tests/faults/mq_stuck_low.patch must fail mode_fast | held: the fault is caught by mode_fast (CI-1, faults check) |
