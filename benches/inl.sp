@@ -8,11 +8,13 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * ladder's drivers) fails Newton from a cold start, so every code fell back to gmin stepping (up
 * to 400 s a run; design notes, items 18 to 20). A transient starts each step from the last.
 * th = 2 us is about 30 time constants of the slow mode's small-signal settling; hold_drift_uv
-* prints the largest change of VOUT over the last quarter of any hold, to show that it settled.
+* prints the largest change of VOUT over the last quarter of any hold, to show that it settled
+* (at most 24 uV, 0.01 LSB, in CI-1).
 * Against the exact DC solve the figures agree to 2e-4 LSB (tt and ff_cold, 2 samples each,
 * scratch runs, session 2).
 * Endpoint line through codes 0 and 255, LSB = (V255 - V0)/255, INL and DNL as the largest
-* magnitudes. gain_err_lsb and offset_err_lsb are against the ideal line 0.2 V + code x 0.6 V / 256.
+* magnitudes. A second run with 0 Ohm references gives inl_ref_lsb and dnl_ref_lsb (what is left
+* without the 30 Ohm sources; finding R1 asks for them at every corner and seed). gain_err_lsb and offset_err_lsb are against the ideal line 0.2 V + code x 0.6 V / 256.
 * ron_h_ohm and ron_l_ohm: the MSB switches' on-resistance on each side, 1/gds at code 0xFF (the end
 * of the run) and 0x00 (the operating point before it). State: prints v_mq and span_mv (V255 - V0).
 * Time steps are at most 100 ns: VOUT is read by linear interpolation between them, and with
@@ -56,17 +58,24 @@ let ron_l_ohm = 1 / @m.xlad.xsnl7.msky130_fd_pr__nfet_01v8[gds]
 tran 20n $&tend 0 100n
 let ron_h_ohm = 1 / (@m.xlad.xsnh7.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xlad.xsph7.msky130_fd_pr__pfet_01v8_lvt[gds])
 set p30 = $curplot
+* the same with ideal (0 Ohm) references (finding R1)
+alter rrefh = 0.001
+alter rrefl = 0.001
+tran 20n $&tend 0 100n
+set p0 = $curplot
 * VOUT at the end of each hold (10 ns before the next code) and a quarter of a hold earlier
 setplot new
 let tk = (vector(256) + 1) * th - 10e-9
 setscale tk
 let vv = interpolate({$p30}.v(out))
+let vr = interpolate({$p0}.v(out))
 set pk = $curplot
 setplot new
 let te = (vector(256) + 0.75) * th - 10e-9
 setscale te
 let ve = interpolate({$p30}.v(out))
 let vv = {$pk}.vv
+let vr = {$pk}.vr
 let hold_drift_uv = vecmax(abs(vv - ve)) * 1e6
 let vq = mean({$p30}.v(mq))
 let idx = vector(256)
@@ -78,10 +87,17 @@ let dnl_lsb = vecmax(abs(dnl))
 let gain_err_lsb = (vv[255] - vv[0] - 255*lsbi) / lsbi
 let offset_err_lsb = (vv[0] - 0.2) / lsbi
 let span_mv = (vv[255] - vv[0]) * 1e3
+let lsbr = (vr[255] - vr[0]) / 255
+let inlr = (vr - vr[0]) / lsbr - idx
+let dnlr = (vr[1,255] - vr[0,254]) / lsbr - 1
+let inl_ref_lsb = vecmax(abs(inlr))
+let dnl_ref_lsb = vecmax(abs(dnlr))
 echo "inl_lsb = $&inl_lsb"
 echo "dnl_lsb = $&dnl_lsb"
 echo "gain_err_lsb = $&gain_err_lsb"
 echo "offset_err_lsb = $&offset_err_lsb"
+echo "inl_ref_lsb = $&inl_ref_lsb"
+echo "dnl_ref_lsb = $&dnl_ref_lsb"
 echo "span_mv = $&span_mv"
 echo "hold_drift_uv = $&hold_drift_uv"
 echo "ron_h_ohm = $&ron_h_ohm"

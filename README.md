@@ -47,7 +47,46 @@ Set-up: a chip machine (ngspice 45, Yosys, `signoff`, the kit in `$PDK_ROOT`); n
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from **CI-1**: the whole sign-off (`make test`, that is `signoff run
+signoff/wendac.toml`) on a clean clone of commit c303c7f, 2026-12-25, 1080 s on 8 cores,
+ending `SIGNOFF OPEN`. All blocks are simulated from their schematics (no layout yet). "tt" columns
+give the typical corner (1.8 V, 27 C); rows with mismatch give the worst of their seeds (inl, dnl:
+16) or the mean -/+ 3 sigma (offset: 50). "Worst corner" is over tt, ss_cold, ss_hot, ff_cold and
+ff_hot (1.7 to 1.9 V, -40 to 85 C, resistor and capacitor corners with the process).
+
+**Locked rows of the specification**
+
+| row | limit | tt, fast | tt, slow | worst corner | state |
+|---|---|---|---|---|---|
+| settle_fast | <= 250 ns | 114.4 ns | - | 129.5 ns, ss_hot | met on the schematic at every corner; the specification takes it extracted (pending: opamp_layout) |
+| settle_slow | <= 1500 ns | - | 299.4 ns | 338.5 ns, ss_hot | met on the schematic at every corner; as settle_fast |
+| pm_fast | >= 55 deg | 69.7 deg | - | 66.3 deg, ff_hot | met at every corner |
+| pm_slow | >= 55 deg | - | 68.9 deg | 65.6 deg, ff_hot | met at every corner |
+| inl | <= 1 LSB | 0.203 LSB | 0.207 LSB | 0.242 LSB, ff_cold slow | met at every corner, mode and seed |
+| dnl | <= 0.5 LSB | 0.179 LSB | 0.178 LSB | 0.181 LSB, ff_hot fast | met at every corner, mode and seed |
+| offset | -12 to 12 mV (3 sigma) | -5.24 to 6.45 mV | -5.46 to 6.64 mV | -5.68 to 6.91 mV, ff_hot / ss_cold slow | met at every corner and mode |
+| idd_fast | <= 800 uA (tt) | 427.8 uA | - | (tt only) | met |
+| idd_slow | <= 250 uA (tt) | - | 150.7 uA | (tt only) | met |
+| model_fast | <= 15 % | no figure | - | - | pending: the model is not built yet |
+| model_slow | <= 15 % | - | no figure | - | pending: the model is not built yet |
+| sfdr (stretch) | >= 48 dB | no figure | - | - | not measured: it comes from the model (not built yet) |
+| pm_fast_50p (stretch) | >= 50 deg | 46.3 deg | - | 42.2 deg, ff_hot | missed (49.96 deg at ss_cold, below 50 at every corner); stretch rows gate nothing, and the review of the plan expected this (R9) |
+| pm_slow_50p (stretch) | >= 50 deg | - | 44.6 deg | 40.9 deg, ff_hot | missed at every corner; as pm_fast_50p |
+
+**The project's own rows** (signoff/wendac.toml)
+
+| row | limit | tt, fast | tt, slow | worst corner | state |
+|---|---|---|---|---|---|
+| settle_step (finding R4) | >= 590 mV | 597.0 mV | 596.6 mV | 596.5 mV, ff_hot slow | met |
+| mode_fast, mode_slow (finding R4) | MQ >= 1.6 V / <= 0.2 V | 1.8 V | 0.0 V | (tt only) | met; the planted fault (MQ held low) fails mode_fast: caught |
+| vgz_headroom (finding R2) | >= 300 mV | 676 mV | 781 mV | 442 mV, ss_cold fast | met |
+| dac_fast, dac_slow | <= 0.5 LSB (tt) | 1.2e-5 LSB | 6.8e-7 LSB | (tt only: corners come next) | met |
+| modechange_recover | <= 1500 ns (tt) | 63 and 138 ns (the two changes) | | (tt only) | met; glitch 21 and 32 mV |
+
+Other figures the benches print (CI-1): loop gain 54.2 dB at the least (ff_hot slow, 0.2 V) to
+61.8 dB; unity-gain frequency 11.8 MHz fast and 4.4 MHz slow at tt (9.6 MHz fast at ss_hot);
+Rz x gm5 0.82 to 2.49 over levels, modes and corners; MSB switch on-resistance 8.7 to 40.3 Ohm
+(ron_h) and 9.9 to 31.7 Ohm (ron_l); slew 9.9 V/us rising, 10.6 V/us falling (tt, fast).
 
 ## Files
 

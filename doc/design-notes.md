@@ -104,10 +104,12 @@ with `signoff sim` on the block files as they then were.
     the INL bench finds the transfer with a transient, the code counting up one step every 2 us,
     VOUT read at the end of each hold, where each time step starts from the last. Against the
     exact DC solve: the same INL and DNL to 2e-4 LSB (tt, both modes, and ff_cold slow mode, 2
-    samples each); VOUT moves by at most 5 uV over the last quarter of a hold (hold_drift_uv).
-    Time: 25 to 30 s a run at tt, 80 s at ff_cold. The second pass with 0 Ohm references
-    (inl_ref_lsb, dnl_ref_lsb) doubled that and is left out; finding R1 is tested by the rows at
-    the rated 30 Ohm.
+    samples each). VOUT moves by at most 24 uV (0.01 LSB, ff_cold, fast mode) over the last
+    quarter of a hold, and by at most 5 uV at tt (hold_drift_uv, CI-1). Time in CI-1, 8 runs at
+    a time: 29 to 36 s a run on average at tt, ss_cold, ss_hot and ff_hot, 84 to 91 s at ff_cold;
+    the whole CI 1080 s. CI-1 ran without the second pass with 0 Ohm references; finding R1 asks
+    for inl_ref_lsb at every corner and seed, so the pass is back, at about twice the bench's time
+    (CI-2).
 
 ### Benches
 
