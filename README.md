@@ -47,9 +47,11 @@ Set-up: a chip machine (ngspice 45, Yosys, `signoff`, the kit in `$PDK_ROOT`); n
 
 ## Results
 
-Every figure below is from **CI-1**: the whole sign-off (`make test`, that is `signoff run
-signoff/wendac.toml`) on a clean clone of commit c303c7f, 2026-12-25, 1080 s on 8 cores,
-ending `SIGNOFF OPEN`. All blocks are simulated from their schematics (no layout yet). "tt" columns
+Every figure below is from **CI-2**: the whole sign-off (`make test`, that is `signoff run
+signoff/wendac.toml`) through `.ci/run` on a clean clone of commit bfed73c with an empty HOME,
+2026-12-25, 1799 s on 8 cores, ending `SIGNOFF OPEN`; the planted fault was caught. CI-1 (commit c303c7f, 1080 s, the same
+benches without the INL bench's 0 Ohm pass) gave every row the same figure to the last digit. All
+blocks are simulated from their schematics (no layout yet). "tt" columns
 give the typical corner (1.8 V, 27 C); rows with mismatch give the worst of their seeds (inl, dnl:
 16) or the mean -/+ 3 sigma (offset: 50). "Worst corner" is over tt, ss_cold, ss_hot, ff_cold and
 ff_hot (1.7 to 1.9 V, -40 to 85 C, resistor and capacitor corners with the process).
@@ -83,10 +85,12 @@ ff_hot (1.7 to 1.9 V, -40 to 85 C, resistor and capacitor corners with the proce
 | dac_fast, dac_slow | <= 0.5 LSB (tt) | 1.2e-5 LSB | 6.8e-7 LSB | (tt only: corners come next) | met |
 | modechange_recover | <= 1500 ns (tt) | 63 and 138 ns (the two changes) | | (tt only) | met; glitch 21 and 32 mV |
 
-Other figures the benches print (CI-1): loop gain 54.2 dB at the least (ff_hot slow, 0.2 V) to
+Other figures the benches print (CI-2): loop gain 54.2 dB at the least (ff_hot slow, 0.2 V) to
 61.8 dB; unity-gain frequency 11.8 MHz fast and 4.4 MHz slow at tt (9.6 MHz fast at ss_hot);
 Rz x gm5 0.82 to 2.49 over levels, modes and corners; MSB switch on-resistance 8.7 to 40.3 Ohm
-(ron_h) and 9.9 to 31.7 Ohm (ron_l); slew 9.9 V/us rising, 10.6 V/us falling (tt, fast).
+(ron_h) and 9.9 to 31.7 Ohm (ron_l); with 0 Ohm references (finding R1) INL at most 0.142 LSB
+and DNL at most 0.180 LSB (0.105 and 0.178 at tt); VOUT settled to 24 uV or better at the end of
+each INL hold (hold_drift_uv); slew 9.9 V/us rising, 10.6 V/us falling (tt, fast).
 
 ## Files
 

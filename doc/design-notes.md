@@ -108,8 +108,8 @@ with `signoff sim` on the block files as they then were.
     quarter of a hold, and by at most 5 uV at tt (hold_drift_uv, CI-1). Time in CI-1, 8 runs at
     a time: 29 to 36 s a run on average at tt, ss_cold, ss_hot and ff_hot, 84 to 91 s at ff_cold;
     the whole CI 1080 s. CI-1 ran without the second pass with 0 Ohm references; finding R1 asks
-    for inl_ref_lsb at every corner and seed, so the pass is back, at about twice the bench's time
-    (CI-2).
+    for inl_ref_lsb at every corner and seed, so the pass is back, at about twice the bench's time:
+    the whole CI 1799 s (CI-2).
 
 ### Benches
 

@@ -2,13 +2,14 @@
 
 The project's own record of the faults found in the plan: findings R1 to R11 of the design review
 of the plan (wendac design review of the plan), and the cases of the second review of the plan
-(S1 onwards). Each has the bench or row that tests it and its state now. "Run" names the sign-off
-run whose figures are quoted: **CI-1** is the first whole `make test` (`signoff run
-signoff/wendac.toml`) of issue 2, whose figures the README's table lists.
+(S1 onwards). Each has the bench or row that tests it and its state now. "Run" names the sign-off run whose figures are quoted: **CI-1** is the first whole `make test`
+(`signoff run signoff/wendac.toml`, through `.ci/run` on a clean clone) of issue 2, and **CI-2**
+the second, with the INL bench's 0 Ohm pass back; every row's figure is the same in both, and the
+README's table lists them.
 
 | # | finding | tested by | state now |
 |---|---|---|---|
-| R1 | reference source impedance breaks INL and DNL | inl bench: inl_lsb and dnl_lsb with the rated 30 Ohm references, inl_ref_lsb and dnl_ref_lsb with 0 Ohm, at every corner and seed; rows inl, dnl | held: unit R 30 kOhm; INL at most 0.242 LSB and DNL at most 0.181 LSB over every corner, mode and seed with the 30 Ohm references (CI-1) |
+| R1 | reference source impedance breaks INL and DNL | inl bench: inl_lsb and dnl_lsb with the rated 30 Ohm references, inl_ref_lsb and dnl_ref_lsb with 0 Ohm, at every corner and seed; rows inl, dnl | held: unit R 30 kOhm; INL at most 0.242 LSB and DNL at most 0.181 LSB over every corner, mode and seed with the 30 Ohm references (CI-1); with 0 Ohm, 0.142 and 0.180 LSB (CI-2) |
 | R2 | the nulling MOS cannot be turned on at ss_cold | stab bench prints vgz_headroom_mv and rz_gm5 at every corner and mode; project row vgz_headroom (at least 300 mV) | held: stacked lvt replica (wendac_rzbias); headroom at least 442 mV (ss_cold, fast), Rz x gm5 0.82 to 2.49 (CI-1) |
 | R3 | the input pair leaves saturation at 0.2 V at fast-hot | rows inl, dnl and offset at ff_hot (in CI from now on); stab prints gain_db, the least over 0.2, 0.5 and 0.8 V | held at ff_hot: INL at most 0.228 LSB, DNL at most 0.181 LSB (16 seeds, both modes), offset -5.68 to 6.29 mV (3 sigma, slow), least loop gain 54.2 dB at 0.2 V in slow mode (CI-1); see below |
 | R4 | a macro stuck in reset or in the wrong mode passes the benches | every bench prints its state; project rows settle_step (step_mv at least 590 mV), mode_fast and mode_slow (supply.v_mq); planted fault tests/faults/mq_stuck_low.patch must fail mode_fast | held: the planted fault is caught: mode_fast fails with MQ held low (CI-1, faults check, 1 of 1); settle_step at least 596.5 mV at every corner |
