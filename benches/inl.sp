@@ -14,7 +14,8 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * scratch runs, session 2).
 * Endpoint line through codes 0 and 255, LSB = (V255 - V0)/255, INL and DNL as the largest
 * magnitudes. A second run with 0 Ohm references gives inl_ref_lsb and dnl_ref_lsb (what is left
-* without the 30 Ohm sources; finding R1 asks for them at every corner and seed). gain_err_lsb and offset_err_lsb are against the ideal line 0.2 V + code x 0.6 V / 256.
+* without the 30 Ohm sources; finding R1 asks for them at every corner and seed). gain_err_lsb
+* and offset_err_lsb are against the ideal line 0.2 V + code x 0.6 V / 256.
 * ron_h_ohm and ron_l_ohm: the MSB switches' on-resistance on each side, 1/gds at code 0xFF (the end
 * of the run) and 0x00 (the operating point before it). State: prints v_mq and span_mv (V255 - V0).
 * Time steps are at most 100 ns: VOUT is read by linear interpolation between them, and with
@@ -49,7 +50,6 @@ cl out 0 10p
 let lsbi = 0.6/256
 let ron_l_ohm = 0
 let ron_h_ohm = 0
-
 let tend = 256 * th
 * code 0x00 at the operating point: the VREFL side's MSB switch
 op
@@ -92,6 +92,14 @@ let inlr = (vr - vr[0]) / lsbr - idx
 let dnlr = (vr[1,255] - vr[0,254]) / lsbr - 1
 let inl_ref_lsb = vecmax(abs(inlr))
 let dnl_ref_lsb = vecmax(abs(dnlr))
+* both runs must reach the last hold, or the readings above would lie past the data: a run that
+* stopped early prints no figure, and the rows fail
+let t30 = {$p30}.time[length({$p30}.time) - 1]
+let t0 = {$p0}.time[length({$p0}.time) - 1]
+let ran = (t30 ge tend - 1e-9) & (t0 ge tend - 1e-9)
+if ran = 0
+  echo "inl: a transient stopped before the last code (30 Ohm run at $&t30 s, 0 Ohm run at $&t0 s, end $&tend s); no figures"
+else
 echo "inl_lsb = $&inl_lsb"
 echo "dnl_lsb = $&dnl_lsb"
 echo "gain_err_lsb = $&gain_err_lsb"
@@ -103,5 +111,6 @@ echo "hold_drift_uv = $&hold_drift_uv"
 echo "ron_h_ohm = $&ron_h_ohm"
 echo "ron_l_ohm = $&ron_l_ohm"
 echo "v_mq = $&vq"
+end
 .endc
 .end
