@@ -50,7 +50,8 @@ Set-up: a chip machine (ngspice 45, Yosys, `signoff`, the kit in `$PDK_ROOT`); n
 Every figure below is from **CI-2**: the whole sign-off (`make test`, that is `signoff run
 signoff/wendac.toml`) through `.ci/run` on a clean clone of commit bfed73c with an empty HOME,
 2026-12-25, 1799 s on 8 cores, ending `SIGNOFF OPEN`; the planted fault was caught. CI-1 (commit c303c7f, 1080 s, the same
-benches without the INL bench's 0 Ohm pass) gave every row the same figure to the last digit. All
+benches without the INL bench's 0 Ohm pass) gave every row the same figure to the last digit, and so did CI-3 (commit 02afa0d, 2317 s: the INL bench
+then prints no figure if a transient stops before the last code). All
 blocks are simulated from their schematics (no layout yet). "tt" columns
 give the typical corner (1.8 V, 27 C); rows with mismatch give the worst of their seeds (inl, dnl:
 16) or the mean -/+ 3 sigma (offset: 50). "Worst corner" is over tt, ss_cold, ss_hot, ff_cold and

@@ -4,7 +4,8 @@ The project's own record of the faults found in the plan: findings R1 to R11 of 
 of the plan (wendac design review of the plan), and the cases of the second review of the plan
 (S1 onwards). Each has the bench or row that tests it and its state now. "Run" names the sign-off run whose figures are quoted: **CI-1** is the first whole `make test`
 (`signoff run signoff/wendac.toml`, through `.ci/run` on a clean clone) of issue 2, and **CI-2**
-the second, with the INL bench's 0 Ohm pass back; every row's figure is the same in both, and the
+the second, with the INL bench's 0 Ohm pass back; CI-3 adds the INL bench's check that its
+transients reached the last code. Every row's figure is the same in all three, and the
 README's table lists them.
 
 | # | finding | tested by | state now |
