@@ -15,7 +15,8 @@ vrst rst_i 0 pwl(0 0 100n 0 100.1n {vdd})
 vmode mode_i 0 {mode*vdd}
 vptp ptp 0 {tp}
 .save v(vout) v(xdut.mq) v(ptp)
-.tran 1n {tend} 0 {tp/50}
+* time steps of at most tp/25 (10 ns fast, 60 ns slow): VOUT is read where it has settled
+.tran 1n {tend} 0 {tp/25}
 .control
 run
 let tp = v(ptp)[0]

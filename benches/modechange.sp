@@ -25,7 +25,8 @@ vd1 d1_i 0 0
 vd0 d0_i 0 0
 vptw ptw 0 {tw}
 .save v(vout) v(clk) v(ptw) v(vdd) v(xdut.mq)
-.tran 0.1n {tend} 0 1n
+* time steps of at most 4 ns: recover_ns to a step against its 1.5 us bound
+.tran 0.1n {tend} 0 4n
 .control
 run
 let tw = v(ptw)[0]

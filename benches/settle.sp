@@ -3,10 +3,13 @@ wendac settle: full-scale settling and slew of the whole macro (Specification, "
 * second edge and 0xFF -> 0x00 on the third. D changes at CLK falling edges. Each window is tw,
 * four times the limit (1 us fast, 6 us slow); a final value is the mean of VOUT over the last 5%
 * of its window. Settling runs from the CLK edge at the pin until VOUT last leaves +/-1.2 mV.
-* Prints the state it ran in: step_mv (the full-scale step seen, the smaller of the two) and v_mq.
+* Prints the state it ran in: step_mv (the full-scale step seen, the smaller of the two) and v_mq
+* (MQ as the buffer receives it, over the last 5% of the rising step's window).
 .param mode=1
 .param tw={mode > 0.5 ? 1u : 6u}
-.param tmax={mode > 0.5 ? 0.25n : 1n}
+* Time steps of at most 1 ns (fast) and 4 ns (slow) resolve the last exit from the band to a step,
+* 0.4% of each limit (0.25 and 1 ns in the first cut, which took 90 to 140 s a run)
+.param tmax={mode > 0.5 ? 1n : 4n}
 .param t1=200n
 .param t2={t1+tw}
 .param t3={t1+2*tw}
@@ -72,5 +75,6 @@ echo "settle_ns = $&settle_ns"
 echo "slew_rise_vus = $&slew_rise_vus"
 echo "slew_fall_vus = $&slew_fall_vus"
 echo "step_mv = $&step_mv"
+echo "v_mq = $&v_mq"
 .endc
 .end

@@ -3,10 +3,11 @@
 * inverting input INN as a port so that a bench can break the loop; the top ties INN to OUT.
 * Included by the benches and by spice/wendac.spice, never listed as a cell.
 .subckt wendac_buf VDD VSS IBIAS MQ INP INN OUT
-* IBIAS mirror scaled by MQ: PB for the tail and M6, IREP for the replica
-xbias VDD VSS IBIAS MQ PB IREP wendac_bias
+* IBIAS mirror scaled by MQ: PB for the tail and M6; its IREP output feeds the replica's diode
+* node, which is VGZ
+xbias VDD VSS IBIAS MQ PB VGZ wendac_bias
 * stacked replica of M5 and Mz: VGZ, so that Rz tracks 1/gm5 in both modes
-xrz VDD VSS IREP VGZ wendac_rzbias
+xrz VSS VGZ wendac_rzbias
 * two-stage Miller op-amp: lvt pair M1/M2, lvt mirror M3/M4, lvt M5, pfet M6
 xoa VDD VSS INP INN OUT N1 PB wendac_opamp
 * Mz (triode, gate VGZ) in series with Cc from N1 to OUT, bottom plate on OUT

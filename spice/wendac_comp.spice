@@ -8,7 +8,8 @@
 * conductance is about k*n*gm(Mzr), so Rz*gm5 ~ (I5/IREP)/(n*k): k = 17 sets m near 2.0 fast and
 * 1.3 slow at mid-range. m moves 0.8 to 2.5 over modes, 0.2 to 0.8 V and corners: M5 carries
 * I6 less the load current, the replica I6/30, so m falls with VOUT. m= is fine here.
-xmz  N1  VGZ X   VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.6 m=17
+* Junction areas of one unfolded stripe a finger (0.29 um of diffusion): about 0.1 pF on N1 and on X
+xmz  N1  VGZ X   VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.6 m=17 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * Cc = 3.0 pF (budget, one capacitor for both modes): 38.6 x 38.6 um at 2 fF/um^2 plus edge;
 * bottom plate (c1, second port) on the low-impedance OUT, top plate on X
 xcc  X   OUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6

@@ -30,6 +30,10 @@
 * logic (a cross-fed pair of NORs, the first cut, made most of the INL sweep's operating points
 * fall back to gmin stepping in the kit's hsa mode).
 .subckt wendac_ladder_bbm VDD VSS B GH GHB GL
+* nfet widths: every nfet here is 0.42 or 0.5 um a finger (two fingers where 0.84 or 1 um is
+* meant). The kit's nfet_01v8 bins at W = 0.84 and 1 um converge badly at ff, -40 C: a ladder
+* transient there took 11 Newton iterations a time point against 4.6 with these fingers, the same
+* drive (design notes, item 22).
 * input inverter: bb = not B (minimum, loads the buf_2 lightly)
 xi0n bb B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xi0p bb B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -42,15 +46,15 @@ xd2p d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1
 xd3n BD d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
 xd3p BD d2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1
 * nh = NAND(B, BD): low only when B and its delayed copy are both high (series nfets 2x)
-xn1a nh B x1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-xn1b x1 BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xn1a nh B x1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
+xn1b x1 BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
 xp1a nh B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xp1b nh BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * VREFH gate: GH = not nh drives the MSB nfet (100/0.15, about 0.18 pF), GHB = not GH the MSB
 * pfet (40/0.35, about 0.13 pF): edges near 1 ns at the MSB; the same cell serves every bit
-xi1n GH nh VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xi1n GH nh VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
 xi1p GH nh VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xi2n GHB GH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xi2n GHB GH VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
 xi2p GHB GH VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * al = NOR(B, BD): high only when B and its delayed copy are both low (series pfets 4x)
 xn2a al B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -60,7 +64,7 @@ xp2b al BD p2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 * VREFL gate: two inverters, the last drives the MSB nfet (34/0.15, about 0.06 pF)
 xi3n alb al VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xi3p alb al VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xi4n GL alb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xi4n GL alb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2
 xi4p GL alb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 .ends wendac_ladder_bbm
 

@@ -4,16 +4,16 @@
 * drive; IREP and I5 both scale with the mode, so Rz = m/gm5 holds in both modes.
 * All nfet_01v8_lvt: VGZ is 1.12/1.02 V (fast/slow) at tt; VDD - VGZ is 0.44 V at ss_cold, fast
 * (budget >= 0.3 V, R2).
-.subckt wendac_rzbias VDD VSS IREP VGZ
-* VGZ is the diode node itself: a metal-1 strap (kit metal resistor, about 0.25 Ohm; no DC current,
-* VGZ only drives Mz's gate) joins the two ports
-rm1  IREP VGZ sky130_fd_pr__res_generic_m1 w=0.5 l=1
+* One port carries both: IREP (from wendac_bias) flows into VGZ, which is the diode node itself.
+* No device sits on VDD.
+* Junction areas of one unfolded stripe (0.29 um of diffusion), as in the devices they copy.
+.subckt wendac_rzbias VSS VGZ
 * Mzr: one finger of Mz, which is M5's finger (w=14 l=0.6): at IREP it runs near M5's current
 * density, so Mz's channel conductance tracks gm5 in weak and moderate inversion alike.
 * Source on M5R (~ V(N1)), so its body effect matches Mz's.
-xmzr IREP IREP M5R VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.6
+xmzr VGZ  VGZ  M5R VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * M5r: M5/26 (w=16.15 against M5's 30 x 14, same L): M5 carries I6 less the load's 25 uA at
 * mid-range, 28 (fast) and 24 (slow) times IREP, so 26 keeps V(M5R) within about 5 mV of V(N1)
 * in both modes
-xm5r M5R  M5R  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.15 l=0.6
+xm5r M5R  M5R  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.15 l=0.6 ad=4.68 as=4.68 pd=32.88 ps=32.88
 .ends wendac_rzbias

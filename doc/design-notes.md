@@ -123,3 +123,74 @@ with `signoff sim` on the block files as they then were.
     redirections (use `gt`, `lt`); a vector first made after an analysis lives in that analysis's
     plot and is gone after the next one (make it before the first analysis); there is no `max()`
     of two scalars.
+
+## Corners closed and the op-amp core drawn (issue 6)
+
+"Scratch" runs here are `signoff sim` runs of the project's benches at one corner, on a copy where
+a change was tried; "schematic" runs use `--schematic`, the others simulate the drawn core's
+extracted netlist.
+
+21. **The plan's gain budget cannot be closed by device sizes** (finding R8, review of the first
+    cut F5). What sets the gain at VOUT = 0.2 V (operating points of the stab bench, ff_hot): M5's
+    output conductance at Vds = 0.2 V, 3.5 (fast) and 1.1 (slow) times the load's 50 uS, which
+    makes most of the fast mode's spread (4.4 dB from the second stage alone), and the pair's M2,
+    whose output conductance at Vsd = 0.28 V is 2.6 to 3.2 times the mirror's, which holds the slow
+    mode's least gain down. Baseline (scratch, schematic, before the junction areas of item 23):
+    least gain 54.16 dB (ff_hot, slow), spread 8.16 dB (ff_hot, fast), phase margin 65.64 deg at
+    ff_hot. Three recorded attempts, each measured with the stab bench at ff_hot, ss_hot and tt and
+    the settle bench at ss_hot:
+    - A1, pair 100/1 to 150/1.5 and M5 30 to 60 fingers (M5r kept M5/26): least gain 57.59 dB,
+      spread 5.64 dB, but phase margin 61.77 / 60.92 deg at ff_hot (fast / slow), settling
+      154.0 / 365.5 ns at ss_hot.
+    - A2, pair 150/1.5 alone: least gain 56.98 dB but spread 7.40 dB, phase margin 63.05 deg.
+    - A3, pair 120/1.2 and M5 60 fingers, the least change that closes the gain: least gain
+      56.20 dB, spread 5.97 dB, phase margin 63.51 deg at ff_hot.
+    Each costs 2.2 to 4.7 deg of phase margin at ff_hot (the pair's gate capacitance on the tail and
+    on the ladder-driven input; the larger M5's 1.1 pF on N1), against a plan target of 65 deg that
+    the baseline meets by 0.6 deg; a larger Rz does not win it back with N1's capacitance near Cc.
+    A longer pair at a lower W/L gave the best spread (5.5 dB at 100/1.5) but VSG + Vds,sat(tail)
+    of 0.912 V at ss_cold, over the 0.9 V headroom budget. Not fixed: the budget stays on the
+    pending list; closing it needs more second-stage current (52 / 19 uA of room in the supply
+    budget at tt) or a change of the plan's budget. The locked rows it feeds (inl, dnl) are met.
+22. **The ladder's drivers made every ff_cold transient three times slower.** The INL bench took
+    123 s at ff_cold against 39 s at tt (scratch, one sample, fast mode), with 12 Newton iterations
+    a time point against 4.6. The ladder alone showed it (64 codes: 44,812 iterations, 764 rejected
+    time points), the buffer alone not (1.4 s). Cause: the kit's nfet_01v8 bins at W = 0.84 um and
+    1 um, used in the break-before-make cell, converge badly at ff, -40 C (the same bins that fail
+    Newton from a cold start, item 20). Neither itl4, gmin, chgtol, xmu, reltol nor gear changed
+    it. Fix: those nfets are drawn as two fingers of 0.42 um and 0.5 um, the same total width and
+    drive: the ladder alone 10 s instead of 28 s, the whole INL run at ff_cold about as fast as at
+    tt, with the same figures (INL 0.2390 against 0.2389 LSB).
+23. **Junction areas** (review of the first cut, F1): the op-amp, the compensation and the replica
+    now give ad, as, pd and ps on every device, each finger as one unfolded stripe (an upper bound;
+    the drawn core has its own). At tt on the schematics they moved the fast mode's phase margin
+    from 69.7 to 69.0 deg and the slow mode's from 68.9 to 68.1 deg, the unity-gain frequency from
+    11.8 to 11.7 MHz and from 4.4 to 4.37 MHz, and settling from 114.4 to 115.8 ns and from 299.4
+    to 304.2 ns (CI-2 against a schematic run of the stab and settle benches). The extracted core
+    takes another 1 deg (68.0 and 67.1 deg at tt) with 552 fF of wiring capacitance, 81 fF of it
+    on N1.
+24. **Via spacing on the drawn core's PB gate track** (kit KLayout deck, 12 times via.2, 0.17 um):
+    the two rows of bias units face each other and end their gate stubs on one metal-2 track; each
+    stub had its own via, and vias of the upper and lower rows fell closer than 0.17 um. Fix: a
+    metal-1 bar under the track joins both rows' stubs, and only the lower row's stubs carry vias.
+    Magic's DRC, LVS and extraction were clean at the first run.
+25. **The planted fault of finding R3 is not a fault of this design.** The plan's failing case, a
+    regular-Vt mirror, lifts VGS(M3) and was to push the pair out of saturation at 0.2 V, ff_hot.
+    Planted (schematic and layout alike), it moves the pair's headroom at ff_hot from 268 to
+    150 mV in fast mode (rule: at least 50 mV) and the least loop gain from 56.47 to 56.34 dB
+    (scratch, extracted). Cause: the pair's body sits on VDD (item 2), so at 0.2 V its |Vtp|
+    carries about 0.8 V of reverse body bias, and the pair keeps its headroom even over a regular
+    mirror. The draft's regular-Vt M5 as well gives 135 mV of headroom, but the loop gain at 0.2 V
+    falls to 49.3 dB and the fast mode's phase margin at tt to 49.5 deg (the replica, still lvt,
+    no longer tracks 1/gm5). The fault stays planted as the plan wrote it; the faults check lists
+    it as not caught (signoff/pending); no row was eased or added to catch it.
+26. **The INL bench's cost** (review of the first cut, F2). A transient of all 256 codes spends
+    about 30 time points on each code change (the break-before-make cells' chain of edges, then
+    the time step's growth) and 10 to 20 in each hold; matrix loads of about 300 devices take 70%
+    of the time, three quarters of them in the drivers. Tried and rejected (scratch, tt, one
+    sample, against the exact DC solve): trtol = 20 (DNL moved by 0.034 LSB), time steps up to
+    250 or 500 ns (hold drift 130 to 220 uV), gear integration (more time points), device bypass
+    (less accurate, no faster), KLU (the same), a DC sweep (in the kit's hsa mode every point is
+    a cold start: 320 Newton iterations a point). Kept: one transient a sample (the 0 Ohm pass
+    runs once a corner on nominal devices, rows inl_ref and dnl_ref), holds of 1 us fast and
+    1.5 us slow, and the drivers of item 22.

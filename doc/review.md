@@ -31,7 +31,7 @@ source, met the plan's headroom budget and still lost 17 dB of loop gain at 0.2 
 item 2): the budget VGS3 <= 0.2 V + |Vtp| - 50 mV is necessary, not enough.
 
 **S1** (second review of the plan, case 1). The case held for the plan: its stab bench held INP at
-AC ground. Measured on the first cut at tt with the op-amp's scratch loop-gain bench (session 1, not kept) (the same
+AC ground. Measured on the first cut at tt with a scratch loop-gain bench of the op-amp, not kept (the same
 double injection, INP from an ideal source against INP behind a 30 kOhm res_high_po): the 30 kOhm
 costs about 4 deg in fast mode and 1 deg in slow mode, not the 9 deg estimated. The project's stab
 bench now uses the real ladder, so its figure includes the ladder's own distributed capacitance
