@@ -15,8 +15,10 @@ vrst rst_i 0 pwl(0 0 100n 0 100.1n {vdd})
 vmode mode_i 0 {mode*vdd}
 vptp ptp 0 {tp}
 .save v(vout) v(xdut.mq) v(ptp)
-* time steps of at most tp/25 (10 ns fast, 60 ns slow): VOUT is read where it has settled
-.tran 1n {tend} 0 {tp/25}
+* time steps of at most 25 ns (fast) and 100 ns (slow), where VOUT is read settled; longer steps
+* let the trapezoidal rule ring by 0.1 mV (the INL bench's scratch runs)
+.param tmax={mode > 0.5 ? 25n : 100n}
+.tran 1n {tend} 0 {tmax}
 .control
 run
 let tp = v(ptp)[0]

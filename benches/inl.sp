@@ -7,12 +7,12 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * of a DC sweep from a cold start; at ff_cold a kit nfet of W >= 0.84 um fully on (as then in the
 * ladder's drivers) fails Newton from a cold start, so every code fell back to gmin stepping (up
 * to 400 s a run; design notes, items 18 to 20). A transient starts each step from the last.
-* th, the hold of each code, is set by the mode: 1.5 us in slow mode, about 20 time constants of its
+* th, the hold of each code, is set by the mode: 1.2 us in slow mode, about 17 time constants of its
 * small-signal settling, and 1 us in fast mode. hold_drift_uv prints the largest change of VOUT over
 * the last quarter of any hold, to show that it settled. Against the exact DC solve the figures
 * agreed to 2e-4 LSB with 2 us holds in both modes (tt and ff_cold, 2 samples each, scratch runs);
-* the shorter holds moved INL and DNL by at most 0.0013 LSB (fast, 1 us) and 4e-5 LSB (slow,
-* 1.5 us) against 2 us holds (tt, sample 1, scratch runs), and take a fifth and a tenth of the time
+* the shorter holds moved INL and DNL by at most 0.0013 LSB (fast, 1 us) and 2e-4 LSB (slow,
+* 1.2 us) against 2 us holds (tt, sample 1, scratch runs), and take a fifth and a sixth of the time
 * points out of the runs.
 * Endpoint line through codes 0 and 255, LSB = (V255 - V0)/255, INL and DNL as the largest
 * magnitudes. gain_err_lsb and offset_err_lsb are against the ideal line 0.2 V + code x 0.6 V / 256.
@@ -24,7 +24,7 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * Time steps are at most 100 ns: VOUT is read by linear interpolation between them, and with
 * 250 ns steps the figures moved by 0.01 LSB or more (scratch runs, tt and ff_cold).
 .param mode=1
-.param th={mode > 0.5 ? 1u : 1.5u}
+.param th={mode > 0.5 ? 1u : 1.2u}
 .param rref=30
 .csparam rref={rref}
 .csparam th={th}
