@@ -9,7 +9,9 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * to 400 s a run; design notes, items 18 to 20). A transient starts each step from the last.
 * th, the hold of each code, is set by the mode: 1.2 us in slow mode, about 17 time constants of its
 * small-signal settling, and 1 us in fast mode. hold_drift_uv prints the largest change of VOUT over
-* the last quarter of any hold, to show that it settled. Against the exact DC solve the figures
+* the last quarter of any hold, to show that it settled; in fast mode at the ff corners it reads up
+* to 150 uV of the trapezoidal rule's ringing, which moves INL and DNL by about 0.002 LSB (design
+* notes, item 27). Against the exact DC solve the figures
 * agreed to 2e-4 LSB with 2 us holds in both modes (tt and ff_cold, 2 samples each, scratch runs);
 * the shorter holds moved INL and DNL by at most 0.0013 LSB (fast, 1 us) and 2e-4 LSB (slow,
 * 1.2 us) against 2 us holds (tt, sample 1, scratch runs), and take a fifth and a sixth of the time

@@ -6,9 +6,10 @@ references turns it into a voltage, and a two-stage Miller op-amp in unity gain 
 10 pF || 20 kOhm. MODE selects a fast mode (full-scale settling to +/-1.2 mV in 250 ns) or a slow,
 low-current mode (1.5 us). The op-amp's Miller nulling resistor is a triode MOS whose gate comes
 from a stacked replica of the output device, so Rz tracks 1/gm5 in both modes. Full scale is 0.6 V
-and 1 LSB 2.34 mV. This is the first cut: every block in transistors of the kit, working at the
-typical corner, with every transistor row of the specification measured; corners, mismatch and
-layout are closed in the next steps.
+and 1 LSB 2.34 mV. Every block is in transistors of the kit; the op-amp core is drawn
+(`layout/wendac_opamp.py`), passes DRC and LVS, and every row simulates its extracted netlist;
+every locked transistor row is met at all five corners, with mismatch. The behavioural model, the
+register's own bench and flow, and the datasheet come next (signoff/pending).
 
 ```
  D7..D0 CLK RST_N MODE
@@ -28,70 +29,103 @@ layout are closed in the next steps.
 ## Sign-off
 
 The project needs the sign-off tool `signoff` (on the chip machines, `/usr/local/bin/signoff`),
-besides ngspice, Yosys and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/wendac.toml`
-judges every row of the locked specification (`signoff/wendac.limits.toml`, an equal copy of the
-lock) and the project's own rows, benches and planted faults in `signoff/wendac.toml`. **Only its
-last line `SIGNOFF PASS` signs the IP off.** Today it ends `SIGNOFF OPEN`: what is not met or not
-built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+besides ngspice, Magic, netgen, KLayout's Python module, Yosys and the sky130A kit under
+`$PDK_ROOT`. Two configurations: `signoff/wendac_opamp.toml` checks the drawn op-amp core alone
+(Magic's DRC and the kit's KLayout deck, netgen LVS, capacitance extraction, and its open-loop gain
+row), and `signoff/wendac.toml` judges every row of the locked specification
+(`signoff/wendac.limits.toml`, an equal copy of the lock) and the project's own rows, benches and
+planted faults, on the core's extracted netlist. **Only the last line `SIGNOFF PASS` signs the IP
+off.** Today the core's configuration ends `SIGNOFF PASS` and the macro's `SIGNOFF OPEN`: what is
+not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Use
 
-Set-up: a chip machine (ngspice 45, Yosys, `signoff`, the kit in `$PDK_ROOT`); nothing to build.
+Set-up: a chip machine (ngspice 45, Magic, netgen, Yosys, `signoff`, the kit in `$PDK_ROOT`,
+`$PYTHON_EXE` with the klayout module); nothing to build.
 
-- The main job, the whole macro on its 100-update code sequence at the typical corner:
-  `make dac` (also `make dac CORNER=ss TEMP=-40 MODE=slow`, `make settle MODE=slow`, `make stab`,
-  `make inl SEEDS=16`; `make ctrl` regenerates the register's netlist from its RTL).
-- The tests, the whole sign-off and then the open items: `make test` (what `.ci/run` calls).
+- The main job, the whole macro on its 100-update code sequence: `make dac` (the typical corner),
+  `make dac CORNER=ss TEMP=-40 MODE=fast`; also `make settle MODE=slow`, `make stab`,
+  `make inl SEEDS=16`, `make rzprobe` (Rz x gm5 from device probes, schematics only) and
+  `make ctrl` (the register's netlist from its RTL).
+- The op-amp core: `make layout` draws it into `build/layout/`, `make lvs` runs DRC and LVS,
+  `make pex` writes its extracted netlist to `build/extracted/`; `scripts/layout_png.py` draws
+  `doc/wendac_opamp_layout.png` from the GDS.
+- The tests: `make test` (what `.ci/run` calls) draws the core, runs both configurations and
+  prints the open items.
 
-`make layout`, `lvs`, `pex` and `model-check` are not built yet and say so.
+`make model-check` is not built yet and says so.
 
 ## Results
 
-Every figure below is from **CI-2**: the whole sign-off (`make test`, that is `signoff run
-signoff/wendac.toml`) through `.ci/run` on a clean clone of commit bfed73c with an empty HOME,
-2026-12-25, 1799 s on 8 cores, ending `SIGNOFF OPEN`; the planted fault was caught. CI-1 (commit c303c7f, 1080 s, the same
-benches without the INL bench's 0 Ohm pass) gave every row the same figure to the last digit, and so did CI-3 (commit 02afa0d, 2317 s: the INL bench
-then prints no figure if a transient stops before the last code). All
-blocks are simulated from their schematics (no layout yet). "tt" columns
-give the typical corner (1.8 V, 27 C); rows with mismatch give the worst of their seeds (inl, dnl:
-16) or the mean -/+ 3 sigma (offset: 50). "Worst corner" is over tt, ss_cold, ss_hot, ff_cold and
-ff_hot (1.7 to 1.9 V, -40 to 85 C, resistor and capacitor corners with the process).
+Every figure below is from **CI-5**: `.ci/run` (that is `make test`) on a clean clone of commit
+18fcf60 with an empty HOME, 2026-12-25, 1231 s on 8 cores and 9,162 CPU-seconds,
+ending `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the macro; the commits after it change
+only comments, documents and signoff/pending. "Extracted" means the op-amp
+core simulated from its layout's C-extracted netlist (552 fF of wiring), the other blocks from
+their schematics; "schematic, CI-2" is the first cut's worst corner with every block from its
+schematic and no junction areas (commit bfed73c). "tt" columns give the typical corner (1.8 V,
+27 C); rows with mismatch give the worst of their seeds (inl, dnl: 16) or the mean -/+ 3 sigma
+(offset: 50). "Worst corner" is over tt, ss_cold, ss_hot, ff_cold and ff_hot (1.7 to 1.9 V, -40
+to 85 C, resistor and capacitor corners with the process).
 
 **Locked rows of the specification**
 
-| row | limit | tt, fast | tt, slow | worst corner | state |
-|---|---|---|---|---|---|
-| settle_fast | <= 250 ns | 114.4 ns | - | 129.5 ns, ss_hot | met on the schematic at every corner; the specification takes it extracted (pending: opamp_layout) |
-| settle_slow | <= 1500 ns | - | 299.4 ns | 338.5 ns, ss_hot | met on the schematic at every corner; as settle_fast |
-| pm_fast | >= 55 deg | 69.7 deg | - | 66.3 deg, ff_hot | met at every corner |
-| pm_slow | >= 55 deg | - | 68.9 deg | 65.6 deg, ff_hot | met at every corner |
-| inl | <= 1 LSB | 0.203 LSB | 0.207 LSB | 0.242 LSB, ff_cold slow | met at every corner, mode and seed |
-| dnl | <= 0.5 LSB | 0.179 LSB | 0.178 LSB | 0.181 LSB, ff_hot fast | met at every corner, mode and seed |
-| offset | -12 to 12 mV (3 sigma) | -5.24 to 6.45 mV | -5.46 to 6.64 mV | -5.68 to 6.91 mV, ff_hot / ss_cold slow | met at every corner and mode |
-| idd_fast | <= 800 uA (tt) | 427.8 uA | - | (tt only) | met |
-| idd_slow | <= 250 uA (tt) | - | 150.7 uA | (tt only) | met |
-| model_fast | <= 15 % | no figure | - | - | pending: the model is not built yet |
-| model_slow | <= 15 % | - | no figure | - | pending: the model is not built yet |
-| sfdr (stretch) | >= 48 dB | no figure | - | - | not measured: it comes from the model (not built yet) |
-| pm_fast_50p (stretch) | >= 50 deg | 46.3 deg | - | 42.2 deg, ff_hot | missed (49.96 deg at ss_cold, below 50 at every corner); stretch rows gate nothing, and the review of the plan expected this (R9) |
-| pm_slow_50p (stretch) | >= 50 deg | - | 44.6 deg | 40.9 deg, ff_hot | missed at every corner; as pm_fast_50p |
+| row | limit | tt, fast (extracted) | tt, slow (extracted) | worst corner, extracted | worst, schematic, CI-2 | state |
+|---|---|---|---|---|---|---|
+| settle_fast | <= 250 ns | 120.2 ns | - | 141.9 ns, ss_hot | 129.5 ns | met at every corner, extracted |
+| settle_slow | <= 1500 ns | - | 313.3 ns | 358.0 ns, ss_hot | 338.5 ns | met at every corner, extracted |
+| pm_fast | >= 55 deg | 68.0 deg | - | 64.6 deg, ff_hot | 66.3 deg | met at every corner |
+| pm_slow | >= 55 deg | - | 67.1 deg | 63.8 deg, ff_hot | 65.6 deg | met at every corner |
+| inl | <= 1 LSB | 0.210 LSB | 0.212 LSB | 0.252 LSB, ff_cold slow | 0.242 LSB | met at every corner, mode and seed |
+| dnl | <= 0.5 LSB | 0.165 LSB | 0.167 LSB | 0.174 LSB, ss_cold slow | 0.181 LSB | met at every corner, mode and seed |
+| offset | -12 to 12 mV (3 sigma) | -4.71 to 5.41 mV | -4.89 to 5.53 mV | -5.10 to 5.80 mV, ff_hot / ss_cold slow | -5.68 to 6.91 mV | met at every corner and mode |
+| idd_fast | <= 800 uA (tt) | 427.8 uA | - | (tt only) | 427.8 uA | met |
+| idd_slow | <= 250 uA (tt) | - | 150.7 uA | (tt only) | 150.7 uA | met |
+| model_fast | <= 15 % | no figure | - | - | - | pending: the model is not built yet |
+| model_slow | <= 15 % | - | no figure | - | - | pending: the model is not built yet |
+| sfdr (stretch) | >= 48 dB | no figure | - | - | - | not measured: it comes from the model (not built yet) |
+| pm_fast_50p (stretch) | >= 50 deg | 44.7 deg | - | 40.7 deg, ff_hot | 42.2 deg | missed at every corner (48.4 deg at best, ss_cold); stretch rows gate nothing, and the review of the plan expected this (R9) |
+| pm_slow_50p (stretch) | >= 50 deg | - | 43.1 deg | 39.5 deg, ff_hot | 40.9 deg | missed at every corner; as pm_fast_50p |
 
-**The project's own rows** (signoff/wendac.toml)
+**The project's own rows** (signoff/wendac.toml; all extracted)
 
 | row | limit | tt, fast | tt, slow | worst corner | state |
 |---|---|---|---|---|---|
 | settle_step (finding R4) | >= 590 mV | 597.0 mV | 596.6 mV | 596.5 mV, ff_hot slow | met |
-| mode_fast, mode_slow (finding R4) | MQ >= 1.6 V / <= 0.2 V | 1.8 V | 0.0 V | (tt only) | met; the planted fault (MQ held low) fails mode_fast: caught |
-| vgz_headroom (finding R2) | >= 300 mV | 676 mV | 781 mV | 442 mV, ss_cold fast | met |
-| dac_fast, dac_slow | <= 0.5 LSB (tt) | 1.2e-5 LSB | 6.8e-7 LSB | (tt only: corners come next) | met |
-| modechange_recover | <= 1500 ns (tt) | 63 and 138 ns (the two changes) | | (tt only) | met; glitch 21 and 32 mV |
+| mode_fast, mode_slow (finding R4) | MQ >= 1.6 V / <= 0.2 V | 1.8 V | 0.0 V | (tt only, the supply bench) | met; the planted fault (MQ held low) fails mode_fast: caught |
+| settle_, stab_, inl_, offset_mode_fast and _slow (F8) | MQ >= 1.6 V / <= 0.2 V | 1.7 to 1.9 V over the corners | under 0.1 uV | every corner, mode and sample of each bench | met |
+| vgz_headroom (finding R2) | >= 300 mV | 676 mV | 781 mV | 442 mV, ss_cold fast | met; the planted replica without Mzr fails pm_fast (-11.5 deg at ss_cold): caught |
+| pair_headroom (finding R3) | >= 50 mV | 348 mV | 412 mV | 253 mV, ff_hot fast | met; the planted regular-Vt mirror leaves 150 mV: not caught (pending; design notes, item 25) |
+| msb_ron_h (findings R7, R11) | <= 90 Ohm | 19.1 Ohm | | 41.0 Ohm, ss_hot | met; the planted regular-Vt VREFH gate gives 148.9 Ohm at ss_cold: caught |
+| msb_ron_l | <= 90 Ohm | 25.2 Ohm | | 35.2 Ohm, ss_hot | met |
+| inl_ref, dnl_ref (finding R1: 0 Ohm references, nominal) | <= 1 / 0.5 LSB | 0.030 / 0.033 LSB | | 0.068 LSB (ss_cold) / 0.043 LSB (ss_hot) | met |
+| dac_fast, dac_slow | <= 0.5 LSB | 6.3e-4 LSB | 1.3e-5 LSB | 8.2e-3 LSB fast, 3.2e-4 LSB slow | met at every corner |
+| modechange_recover | <= 1500 ns | 139 and 63 ns (the two changes) | | 167 ns, ss_hot | met at every corner |
 
-Other figures the benches print (CI-2): loop gain 54.2 dB at the least (ff_hot slow, 0.2 V) to
-61.8 dB; unity-gain frequency 11.8 MHz fast and 4.4 MHz slow at tt (9.6 MHz fast at ss_hot);
-Rz x gm5 0.82 to 2.49 over levels, modes and corners; MSB switch on-resistance 8.7 to 40.3 Ohm
-(ron_h) and 9.9 to 31.7 Ohm (ron_l); with 0 Ohm references (finding R1) INL at most 0.142 LSB
-and DNL at most 0.180 LSB (0.105 and 0.178 at tt); VOUT settled to 24 uV or better at the end of
-each INL hold (hold_drift_uv); slew 9.9 V/us rising, 10.6 V/us falling (tt, fast).
+The op-amp core alone (`signoff/wendac_opamp.toml`, CI-5): drawn 75.8 x 57.7 um (4370.6 um^2),
+78 transistors as drawn (dummies and fingers merged by LVS into the schematic's 7 devices), DRC
+clean in Magic's full rules and the kit's KLayout deck, LVS matched, 551.5 fF of extracted
+wiring capacitance; open-loop gain with ideal bias and compensation into 10 pF || 20 kOhm at
+0.5 V, fast mode: 64.4 dB at tt, 63.7 dB at the least (ff_hot), against the plan's 56 dB.
+
+![op-amp core layout](doc/wendac_opamp_layout.png)
+
+Other figures the benches print (CI-5, extracted): loop gain 54.16 dB at the least (ff_hot
+slow, 0.2 V), spread up to 8.16 dB (ff_hot fast); unity-gain frequency 11.5 MHz fast and 4.30 MHz
+slow at tt (9.38 MHz fast at ss_hot); slew 9.61 V/us rising and 10.62 V/us falling (tt, fast); the
+mode change's glitch 23 and 34 mV at tt, at most 40 mV over the corners. Over the last quarter of
+an INL hold VOUT moved by at most 24 uV in slow mode and up to 150 uV in fast mode at the ff
+corners (hold_drift_uv); the latter is the trapezoidal rule's ringing at 100 ns steps, not VOUT's
+settling, and moves INL and DNL by about 0.002 LSB (design notes, item 27). The dac rows' worst
+errors (up to 8.2e-3 LSB) are the numerical floor of their 25 and 100 ns time steps (5.2e-5 LSB
+with 10 ns steps in CI-4, the run before on commit b5b0bec).
+
+Not met (signoff/pending, with the reasons): the plan's gain budget (56 dB and 6 dB of spread;
+three recorded attempts, design notes item 21); the planted fault of finding R3 is not caught,
+because that failing case does not break this design (design notes, item 25); and the whole
+`.ci/run` took 9,162 CPU-seconds against the 7,000 that the corner closure set and the plan's
+9,000 (design notes, item 26; pending as ci_cpu). Not built yet: the model (rows model_fast, model_slow, sfdr), the
+register's bench and flow, the datasheet.
 
 ## Files
 
@@ -99,9 +133,10 @@ each INL hold (hold_drift_uv); slew 9.9 V/us rising, 10.6 V/us falling (tt, fast
 |---|---|
 | `spice/wendac_ladder.spice`, `wendac_bias`, `wendac_rzbias`, `wendac_opamp`, `wendac_comp` | the five analog blocks, hand-written subcircuits with the reason for each size |
 | `spice/wendac_buf.spice`, `spice/wendac.spice` | the two wiring levels (buffer with its loop open; the top) |
+| `layout/wendac_opamp.py`, `scripts/layout_png.py` | the op-amp core's layout (klayout.db) and its picture |
 | `rtl/wendac_ctrl.sv`, `synth/wendac_ctrl.ys`, `scripts/ctrl_netlist.py` | the register and its generator; `spice/wendac_ctrl.spice` is generated (`make ctrl`) |
-| `benches/*.sp` | plain ngspice benches: settle, stab, inl, offset, supply, dac, modechange |
+| `benches/*.sp`, `benches/inc/` | plain ngspice benches: settle, stab, inl, offset, supply, dac, modechange, ladder, opamp_gain, rzprobe |
 | `scripts/dac_sequence.py`, `benches/dac_stim.inc`, `benches/dac_post.py` | the dac bench's code sequence, its generated stimulus and its after-run figures |
-| `signoff/` | the configuration, the locked limits, `pending` |
+| `signoff/` | the two configurations, the locked limits, `pending` |
 | `tests/faults/` | planted faults (patches applied to a copy by signoff's faults check) |
-| `doc/design-notes.md`, `doc/review.md` | design failures with cause and fix; the review table (R1 to R11, S1) |
+| `doc/design-notes.md`, `doc/review.md` | design failures with cause and fix; the review table (R1 to R11, S1, F1 to F8) |

@@ -159,8 +159,8 @@ extracted netlist.
     1 um, used in the break-before-make cell, converge badly at ff, -40 C (the same bins that fail
     Newton from a cold start, item 20). Neither itl4, gmin, chgtol, xmu, reltol nor gear changed
     it. Fix: those nfets are drawn as two fingers of 0.42 um and 0.5 um, the same total width and
-    drive: the ladder alone 10 s instead of 28 s, the whole INL run at ff_cold about as fast as at
-    tt, with the same figures (INL 0.2390 against 0.2389 LSB).
+    drive: the ladder alone 10 s instead of 28 s, and an INL run at ff_cold within 15% of one at tt
+    (CI-4), with the same figures (INL 0.2390 against 0.2389 LSB, scratch).
 23. **Junction areas** (review of the first cut, F1): the op-amp, the compensation and the replica
     now give ad, as, pd and ps on every device, each finger as one unfolded stripe (an upper bound;
     the drawn core has its own). At tt on the schematics they moved the fast mode's phase margin
@@ -176,9 +176,9 @@ extracted netlist.
     Magic's DRC, LVS and extraction were clean at the first run.
 25. **The planted fault of finding R3 is not a fault of this design.** The plan's failing case, a
     regular-Vt mirror, lifts VGS(M3) and was to push the pair out of saturation at 0.2 V, ff_hot.
-    Planted (schematic and layout alike), it moves the pair's headroom at ff_hot from 268 to
-    150 mV in fast mode (rule: at least 50 mV) and the least loop gain from 56.47 to 56.34 dB
-    (scratch, extracted). Cause: the pair's body sits on VDD (item 2), so at 0.2 V its |Vtp|
+    Planted (schematic and layout alike), it moves the pair's headroom at ff_hot from 253 to
+    150 mV in fast mode (rule: at least 50 mV; the faults check of CI-5) and the least loop gain
+    from 56.47 to 56.34 dB (scratch, extracted). Cause: the pair's body sits on VDD (item 2), so at 0.2 V its |Vtp|
     carries about 0.8 V of reverse body bias, and the pair keeps its headroom even over a regular
     mirror. The draft's regular-Vt M5 as well gives 135 mV of headroom, but the loop gain at 0.2 V
     falls to 49.3 dB and the fast mode's phase margin at tt to 49.5 deg (the replica, still lvt,
@@ -193,4 +193,23 @@ extracted netlist.
     (less accurate, no faster), KLU (the same), a DC sweep (in the kit's hsa mode every point is
     a cold start: 320 Newton iterations a point). Kept: one transient a sample (the 0 Ohm pass
     runs once a corner on nominal devices, rows inl_ref and dnl_ref), holds of 1 us fast and
-    1.5 us slow, and the drivers of item 22.
+    1.2 us slow, and the drivers of item 22. The settle bench's time steps went from 0.25 / 1 ns
+    to 1 / 4 ns (the same figures to 0.9 ns, 90 to 140 s a run down to 20 to 30 s), the
+    modechange bench's from 1 to 4 ns, the dac bench's to 25 / 100 ns. Not enough: CI-5 (`.ci/run`
+    on a clean clone, commit 18fcf60) took 9,162 CPU-seconds, the INL bench about 7,300 of them
+    (165 runs of about 44 s on 8 cores), against the 7,000 that the corner closure set and the
+    plan's 9,000. The extracted core adds to it: 78 transistors as drawn in place of the
+    schematic's 7 instances. A one-stage delay in the drivers (L = 4 um in place of three
+    inverters of L = 1 um; break-before-make gaps 0.53 to 3.65 ns over the corners) made no
+    difference (134 against 131 CPU-seconds for two samples at tt, scratch) and was not kept.
+    On the pending list as ci_cpu.
+27. **Trapezoidal ringing in the INL holds and the dac steps.** With 1 us holds in fast mode,
+    hold_drift_uv read up to 150 uV at ff_hot and 116 uV at ff_cold (CI-5), against 24 uV with
+    2 us holds in the first cut. The same sample (ff_hot, fast, sample 1, scratch) read 110 uV
+    with the trapezoidal rule, 8 uV with 2 us holds and 0.2 uV with gear integration, and its INL
+    and DNL were 0.2224 / 0.1612 LSB, 0.2242 / 0.1632 and 0.2242 / 0.1632: the drift is the
+    trapezoidal rule's ringing at 100 ns steps, not VOUT's settling, and it moves the figures by
+    about 0.002 LSB. Gear integration took 61 s against 38 s, so the trapezoidal rule stays and
+    the error is stated here. The dac bench's worst update error likewise rose from at most
+    5.2e-5 LSB with 10 ns steps (CI-4, commit b5b0bec) to 8.2e-3 LSB with 25 ns steps (CI-5): the
+    floor of the coarser steps, 60 times under the rows' 0.5 LSB.

@@ -1,38 +1,48 @@
 # wendac review table
 
-The project's own record of the faults found in the plan: findings R1 to R11 of the design review
-of the plan (wendac design review of the plan), and the cases of the second review of the plan
-(S1 onwards). Each has the bench or row that tests it and its state now. "Run" names the sign-off run whose figures are quoted: **CI-1** is the first whole `make test`
-(`signoff run signoff/wendac.toml`, through `.ci/run` on a clean clone) of issue 2, and **CI-2**
-the second, with the INL bench's 0 Ohm pass back; CI-3 adds the INL bench's check that its
-transients reached the last code. Every row's figure is the same in all three, and the
-README's table lists them.
+The project's own record of the faults found in the plan and in the first cut: findings R1 to R11
+of the design review of the plan (wendac design review of the plan), the cases of the second review
+of the plan (S1 onwards), and the review of the first cut (F1 to F8, in that document's section "Review of the first cut"). Each has
+the bench or row that tests it and its state now. "Run" names the sign-off run whose figures are
+quoted: **CI-1** to **CI-3** are the first cut's runs of `.ci/run` on a clean clone (every block
+from its schematic; CI-2 is commit bfed73c); **CI-5** is the corner closure's, commit 18fcf60:
+the op-amp core simulated from its extracted layout, every row at every corner. The README's
+tables list the figures of CI-5.
 
 | # | finding | tested by | state now |
 |---|---|---|---|
-| R1 | reference source impedance breaks INL and DNL | inl bench: inl_lsb and dnl_lsb with the rated 30 Ohm references, inl_ref_lsb and dnl_ref_lsb with 0 Ohm, at every corner and seed; rows inl, dnl | held: unit R 30 kOhm; INL at most 0.242 LSB and DNL at most 0.181 LSB over every corner, mode and seed with the 30 Ohm references (CI-1); with 0 Ohm, 0.142 and 0.180 LSB (CI-2) |
-| R2 | the nulling MOS cannot be turned on at ss_cold | stab bench prints vgz_headroom_mv and rz_gm5 at every corner and mode; project row vgz_headroom (at least 300 mV) | held: stacked lvt replica (wendac_rzbias); headroom at least 442 mV (ss_cold, fast), Rz x gm5 0.82 to 2.49 (CI-1) |
-| R3 | the input pair leaves saturation at 0.2 V at fast-hot | rows inl, dnl and offset at ff_hot (in CI from now on); stab prints gain_db, the least over 0.2, 0.5 and 0.8 V | held at ff_hot: INL at most 0.228 LSB, DNL at most 0.181 LSB (16 seeds, both modes), offset -5.68 to 6.29 mV (3 sigma, slow), least loop gain 54.2 dB at 0.2 V in slow mode (CI-1); see below |
-| R4 | a macro stuck in reset or in the wrong mode passes the benches | every bench prints its state; project rows settle_step (step_mv at least 590 mV), mode_fast and mode_slow (supply.v_mq); planted fault tests/faults/mq_stuck_low.patch must fail mode_fast | held: the planted fault is caught: mode_fast fails with MQ held low (CI-1, faults check, 1 of 1); settle_step at least 596.5 mV at every corner |
+| R1 | reference source impedance breaks INL and DNL | rows inl and dnl with the rated 30 Ohm references, every corner, mode and seed; rows inl_ref and dnl_ref, the same transfer with 0 Ohm references once a corner on nominal devices (the reference term is systematic) | held: unit R 30 kOhm; with 30 Ohm INL at most 0.252 LSB, ff_cold slow and DNL at most 0.174 LSB, ss_cold slow; with 0 Ohm, nominal, INL at most 0.068 LSB and DNL at most 0.043 LSB (CI-5) |
+| R2 | the nulling MOS cannot be turned on at ss_cold | row vgz_headroom (at least 300 mV) at every corner and mode; rows pm_fast and pm_slow; planted fault tests/faults/rzbias_unstacked.patch (the replica without Mzr) must fail pm_fast; `make rzprobe` prints Rz x gm5 (schematics only) | held: headroom at least 442 mV (ss_cold, fast); the planted fault is caught: pm_fast -11.5 deg at ss_cold (CI-5, faults check); Rz x gm5 1.67 to 2.38 over the three levels at tt, fast (`signoff sim` of the rzprobe bench with `--schematic`) |
+| R3 | the input pair leaves saturation at 0.2 V at fast-hot | row pair_headroom: VOUT + \|Vtp\| - V(drain) of each pair device, at least 50 mV (the plan's rule), every corner and mode; rows inl, dnl and offset at ff_hot; planted fault tests/faults/mirror_regular_vt.patch (a regular-Vt mirror, schematic and layout) expected to fail pair_headroom | held: headroom at least 253 mV (ff_hot, fast). The planted fault is **not caught**: it leaves 150 mV at ff_hot and moves the loop gain by 0.1 dB (CI-5 faults check; design notes, item 25): with the pair's body on VDD the plan's failing case does not break this design. It stays planted and listed in signoff/pending; no row was eased or added to catch it |
+| R4 | a macro stuck in reset or in the wrong mode passes the benches | every bench prints its state; rows settle_step, mode_fast and mode_slow, and since F8 a mode row per bench and mode; planted fault tests/faults/mq_stuck_low.patch must fail mode_fast | held: the planted fault is caught (mode_fast reads 0 V, CI-5 faults check); settle_step at least 596.5 mV at every corner |
 | R5 | stab and offset cannot be measured on the macro as wired | the wiring level wendac_buf (INN a port); stab and offset instantiate it, the top ties INN to VOUT | held: built so |
-| R6 | offset budget under-sized for the lvt pair's mismatch | row offset, 50 seeds, every corner and mode | held: pair 100 um^2 each, mirror 80 um^2; 3-sigma band -5.68 to 6.91 mV over every corner and mode (CI-1) |
-| R7 | ladder mismatch budget per leg gives 3-sigma DNL of 0.54 LSB | row dnl, 16 seeds, every corner and mode | held: every unit W*L = 884 um^2 (sigma 0.069%); DNL at most 0.181 LSB over 160 runs (CI-1) |
-| R8 | a 70 dB gain target forces a slow input and breaks settling | stab prints gain_db and gain_var_db; settle rows | partly: the settle rows are met (129.5 ns and 338.5 ns at worst), but the plan's budgets are missed at some corners: least loop gain 54.2 dB (ff_hot, slow, 0.2 V; target 56 dB) and spread over 0.2 to 0.8 V up to 8.2 dB (ff_hot, fast; budget 6 dB, also 6.1 dB at ss_hot, fast) (CI-1). INL stays at most 0.242 LSB. On the pending list as gain_budget, for the corner closure |
-| R9 | phase margin into 50 pF is about 34 to 41 deg (stretch rows) | stretch rows pm_fast_50p, pm_slow_50p at every corner, printed | confirmed: unmet, as the review expected (stretch rows gate nothing): 42.2 deg fast and 40.9 deg slow at ff_hot, below 50 deg at every corner (CI-1) |
+| R6 | offset budget under-sized for the lvt pair's mismatch | row offset, 50 seeds, every corner and mode | held: pair 100 um^2 each (8 fingers in a common-centroid quad), mirror 80 um^2; 3-sigma band -5.10 to 5.80 mV, ff_hot / ss_cold slow over every corner and mode (CI-5) |
+| R7 | ladder mismatch budget per leg gives 3-sigma DNL of 0.54 LSB | row dnl, 16 seeds, every corner and mode; rows msb_ron_h, msb_ron_l | held: every unit W*L = 884 um^2 (sigma 0.069%); DNL at most 0.174 LSB, ss_cold slow over 160 runs (CI-5) |
+| R8 | a 70 dB gain target forces a slow input and breaks settling | the stab bench prints gain_db and gain_var_db; settle rows | partly: the settle rows are met (141.9 and 358.0 ns at worst, extracted), but the plan's gain budget is missed: least loop gain 54.16 dB (ff_hot, slow, 0.2 V; target 56 dB), spread up to 8.16 dB (ff_hot, fast; budget 6 dB) (CI-5). Three recorded attempts (F5) closed it only at the cost of phase margin; pending as gain_budget |
+| R9 | phase margin into 50 pF is about 34 to 41 deg (stretch rows) | stretch rows pm_fast_50p, pm_slow_50p at every corner, printed | confirmed: unmet, as the review expected (stretch rows gate nothing): 40.7 deg fast and 39.5 deg slow at ff_hot, below 50 deg at every corner (CI-5) |
 | R10 | a model fitted to AC figures misses settling by more than 15% | rows model_fast, model_slow | not built yet: the model comes in a later step (signoff/pending) |
-| R11 | the VREFH switch at 0.8 V is weak at ss_cold | row dnl at ss_cold; the inl bench prints ron_h_ohm and ron_l_ohm of the MSB switches | held: lvt transmission gate to VREFH; MSB Ron 8.7 to 40.3 Ohm to VREFH and 9.9 to 31.7 Ohm to VREFL over all corners; DNL at ss_cold at most 0.18 LSB (CI-1). The planted regular-Vt gate is not written yet (pending) |
-| S1 | the stab bench leaves out the ladder's 30 kOhm at INP, so the phase-margin rows can pass while the macro is below 55 deg | rows pm_fast, pm_slow: the stab bench drives INP through wendac_ladder with both references at the output level behind 30 Ohm | fixed: the stab bench does so; pm_fast at least 66.3 deg, pm_slow at least 65.6 deg with the ladder at INP (CI-1); the loss is smaller than the case's estimate (see below) |
+| R11 | the VREFH switch at 0.8 V is weak at ss_cold | row msb_ron_h (at most 90 Ohm, 0.15% of 2R) on the short ladder bench at every corner; row dnl at ss_cold; planted fault tests/faults/vrefh_gate_regular_vt.patch must fail msb_ron_h | held: lvt transmission gate to VREFH; MSB Ron 9.9 to 41.0 Ohm to VREFH and 13.6 to 35.2 Ohm to VREFL over all corners; the planted fault is caught: 148.9 Ohm at ss_cold (CI-5) |
+| S1 | the stab bench leaves out the ladder's 30 kOhm at INP, so the phase-margin rows can pass while the macro is below 55 deg | rows pm_fast, pm_slow: the stab bench drives INP through wendac_ladder with both references at the output level behind 30 Ohm | fixed: the stab bench does so; pm_fast at least 64.6 deg, pm_slow at least 63.8 deg with the ladder at INP (CI-5) |
+| F1 | no junction areas in the op-amp, compensation and replica | ad/as/pd/ps on every device; stab and settle before and after (design notes, item 23) | fixed: at tt on the schematics the phase margin fell by 0.7 and 0.8 deg, settling rose by 1.4 and 4.8 ns (fast, slow); the extracted core takes another 1 deg |
+| F2 | one sign-off took about 21,000 CPU-seconds, past a 2-core machine's 120 minutes | `.ci/run` prints its CPU time | partly: 9,162 CPU-seconds (CI-5), of which the INL bench is about four fifths, against the 7,000 that the corner closure set and the plan's 9,000; every row kept at every corner, mode and seed. The 0 Ohm pass runs once a corner on nominal devices, holds are set by mode, the ladder's driver nfets left the kit's slow bins (three times faster at ff_cold), and the settle, dac and modechange benches take coarser steps where VOUT is read settled. What is left is about 30 time points for each of the 255 code changes (design notes, items 22 and 26); on the pending list as ci_cpu |
+| F3 | dac and modechange judged at tt only | rows dac_fast, dac_slow, modechange_recover at every corner | fixed: met at every corner: worst update error 8.2e-3 LSB fast, 3.2e-4 LSB slow; recovery at most 167 ns (CI-5) |
+| F4 | the planted faults of R2, R3 and R11 not written | tests/faults/rzbias_unstacked.patch, mirror_regular_vt.patch, vrefh_gate_regular_vt.patch, with the short rows msb_ron_h and pair_headroom | written: R2 and R11 caught; R3 not caught (see R3) |
+| F5 | the gain budget | three recorded attempts on the schematic (design notes, item 21) | not closed: each attempt that closes the gain costs 2.2 to 4.7 deg of phase margin at ff_hot; pending as gain_budget |
+| F6 | files naming working sessions; a resistor joining two ports of one net | reading the files | fixed: the INL bench and this table say what was run; wendac_rzbias has one port, VGZ, for its diode node |
+| F7 | device probes of the buffer in sign-off decks, void once the core is extracted | the stab and inl benches read nets only (the ladder bench measures the MSB switches by a test current); the pair's thresholds come from replicas that belong to the stab bench; Rz x gm5 moved to the schematic-only bench rzprobe | fixed: every stab run gave its figures on the extracted core (CI-5) |
+| F8 | only the supply bench's MQ is read by a row | rows settle_mode_*, stab_mode_*, inl_mode_*, offset_mode_* (fast and slow), on the runs that each bench's rows make anyway | fixed: met in every corner, mode and sample (CI-5) |
 
 ## Notes
 
 **R3.** The pair's body is on VDD, not on its source: the body effect raises |Vtp| most where the
 input is lowest, which keeps the pair saturated at 0.2 V. The first cut, with the body on the
 source, met the plan's headroom budget and still lost 17 dB of loop gain at 0.2 V (design notes,
-item 2): the budget VGS3 <= 0.2 V + |Vtp| - 50 mV is necessary, not enough.
+item 2): the budget VGS3 <= 0.2 V + |Vtp| - 50 mV is necessary, not enough. For the same reason
+the plan's planted case (a regular-Vt mirror) no longer breaks the design (design notes, item 25).
 
 **S1** (second review of the plan, case 1). The case held for the plan: its stab bench held INP at
-AC ground. Measured on the first cut at tt with a scratch loop-gain bench of the op-amp, not kept (the same
-double injection, INP from an ideal source against INP behind a 30 kOhm res_high_po): the 30 kOhm
-costs about 4 deg in fast mode and 1 deg in slow mode, not the 9 deg estimated. The project's stab
-bench now uses the real ladder, so its figure includes the ladder's own distributed capacitance
-(about 94 fF a unit to substrate) as well.
+AC ground. Measured on the first cut at tt with a scratch loop-gain bench of the op-amp, not kept
+(the same double injection, INP from an ideal source against INP behind a 30 kOhm res_high_po):
+the 30 kOhm costs about 4 deg in fast mode and 1 deg in slow mode, not the 9 deg estimated. The
+project's stab bench now uses the real ladder, so its figure includes the ladder's own distributed
+capacitance (about 94 fF a unit to substrate) as well.
