@@ -28,7 +28,7 @@ tables list the figures of CI-5.
 | F3 | dac and modechange judged at tt only | rows dac_fast, dac_slow, modechange_recover at every corner | fixed: met at every corner: worst update error 8.2e-3 LSB fast, 3.2e-4 LSB slow; recovery at most 167 ns (CI-5) |
 | F4 | the planted faults of R2, R3 and R11 not written | tests/faults/rzbias_unstacked.patch, mirror_regular_vt.patch, vrefh_gate_regular_vt.patch, with the short rows msb_ron_h and pair_headroom | written: R2 and R11 caught; R3 not caught (see R3) |
 | F5 | the gain budget | three recorded attempts on the schematic (design notes, item 21) | not closed: each attempt that closes the gain costs 2.2 to 4.7 deg of phase margin at ff_hot; pending as gain_budget |
-| F6 | files naming working sessions; a resistor joining two ports of one net | reading the files | fixed: the INL bench and this table say what was run; wendac_rzbias has one port, VGZ, for its diode node |
+| F6 | two files that said when their figures were made instead of which run made them; a resistor joining two ports of one net | reading the files | fixed: the INL bench and this table name the run; wendac_rzbias has one port, VGZ, for its diode node |
 | F7 | device probes of the buffer in sign-off decks, void once the core is extracted | the stab and inl benches read nets only (the ladder bench measures the MSB switches by a test current); the pair's thresholds come from replicas that belong to the stab bench; Rz x gm5 moved to the schematic-only bench rzprobe | fixed: every stab run gave its figures on the extracted core (CI-5) |
 | F8 | only the supply bench's MQ is read by a row | rows settle_mode_*, stab_mode_*, inl_mode_*, offset_mode_* (fast and slow), on the runs that each bench's rows make anyway | fixed: met in every corner, mode and sample (CI-5) |
 
