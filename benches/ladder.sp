@@ -5,7 +5,10 @@ wendac ladder: on-resistance of the MSB switches, from nets (architecture, "Budg
 * the rise of V(s7) - V(VREF) over that current (the rest of the ladder, 60 kOhm and more from s7,
 * takes under 0.2% of it). Code 0xFF gives ron_h_ohm (transmission gate to VREFH), code 0x00
 * ron_l_ohm (nfet to VREFL). The plan's bound is 0.15% of 2R, 90 Ohm, on both sides at every corner
-* (findings R7 and R11). State: b7_hi_v and b7_lo_v, the MSB level that the ladder received.
+* (findings R7 and R11). State: b7_hi_v and b7_lo_v, the MSB level that the ladder received. With
+* no test current, s7 must sit within 50 mV of the reference that the code selects (0.8 V at 0xFF,
+* 0.2 V at 0x00); otherwise the other side's switch, or none, is on, and the bench prints no
+* resistance, so that the rows fail.
 * Each code is a DC sweep of the test current over two points (0 and 10 uA).
 .include inc/state.inc
 vvdd vdd 0 {vdd}
@@ -30,10 +33,12 @@ itest 0 xlad.s7 dc 0
 * made before the first analysis, so that they outlive its plot
 let ron_h_ohm = 0
 let b7_hi_v = 0
+let okh = 0
 * code 0xFF: the VREFH gate of the MSB is on
 dc itest 0 10u 10u
 let dvh = (v(xlad.s7)[1] - v(vrefh)[1]) - (v(xlad.s7)[0] - v(vrefh)[0])
 let ron_h_ohm = dvh / 10u
+let okh = abs(v(xlad.s7)[0] - v(vrefh)[0]) lt 0.05
 let b7_hi_v = v(b7)[0]
 * code 0x00: the VREFL nfet of the MSB is on
 alter vb7 dc = 0
@@ -47,9 +52,14 @@ alter vb0 dc = 0
 dc itest 0 10u 10u
 let dvl = (v(xlad.s7)[1] - v(vrefl)[1]) - (v(xlad.s7)[0] - v(vrefl)[0])
 let ron_l_ohm = dvl / 10u
+let okl = abs(v(xlad.s7)[0] - v(vrefl)[0]) lt 0.05
 let b7_lo_v = v(b7)[0]
-echo "ron_h_ohm = $&ron_h_ohm"
-echo "ron_l_ohm = $&ron_l_ohm"
+if okh & okl
+  echo "ron_h_ohm = $&ron_h_ohm"
+  echo "ron_l_ohm = $&ron_l_ohm"
+else
+  echo "ladder: s7 is not at the selected reference with no test current; no resistance printed"
+end
 echo "b7_hi_v = $&b7_hi_v"
 echo "b7_lo_v = $&b7_lo_v"
 .endc

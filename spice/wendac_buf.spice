@@ -12,6 +12,7 @@ xrz VSS VGZ wendac_rzbias
 xoa VDD VSS INP INN OUT N1 PB wendac_opamp
 * Mz (triode, gate VGZ) in series with Cc from N1 to OUT, bottom plate on OUT
 xcc VSS N1 OUT VGZ wendac_comp
-* wire load, not a device: about 150 um of metal 2 from the ladder's MSB end to the pair's gate
+* wire load, not a device: about 150 um of metal 2 from the ladder's MSB end to the edge of the
+* drawn op-amp core; the core's own INP wiring (about 24 fF) is in its extracted netlist
 cwire_inp INP VSS 20f
 .ends wendac_buf
