@@ -59,9 +59,10 @@ Set-up: a chip machine (ngspice 45, Magic, netgen, Yosys, `signoff`, the kit in 
 
 Every figure below is from **CI-5**: `.ci/run` (that is `make test`) on a clean clone of commit
 18fcf60 with an empty HOME, 2026-12-25, 1231 s on 8 cores and 9,162 CPU-seconds,
-ending `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the macro; the commits after it change
-only comments, documents and signoff/pending. CI-6, the same on commit 098c102, gave every figure
-the same, in 1260 s and 9,345 CPU-seconds. "Extracted" means the op-amp
+ending `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the macro. CI-6 (commit 098c102,
+documents only) and CI-7 (commit 8ca9fd0, where the ladder bench also refuses to print a
+resistance unless the MSB leg sits at the selected reference) gave every figure the same, in
+1260 s and 9,345 CPU-seconds, and 1247 s and 9,366 CPU-seconds. "Extracted" means the op-amp
 core simulated from its layout's C-extracted netlist (552 fF of wiring), the other blocks from
 their schematics; "schematic, CI-2" is the first cut's worst corner with every block from its
 schematic and no junction areas (commit bfed73c). "tt" columns give the typical corner (1.8 V,
