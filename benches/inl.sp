@@ -53,6 +53,8 @@ xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder
 xbuf vdd 0 ibias mq vlad out out wendac_buf
 rl out 0 20k
 cl out 0 10p
+* only what the figures read: storing every node cost 5% of the run (same figures, scratch run, tt)
+.save v(out) v(mq)
 .control
 let lsbi = 0.6/256
 let tend = 256 * th
