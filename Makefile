@@ -8,6 +8,8 @@
 #   make layout lvs pex                     draw, check and extract the op-amp core
 #   make rzprobe                            Rz x gm5 from device probes (schematics only)
 #   make ctrl                               regenerate spice/wendac_ctrl.spice from the RTL
+#   make logic                              the register's testbench, on the RTL and at gate level
+#   make flow                               the register through OpenROAD-flow-scripts (sky130hd)
 
 CONFIG  := signoff/wendac.toml
 CORNER  ?= tt
@@ -32,7 +34,7 @@ corner_ff85  := ff_hot
 CORNER_NAME  = $(if $(findstring _,$(CORNER)),$(CORNER),$(or $(corner_$(CORNER)$(if $(filter tt,$(CORNER)),,$(TEMP))),$(error no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt, or ss/ff with TEMP=-40 or 85)))
 TEMP_AT      = $(if $(and $(filter tt,$(CORNER)),$(TEMP)),--at temp=$(TEMP))
 
-.PHONY: all dac settle stab inl rzprobe test ctrl layout lvs pex model-check clean
+.PHONY: all dac settle stab inl rzprobe test ctrl layout lvs pex model-check clean logic flow
 
 all: test
 
@@ -85,6 +87,28 @@ lvs: layout
 
 pex: layout
 	$(SIGNOFF) extract signoff/wendac_opamp.toml wendac_opamp
+
+# The register's own testbench (tb/wendac_ctrl_tb.sv) on the RTL and on the netlist that
+# synth/wendac_ctrl.ys maps, with the kit's Verilog cell models; everything under build/logic.
+# It prints vectors, failures, gate_vectors, gate_failures and spice_differs (signoff bench logic).
+logic:
+	$(PYTHON) tb/run_logic.py --build build/logic
+
+# The register through OpenROAD-flow-scripts on sky130hd (flow/config.mk, flow/constraint.sdc),
+# from the same mapped netlist, into build/flow (the flow's WORK_HOME; its output goes to
+# build/flow/flow.log); flow/report.py prints slack, violations and area (signoff bench flow).
+# Always from scratch, so that no stale stage is reported.
+FLOW_WORK := build/flow
+flow:
+	@test -n "$$FLOW_HOME" || { echo "make flow: FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(FLOW_WORK)
+	$(PYTHON) scripts/ctrl_netlist.py --build $(FLOW_WORK)/synth --out $(FLOW_WORK)/wendac_ctrl.spice
+	cd $(FLOW_WORK)/synth && $(YOSYS) -q -p 'read_json wendac_ctrl.json; write_verilog -noattr ../wendac_ctrl.v'
+	cd $(FLOW_WORK) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$$FLOW_HOME/Makefile" \
+	  DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) \
+	  finish drc > flow.log 2>&1 \
+	  || { tail -n 40 flow.log >&2; echo "make flow: the flow failed; see $(FLOW_WORK)/flow.log" >&2; exit 1; }
+	$(PYTHON) flow/report.py $(FLOW_WORK)
 
 model-check:
 	@echo "make $@: not built yet: the real-number model (model/wendac.sv) comes in a later step; see signoff/pending" >&2; exit 1

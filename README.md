@@ -8,8 +8,9 @@ low-current mode (1.5 us). The op-amp's Miller nulling resistor is a triode MOS 
 from a stacked replica of the output device, so Rz tracks 1/gm5 in both modes. Full scale is 0.6 V
 and 1 LSB 2.34 mV. Every block is in transistors of the kit; the op-amp core is drawn
 (`layout/wendac_opamp.py`), passes DRC and LVS, and every row simulates its extracted netlist;
-every locked transistor row is met at all five corners, with mismatch. The behavioural model, the
-register's own bench and flow, and the datasheet come next (signoff/pending).
+every locked transistor row is met at all five corners, with mismatch. The register has its own
+testbench and OpenROAD flow (`make logic flow`). The behavioural model and the datasheet come next
+(signoff/pending).
 
 ```
  D7..D0 CLK RST_N MODE
@@ -40,8 +41,9 @@ not met or not built yet is listed, with its reason, in `signoff/pending`, which
 
 ## Use
 
-Set-up: a chip machine (ngspice 45, Magic, netgen, Yosys, `signoff`, the kit in `$PDK_ROOT`,
-`$PYTHON_EXE` with the klayout module); nothing to build.
+Set-up: a chip machine (ngspice 45, Magic, netgen, Yosys, Icarus Verilog, `signoff`, the kit in
+`$PDK_ROOT`, `$PYTHON_EXE` with the klayout module, OpenROAD-flow-scripts in `$FLOW_HOME`); nothing
+to build.
 
 - The main job, the whole macro on its 100-update code sequence: `make dac` (the typical corner),
   `make dac CORNER=ss TEMP=-40 MODE=fast`; also `make settle MODE=slow`, `make stab`,
@@ -52,6 +54,19 @@ Set-up: a chip machine (ngspice 45, Magic, netgen, Yosys, `signoff`, the kit in 
   `doc/wendac_opamp_layout.png` from the GDS.
 - The tests: `make test` (what `.ci/run` calls) draws the core, runs both configurations and
   prints the open items.
+
+The register has two checks of its own, both benches of the sign-off (`logic` and `flow`, rows at
+tt only). `make logic` (`tb/run_logic.py`) maps the RTL with the project's own synthesis into
+`build/logic/` and runs the self-checking testbench `tb/wendac_ctrl_tb.sv` in Icarus Verilog, on
+the RTL and on the mapped netlist with the kit's Verilog cell models: power-up and mid-sequence
+resets, every D bit and MODE toggled, 1,200 seeded random cycles at the fast mode's 250 ns. It
+prints `vectors`, `failures`, `gate_vectors`, `gate_failures`, and `spice_differs` (1 when the
+committed `spice/wendac_ctrl.spice` is not the view of the netlist just checked). `make flow` lays
+that netlist out with OpenROAD-flow-scripts on sky130hd (`flow/config.mk`, `flow/constraint.sdc`:
+250 ns clock, slow and fast Liberty corners) in `build/flow/`, runs the platform's KLayout DRC on
+the GDS, and `flow/report.py` prints setup and hold slack (worst over both corners), DRC, router
+DRC and antenna violations, core and cell area; the flow's own output goes to
+`build/flow/flow.log`. It needs `$FLOW_HOME` and works with an empty HOME.
 
 `make model-check` is not built yet and says so.
 
@@ -127,7 +142,17 @@ three recorded attempts, design notes item 21); the planted fault of finding R3 
 because that failing case does not break this design (design notes, item 25); and the whole
 `.ci/run` took 9,162 CPU-seconds against the 7,000 that the corner closure set and the plan's
 9,000 (design notes, item 26; pending as ci_cpu). Not built yet: the model (rows model_fast, model_slow, sfdr), the
-register's bench and flow, the datasheet.
+datasheet.
+
+**The register** (not yet from CI: `signoff sim signoff/wendac.toml logic --corner tt` and
+`... flow --corner tt`, on the branch that added them, with an empty HOME): the testbench checked
+1,257 updates on the RTL and 1,257 at gate level with 0 failures each, and the committed SPICE
+view equals the one generated (rows logic_failures, logic_gate_failures, logic_vectors,
+logic_gate_vectors, ctrl_spice_current: met); the planted swap of D3 and D4 gives 1,162 failures
+in each run (caught). The flow: setup slack 1.37 ns and hold slack 0.21 ns (the register's outputs
+within 3 ns of the clock edge, and not before it), 0 DRC, router DRC and antenna violations, core
+1,488.9 um^2 with 290 um^2 of cells (nine dfrtp_1, the clock tree and tap cells, 19%). About
+2 CPU-seconds for the testbench and 57 for the flow.
 
 ## Files
 
@@ -140,5 +165,7 @@ register's bench and flow, the datasheet.
 | `benches/*.sp`, `benches/inc/` | plain ngspice benches: settle, stab, inl, offset, supply, dac, modechange, ladder, opamp_gain, rzprobe |
 | `scripts/dac_sequence.py`, `benches/dac_stim.inc`, `benches/dac_post.py` | the dac bench's code sequence, its generated stimulus and its after-run figures |
 | `signoff/` | the two configurations, the locked limits, `pending` |
+| `tb/wendac_ctrl_tb.sv`, `tb/run_logic.py` | the register's self-checking testbench and its runner (RTL and gate level) |
+| `flow/config.mk`, `flow/constraint.sdc`, `flow/report.py` | the register's OpenROAD flow on sky130hd and the script that reads its reports |
 | `tests/faults/` | planted faults (patches applied to a copy by signoff's faults check) |
 | `doc/design-notes.md`, `doc/review.md` | design failures with cause and fix; the review table (R1 to R11, S1, F1 to F8) |

@@ -213,3 +213,26 @@ extracted netlist.
     the error is stated here. The dac bench's worst update error likewise rose from at most
     5.2e-5 LSB with 10 ns steps (CI-4, commit b5b0bec) to 8.2e-3 LSB with 25 ns steps (CI-5): the
     floor of the coarser steps, 60 times under the rows' 0.5 LSB.
+
+## The register's testbench and flow
+
+"Runs" here are `make flow` and `signoff sim signoff/wendac.toml flow --corner tt` on this
+project, with an empty HOME.
+
+28. **Port buffers in the register's layout.** The first run of `make flow` put a
+    sky130_fd_sc_hd__clkdlybuf4s15_1 on each of the 19 signal ports (190 of 480 um^2 of cells, and
+    a delay cell between each flop and its pin), so the layout was no longer the nine-flop netlist
+    that the SPICE view and the testbench have; setup slack against the 3 ns output budget was
+    0.99 ns. Cause: the flow's global placement buffers every port unless DONT_BUFFER_PORTS is set.
+    Fix: DONT_BUFFER_PORTS = 1 in `flow/config.mk`; the outputs drive the ladder's and the bias's
+    inputs inside the macro, as in the SPICE view. Then 290 um^2 of cells (nine dfrtp_1, three
+    clock buffers, tap cells), setup slack 1.37 ns and hold slack 0.21 ns.
+29. **Two figures the flow's reports do not hold where expected.** The first `flow/report.py`
+    stopped with "cannot read the hold slack": the `finish report_worst_slack` section of
+    6_finish.rpt holds only `worst slack max` (setup) in the installed flow. Fix: the hold slack
+    is the least slack of the paths in the `finish report_checks -path_delay min` section, the
+    worst path of each group (register and asynchronous) over both corners; 0.32 ns in that run,
+    as the flow's own metric finish__timing__hold__ws (0.324). Next it stopped at the antenna
+    count: `drt_antennas.log` is written empty when nothing breaks the rule. Fix: the count comes
+    from the last `Found N net violations.` and `Found N pin violations.` lines of the routing log
+    (5_2_route.log); the report file must still exist.
