@@ -8,6 +8,8 @@
 #   make layout lvs pex                     draw, check and extract the op-amp core
 #   make rzprobe                            Rz x gm5 from device probes (schematics only)
 #   make ctrl                               regenerate spice/wendac_ctrl.spice from the RTL
+#   make datasheet                          the datasheet's plots (runs at tt), doc/datasheet.md, README table
+#   make figures RUN="CI-8, commit abc1234" doc/figures.csv from a whole sign-off run (BUILD=build/signoff)
 
 CONFIG  := signoff/wendac.toml
 CORNER  ?= tt
@@ -32,7 +34,7 @@ corner_ff85  := ff_hot
 CORNER_NAME  = $(if $(findstring _,$(CORNER)),$(CORNER),$(or $(corner_$(CORNER)$(if $(filter tt,$(CORNER)),,$(TEMP))),$(error no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt, or ss/ff with TEMP=-40 or 85)))
 TEMP_AT      = $(if $(and $(filter tt,$(CORNER)),$(TEMP)),--at temp=$(TEMP))
 
-.PHONY: all dac settle stab inl rzprobe test ctrl layout lvs pex model-check clean
+.PHONY: all dac settle stab inl rzprobe test ctrl layout lvs pex model-check datasheet figures clean
 
 all: test
 
@@ -85,6 +87,30 @@ lvs: layout
 
 pex: layout
 	$(SIGNOFF) extract signoff/wendac_opamp.toml wendac_opamp
+
+# The datasheet: its plots from runs of the settle, stab and inl benches at tt that
+# scripts/plots.py makes itself (signoff sim, into build/datasheet/; not part of the sign-off),
+# then doc/datasheet.md and README.md's figures table from doc/figures.csv. matplotlib is
+# installed into build/venv only where $(PYTHON) lacks it.
+VENV_PY := build/venv/bin/python
+
+datasheet: layout
+	@if $(PYTHON) -c 'import matplotlib' 2>/dev/null; then py=$(PYTHON); else \
+	  if ! $(VENV_PY) -c 'import matplotlib' 2>/dev/null; then \
+	    echo "matplotlib: installing into build/venv"; \
+	    $(PYTHON) -m venv --system-site-packages build/venv && \
+	    $(VENV_PY) -m pip install --no-cache-dir --quiet matplotlib || exit 1; \
+	  fi; py=$(VENV_PY); fi; \
+	MPLCONFIGDIR=$(CURDIR)/build/mplconfig SIGNOFF=$(SIGNOFF) $$py scripts/plots.py
+	$(PYTHON) scripts/datasheet.py
+
+# doc/figures.csv from a whole sign-off run's folders (BUILD holds wendac/ and wendac_opamp/, as
+# build/signoff after `make test`), RUN naming that run; then the datasheet and README's table.
+BUILD ?= build/signoff
+figures:
+	@test -n "$(RUN)" || { echo 'make figures: name the run, e.g. RUN="CI-8, commit abc1234"' >&2; exit 1; }
+	$(PYTHON) scripts/figures.py $(BUILD) "$(RUN)"
+	$(PYTHON) scripts/datasheet.py
 
 model-check:
 	@echo "make $@: not built yet: the real-number model (model/wendac.sv) comes in a later step; see signoff/pending" >&2; exit 1

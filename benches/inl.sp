@@ -97,5 +97,6 @@ echo "hold_drift_uv = $&hold_drift_uv"
 echo "v_mq = $&vq"
 echo "rref_ohm = $&rref"
 end
+wrdata inl_vout.txt vv
 .endc
 .end

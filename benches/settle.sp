@@ -76,5 +76,6 @@ echo "slew_rise_vus = $&slew_rise_vus"
 echo "slew_fall_vus = $&slew_fall_vus"
 echo "step_mv = $&step_mv"
 echo "v_mq = $&v_mq"
+wrdata settle_vout.txt v(vout) v(clk)
 .endc
 .end

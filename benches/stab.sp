@@ -36,6 +36,7 @@ erg2 rg2 0 vlad 0 1
 erd2 rd2 0 xbuf.n1 0 1
 xrep2 rd2 rg2 rs vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1
 .control
+set appendwrite
 let pm_deg = 1000
 let pair_headroom_mv = 1e6
 let ugf_mhz = 1e6
@@ -74,6 +75,7 @@ foreach lev 0.2 0.5 0.8
   let tl = (tv*ti - 1) / (tv + ti + 2)
   let tdb = db(tl)
   let tph = cph(tl) * 180 / pi
+  wrdata stab_loop.txt tdb tph
   meas ac fu when tdb=0 fall=1
   meas ac phu find tph at=fu
   let pm = 180 + phu

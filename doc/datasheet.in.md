@@ -1,0 +1,140 @@
+# wendac datasheet
+
+8-bit voltage-output DAC macro for SKY130, with a fast and a slow, low-current mode.
+
+{{generated}}
+
+## What it is
+
+wendac turns an 8-bit code into a voltage between the chip's two references. On each rising edge
+of CLK a register of nine reset flip-flops (sky130_fd_sc_hd) loads the code D7..D0 and the mode
+bit MODE. The code switches a voltage-mode R-2R ladder of res_high_po (unit R 30 kOhm) between
+VREFL and VREFH; a two-stage Miller op-amp in unity gain (pfet_01v8_lvt input pair, NMOS
+common-source second stage, compensation on cap_mim_m3_1) buffers the ladder onto VOUT. MODE high
+selects the fast mode, MODE low the slow, low-current mode: the op-amp's bias currents scale by
+about three between them. The Miller nulling resistor is a triode MOS whose gate comes from a
+stacked replica of the output device, so that it tracks 1/gm of the output stage and the phase
+margin holds in both modes.
+
+Transfer: VOUT = VREFL + code x (VREFH - VREFL) / 256, straight binary. With the rated references
+(0.8 V and 0.2 V) the full scale is 0.6 V and 1 LSB is 2.34375 mV. The op-amp core is drawn and
+checked (DRC, LVS) and every figure of the analog macro below is simulated on its extracted
+netlist; the ladder, bias, replica, compensation and register are simulated from their
+schematics.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.7 to 1.9 V | the one supply of the analog blocks and the register |
+| VSS | supply | 0 V | ground |
+| VREFH | analog input | 0.8 V, source impedance at most 30 Ohm | top reference of the ladder; the ladder's current comes from VREFH and returns into VREFL |
+| VREFL | analog input | 0.2 V, source impedance at most 30 Ohm | bottom reference of the ladder |
+| IBIAS | analog input (current) | 10 uA into the pin | bias of the op-amp and of the Rz replica, mirrored and scaled by the mode |
+| CLK | digital input | CMOS, VSS to VDD | a rising edge loads D7..D0 and MODE |
+| RST_N | digital input | CMOS, VSS to VDD | low: code 0x00 and slow mode at once (asynchronous clear) |
+| MODE | digital input | CMOS, VSS to VDD | 1: fast mode; 0: slow, low-current mode; takes effect at the next CLK rising edge |
+| D7..D0 | digital input | CMOS, VSS to VDD | the code, D7 the MSB, straight binary |
+| VOUT | analog output | 0.2 to 0.8 V (VREFL to VREFH) | buffered ladder voltage, rated into 10 pF in parallel with 20 kOhm to VSS |
+
+The digital inputs are characterised when driven by a sky130_fd_sc_hd__buf_2 on VDD, with D and
+MODE changing at the falling edge of CLK. The register's own timing (set-up, hold) has no bench
+yet (its testbench and flow are open items).
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply VDD | 1.7 to 1.9 V (1.8 V typical) |
+| temperature | -40 to 85 C (27 C typical) |
+| process | the kit's tt, ss and ff corners, with resistors and capacitors at their typical, high and low corners |
+| references | VREFH 0.8 V and VREFL 0.2 V, each with a source impedance of at most 30 Ohm, no added decoupling (the largest source impedance at which INL and DNL are rated) |
+| bias | 10 uA from a current source into IBIAS |
+| load | 10 pF in parallel with 20 kOhm from VOUT to VSS (the stab bench also runs 50 pF) |
+| update period | at least 250 ns in fast mode, at least 1.5 us in slow mode (the full-scale settling limits) |
+
+Corners: tt (tt, 1.8 V, 27 C); ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high);
+ss_hot (ss, 1.7 V, 85 C, high); ff_cold (ff, 1.9 V, -40 C, low); ff_hot (ff, 1.9 V, 85 C, low).
+
+## Modes and what they cost
+
+The fast mode runs the op-amp at about three times the slow mode's bias currents: it buys about
+three times the unity-gain frequency and slew rate, and settles a full-scale step in about a third
+of the time, for about three times the supply current. Both modes hold the same phase margin,
+since the nulling resistor follows the output stage's transconductance; static accuracy (INL,
+DNL, offset) is the same in both. The mode changes at a CLK edge, with the code held, and VOUT
+recovers as the table below gives (modechange). Figures at tt, with the least and greatest over
+the five corners in brackets:
+
+{{modes}}
+
+## Rows of the sign-off
+
+Every row of the specification (locked) and of the project, from one sign-off run, {{run}}.
+"min" and "max" are the least and greatest over the five corners, with the corner where each
+falls; for a row over mismatch seeds they are over every corner and seed, and "typ" is the mean
+of the seeds at tt; for offset, a band of mean -/+ 3 sigma over 50 seeds, "min" is the lowest
+mean - 3 sigma and "max" the highest mean + 3 sigma. "typ" is at tt (1.8 V, 27 C). A row split by
+mode gives one line a mode. Source: **extracted**, the op-amp core (wendac_opamp) simulated from
+its layout's C-extracted netlist and every other block from its schematic; **schematic**, every
+block simulated from its schematic (the ladder bench holds no op-amp); **model**, the
+real-number model. State is the sign-off's verdict on the row; a row that gave no figure is "not
+measured", with the reason that the project's list of open items gives.
+
+**Locked rows of the specification**
+
+{{rows:locked}}
+
+**The project's own rows**
+
+{{rows:project}}
+
+**The op-amp core alone** (its own configuration: DRC, LVS, extraction and one row)
+
+{{rows:core}}
+
+{{core}}
+
+## Figures that are not rows
+
+Printed by the same run's benches, {{run}}; min and max over the five corners (and the seeds of
+the inl bench), typ at tt (the mean of its seeds for the inl bench).
+
+{{others}}
+
+The carry glitch (the code change 0x7F to 0x80, where every bit switches) is not printed by any
+bench of the sign-off: the dac bench runs that change in its sequence and judges only the error
+of each update before the next edge (rows dac_fast and dac_slow). A scratch bench measured 61 to
+70 mV on the ladder's output (design notes, item 16).
+
+## Model parameters per corner
+
+{{model}}
+
+## Plots
+
+The plots are made by `make datasheet` (scripts/plots.py), which runs the settle, stab and inl
+benches itself through `signoff sim` at tt, one nominal run each, the op-amp core extracted; the
+figures in their titles are those runs' own. The sign-off run above does not keep waveforms.
+
+![full-scale steps in each mode](datasheet_steps.png)
+
+Full-scale steps 0x00 to 0xFF and back in each mode, from the CLK edge that loads the code, with
+the settling times (dotted) and the limits (dashed). Where the configuration has the model bench,
+its VOUT is drawn over the transistors' (dashed black).
+
+![loop gain and phase in each mode](datasheet_loop.png)
+
+Loop gain and phase of the unity-gain buffer into 10 pF || 20 kOhm at output levels 0.2, 0.5 and
+0.8 V, each mode; the phase margin is 180 deg plus the phase where the gain crosses 0 dB.
+
+![INL and DNL against code](datasheet_inl.png)
+
+INL and DNL against code at tt, fast mode, nominal devices (no mismatch), references behind their
+rated 30 Ohm: the systematic part of the rows inl and dnl, whose mismatch seeds add the rest.
+
+![op-amp core layout](wendac_opamp_layout.png)
+
+The op-amp core as drawn (layout/wendac_opamp.py; picture by scripts/layout_png.py): a
+common-centroid input pair with dummies, the interdigitated mirror, the output device and its
+current source in their own rows, guard rings.
