@@ -92,7 +92,7 @@ mode gives one line a mode. Source: **extracted**, the op-amp core (wendac_opamp
 its layout's C-extracted netlist and every other block from its schematic; **schematic**, every
 block simulated from its schematic (the ladder bench holds no op-amp); **model**, the
 real-number model. State is the sign-off's verdict on the row; a row that gave no figure is "not
-measured", with the reason that the project's list of open items gives.
+measured", with the reason from the project's list of open items or, failing that, the sign-off's.
 
 **Locked rows of the specification**
 
