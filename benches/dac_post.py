@@ -5,7 +5,9 @@ Reads VOUT as the deck wrote it ($SIGNOFF_DIR/dac_vout.txt, from ngspice's wrdat
 sequence from scripts/dac_sequence.py. For each of the 100 updates of phase A, VOUT 1 ns before
 the next CLK rising edge is compared with the settled level of the same code (the mean of VOUT
 over the last 5% of its hold in phase B). Prints worst_err_lsb, the update where it occurs, and
-min_step_mv (the full-scale step seen in phase A, as the state that the run reached).
+min_step_mv (the full-scale step seen in phase A, as the state that the run reached). Also
+carry_glitch_mv, a figure of the datasheet and not a row: over the 0x7F/0x80 updates of phase A,
+the largest excursion of VOUT beyond the two codes' settled levels between an edge and the next.
 """
 import bisect
 import os
@@ -57,10 +59,22 @@ def main():
     stops = [t for t, _ in a[1:]] + [b[0][0]]
     errors = [(abs(at(times, volts, stop - 1e-9) - settled[c]) / LSB, k, c) for k, ((_, c), stop) in enumerate(zip(a, stops))]
     worst, k, c = max(errors)
+    glitch = None
+    for j in range(1, len(a)):
+        prev, code = a[j - 1][1], a[j][1]
+        if {prev, code} != {0x7F, 0x80}:
+            continue
+        lo, hi = min(settled[prev], settled[code]), max(settled[prev], settled[code])
+        i0, i1 = bisect.bisect_left(times, a[j][0]), bisect.bisect_left(times, stops[j])
+        g = max(max(v - hi, lo - v, 0.0) for v in volts[i0:i1])
+        glitch = g if glitch is None else max(glitch, g)
+    if glitch is None:
+        sys.exit("dac_post: the sequence holds no 0x7F/0x80 update")
     print(f"worst_err_lsb = {worst:.6g}")
     print(f"worst_update = {k}")
     print(f"worst_code = {c}")
     print(f"min_step_mv = {(settled[0xFF] - settled[0x00]) * 1e3:.6g}")
+    print(f"carry_glitch_mv = {glitch * 1e3:.6g}")
 
 
 if __name__ == "__main__":
