@@ -61,6 +61,8 @@ OTHERS = [
     ("inl.offset_err_lsb", "mode=0", "offset error, slow"),
     ("inl.hold_drift_uv", "mode=1", "largest drift of VOUT over the last quarter of an INL hold, fast"),
     ("inl.hold_drift_uv", "mode=0", "largest drift over the last quarter of an INL hold, slow"),
+    ("dac.carry_glitch_mv", "mode=1", "carry glitch on VOUT beyond the two levels, 0x7F/0x80 updates, fast (dac bench)"),
+    ("dac.carry_glitch_mv", "mode=0", "carry glitch on VOUT, 0x7F/0x80 updates, slow"),
     ("dac.worst_code", "mode=1", "code of the worst update, fast (dac bench)"),
     ("dac.worst_code", "mode=0", "code of the worst update, slow"),
 ]

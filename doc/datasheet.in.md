@@ -38,8 +38,8 @@ schematics.
 | VOUT | analog output | 0.2 to 0.8 V (VREFL to VREFH) | buffered ladder voltage, rated into 10 pF in parallel with 20 kOhm to VSS |
 
 The digital inputs are characterised when driven by a sky130_fd_sc_hd__buf_2 on VDD, with D and
-MODE changing at the falling edge of CLK. The register's own timing (set-up, hold) has no bench
-yet (its testbench and flow are open items).
+MODE changing at the falling edge of CLK. The register is laid out by its own OpenROAD flow at
+the fast mode's 250 ns period (rows flow_setup_slack and flow_hold_slack, below).
 
 ## Operating conditions
 
@@ -102,10 +102,11 @@ the inl bench), typ at tt (the mean of its seeds for the inl bench).
 
 {{others}}
 
-The carry glitch (the code change 0x7F to 0x80, where every bit switches) is not printed by any
-bench of the sign-off: the dac bench runs that change in its sequence and judges only the error
-of each update before the next edge (rows dac_fast and dac_slow). A scratch bench measured 61 to
-70 mV on the ladder's output (design notes, item 16).
+The carry glitch is the code change 0x7F to 0x80 and back, where every bit switches: the dac bench
+runs it three times each way in its sequence, and prints the largest excursion of VOUT beyond the
+two codes' settled levels; no row judges it (the rows dac_fast and dac_slow judge each update's
+error before the next edge). On the ladder's output alone a scratch bench measured 61 to 70 mV
+(design notes, item 16).
 
 ## Model parameters per corner
 
