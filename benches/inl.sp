@@ -9,13 +9,14 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * to 400 s a run; design notes, items 18 to 20). A transient starts each step from the last.
 * th, the hold of each code, is set by the mode: 1.2 us in slow mode, about 17 time constants of its
 * small-signal settling, and 1 us in fast mode. hold_drift_uv prints the largest change of VOUT over
-* the last quarter of any hold, to show that it settled; in fast mode at the ff corners it reads up
-* to 150 uV of the trapezoidal rule's ringing, which moves INL and DNL by about 0.002 LSB (design
-* notes, item 27). Against the exact DC solve the figures
-* agreed to 2e-4 LSB with 2 us holds in both modes (tt and ff_cold, 2 samples each, scratch runs);
-* the shorter holds moved INL and DNL by at most 0.0013 LSB (fast, 1 us) and 2e-4 LSB (slow,
-* 1.2 us) against 2 us holds (tt, sample 1, scratch runs), and take a fifth and a sixth of the time
-* points out of the runs.
+* the last quarter of any hold, to show that it settled.
+* Integration: Gear (BDF2) with trtol = 50. Only the settled level of each hold is read, and Gear
+* damps what the trapezoidal rule left ringing at 100 ns steps (up to 150 uV, design notes, item
+* 27), so its time step may grow as soon as the code change has passed: against Gear with the
+* default trtol and 2 us (fast) and 2.4 us (slow) holds, the same runs gave INL and DNL within
+* 2e-6 LSB (tt fast, ff_cold fast and slow, sample 1), where the trapezoidal rule with default
+* trtol was 0.0034 LSB off in INL and 0.006 LSB in DNL (ff_cold fast), and the runs took a quarter
+* to two fifths less time (design notes, item 30).
 * Endpoint line through codes 0 and 255, LSB = (V255 - V0)/255, INL and DNL as the largest
 * magnitudes. gain_err_lsb and offset_err_lsb are against the ideal line 0.2 V + code x 0.6 V / 256.
 * Parameter rref is the references' source resistance, 30 Ohm as the specification rates it. The
@@ -24,7 +25,9 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * The MSB switches' on-resistance is the ladder bench's. State: prints v_mq, span_mv (V255 - V0)
 * and rref_ohm.
 * Time steps are at most 100 ns: VOUT is read by linear interpolation between them, and with
-* 250 ns steps the figures moved by 0.01 LSB or more (scratch runs, tt and ff_cold).
+* 250 ns steps (trapezoidal rule) the figures moved by 0.01 LSB or more (scratch runs, tt and
+* ff_cold).
+.option method=gear trtol=50
 .param mode=1
 .param th={mode > 0.5 ? 1u : 1.2u}
 .param rref=30

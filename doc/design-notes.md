@@ -236,3 +236,34 @@ project, with an empty HOME.
     count: `drt_antennas.log` is written empty when nothing breaks the rule. Fix: the count comes
     from the last `Found N net violations.` and `Found N pin violations.` lines of the routing log
     (5_2_route.log); the report file must still exist.
+
+## Cost of the sign-off, with the model, the register's benches and the datasheet
+
+"Scratch runs" here are ngspice runs of the decks that `signoff sim` wrote (tt and ff_cold,
+sample 1), one thread each, timed by /usr/bin/time; "reference" is the same deck with Gear
+integration at the default trtol and holds of 2 us (fast) and 2.4 us (slow).
+
+30. **The INL bench's integration rule.** Before the model and the register's benches could be
+    added, the INL bench alone took about 7,000 of the 9,000 CPU-seconds (ci_cpu). A transient of
+    one sample spent 22 of its 40 time points a code in the 5 ns after each code change (the
+    buf_2 cells and the break-before-make chains) and 8 in the last 800 ns of the hold.
+    Tried and rejected:
+    - a Gray-coded sequence, one driver switching a code: 9% faster, but its steps of up to
+      128 LSB left DNL 0.008 LSB off;
+    - fast holds of 0.6 us: 6% faster, DNL 0.005 LSB off;
+    - chgtol = 1e-13 and 1e-12: 15% and 34% faster, DNL 0.007 and 0.057 LSB off.
+    Kept:
+    - `.save` of VOUT and MQ alone: 5% faster, the same figures;
+    - Gear integration with trtol = 50. Only the settled level of each hold is read, and Gear,
+      unlike the trapezoidal rule, damps the numerical ringing, so its step can grow as soon as
+      the code change has passed. INL and DNL came within 2e-6 LSB of the reference at tt fast and
+      ff_cold fast and slow (0.209575 / 0.161300 LSB against 0.209576 / 0.161300 at tt), where the
+      trapezoidal rule had been 0.0034 LSB off in INL and 0.006 LSB in DNL (ff_cold fast: 0.246954 /
+      0.158146 against 0.250312 / 0.164180); hold_drift_uv falls from up to 150 uV to under 1 uV.
+      Runs took 24.5 s against 40.3 s at tt and 31 s against about 44 s at ff_cold. trtol = 100
+      gained nothing more (25.0 s).
+    The same rule is not used where a waveform is judged: in the dac bench it read 0.046 LSB
+    (fast, tt) where the trapezoidal rule reads 0.0012 LSB, the error of its coarse steps before
+    each next edge; the settle, modechange and dac benches keep the trapezoidal rule. The dac
+    stimulus's ideal ramps went from 0.1 to 1 ns (the buf_2 cells make the edges at the pins):
+    86 s against 95 s a run, the worst update error 1.2e-3 against 6.3e-4 LSB (fast, tt).
