@@ -249,9 +249,10 @@ integration at the default trtol and holds of 2 us (fast) and 2.4 us (slow).
     buf_2 cells and the break-before-make chains) and 8 in the last 800 ns of the hold.
     Tried and rejected:
     - a Gray-coded sequence, one driver switching a code: 9% faster, but its steps of up to
-      128 LSB left DNL 0.008 LSB off;
-    - fast holds of 0.6 us: 6% faster, DNL 0.005 LSB off;
-    - chgtol = 1e-13 and 1e-12: 15% and 34% faster, DNL 0.007 and 0.057 LSB off.
+      128 LSB moved DNL by 0.008 LSB from the counting sequence's (sample 2, trapezoidal rule in
+      both);
+    - fast holds of 0.6 us: 6% faster, DNL 0.005 LSB from the 1 us holds' (trapezoidal rule);
+    - chgtol = 1e-13 and 1e-12: 15% and 34% faster, DNL 0.006 and 0.058 LSB off the reference.
     Kept:
     - `.save` of VOUT and MQ alone: 5% faster, the same figures;
     - Gear integration with trtol = 50. Only the settled level of each hold is read, and Gear,
