@@ -8,6 +8,8 @@
 #   make layout lvs pex                     draw, check and extract the op-amp core
 #   make rzprobe                            Rz x gm5 from device probes (schematics only)
 #   make ctrl                               regenerate spice/wendac_ctrl.spice from the RTL
+#   make model-check [CORNER=ss TEMP=85]    the model bench at one corner, both modes
+#   make model-params                       the model's tables, all corners and modes
 
 CONFIG  := signoff/wendac.toml
 CORNER  ?= tt
@@ -32,7 +34,7 @@ corner_ff85  := ff_hot
 CORNER_NAME  = $(if $(findstring _,$(CORNER)),$(CORNER),$(or $(corner_$(CORNER)$(if $(filter tt,$(CORNER)),,$(TEMP))),$(error no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt, or ss/ff with TEMP=-40 or 85)))
 TEMP_AT      = $(if $(and $(filter tt,$(CORNER)),$(TEMP)),--at temp=$(TEMP))
 
-.PHONY: all dac settle stab inl rzprobe test ctrl layout lvs pex model-check clean
+.PHONY: all dac settle stab inl rzprobe test ctrl layout lvs pex model-check model-params clean
 
 all: test
 
@@ -86,8 +88,16 @@ lvs: layout
 pex: layout
 	$(SIGNOFF) extract signoff/wendac_opamp.toml wendac_opamp
 
-model-check:
-	@echo "make $@: not built yet: the real-number model (model/wendac.sv) comes in a later step; see signoff/pending" >&2; exit 1
+# The real-number model (model/wendac.sv) against the transistors: the model bench
+# (benches/model.py) fits it to this corner's block simulations and prints settle_model_ns,
+# settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and table_drift_pct, in both modes.
+model-check: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER_NAME) --at mode=1,0 -j 2 $(TEMP_AT)
+
+# The model's parameter tables model/params/CORNER_MODE.svh (committed), from the model bench at
+# all five corners and both modes (scripts/model_params.py, two runs at a time).
+model-params: layout
+	$(PYTHON) scripts/model_params.py
 
 clean:
 	rm -rf build

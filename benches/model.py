@@ -1,0 +1,875 @@
+#!/usr/bin/env python3
+"""wendac model bench: fits the real-number model (model/wendac.sv) to this corner's block
+simulations and judges its settling against the transistor macro (Specification, "model error",
+"settling time", "SFDR"; architecture, section 5; design review, finding R10).
+
+A command bench of signoff/wendac.toml, run once for each corner and mode (parameter mode: 1 fast,
+0 slow). Every deck includes $SIGNOFF_HEADER (models, corner, temperature) and $SIGNOFF_NETLIST
+(the listed blocks, the op-amp core as extracted) and runs in $SIGNOFF_DIR, one ngspice at a time.
+
+Block simulations (never the macro's full-scale step, which the model is judged on):
+  buf    wendac_buf alone in unity gain into 10 pF || 20 kOhm, INP from an ideal source, MQ from
+         `mode` through a buf_2 cell: a full-scale step up and down (per-edge slew, knee and M5
+         law, and the input pair's charge Qin(e) from the source's current); a 20 mV step at each
+         end of the range, 0.22 -> 0.2 V and 0.78 -> 0.8 V, approached as the full-scale steps
+         approach them (the small-signal section at each end); holds at 0.2, 0.22, 0.5, 0.78 and
+         0.8 V (the buffer's static transfer; at 0.5 V its offset, the DC of the offset bench); MQ
+         toggled to the other mode and back (the bias line PB's settling).
+  reg    wendac_ctrl alone, its inputs through buf_2 cells as in the macro: the clock-to-output
+         delay from the CLK pin to B7, both edges.
+  lad    wendac_ladder alone, B7..B0 through buf_2 cells, VLAD loaded by the buffer's fixed input
+         capacitance (from the buf run): 0x00 -> 0xFF -> 0x00 and a 1 uA current step into VLAD
+         (its two RC sections and the delay of its drivers).
+  ladst  the same ladder on 0x00 and 16 codes that fill and empty it one bit at a time (0x01,
+         0x03, ... 0xFF, 0xFE, ... 0x80, 0x00): one driver edge a code, each hold just long
+         enough for the step of the bit that moved. Why that is enough for the nominal transfer (the INL table):
+         the ladder with its switches on is a linear network, and its transfer is
+           V(code) = V0 + sum_k w_k b_k + c * R(code)
+         where w_k are the bits' weights and R(code) the drop that the code's reference currents
+         make across the two 30 Ohm sources, computed here by a nodal solve of the ideal R-2R
+         ladder (it is what bows the transfer: finding R1). The 17 readings fix the 8 weights, V0
+         and c by least squares with 7 to spare; the fit's residual is printed
+         (lad_fit_rms_lsb). The buffer adds its static transfer from the buf run's five levels (a
+         quadratic in VLAD). A 256-code transient costs 40 s or more (the INL bench) and a
+         Gray-code one with short holds 20 s at tt; this one a second or two.
+  macro  the settle bench's deck (benches/settle.sp, as it is, with one wrdata line added) on the
+         whole macro: settle_tran_ns, and VOUT for a check that this script's settling rule reads
+         the same time from it as the deck's own rule.
+
+The model: parameters fitted here are written to $SIGNOFF_DIR/params/CORNER_MODE.svh (the table
+that `make model-params` commits), Icarus runs model/tb_settle.sv on the settle bench's steps
+(settle_model_ns with the same rule) and, in fast mode, model/tb_sfdr.sv on a sine (sfdr_db).
+table_drift_pct compares this run's table with the committed one. Exits non-zero when a
+simulation fails or a figure cannot be read.
+"""
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.getcwd()
+OUT = os.environ.get("SIGNOFF_DIR", "")
+HEADER = os.environ.get("SIGNOFF_HEADER", "")
+NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
+CORNER = os.environ.get("SIGNOFF_CORNER", "")
+VDD_S = os.environ.get("SIGNOFF_VDD", "")
+MODE_S = os.environ.get("SIGNOFF_MODE", "")
+
+CC = 3.0e-12          # as model/wendac.sv: Cc of wendac_comp
+CL = 10.3e-12         # rated load 10 pF plus the output node's own 0.3 pF
+GL = 1.0 / 20.0e3     # rated load 20 kOhm
+OQ = 0.5              # level where n = 0
+QE = np.array([-0.6, -0.45, -0.3, -0.2, -0.15, -0.1, -0.07, -0.05, -0.03, -0.02, -0.01, -0.005, 0.0,
+               0.005, 0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6])
+LSB = 0.6 / 256
+BAND = 1.2e-3
+
+CPU = []              # (run, CPU seconds)
+
+
+def fail(msg):
+    print("model: FAILED: " + msg)
+    sys.exit(1)
+
+
+def child_cpu():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+# ------------------------------------------------------------------ ngspice
+def ngspice(name, body):
+    """Write NAME.sp (header, netlist, body), run ngspice in batch, return its log."""
+    deck = os.path.join(OUT, name + ".sp")
+    with open(deck, "w") as f:
+        f.write("* wendac model bench: %s (%s, mode %s)\n" % (name, CORNER, MODE_S))
+        f.write(".include %s\n.include %s\n" % (HEADER, NETLIST))
+        f.write(body)
+    c0 = child_cpu()
+    p = subprocess.run(["ngspice", "-b", deck], cwd=OUT, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    CPU.append((name, child_cpu() - c0))
+    log = p.stdout
+    with open(os.path.join(OUT, name + ".log"), "w") as f:
+        f.write(log)
+    if p.returncode != 0:
+        fail("ngspice %s exited %d (log %s.log)" % (name, p.returncode, name))
+    for bad in ("Error", "error:", "Fatal", "fatal", "aborted", "Timestep too small", "singular"):
+        if bad in log:
+            fail("ngspice %s: '%s' in its log (%s.log)" % (name, bad, name))
+    return log
+
+
+def wrdata(path, ncol):
+    """Columns of an ngspice wrdata file: time and ncol vectors."""
+    try:
+        d = np.loadtxt(path)
+    except Exception as ex:
+        fail("cannot read %s: %s" % (path, ex))
+    if d.ndim != 2 or d.shape[1] != 2 * ncol or d.shape[0] < 10:
+        fail("%s: unexpected shape %s" % (path, d.shape))
+    return d[:, 0], [d[:, 2 * i + 1] for i in range(ncol)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join("%.6e %.6g" % (t, v) for t, v in points) + ")"
+
+
+def state_inc():
+    return ".include %s\n" % os.path.join(ROOT, "benches/inc/state.inc")
+
+
+# ------------------------------------------------------------------ numerics
+def nelder_mead(fun, x0, scale, iters):
+    n = len(x0)
+    pts = [np.array(x0, float)]
+    for i in range(n):
+        p = np.array(x0, float)
+        p[i] += scale[i]
+        pts.append(p)
+    vals = [fun(p) for p in pts]
+    for _ in range(iters):
+        o = np.argsort(vals)
+        pts = [pts[i] for i in o]
+        vals = [vals[i] for i in o]
+        c = np.mean(pts[:-1], axis=0)
+        xr = c + (c - pts[-1])
+        fr = fun(xr)
+        if fr < vals[0]:
+            xe = c + 2 * (c - pts[-1])
+            fe = fun(xe)
+            pts[-1], vals[-1] = (xe, fe) if fe < fr else (xr, fr)
+        elif fr < vals[-2]:
+            pts[-1], vals[-1] = xr, fr
+        else:
+            xc = c + 0.5 * (pts[-1] - c)
+            fc = fun(xc)
+            if fc < vals[-1]:
+                pts[-1], vals[-1] = xc, fc
+            else:
+                for i in range(1, n + 1):
+                    pts[i] = pts[0] + 0.5 * (pts[i] - pts[0])
+                    vals[i] = fun(pts[i])
+    i = int(np.argmin(vals))
+    return pts[i], vals[i]
+
+
+def lin_response(A, B, t, tr):
+    """Response of x' = A x + B u to u rising linearly from 0 to 1 over tr from t = 0 (then 1)."""
+    w, V = np.linalg.eig(A)
+    Vi = np.linalg.inv(V)
+    b = Vi @ B.astype(complex)
+
+    def integ(tt):            # integral of the unit-step response from 0 to tt
+        tt = np.maximum(tt, 0.0)
+        ew = np.exp(np.outer(w, tt))
+        # x_step(t) = V diag((e^{wt}-1)/w) Vi B ; its integral: V diag((e^{wt}-1-wt)/w^2) Vi B
+        return (V @ (b[:, None] * (ew - 1 - np.outer(w, tt)) / (w[:, None] ** 2))).real
+
+    return (integ(t) - integ(t - tr)) / tr
+
+
+# ------------------------------------------------------------------ the model's twin
+# The buffer's equations of model/wendac.sv, vectorised over candidate parameter sets (columns),
+# stepped by the same Heun rule on the same fixed step. Used to fit the large steps only.
+def sat(u, k):
+    au = np.abs(u)
+    lo = u / (1.0 + np.minimum(au, 1.0) ** k) ** (1.0 / k)
+    hi = np.sign(u) / (1.0 + np.maximum(au, 1.0) ** (-k)) ** (1.0 / k)
+    return np.where(au <= 1.0, lo, hi)
+
+
+def twin_buffer(h, vin, vos, lin, edge, v0):
+    """vin: (T, K) inputs; vos, v0: (K,) offsets and start levels; lin: dict of small-signal
+    sets 'b' and 't' (wu, gm5, c1, rz); edge: dict sr_r, k_r, vt_r, sr_f, k_f, vt_f, each (K,).
+    Returns VOUT (T, K)."""
+    K = len(edge["sr_r"])
+    T = vin.shape[0]
+    o = np.full(K, v0 + vos)
+    lb, lt = lin["b"], lin["t"]
+    vt0 = np.where(GL * (o - OQ) > 0, edge["vt_r"], edge["vt_f"])
+    gm5_0 = lb["gm5"] + (np.clip((o - 0.2) / 0.6, 0, 1)) * (lt["gm5"] - lb["gm5"])
+    n = vt0 * np.log(1.0 - GL * (o - OQ) / (gm5_0 * vt0))
+    vc = n - o
+    dm = np.zeros(K)
+    out = np.empty((T, K))
+
+    def f(n, vc, o, dm, vi):
+        lev = np.clip((o - 0.2) / 0.6, 0.0, 1.0)
+        wu = lb["wu"] + lev * (lt["wu"] - lb["wu"])
+        gm5 = lb["gm5"] + lev * (lt["gm5"] - lb["gm5"])
+        c1 = lb["c1"] + lev * (lt["c1"] - lb["c1"])
+        rz = lb["rz"] + lev * (lt["rz"] - lb["rz"])
+        e = vi + vos - o
+        pos = e >= 0
+        s = np.where(pos, edge["sr_r"], edge["sr_f"]) * CC
+        k = np.where(pos, edge["k_r"], edge["k_f"])
+        di = s * sat(wu * CC * e / s, k)
+        cur = 0.5 * di + dm
+        iz = (n - (o + vc)) / rz
+        vt = np.where(n < 0, edge["vt_r"], edge["vt_f"])
+        i5 = gm5 * vt * np.expm1(n / vt)
+        return (-cur - iz) / c1, iz / CC, (iz - i5 - GL * (o - OQ)) / CL, (0.5 * di - dm) / edge["tm"]
+
+    for i in range(T):
+        out[i] = o
+        if i == T - 1:
+            break
+        a1, b1, c1_, d1 = f(n, vc, o, dm, vin[i])
+        a2, b2, c2_, d2 = f(n + h * a1, vc + h * b1, o + h * c1_, dm + h * d1, vin[i + 1])
+        n = n + 0.5 * h * (a1 + a2)
+        vc = vc + 0.5 * h * (b1 + b2)
+        o = o + 0.5 * h * (c1_ + c2_)
+        dm = dm + 0.5 * h * (d1 + d2)
+    return out
+
+
+# ------------------------------------------------------------------ settling rule
+def settle_rule(t, v, tc2, tc3, tw):
+    """The settle bench's rule (benches/settle.sp): final values are the mean of VOUT over the
+    last 5% of each window (ngspice's `meas avg`, trapezoidal); settling is the last sample
+    outside +/-1.2 mV of it, from the CLK edge; the slower of the two steps."""
+    def avg(a, b):
+        m = (t >= a) & (t <= b)
+        tt, vv = t[m], v[m]
+        # include the window's ends by interpolation, as meas avg does
+        tt = np.concatenate([[a], tt, [b]])
+        vv = np.concatenate([[np.interp(a, t, v)], vv, [np.interp(b, t, v)]])
+        return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
+    tend = t[-1]
+    v00 = avg(tc2 - 0.05 * tw, tc2)
+    vff = avg(tc3 - 0.05 * tw, tc3)
+    v00e = avg(tend - 0.05 * tw, tend)
+    outr = (np.abs(v - vff) > BAND) & (t >= tc2) & (t < tc3)
+    outf = (np.abs(v - v00e) > BAND) & (t >= tc3)
+    sr = (np.max(t[outr]) - tc2) * 1e9 if outr.any() else 0.0
+    sf = (np.max(t[outf]) - tc3) * 1e9 if outf.any() else 0.0
+    step_mv = min(abs(vff - v00), abs(vff - v00e)) * 1e3
+    return max(sr, sf), sr, sf, step_mv
+
+
+# ------------------------------------------------------------------ tables
+PSCALAR = ["treg", "ra", "rb", "c1l", "c2l", "vos", "tbias",
+           "wu_b", "gm5_b", "c1_b", "rz_b", "wu_t", "gm5_t", "c1_t", "rz_t",
+           "sr_r", "k_r", "vt_r", "sr_f", "k_f", "vt_f", "tm"]
+PDOC = {
+    "treg": "s, CLK pin to the ladder's new code: register (reg run) plus the ladder's drivers (lad run)",
+    "ra": "Ohm, ladder: output section (lad run: full-scale steps and the current step into VLAD)",
+    "rb": "Ohm, ladder: inner section (lad run)",
+    "c1l": "F, ladder: VLAD node with the buffer's fixed input capacitance (lad run, loaded by it)",
+    "c2l": "F, ladder: inner node (lad run)",
+    "vos": "V, buffer offset at 0.5 V, nominal devices (buf run, as the offset bench)",
+    "tbias": "s, bias line settling into this mode after MQ changes (buf run, PB)",
+    "wu_b": "rad/s, gm1/Cc at 0.2 V (buf run, 0.22 -> 0.2 V step)",
+    "gm5_b": "A/V, second stage at 0.2 V (same step)",
+    "c1_b": "F, node N1 at 0.2 V (same step)",
+    "rz_b": "Ohm, nulling resistor at 0.2 V (same step)",
+    "wu_t": "rad/s, gm1/Cc at 0.8 V (buf run, 0.78 -> 0.8 V step)",
+    "gm5_t": "A/V, second stage at 0.8 V (same step)",
+    "c1_t": "F, node N1 at 0.8 V (same step)",
+    "rz_t": "Ohm, nulling resistor at 0.8 V (same step)",
+    "sr_r": "V/s, first-stage clip / Cc, rising edge (buf run, 0.2 -> 0.8 V step)",
+    "k_r": "knee of the first stage's clipping, rising edge (same step)",
+    "vt_r": "V, M5's exponential slope below its operating point, rising edge (same step)",
+    "sr_f": "V/s, first-stage clip / Cc, falling edge (buf run, 0.8 -> 0.2 V step)",
+    "k_f": "knee, falling edge (same step)",
+    "vt_f": "V, M5's exponential slope above its operating point, falling edge (same step)",
+    "tm": "s, lag of the mirror M3/M4 behind M1's current (buf run, both full-scale steps)",
+}
+
+
+def write_table(path, P, m, first_line):
+    lines = [first_line,
+             "// wendac model parameters: corner %s, %s mode (index %d of each table of model/wendac.sv)."
+             % (CORNER, "fast" if m else "slow", m)]
+    for k in PSCALAR:
+        lines.append("p_%s[%d] = %.6e;  // %s" % (k, m, P[k], PDOC[k]))
+    lines.append("// Qin(e), C, at the levels qe of model/wendac.sv (buf run: the source's charge during the full-scale steps)")
+    for i, q in enumerate(P["q"]):
+        lines.append("p_q[%d] = %.6e;" % (m * len(QE) + i, q))
+    lines.append("// nominal transfer - ideal - vos, LSB, code 0 to 255 (ladst and buf runs)")
+    for c in range(256):
+        lines.append("p_inl[%d] = %.5f;" % (m * 256 + c, P["inl"][c]))
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    P = {"q": {}, "inl": {}}
+    pat = re.compile(r"^p_(\w+)\[(\d+)\]\s*=\s*([-+0-9.eE]+);")
+    with open(path) as f:
+        for line in f:
+            mm = pat.match(line.strip())
+            if not mm:
+                continue
+            k, i, v = mm.group(1), int(mm.group(2)), float(mm.group(3))
+            if k in ("q", "inl"):
+                P[k][i] = v
+            else:
+                P[k] = v
+    return P
+
+
+# ------------------------------------------------------------------ main
+def main():
+    t_start = time.time()
+    for k, v in (("SIGNOFF_DIR", OUT), ("SIGNOFF_HEADER", HEADER), ("SIGNOFF_NETLIST", NETLIST),
+                 ("SIGNOFF_CORNER", CORNER), ("SIGNOFF_VDD", VDD_S), ("SIGNOFF_MODE", MODE_S)):
+        if not v:
+            fail("%s is not set (run through signoff)" % k)
+    vdd = float(VDD_S)
+    mode = 1 if float(MODE_S) > 0.5 else 0
+    fast = mode == 1
+    # time scale of the mode: the slow mode's bias is a third of the fast mode's
+    S = 1.0 if fast else 3.0
+    h = 0.1e-9 if fast else 0.25e-9       # the model's fixed step in this mode (tb STEP_NS)
+
+    # ---------------- buf: the buffer alone
+    WL, WS, WO, WB = 400e-9 * S, 250e-9 * S, 400e-9 * S, 300e-9
+    tr = 0.5e-9
+    T0 = 20e-9
+    T1 = T0 + WL            # down
+    T2 = T1 + WL            # 0.2 -> 0.22
+    T3 = T2 + WS            # 0.22 -> 0.2 (bottom section)
+    T4 = T3 + WS            # 0.2 -> 0.5 (offset)
+    T5 = T4 + WO            # 0.5 -> 0.78
+    T6 = T5 + WS            # 0.78 -> 0.8 (top section)
+    T7 = T6 + WS            # MQ to the other mode
+    T8 = T7 + WB            # MQ back
+    TE = T8 + WB
+    lev = [(0, 0.2), (T0, 0.2), (T0 + tr, 0.8), (T1, 0.8), (T1 + tr, 0.2), (T2, 0.2), (T2 + tr, 0.22),
+           (T3, 0.22), (T3 + tr, 0.2), (T4, 0.2), (T4 + tr, 0.5), (T5, 0.5), (T5 + tr, 0.78),
+           (T6, 0.78), (T6 + tr, 0.8), (TE, 0.8)]
+    mq0 = vdd * mode
+    mq1 = vdd * (1 - mode)
+    mqw = [(0, mq0), (T7, mq0), (T7 + 0.1e-9, mq1), (T8, mq1), (T8 + 0.1e-9, mq0), (TE, mq0)]
+    body = state_inc() + ".include %s\n" % os.path.join(ROOT, "spice/wendac_buf.spice")
+    body += "vvdd vdd 0 {vdd}\nvibr vibr 0 {vdd}\nibias vibr ibias 10u\n"
+    body += "vmq mq_i 0 %s\n" % pwl(mqw)
+    body += "".join("vb%d b%d_i 0 0\n" % (k, k) for k in range(8))
+    body += "vin inp 0 %s\n" % pwl(lev)
+    body += "xbuf vdd 0 ibias mq inp out out wendac_buf\nrl out 0 20k\ncl out 0 10p\n"
+    body += ".save v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n"
+    body += ".tran 0.1n %.6e 0 %.3gn\n" % (TE, 1.0 * S)
+    body += ".control\nrun\nwrdata buf.txt v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n.endc\n.end\n"
+    ngspice("buf", body)
+    t, (vo, vi, ii, pb, vmq) = wrdata(os.path.join(OUT, "buf.txt"), 5)
+
+    def at(x, y, tt):
+        return float(np.interp(tt, x, y))
+
+    # static transfer: VOUT - VIN at the ends of the holds
+    st_lv = []
+    for tend, lv in ((T1, 0.8), (T2, 0.2), (T3, 0.22), (T4, 0.2), (T5, 0.5), (T6, 0.78), (T7, 0.8)):
+        st_lv.append((lv, at(t, vo, tend - 1e-9) - lv))
+    vos = dict((round(lv, 3), d) for lv, d in st_lv)[0.5]
+    v_mq = at(t, vmq, T7 - 1e-9)
+
+    # input charge: q(t) = integral of the source's current; after each full-scale edge VIN is
+    # constant, so q follows Qin(e) alone (e = VIN - VOUT), taken relative to its settled value
+    def cumq(a, b):
+        m = (t >= a) & (t <= b)
+        tt, cur = t[m], ii[m]
+        q = np.concatenate([[0.0], np.cumsum(0.5 * (cur[1:] + cur[:-1]) * np.diff(tt))])
+        return tt, q
+    qtab = np.zeros(len(QE))
+    for ta, tb, sgn in ((T0 + tr + 0.5e-9, T1, 1), (T1 + tr + 0.5e-9, T2, -1)):
+        tt, q = cumq(ta, tb)
+        q = q - q[-1]
+        e = np.interp(tt, t, vi) - np.interp(tt, t, vo) - 0.0
+        # first pass of e from its largest to 0
+        k0 = np.argmax(np.abs(e) < 2e-4) if np.any(np.abs(e) < 2e-4) else len(e) - 1
+        ae, qq = np.abs(e[:k0 + 1]), q[:k0 + 1]
+        o = np.argsort(ae)
+        sel = QE * sgn > 0
+        ge = np.abs(QE[sel])
+        emax = ae.max()
+        val = np.interp(np.minimum(ge, emax), ae[o], qq[o])
+        # beyond the largest e reached: the last slope
+        if np.any(ge > emax):
+            j = ae[o] > 0.8 * emax
+            sl = np.polyfit(ae[o][j], qq[o][j], 1)[0] if np.sum(j) > 3 else 0.0
+            val = val + sl * np.maximum(ge - emax, 0)
+        qtab[sel] = val
+    # Qin must fall with e (Cq = -dQin/de >= 0): keep the table monotonic
+    for i in range(len(QE) - 2, -1, -1):
+        qtab[i] = max(qtab[i], qtab[i + 1])
+    qtab = qtab - qtab[QE == 0][0]
+    # the buffer's fixed input capacitance: the source's whole charge over the rising step
+    tt, q = cumq(T0 - 5e-9, T1 - 1e-9)
+    cfix = -q[-1] / 0.6
+    if not (20e-15 < cfix < 2e-12):
+        fail("buffer input capacitance %.3g F is out of reason" % cfix)
+
+    # small-signal sections: 3-state linear model of the buffer (deviations), input ramp of tr
+    def lin_ab(wu, gm5, c1, rz):
+        gm1 = wu * CC
+        A = np.array([[-1 / (rz * c1), 1 / (rz * c1), (gm1 + 1 / rz) / c1],
+                      [1 / (rz * CC), -1 / (rz * CC), -1 / (rz * CC)],
+                      [(1 / rz - gm5) / CL, -1 / (rz * CL), (-1 / rz - GL) / CL]])
+        B = np.array([-gm1 / c1, 0.0, 0.0])
+        return A, B
+    lin = {}
+    for key, ts, v0, v1 in (("b", T3, 0.22, 0.2), ("t", T6, 0.78, 0.8)):
+        m = (t >= ts - 2e-9) & (t <= ts + WS - 1e-9)
+        tt = t[m] - ts
+        y0 = at(t, vo, ts - 1e-9)
+        y1 = at(t, vo, ts + WS - 1e-9)
+        yn = (vo[m] - y0) / (y1 - y0)
+        wu0 = 2 * math.pi * (10e6 if fast else 4e6)
+
+        def cost(p):
+            wu, gm5, c1, rz = np.exp(p)
+            A, B = lin_ab(wu, gm5, c1, rz)
+            try:
+                ev = np.linalg.eigvals(A)
+                if np.any(ev.real >= 0):
+                    return 1e9
+                r = lin_response(A, B, tt, tr)[2]
+            except Exception:
+                return 1e9
+            return float(np.mean((r - yn) ** 2))
+        p0 = np.log([wu0, 6e-3 if fast else 2e-3, 1e-12, 300.0 if fast else 700.0])
+        best = None
+        for start in (p0, p0 + np.array([0, 0.5, 0.5, 0.5]), p0 + np.array([0, -0.5, -0.5, -0.3])):
+            p, val = nelder_mead(cost, start, [0.3, 0.4, 0.4, 0.4], 220)
+            if best is None or val < best[1]:
+                best = (p, val)
+        p, val = nelder_mead(cost, best[0], [0.1, 0.1, 0.1, 0.1], 150)
+        wu, gm5, c1, rz = np.exp(p)
+        lin[key] = dict(wu=wu, gm5=gm5, c1=c1, rz=rz, rms=math.sqrt(val) * abs(v1 - v0))
+
+    # large steps: per-edge slew, knee and M5 law, fitted with the model's own equations
+    Wfit = 220e-9 * S
+    segs = []
+    for ts, v0, v1 in ((T0, 0.2, 0.8), (T1, 0.8, 0.2)):
+        tg = np.arange(ts - 2e-9, ts + Wfit, h)
+        vin_g = np.interp(tg, t, vi)
+        vo_g = np.interp(tg, t, vo)
+        # slew rate 20% to 80% for the start values
+        y = (vo_g - vo_g[0]) / (vo_g[-1] - vo_g[0])
+        t20 = tg[np.argmax(y > 0.2)]
+        t80 = tg[np.argmax(y > 0.8)]
+        segs.append(dict(tg=tg, vin=vin_g, vo=vo_g, sr=0.6 * 0.6 / (t80 - t20)))
+    vos_r = segs[0]["vo"][-1] - 0.8
+    vos_f = segs[1]["vo"][-1] - 0.2
+    ling = {"b": lin["b"], "t": lin["t"]}
+    rng = np.random.default_rng(20261225)
+    # log-parameters: sr_r, k_r, vt_r, sr_f, k_f, vt_f, tm
+    mu = np.array([math.log(segs[0]["sr"]), math.log(3.0), math.log(0.2),
+                   math.log(segs[1]["sr"]), math.log(3.0), math.log(0.2), math.log(1e-9 * S)])
+    sd = np.array([0.1, 0.6, 1.0, 0.1, 0.6, 1.0, 1.0])
+    lo = np.array([mu[0] - 0.5, math.log(1.2), math.log(0.03), mu[3] - 0.5, math.log(1.2), math.log(0.03),
+                   math.log(0.3e-9 * S)])
+    hi = np.array([mu[0] + 0.5, math.log(30.0), math.log(10.0), mu[3] + 0.5, math.log(30.0), math.log(10.0),
+                   math.log(20e-9 * S)])
+    NP = 7
+    K, NE = 48, 12
+
+    Tn = min(len(segs[0]["vin"]), len(segs[1]["vin"]))
+
+    def evaluate(X):
+        # both steps side by side: columns 0..K-1 the rise, K..2K-1 the fall
+        n = len(X)
+        XX = np.concatenate([X, X])
+        E = dict(sr_r=np.exp(XX[:, 0]), k_r=np.exp(XX[:, 1]), vt_r=np.exp(XX[:, 2]),
+                 sr_f=np.exp(XX[:, 3]), k_f=np.exp(XX[:, 4]), vt_f=np.exp(XX[:, 5]), tm=np.exp(XX[:, 6]))
+        vin = np.concatenate([np.repeat(segs[0]["vin"][:Tn, None], n, 1), np.repeat(segs[1]["vin"][:Tn, None], n, 1)], 1)
+        vos_c = np.concatenate([np.full(n, vos_r), np.full(n, vos_f)])
+        v0_c = np.concatenate([np.full(n, 0.2), np.full(n, 0.8)])
+        mo = twin_buffer(h, vin, vos_c, ling, E, v0_c)
+        cost = np.zeros(n)
+        for j, sg in enumerate(segs):
+            ref = sg["vo"][:Tn]
+            err = mo[:, j * n:(j + 1) * n] - ref[:, None]
+            # the approach to the band and the recovery from slewing weigh most: that is the
+            # settling time (finding R10)
+            wgt = 1.0 + 20.0 * (np.abs(ref - ref[-1]) < 0.03)[:, None] + 3000.0 * (np.abs(ref - ref[-1]) < 0.005)[:, None]
+            cost += np.mean(wgt * err ** 2, axis=0)
+        return cost
+    best_x, best_c = mu.copy(), float(evaluate(mu[None, :].repeat(2, axis=0))[0])
+    for it in range(NE):
+        X = np.clip(mu + sd * rng.standard_normal((K, NP)), lo, hi)
+        X[0] = best_x
+        c = evaluate(X)
+        o = np.argsort(c)
+        if c[o[0]] < best_c:
+            best_c, best_x = float(c[o[0]]), X[o[0]].copy()
+        elite = X[o[:10]]
+        mu = elite.mean(axis=0)
+        sd = np.maximum(elite.std(axis=0), 0.01)
+    # the fitted model's settling on the buffer-alone steps, against the transistors'
+    n_b = 2
+    XX = np.concatenate([best_x[None, :]] * n_b)
+    E = dict(sr_r=np.exp(XX[:, 0]), k_r=np.exp(XX[:, 1]), vt_r=np.exp(XX[:, 2]),
+             sr_f=np.exp(XX[:, 3]), k_f=np.exp(XX[:, 4]), vt_f=np.exp(XX[:, 5]), tm=np.exp(XX[:, 6]))
+    vin2 = np.stack([segs[0]["vin"][:Tn], segs[1]["vin"][:Tn]], 1)
+    mo2 = twin_buffer(h, vin2, np.array([vos_r, vos_f]), ling, E, np.array([0.2, 0.8]))
+    buf_settle = []
+    for j, sg in enumerate(segs):
+        tg = sg["tg"][:Tn]
+        for y in (sg["vo"][:Tn], mo2[:, j]):
+            o = np.abs(y - y[-1]) > BAND
+            buf_settle.append((tg[o].max() - tg[0]) * 1e9 if o.any() else 0.0)
+    ex = np.exp(best_x)
+    edge = dict(sr_r=ex[0], k_r=ex[1], vt_r=ex[2], sr_f=ex[3], k_f=ex[4], vt_f=ex[5], tm=ex[6])
+    large_rms_mv = math.sqrt(best_c / 2) * 1e3
+
+    # bias line: PB after MQ goes to this mode (T8) and to the other one (T7); time constant of
+    # its tail, from 20% down to 0.5% of the jump
+    def tau_of(ta, tb):
+        m = (t >= ta) & (t <= tb)
+        tt, v = t[m] - ta, pb[m]
+        vf = np.mean(v[tt > 0.9 * (tb - ta)])
+        r = np.abs(v - vf) / max(abs(v[0] - vf), 1e-9)
+        j = (r < 0.2) & (r > 0.005)
+        if np.sum(j) < 5:
+            fail("bias line: too few points to fit its settling")
+        sl = np.polyfit(tt[j], np.log(r[j]), 1)[0]
+        return -1.0 / sl
+    tbias_this = tau_of(T8 + 0.1e-9, TE - 1e-9)
+    tbias_other = tau_of(T7 + 0.1e-9, T8 - 1e-9)
+
+    # ---------------- reg: the register's clock-to-output delay
+    body = "vvdd vdd 0 {vdd}\nvdrv vdrv 0 {vdd}\n"
+    body += "vclk clk_i 0 pulse(0 {vdd} 20n 0.1n 0.1n 15n 30n)\n"
+    body += "vrst rst_i 0 pwl(0 0 10n 0 10.1n {vdd})\nvmode mode_i 0 {vdd}\n"
+    body += "vdall dall 0 pwl(0 {vdd} 35n {vdd} 35.1n 0)\n"
+    for k in range(8):
+        body += "vd%d d%d_i dall 0\n" % (k, k)
+    for nm in ["clk", "rst", "mode"] + ["d%d" % k for k in range(8)]:
+        node = {"clk": "clk", "rst": "rst_n", "mode": "mode"}.get(nm, nm)
+        body += "xdr%s %s_i 0 0 vdrv vdrv %s sky130_fd_sc_hd__buf_2\n" % (nm, nm, node)
+    body += "xctrl vdd 0 clk rst_n mode d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0 mq wendac_ctrl\n"
+    body += "".join("cb%d b%d 0 3f\n" % (k, k) for k in range(8))
+    body += ".save v(clk) v(b7)\n.tran 0.01n 65n 0 0.5n\n"
+    body += ".control\nrun\nwrdata reg.txt v(clk) v(b7)\n.endc\n.end\n"
+    ngspice("reg", body)
+    t_r, (clk, b7) = wrdata(os.path.join(OUT, "reg.txt"), 2)
+
+    def cross(x, y, lvl, t0, rising):
+        m = x >= t0
+        xx, yy = x[m], y[m]
+        j = np.argmax(yy > lvl) if rising else np.argmax(yy < lvl)
+        if j == 0:
+            fail("reg: no crossing after %.3g s" % t0)
+        return xx[j - 1] + (lvl - yy[j - 1]) * (xx[j] - xx[j - 1]) / (yy[j] - yy[j - 1])
+    tc_a = cross(t_r, clk, vdd / 2, 15e-9, True)
+    tb_a = cross(t_r, b7, vdd / 2, tc_a, True)
+    tc_b = cross(t_r, clk, vdd / 2, 45e-9, True)
+    tb_b = cross(t_r, b7, vdd / 2, tc_b, False)
+    t_cq = 0.5 * ((tb_a - tc_a) + (tb_b - tc_b))
+
+    # ---------------- lad: the ladder alone, full-scale steps and a current step into VLAD
+    L0, L1, L2, L3 = 100e-9, 350e-9, 600e-9, 800e-9
+    LE = 850e-9 + 50e-9
+    body = state_inc()
+    body += "vvdd vdd 0 {vdd}\nvrefh_src refh_s 0 0.8\nrrefh refh_s vrefh 30\n"
+    body += "vrefl_src refl_s 0 0.2\nrrefl refl_s vrefl 30\nvmq mq_i 0 0\n"
+    body += "vball ball 0 %s\n" % pwl([(0, 0), (L0, 0), (L0 + 0.1e-9, vdd), (L1, vdd), (L1 + 0.1e-9, 0), (LE, 0)])
+    body += "".join("vb%d b%d_i ball 0\n" % (k, k) for k in range(8))
+    body += "xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder\n"
+    body += "cvlad vlad 0 %.4g\n" % cfix
+    body += "iinj 0 vlad %s\n" % pwl([(0, 0), (L2, 0), (L2 + 0.1e-9, 1e-6), (LE, 1e-6)])
+    body += ".save v(vlad) v(b7)\n.tran 0.1n %.6e 0 2n\n" % LE
+    body += ".control\nrun\nwrdata lad.txt v(vlad) v(b7)\n.endc\n.end\n"
+    ngspice("lad", body)
+    t_l, (vl, b7l) = wrdata(os.path.join(OUT, "lad.txt"), 2)
+
+    def lad_resp(tt, Ra, Rb, C1, C2, u_th, i_inj):
+        A = np.array([[-(1 / Rb + 1 / Ra) / C2, 1 / (Ra * C2)], [1 / (Ra * C1), -1 / (Ra * C1)]])
+        B = np.array([u_th / (Rb * C2), i_inj / C1])
+        w, V = np.linalg.eig(A)
+        xss = -np.linalg.solve(A, B)
+        c = np.linalg.solve(V, -xss)
+        tt = np.maximum(tt, 0.0)
+        return (xss[:, None] + (V @ (c[:, None] * np.exp(np.outer(w, tt))))).real[1]
+    # current step
+    m = (t_l >= L2) & (t_l <= LE)
+    ti = t_l[m] - L2 - 0.05e-9
+    vinj = vl[m] - at(t_l, vl, L2)
+    Rl = vinj[-1] / 1e-6
+    steps = []
+    for ts, rising in ((L0, True), (L1, False)):
+        m = (t_l > ts) & (t_l < ts + 240e-9)
+        tt, vv, bb = t_l[m], vl[m], b7l[m]
+        tb = cross(tt, bb, vdd / 2, ts, rising)
+        v0 = at(t_l, vl, ts - 1e-9)
+        vf = at(t_l, vl, ts + 240e-9)
+        steps.append((tt - tb, (vv - vf) / (v0 - vf), v0, vf))
+
+    def lad_cost(p):
+        Ra = Rl / (1 + math.exp(-p[0]))
+        Rb = Rl - Ra
+        C1, C2, td = math.exp(p[1]), math.exp(p[2]), p[3] * 1e-9
+        mi = lad_resp(ti, Ra, Rb, C1, C2, 0.0, 1e-6)
+        c = np.mean((mi - vinj) ** 2) / np.mean(vinj ** 2)
+        for tt, y, _, _ in steps:
+            ms = 1 - lad_resp(tt - td, Ra, Rb, C1, C2, 1.0, 0.0)
+            c += np.mean((ms - y) ** 2) / np.mean(y ** 2)
+        return c
+    p, lad_c = nelder_mead(lad_cost, [0.0, math.log(0.4e-12), math.log(0.3e-12), 3.0], [1, 0.3, 0.3, 1], 300)
+    p, lad_c = nelder_mead(lad_cost, p, [0.2, 0.1, 0.1, 0.3], 200)
+    Ra = Rl / (1 + math.exp(-p[0]))
+    Rb = Rl - Ra
+    C1l, C2l, td_lad = math.exp(p[1]), math.exp(p[2]), p[3] * 1e-9
+
+    # ---------------- ladst: the ladder's static transfer on 16 codes, one driver edge each
+    path = [0x01, 0x03, 0x07, 0x0F, 0x1F, 0x3F, 0x7F, 0xFF, 0xFE, 0xFC, 0xF8, 0xF0, 0xE0, 0xC0, 0x80, 0x00]
+    tau_l = max(Ra * C1l + Rb * (C1l + C2l), 5e-9)
+    ev = {k: [(0.0, 0)] for k in range(8)}
+    tnow, prev, ends = 200e-9, 0, []
+    ends.append((0x00, tnow))
+    for c in path:
+        k = (prev ^ c).bit_length() - 1
+        for b in range(8):
+            if (prev ^ c) >> b & 1:
+                ev[b].append((tnow, (c >> b) & 1))
+        # hold: the flipped bit's step (2^k LSB) to within 0.002 LSB, plus the drivers' delay
+        tnow += 10e-9 + 1.3 * tau_l * math.log(2 ** k / 0.002)
+        ends.append((c, tnow))
+        prev = c
+    body = state_inc()
+    body += "vvdd vdd 0 {vdd}\nvrefh_src refh_s 0 0.8\nrrefh refh_s vrefh 30\n"
+    body += "vrefl_src refl_s 0 0.2\nrrefl refl_s vrefl 30\nvmq mq_i 0 0\n"
+    for b in range(8):
+        pts, lvl = [(0.0, 0.0)], 0
+        for te, v in ev[b][1:]:
+            pts += [(te, lvl * vdd), (te + 0.1e-9, v * vdd)]
+            lvl = v
+        pts.append((tnow + 1e-9, lvl * vdd))
+        body += "vb%d b%d_i 0 %s\n" % (b, b, pwl(pts))
+    body += "xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder\n"
+    body += "cvlad vlad 0 %.4g\n" % cfix
+    body += ".save v(vlad)\n.tran 1n %.6e 0 20n\n" % (tnow + 1e-9)
+    body += ".control\nrun\nwrdata ladst.txt v(vlad)\n.endc\n.end\n"
+    ngspice("ladst", body)
+    t_s, (vls,) = wrdata(os.path.join(OUT, "ladst.txt"), 1)
+    codes = [c for c, _ in ends]
+    vcode = np.array([at(t_s, vls, te - 1e-9) for _, te in ends])
+    drift = max(abs(at(t_s, vls, te - 1e-9) - at(t_s, vls, te - 6e-9)) for _, te in ends)
+
+    # ideal R-2R ladder with 30 Ohm sources (unit R 30 kOhm): the reference-drop term R(code)
+    def ideal_ladder(code, rref):
+        R = 30e3
+        # nodes: 0..7 ladder nodes n0..n7 (n7 = VLAD), 8 VH, 9 VL
+        N = 10
+        G = np.zeros((N, N))
+        I = np.zeros(N)
+
+        def g(a, b, cond):
+            G[a, a] += cond
+            if b is not None:
+                G[b, b] += cond
+                G[a, b] -= cond
+                G[b, a] -= cond
+        for k in range(8):
+            g(k, 8 if (code >> k) & 1 else 9, 1 / (2 * R))
+        g(0, 9, 1 / (2 * R))          # termination
+        for k in range(1, 8):
+            g(k, k - 1, 1 / R)
+        g(8, None, 1 / rref)
+        I[8] += 0.8 / rref
+        g(9, None, 1 / rref)
+        I[9] += 0.2 / rref
+        return np.linalg.solve(G, I)[7]
+    rterm = np.array([ideal_ladder(c, 30.0) - ideal_ladder(c, 1e-6) for c in range(256)])
+    Xm = np.array([[1.0] + [((c >> k) & 1) * 1.0 for k in range(8)] + [rterm[c]] for c in codes])
+    coef, *_ = np.linalg.lstsq(Xm, vcode, rcond=None)
+    lad_fit_rms_lsb = float(np.sqrt(np.mean((Xm @ coef - vcode) ** 2)) / LSB)
+    vlad_all = np.array([coef[0] + sum(coef[1 + k] * ((c >> k) & 1) for k in range(8)) + coef[9] * rterm[c]
+                         for c in range(256)])
+    # the buffer's static transfer VOUT - VIN over VIN (a quadratic through its five levels)
+    lv = np.array([a for a, _ in st_lv])
+    dv = np.array([b for _, b in st_lv])
+    bq = np.polyfit(lv, dv, 2)
+    vout_all = vlad_all + np.polyval(bq, vlad_all)
+    ideal = 0.2 + np.arange(256) * LSB
+    inl = (vout_all - ideal - vos) / LSB
+
+    # ---------------- the table of this run
+    P = dict(treg=t_cq + td_lad, ra=Ra, rb=Rb, c1l=C1l, c2l=C2l, vos=vos, tbias=tbias_this,
+             wu_b=lin["b"]["wu"], gm5_b=lin["b"]["gm5"], c1_b=lin["b"]["c1"], rz_b=lin["b"]["rz"],
+             wu_t=lin["t"]["wu"], gm5_t=lin["t"]["gm5"], c1_t=lin["t"]["c1"], rz_t=lin["t"]["rz"],
+             q=list(qtab), inl=list(inl))
+    P.update(edge)
+    pdir = os.path.join(OUT, "params")
+    os.makedirs(pdir, exist_ok=True)
+    tname = "%s_%s.svh" % (CORNER, "fast" if fast else "slow")
+    first = "// Fitted by the model bench (benches/model.py) at corner %s, mode %d." % (CORNER, mode)
+    write_table(os.path.join(pdir, tname), P, mode, first)
+    # the other index gets the same values for this run's model: the settle steps come 1 us or
+    # more after MODE is clocked in, so the other mode's slot only serves the reset interval
+    other = os.path.join(pdir, "other.svh")
+    write_table(other, P, 1 - mode, "// copy of %s for the other index, this run only" % tname)
+
+    # ---------------- the model in Icarus on the settle bench's steps
+    pf = os.path.join(pdir, tname) if fast else other
+    ps = other if fast else os.path.join(pdir, tname)
+
+    def icarus(name, top, params):
+        vvp = os.path.join(OUT, name + ".vvp")
+        cmd = ["iverilog", "-g2012", "-o", vvp,
+               '-DWENDAC_PARAMS_FAST="%s"' % pf, '-DWENDAC_PARAMS_SLOW="%s"' % ps]
+        cmd += ["-P%s.%s=%s" % (top, k, v) for k, v in params.items()]
+        cmd += [os.path.join(ROOT, "model", top + ".sv"), os.path.join(ROOT, "model/wendac.sv")]
+        c0 = child_cpu()
+        p1 = subprocess.run(cmd, cwd=OUT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if p1.returncode != 0:
+            fail("iverilog %s: %s" % (name, p1.stdout[-2000:]))
+        p2 = subprocess.run(["vvp", "-n", vvp], cwd=OUT, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+        CPU.append((name, child_cpu() - c0))
+        with open(os.path.join(OUT, name + ".log"), "w") as f:
+            f.write(p1.stdout + p2.stdout)
+        if p2.returncode != 0 or "$finish called" not in p2.stdout:
+            fail("vvp %s did not finish: %s" % (name, p2.stdout[-2000:]))
+    icarus("model_settle", "tb_settle", {"MODE_FAST": mode, "STEP_NS": h * 1e9})
+    try:
+        dm = np.loadtxt(os.path.join(OUT, "vout.txt"))
+    except Exception as ex:
+        fail("model output unreadable: %s" % ex)
+    tw = 1e-6 if fast else 6e-6
+    t1 = 200e-9
+    sm, smr, smf, model_step_mv = settle_rule(dm[:, 0] * 1e-9, dm[:, 1], t1 + tw, t1 + 2 * tw, tw)
+    if not all(np.isfinite([sm, smr, smf, model_step_mv])):
+        fail("model settling is not a number")
+
+    # ---------------- sfdr (fast mode): a full-scale sine from the model at 4 MHz updates
+    sfdr_db = None
+    if fast:
+        N, M = 512, 13
+        # the model's step for the 133 us of the sine: 0.25 ns, smaller if the fastest mode of
+        # its equations (Rz against C1 in series with Cc) would make Heun's rule inaccurate
+        tau_st = min(min(P["rz_" + x] * P["c1_" + x] * CC / (P["c1_" + x] + CC) for x in "bt"), P["tm"])
+        h_sfdr = 0.25e-9 if tau_st >= 0.16e-9 else (0.2e-9 if tau_st >= 0.125e-9 else 0.1e-9)
+        icarus("model_sfdr", "tb_sfdr", {"N": N, "M": M, "STEP_NS": h_sfdr * 1e9})
+        try:
+            ds = np.loadtxt(os.path.join(OUT, "sfdr.txt"))
+        except Exception as ex:
+            fail("sfdr output unreadable: %s" % ex)
+        v = ds[:, 1]
+        OS = 16
+        if len(v) != N * OS:
+            fail("sfdr record has %d samples, not %d" % (len(v), N * OS))
+        sp = np.abs(np.fft.rfft(v - np.mean(v)))
+        nyq = N // 2 * 1          # 2 MHz is bin N/2 of the record (bin spacing 4 MHz / N)
+        band = sp[1:nyq + 1].copy()
+        car = band[M - 1]
+        band[M - 1] = 0.0
+        sfdr_db = 20 * math.log10(car / band.max())
+
+    # ---------------- the transistor macro on the same steps (the settle bench's deck)
+    src = open(os.path.join(ROOT, "benches/settle.sp")).read().split("\n")
+    body = ""
+    for line in src[1:]:
+        if line.replace(" ", "").startswith(".parammode="):
+            continue          # the header sets the run's mode
+        if line.startswith(".include inc/"):
+            line = ".include " + os.path.join(ROOT, "benches", line.split()[1])
+        if line.strip() == ".endc":
+            body += "wrdata macro.txt v(vout)\n"
+        body += line + "\n"
+    log = ngspice("macro", body)
+    fig = {}
+    for mm in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M):
+        fig[mm.group(1)] = float(mm.group(2))
+    for k in ("settle_ns", "settle_rise_ns", "settle_fall_ns", "step_mv", "v_mq", "slew_rise_vus", "slew_fall_vus"):
+        if k not in fig:
+            fail("the settle deck printed no %s" % k)
+    tm, (vm,) = wrdata(os.path.join(OUT, "macro.txt"), 1)
+    tcs = []
+    # the CLK edges as the deck measures them: v(clk) = vdd/2, rising (from the deck's own meas)
+    for i in (2, 3):
+        mm = re.search(r"^tc%d\s*=\s*([-+0-9.eE]+)" % i, log, re.M)
+        if not mm:
+            fail("the settle deck's tc%d is not in its log" % i)
+        tcs.append(float(mm.group(1)))
+    chk, _, _, _ = settle_rule(tm, vm, tcs[0], tcs[1], tw)
+    if abs(chk - fig["settle_ns"]) > 0.05:
+        fail("this script's rule reads %.3f ns on the macro, the settle deck %.3f ns" % (chk, fig["settle_ns"]))
+    st = fig["settle_ns"]
+    err = abs(sm - st) / st * 100.0
+
+    # ---------------- drift of the committed table
+    committed = os.path.join(ROOT, "model/params", tname)
+    drift_pct = None
+    if os.path.exists(committed):
+        C = read_table(committed)
+        Q = read_table(os.path.join(pdir, tname))
+        worst, wk = 0.0, ""
+        for k in PSCALAR:
+            if k not in C:
+                print("table drift: the committed table has no p_%s" % k)
+                worst, wk = max(worst, 100.0), k
+                continue
+            if k == "vos":
+                d = abs(C[k] - Q[k]) / LSB * 100
+            else:
+                d = abs(C[k] - Q[k]) / abs(Q[k]) * 100
+            if d > worst:
+                worst, wk = d, k
+        qmax = max(abs(x) for x in Q["q"].values())
+        for i, x in Q["q"].items():
+            d = abs(C["q"].get(i, float("nan")) - x) / qmax * 100
+            if not d <= worst:
+                worst, wk = d, "q[%d]" % i
+        for i, x in Q["inl"].items():
+            d = abs(C["inl"].get(i, float("nan")) - x) * 100
+            if not d <= worst:
+                worst, wk = d, "inl[%d]" % i
+        drift_pct = worst
+        print("table drift: largest on %s" % wk)
+    else:
+        print("model: no committed table %s (make model-params); table_drift_pct not printed" % committed)
+
+    # ---------------- report
+    print("fit: ladder Ra %.4g Rb %.4g Ohm, C1 %.4g C2 %.4g F, drivers %.3f ns, register %.3f ns, fit cost %.2g"
+          % (Ra, Rb, C1l, C2l, td_lad * 1e9, t_cq * 1e9, lad_c))
+    print("fit: ladder transfer residual %.4f LSB over %d codes; last-hold drift %.1f uV"
+          % (lad_fit_rms_lsb, len(codes), drift * 1e6))
+    for key in ("b", "t"):
+        L = lin[key]
+        print("fit: section at %s: wu/2pi %.3f MHz, gm5 %.4g S, C1 %.4g F, Rz %.4g Ohm, rms %.1f uV"
+              % ("0.2 V" if key == "b" else "0.8 V", L["wu"] / 2 / math.pi / 1e6, L["gm5"], L["c1"], L["rz"], L["rms"] * 1e6))
+    print("fit: rise SR %.3f V/us k %.3g vt %.3g V; fall SR %.3f V/us k %.3g vt %.3g V; mirror %.3g ns; weighted rms %.3f mV"
+          % (edge["sr_r"] / 1e6, edge["k_r"], edge["vt_r"], edge["sr_f"] / 1e6, edge["k_f"], edge["vt_f"],
+             edge["tm"] * 1e9, large_rms_mv))
+    print("fit: buffer alone, from the input edge: rise %.1f ns (model %.1f), fall %.1f ns (model %.1f)"
+          % tuple(buf_settle))
+    print("fit: input charge over +/-0.6 V %.2f / %.2f fC, fixed input C %.1f fF; bias tau %.1f ns (this mode), %.1f ns (other)"
+          % (qtab[0] * 1e15, qtab[-1] * 1e15, cfix * 1e15, tbias_this * 1e9, tbias_other * 1e9))
+    print("model: rise %.2f ns, fall %.2f ns; transistors: rise %.2f ns, fall %.2f ns"
+          % (smr, smf, fig["settle_rise_ns"], fig["settle_fall_ns"]))
+    tot = 0.0
+    for name, c in CPU:
+        print("cpu: %s %.2f s" % (name, c))
+        tot += c
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    tot += own.ru_utime + own.ru_stime
+    print("cpu: python %.2f s; wall %.1f s" % (own.ru_utime + own.ru_stime, time.time() - t_start))
+    print("mode = %d" % mode)
+    print("v_mq = %.6g" % fig["v_mq"])
+    print("buf_v_mq = %.6g" % v_mq)
+    print("step_mv = %.6g" % fig["step_mv"])
+    print("model_step_mv = %.6g" % model_step_mv)
+    print("model_dt_ns = %.6g" % (h * 1e9))
+    print("settle_model_ns = %.6g" % sm)
+    print("settle_tran_ns = %.6g" % st)
+    print("settle_err_pct = %.6g" % err)
+    if sfdr_db is not None:
+        print("sfdr_dt_ns = %.6g" % (h_sfdr * 1e9))
+        print("sfdr_db = %.6g" % sfdr_db)
+    if drift_pct is not None:
+        print("table_drift_pct = %.6g" % drift_pct)
+    print("cpu_s = %.6g" % tot)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,39 @@
+// Settle bench of the model: the settle bench's full-scale steps (benches/settle.sp) on the model.
+// Reset for the first 100 ns; MODE and 0x00 clocked in on the first CLK rising edge at t1 = 200 ns;
+// 0x00 -> 0xFF on the second edge and 0xFF -> 0x00 on the third; D changes at CLK falling edges;
+// each window tw = 1 us (fast) or 6 us (slow). VOUT is written once a model step to vout.txt
+// (time in s, volts) for the settling rule, which the model bench applies as the settle bench does.
+`timescale 1ns/1ps
+module tb_settle;
+    parameter integer MODE_FAST = 1;
+    parameter real STEP_NS = 0.1;
+    localparam real TW = (MODE_FAST != 0) ? 1000.0 : 6000.0;
+    localparam real T1 = 200.0;
+    reg clk = 1'b0, rst_n = 1'b0, mode = (MODE_FAST != 0);
+    reg [7:0] d = 8'h00;
+    real vrefh = 0.8, vrefl = 0.2, vout;
+    integer f;
+    wendac #(.STEP_NS(STEP_NS)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
+                                     .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
+    initial begin
+        f = $fopen("vout.txt", "w");
+        #100 rst_n = 1'b1;
+        #(T1 - 100.0);
+        repeat (3) begin
+            clk = 1'b1;
+            #(TW / 2.0) clk = 1'b0;
+            d = ~d;
+            #(TW / 2.0);
+        end
+        $fclose(f);
+        $finish;
+    end
+    // one sample a model step, half a step after each update
+    initial begin
+        #(STEP_NS / 2.0);
+        forever begin
+            $fwrite(f, "%.4f %.9e\n", $realtime, vout);
+            #(STEP_NS);
+        end
+    end
+endmodule

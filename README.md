@@ -53,7 +53,19 @@ Set-up: a chip machine (ngspice 45, Magic, netgen, Yosys, `signoff`, the kit in 
 - The tests: `make test` (what `.ci/run` calls) draws the core, runs both configurations and
   prints the open items.
 
-`make model-check` is not built yet and says so.
+- The model: `model/wendac.sv` is a real-number SystemVerilog model of the macro (ports as the
+  top, references and VOUT as reals; Icarus, `iverilog -g2012`) for the chip's simulations, with
+  parameter tables `model/params/CORNER_MODE.svh` (`WENDAC_PARAMS_FAST` and `WENDAC_PARAMS_SLOW`
+  name the two it loads). `make model-check` (CORNER= and TEMP= as for `make dac`, default tt)
+  runs the model bench (`benches/model.py`) in both modes: it simulates the register, the ladder
+  and the buffer alone at that corner, fits the model to them, runs it on the settle bench's
+  full-scale steps and on a 101.6 kHz sine, runs the settle bench's deck on the macro, and prints
+  settle_model_ns, settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and table_drift_pct, the
+  largest difference between the committed table and this fit (a row keeps it at most 2%).
+  `make model-params` runs the bench at all five corners and both modes (two runs at a time,
+  about 6 CPU-minutes) and writes the tables with `scripts/model_params.py`; rerun it and commit
+  the tables after any change to a block. From its run on this commit: model error 1.0 to 3.3%
+  (worst ff_cold, fast: 95.2 against 98.4 ns), SFDR 63.1 to 63.2 dB, 36 to 40.5 CPU-seconds a run.
 
 ## Results
 

@@ -213,3 +213,53 @@ extracted netlist.
     the error is stated here. The dac bench's worst update error likewise rose from at most
     5.2e-5 LSB with 10 ns steps (CI-4, commit b5b0bec) to 8.2e-3 LSB with 25 ns steps (CI-5): the
     floor of the coarser steps, 60 times under the rows' 0.5 LSB.
+
+## The real-number model (issue 7)
+
+"Scratch" runs here are ngspice runs of the model bench's own decks, or of the settle bench's
+deck with VLAD saved, at one corner, outside signoff's run folders; the model bench's figures
+are from `signoff sim signoff/wendac.toml model`.
+
+28. **The recovery from slewing was missing from a two-pole model** (finding R10). A first cut
+    of the buffer, a tanh first stage clipping at the per-edge slew rate into an integrator and a
+    second pole (fitted to 20 mV steps: 10.3 / 32.7 MHz at 0.8 V, no zero), settled the buffer
+    alone's full-scale steps at ss_hot, fast mode, in 98.3 ns (rise) and 97.4 ns (fall) against
+    the transistors' 93.6 and 84.0 ns (scratch); with its knee a fitted parameter, 96.0 and
+    92.1 ns. Cause: an abstract lag has none of the circuit's states at the end of the slew. Fix:
+    the op-amp as its circuit (N1 with C1, the nulling resistor, Cc, M5 with an exponential law,
+    the load), so that N1 and Cc carry the slew's end into the recovery.
+29. **The buffer's input charge kicks the ladder** (the rising step's overshoot). In the macro at
+    ss_hot, fast mode, VLAD stands 3.3 mV above its final value 90 ns after the CLK edge, where
+    the ladder alone is still 10 mV below (scratch): as VOUT arrives, M2 turns on again and
+    returns about 15 fC of gate charge into the ladder's 30 kOhm. That bump, not the buffer, makes
+    the rising step's 3.1 mV overshoot and its 141.9 ns. The model with the ladder alone in front
+    of the buffer read 126.2 ns (-11%; scratch, with the buffer of item 28's first cut). Fix: the source current of the buffer-alone steps gives
+    the pair's charge Qin(e) as a function of the differential input; the model takes dQin/dt
+    from VLAD, whose two RC sections are fitted to the ladder alone (full-scale step and a current
+    step into VLAD): 139.2 ns, VLAD within 0.5 mV of the transistors' over the bump (scratch).
+30. **The buffer's own overshoot at 0.8 V, ss_cold** (the first tables, `make model-params`):
+    every row met, but ss_cold, fast mode, read 105.3 ns against 119.1 ns (11.6%, against 2.3 to
+    5.3% elsewhere). There the transistors' rising step overshoots by 1.38 mV, just out of the
+    band, and the model's by 0.53 mV; its fall (105.3 ns, 93.0 ns in the transistors) was the
+    slower step. In the buffer alone the overshoot is 0.72 mV against the model's 0.2 to 0.3 mV
+    whatever the knee and M5's law (scratch fits), and the falling step's 0.88 mV undershoot was
+    missing too. Cause: the mirror M3/M4 follows M1's current late, so after the slew M4 still
+    pulls N1 as it did while slewing. Fix: a mirror state (I = dI/2 + dm, tm dm/dt = dI/2 - dm),
+    tm fitted with the large steps (1.2 to 1.6 ns fast, 3.6 to 5.1 ns slow), and the fit's weight
+    raised within 5 mV of the final value, where the settling time is decided: 117.2 ns (1.7%);
+    over the ten runs the largest error is now 3.3% (ff_cold, fast), and the falls are within
+    0.7 to 7.6% (tt's slow fall read 17% fast before).
+31. **The nominal transfer's cost.** A transient of the ladder alone over all 256 codes in Gray
+    order (one driver edge a code, holds by the bit that moved) took 21.8 s at tt (scratch),
+    most of it the 255 driver edges. Fix: 16 codes that fill and empty the ladder one bit at a
+    time, and a linear model of the ladder (eight bit weights, an offset and the 30 Ohm
+    references' drop from a nodal solve of the ideal R-2R); the fit's residual is 0.001 to
+    0.0035 LSB over the corners, in 2.2 to 2.6 s.
+32. **The model bench's cost.** The first run took 48.2 CPU-seconds at tt, fast mode: the register
+    deck at 0.05 ns steps 5.1 s, the model's sine for SFDR 14 s (512 updates, 133 us at 0.1 ns in
+    Icarus, about 20 us a step). Fixes: the register deck at 0.5 ns steps (1.0 s); static tasks
+    and a 1 mV lookup of dQin/de in the model, and 0.25 ns steps for the sine (smaller if the
+    model's fastest time constant, Rz against C1 and Cc or the mirror's, falls under 0.16 ns):
+    10.2 to 11.3 s. A run now takes 36 to 40.5 CPU-seconds (the settle deck 16 to 23 s of it).
+    The register deck's first change ended its transient at its second CLK edge, and every run
+    stopped with "no crossing" (exit 1), as a run that cannot read a figure must.
