@@ -139,9 +139,10 @@ figures:
 
 # The real-number model (model/wendac.sv) against the transistors: the model bench
 # (benches/model.py) fits it to this corner's block simulations and prints settle_model_ns,
-# settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and table_drift_pct, in both modes.
+# settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and table_drift_pct, in both modes (each
+# row's own mode: no --at, so that every row is judged on its own run).
 model-check: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER_NAME) --at mode=1,0 -j 2 $(TEMP_AT)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER_NAME) -j 2 $(TEMP_AT)
 
 # The model's parameter tables model/params/CORNER_MODE.svh (committed), from the model bench at
 # all five corners and both modes (scripts/model_params.py, two runs at a time).

@@ -20,18 +20,10 @@ Block simulations (never the macro's full-scale step, which the model is judged 
   lad    wendac_ladder alone, B7..B0 through buf_2 cells, VLAD loaded by the buffer's fixed input
          capacitance (from the buf run): 0x00 -> 0xFF -> 0x00 and a 1 uA current step into VLAD
          (its two RC sections and the delay of its drivers).
-  ladst  the same ladder on 0x00 and 16 codes that fill and empty it one bit at a time (0x01,
-         0x03, ... 0xFF, 0xFE, ... 0x80, 0x00): one driver edge a code, each hold just long
-         enough for the step of the bit that moved. Why that is enough for the nominal transfer (the INL table):
-         the ladder with its switches on is a linear network, and its transfer is
-           V(code) = V0 + sum_k w_k b_k + c * R(code)
-         where w_k are the bits' weights and R(code) the drop that the code's reference currents
-         make across the two 30 Ohm sources, computed here by a nodal solve of the ideal R-2R
-         ladder (it is what bows the transfer: finding R1). The 17 readings fix the 8 weights, V0
-         and c by least squares with 7 to spare; the fit's residual is printed
-         (lad_fit_rms_lsb). The buffer adds its static transfer from the buf run's five levels (a
-         quadratic in VLAD). A 256-code transient costs 40 s or more (the INL bench) and a
-         Gray-code one with short holds 20 s at tt; this one a second or two.
+  inl    the INL bench's deck (benches/inl.sp, as it is) on the ladder and the buffer, nominal
+         devices, references behind the rated 30 Ohm: VOUT at each of the 256 codes, the nominal
+         transfer. The INL table is VOUT(code) - (0.2 V + code x 1 LSB) - the buffer's offset, in
+         LSB. About 25 CPU-seconds at tt (Gear integration; design notes, item 30).
   macro  the settle bench's deck (benches/settle.sp, as it is, with one wrdata line added) on the
          whole macro: settle_tran_ns, and VOUT for a check that this script's settling rule reads
          the same time from it as the deck's own rule.
@@ -293,7 +285,7 @@ def write_table(path, P, m, first_line):
     lines.append("// Qin(e), C, at the levels qe of model/wendac.sv (buf run: the source's charge during the full-scale steps)")
     for i, q in enumerate(P["q"]):
         lines.append("p_q[%d] = %.6e;" % (m * len(QE) + i, q))
-    lines.append("// nominal transfer - ideal - vos, LSB, code 0 to 255 (ladst and buf runs)")
+    lines.append("// nominal transfer - ideal - vos, LSB, code 0 to 255 (inl and buf runs)")
     for c in range(256):
         lines.append("p_inl[%d] = %.5f;" % (m * 256 + c, P["inl"][c]))
     with open(path, "w") as f:
@@ -620,76 +612,35 @@ def main():
     Rb = Rl - Ra
     C1l, C2l, td_lad = math.exp(p[1]), math.exp(p[2]), p[3] * 1e-9
 
-    # ---------------- ladst: the ladder's static transfer on 16 codes, one driver edge each
-    path = [0x01, 0x03, 0x07, 0x0F, 0x1F, 0x3F, 0x7F, 0xFF, 0xFE, 0xFC, 0xF8, 0xF0, 0xE0, 0xC0, 0x80, 0x00]
-    tau_l = max(Ra * C1l + Rb * (C1l + C2l), 5e-9)
-    ev = {k: [(0.0, 0)] for k in range(8)}
-    tnow, prev, ends = 200e-9, 0, []
-    ends.append((0x00, tnow))
-    for c in path:
-        k = (prev ^ c).bit_length() - 1
-        for b in range(8):
-            if (prev ^ c) >> b & 1:
-                ev[b].append((tnow, (c >> b) & 1))
-        # hold: the flipped bit's step (2^k LSB) to within 0.002 LSB, plus the drivers' delay
-        tnow += 10e-9 + 1.3 * tau_l * math.log(2 ** k / 0.002)
-        ends.append((c, tnow))
-        prev = c
-    body = state_inc()
-    body += "vvdd vdd 0 {vdd}\nvrefh_src refh_s 0 0.8\nrrefh refh_s vrefh 30\n"
-    body += "vrefl_src refl_s 0 0.2\nrrefl refl_s vrefl 30\nvmq mq_i 0 0\n"
-    for b in range(8):
-        pts, lvl = [(0.0, 0.0)], 0
-        for te, v in ev[b][1:]:
-            pts += [(te, lvl * vdd), (te + 0.1e-9, v * vdd)]
-            lvl = v
-        pts.append((tnow + 1e-9, lvl * vdd))
-        body += "vb%d b%d_i 0 %s\n" % (b, b, pwl(pts))
-    body += "xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder\n"
-    body += "cvlad vlad 0 %.4g\n" % cfix
-    body += ".save v(vlad)\n.tran 1n %.6e 0 20n\n" % (tnow + 1e-9)
-    body += ".control\nrun\nwrdata ladst.txt v(vlad)\n.endc\n.end\n"
-    ngspice("ladst", body)
-    t_s, (vls,) = wrdata(os.path.join(OUT, "ladst.txt"), 1)
-    codes = [c for c, _ in ends]
-    vcode = np.array([at(t_s, vls, te - 1e-9) for _, te in ends])
-    drift = max(abs(at(t_s, vls, te - 1e-9) - at(t_s, vls, te - 6e-9)) for _, te in ends)
-
-    # ideal R-2R ladder with 30 Ohm sources (unit R 30 kOhm): the reference-drop term R(code)
-    def ideal_ladder(code, rref):
-        R = 30e3
-        # nodes: 0..7 ladder nodes n0..n7 (n7 = VLAD), 8 VH, 9 VL
-        N = 10
-        G = np.zeros((N, N))
-        I = np.zeros(N)
-
-        def g(a, b, cond):
-            G[a, a] += cond
-            if b is not None:
-                G[b, b] += cond
-                G[a, b] -= cond
-                G[b, a] -= cond
-        for k in range(8):
-            g(k, 8 if (code >> k) & 1 else 9, 1 / (2 * R))
-        g(0, 9, 1 / (2 * R))          # termination
-        for k in range(1, 8):
-            g(k, k - 1, 1 / R)
-        g(8, None, 1 / rref)
-        I[8] += 0.8 / rref
-        g(9, None, 1 / rref)
-        I[9] += 0.2 / rref
-        return np.linalg.solve(G, I)[7]
-    rterm = np.array([ideal_ladder(c, 30.0) - ideal_ladder(c, 1e-6) for c in range(256)])
-    Xm = np.array([[1.0] + [((c >> k) & 1) * 1.0 for k in range(8)] + [rterm[c]] for c in codes])
-    coef, *_ = np.linalg.lstsq(Xm, vcode, rcond=None)
-    lad_fit_rms_lsb = float(np.sqrt(np.mean((Xm @ coef - vcode) ** 2)) / LSB)
-    vlad_all = np.array([coef[0] + sum(coef[1 + k] * ((c >> k) & 1) for k in range(8)) + coef[9] * rterm[c]
-                         for c in range(256)])
-    # the buffer's static transfer VOUT - VIN over VIN (a quadratic through its five levels)
-    lv = np.array([a for a, _ in st_lv])
-    dv = np.array([b for _, b in st_lv])
-    bq = np.polyfit(lv, dv, 2)
-    vout_all = vlad_all + np.polyval(bq, vlad_all)
+    # ---------------- inl: the nominal transfer over all 256 codes (the INL bench's deck)
+    src = open(os.path.join(ROOT, "benches/inl.sp")).read().split("\n")
+    body = ""
+    for line in src[1:]:
+        if line.replace(" ", "").startswith(".parammode="):
+            continue          # the header sets the run's mode
+        if line.startswith(".include "):
+            line = ".include " + os.path.normpath(os.path.join(ROOT, "benches", line.split()[1]))
+        body += line + "\n"
+    log = ngspice("inl", body)
+    nom = {}
+    for mm in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M):
+        nom[mm.group(1)] = float(mm.group(2))
+    for k in ("inl_lsb", "dnl_lsb", "v_mq", "rref_ohm"):
+        if k not in nom:
+            fail("the inl deck printed no %s" % k)
+    if abs(nom["rref_ohm"] - 30.0) > 1e-9:
+        fail("the inl deck ran with %g Ohm references, not the rated 30 Ohm" % nom["rref_ohm"])
+    try:
+        d = np.loadtxt(os.path.join(OUT, "inl_vout.txt"))
+    except Exception as ex:
+        fail("cannot read inl_vout.txt: %s" % ex)
+    if d.ndim != 2 or d.shape[0] != 256:
+        fail("inl_vout.txt holds %s values, not 256 codes" % (d.shape,))
+    vout_all = d[:, 1]
+    lsb_e = (vout_all[255] - vout_all[0]) / 255
+    chk_inl = float(np.max(np.abs((vout_all - vout_all[0]) / lsb_e - np.arange(256))))
+    if abs(chk_inl - nom["inl_lsb"]) > 1e-4:
+        fail("INL of inl_vout.txt %.6f LSB, the deck printed %.6f" % (chk_inl, nom["inl_lsb"]))
     ideal = 0.2 + np.arange(256) * LSB
     inl = (vout_all - ideal - vos) / LSB
 
@@ -796,6 +747,15 @@ def main():
         fail("this script's rule reads %.3f ns on the macro, the settle deck %.3f ns" % (chk, fig["settle_ns"]))
     st = fig["settle_ns"]
     err = abs(sm - st) / st * 100.0
+    # the model's and the transistors' VOUT on one time grid (the same clocking), for the
+    # datasheet's plot of the steps (scripts/plots.py): model_steps.csv in this run's folder
+    tg = np.arange(t1, t1 + 3 * tw, 1e-9 if fast else 4e-9)
+    vg_m = np.interp(tg, dm[:, 0] * 1e-9, dm[:, 1])
+    vg_t = np.interp(tg, tm, vm)
+    with open(os.path.join(OUT, "model_steps.csv"), "w") as f:
+        f.write("t_ns,vout_model_v,vout_tran_v\n")
+        for a_, b_, c_ in zip(tg, vg_m, vg_t):
+            f.write("%.4f,%.7g,%.7g\n" % (a_ * 1e9, b_, c_))
 
     # ---------------- drift of the committed table
     committed = os.path.join(ROOT, "model/params", tname)
@@ -832,8 +792,8 @@ def main():
     # ---------------- report
     print("fit: ladder Ra %.4g Rb %.4g Ohm, C1 %.4g C2 %.4g F, drivers %.3f ns, register %.3f ns, fit cost %.2g"
           % (Ra, Rb, C1l, C2l, td_lad * 1e9, t_cq * 1e9, lad_c))
-    print("fit: ladder transfer residual %.4f LSB over %d codes; last-hold drift %.1f uV"
-          % (lad_fit_rms_lsb, len(codes), drift * 1e6))
+    print("fit: nominal transfer (inl deck, 30 Ohm references): INL %.4f LSB, DNL %.4f LSB, hold drift %.2f uV"
+          % (nom["inl_lsb"], nom["dnl_lsb"], nom.get("hold_drift_uv", float("nan"))))
     for key in ("b", "t"):
         L = lin[key]
         print("fit: section at %s: wu/2pi %.3f MHz, gm5 %.4g S, C1 %.4g F, Rz %.4g Ohm, rms %.1f uV"

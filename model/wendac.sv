@@ -6,7 +6,8 @@
 // It reads like its equations. Every parameter is one of a table generated from the model bench
 // (benches/model.py, `make model-params`), which fits them to the same corner's block simulations:
 // the register alone, the ladder alone, the buffer alone (a large step each way, a small step at
-// each end of the range, its static transfer and offset, its bias after MODE changes). Tables are
+// each end of the range, its static transfer and offset, its bias after MODE changes), and the
+// nominal transfer of the ladder and the buffer over all 256 codes (the INL table). Tables are
 // model/params/CORNER_MODE.svh; WENDAC_PARAMS_FAST and WENDAC_PARAMS_SLOW name the two that a
 // simulation loads (default: the typical corner, found with -I model), e.g.
 //   iverilog -g2012 -I model -DWENDAC_PARAMS_FAST='"params/ss_hot_fast.svh"' \
@@ -17,7 +18,7 @@
 //                register's clock-to-output delay plus the ladder's break-before-make drivers).
 //   level        v_code = VREFL + (VREFH - VREFL) * (code + inl[code]) / 256: the ideal level plus
 //                the nominal transfer's deviation in LSB (ladder, references behind 30 Ohm, buffer
-//                gain), from the ladder's and the buffer's static transfers.
+//                gain; the offset apart), from the INL bench's deck on nominal devices.
 //   ladder       two RC sections: v_code -> RB -> node A (C2L) -> RA -> VLAD (C1L), fitted to the
 //                ladder's own full-scale step and to its output impedance (a current step into
 //                VLAD). C1L holds the buffer's fixed input capacitance.

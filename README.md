@@ -30,8 +30,8 @@ behavioural model comes next (signoff/pending).
 ## Sign-off
 
 The project needs the sign-off tool `signoff` (on the chip machines, `/usr/local/bin/signoff`),
-besides ngspice, Magic, netgen, KLayout's Python module, Yosys and the sky130A kit under
-`$PDK_ROOT`. Two configurations: `signoff/wendac_opamp.toml` checks the drawn op-amp core alone
+besides ngspice, Magic, netgen, KLayout and its Python module, Yosys, Icarus Verilog, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME`, NumPy and the sky130A kit under `$PDK_ROOT`. Two configurations: `signoff/wendac_opamp.toml` checks the drawn op-amp core alone
 (Magic's DRC and the kit's KLayout deck, netgen LVS, capacitance extraction, and its open-loop gain
 row), and `signoff/wendac.toml` judges every row of the locked specification
 (`signoff/wendac.limits.toml`, an equal copy of the lock) and the project's own rows, benches and
@@ -59,32 +59,31 @@ to build.
 - The tests: `make test` (what `.ci/run` calls) draws the core, runs both configurations and
   prints the open items.
 
-The register has two checks of its own, both benches of the sign-off (`logic` and `flow`, rows at
-tt only). `make logic` (`tb/run_logic.py`) maps the RTL with the project's own synthesis into
-`build/logic/` and runs the self-checking testbench `tb/wendac_ctrl_tb.sv` in Icarus Verilog, on
-the RTL and on the mapped netlist with the kit's Verilog cell models: power-up and mid-sequence
-resets, every D bit and MODE toggled, 1,200 seeded random cycles at the fast mode's 250 ns. It
-prints `vectors`, `failures`, `gate_vectors`, `gate_failures`, and `spice_differs` (1 when the
-committed `spice/wendac_ctrl.spice` is not the view of the netlist just checked). `make flow` lays
-that netlist out with OpenROAD-flow-scripts on sky130hd (`flow/config.mk`, `flow/constraint.sdc`:
-250 ns clock, slow and fast Liberty corners) in `build/flow/`, runs the platform's KLayout DRC on
-the GDS, and `flow/report.py` prints setup and hold slack (worst over both corners), DRC, router
-DRC and antenna violations, core and cell area; the flow's own output goes to
-`build/flow/flow.log`. It needs `$FLOW_HOME` and works with an empty HOME.
-
+- The register: `make logic` (`tb/run_logic.py`) maps the RTL with the project's own synthesis
+  into `build/logic/` and runs the self-checking testbench `tb/wendac_ctrl_tb.sv` in Icarus
+  Verilog, on the RTL and on the mapped netlist with the kit's Verilog cell models: power-up and
+  mid-sequence resets, every D bit and MODE toggled, 1,200 seeded random cycles at the fast mode's
+  250 ns. It prints `vectors`, `failures`, `gate_vectors`, `gate_failures`, and `spice_differs`
+  (1 when the committed `spice/wendac_ctrl.spice` is not the view of the netlist just checked).
+  `make flow` lays that netlist out with OpenROAD-flow-scripts on sky130hd (`flow/config.mk`,
+  `flow/constraint.sdc`: 250 ns clock, slow and fast Liberty corners) in `build/flow/`, runs the
+  platform's KLayout DRC on the GDS, and `flow/report.py` prints setup and hold slack (worst over
+  both corners), DRC, router DRC and antenna violations, core and cell area; the flow's own output
+  goes to `build/flow/flow.log`. It needs `$FLOW_HOME` and works with an empty HOME. Both are
+  benches of the sign-off (`logic` and `flow`, rows at tt only).
 - The model: `model/wendac.sv` is a real-number SystemVerilog model of the macro (ports as the
   top, references and VOUT as reals; Icarus, `iverilog -g2012`) for the chip's simulations, with
   parameter tables `model/params/CORNER_MODE.svh` (`WENDAC_PARAMS_FAST` and `WENDAC_PARAMS_SLOW`
-  name the two it loads). `make model-check` (CORNER= and TEMP= as for `make dac`, default tt)
-  runs the model bench (`benches/model.py`) in both modes: it simulates the register, the ladder
-  and the buffer alone at that corner, fits the model to them, runs it on the settle bench's
-  full-scale steps and on a 101.6 kHz sine, runs the settle bench's deck on the macro, and prints
-  settle_model_ns, settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and table_drift_pct, the
-  largest difference between the committed table and this fit (a row keeps it at most 2%).
-  `make model-params` runs the bench at all five corners and both modes (two runs at a time,
-  about 6 CPU-minutes) and writes the tables with `scripts/model_params.py`; rerun it and commit
-  the tables after any change to a block. From its run on this commit: model error 1.0 to 3.3%
-  (worst ff_cold, fast: 95.2 against 98.4 ns), SFDR 63.1 to 63.2 dB, 36 to 40.5 CPU-seconds a run.
+  name the two it loads; compile with `-I model` for the default tables). `make model-check`
+  (CORNER= and TEMP= as for `make dac`, default tt) runs the model bench (`benches/model.py`) in
+  both modes: it simulates the register, the ladder and the buffer alone at that corner and the
+  INL bench's deck on nominal devices (the INL table), fits the model to them, runs it on the
+  settle bench's full-scale steps and on a 101.6 kHz sine, runs the settle bench's deck on the
+  macro, and prints settle_model_ns, settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and
+  table_drift_pct, the largest difference between the committed table and this fit (a row keeps
+  it at most 2%). `make model-params` runs the bench at all five corners and both modes (two runs
+  at a time, about 10 CPU-minutes) and writes the tables with `scripts/model_params.py`; rerun it
+  and commit the tables after any change to a block.
 
 ## Results
 

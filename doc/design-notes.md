@@ -304,12 +304,17 @@ are from `signoff sim signoff/wendac.toml model`.
     raised within 5 mV of the final value, where the settling time is decided: 117.2 ns (1.7%);
     over the ten runs the largest error is now 3.3% (ff_cold, fast), and the falls are within
     0.7 to 7.6% (tt's slow fall read 17% fast before).
-34. **The nominal transfer's cost.** A transient of the ladder alone over all 256 codes in Gray
-    order (one driver edge a code, holds by the bit that moved) took 21.8 s at tt (scratch),
-    most of it the 255 driver edges. Fix: 16 codes that fill and empty the ladder one bit at a
-    time, and a linear model of the ladder (eight bit weights, an offset and the 30 Ohm
-    references' drop from a nodal solve of the ideal R-2R); the fit's residual is 0.001 to
-    0.0035 LSB over the corners, in 2.2 to 2.6 s.
+34. **The nominal transfer's cost, and its fit.** A transient of the ladder alone over all 256
+    codes in Gray order (one driver edge a code, holds by the bit that moved) took 21.8 s at tt
+    (scratch), most of it the 255 driver edges. The first bench took 16 codes that fill and
+    empty the ladder one bit at a time and a linear model of the ladder (eight bit weights, an
+    offset and the 30 Ohm references' drop from a nodal solve of the ideal R-2R), with a residual
+    of 0.001 to 0.0035 LSB on those codes, in 2.2 to 2.6 s; but nothing checked the other 239
+    codes. With the INL bench's deck on Gear integration (item 30) the whole nominal transfer of
+    the ladder and the buffer costs about 25 s at tt, and the model bench now runs that deck as
+    it is and takes its INL table from it: against the fitted tables, table_drift_pct read 1.1
+    to 5.3% of 1 LSB over the ten runs (ff_hot fast the largest; `make model-params`, which
+    then wrote the tables anew), and a run takes 62 to 73 CPU-seconds in place of 36 to 40.5.
 35. **The model bench's cost.** The first run took 48.2 CPU-seconds at tt, fast mode: the register
     deck at 0.05 ns steps 5.1 s, the model's sine for SFDR 14 s (512 updates, 133 us at 0.1 ns in
     Icarus, about 20 us a step). Fixes: the register deck at 0.5 ns steps (1.0 s); static tasks
