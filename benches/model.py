@@ -113,6 +113,22 @@ def pwl(points):
     return "pwl(" + " ".join("%.6e %.6g" % (t, v) for t, v in points) + ")"
 
 
+def bench_deck(name, before_endc=""):
+    """A deck of benches/ as it is, for ngspice(): its title line and its own `.param mode` left
+    out (the header sets the run's mode), its includes made absolute, before_endc added before
+    the end of its control block."""
+    body = ""
+    for line in open(os.path.join(ROOT, "benches", name)).read().split("\n")[1:]:
+        if line.replace(" ", "").startswith(".parammode="):
+            continue
+        if line.startswith(".include "):
+            line = ".include " + os.path.normpath(os.path.join(ROOT, "benches", line.split()[1]))
+        if line.strip() == ".endc":
+            body += before_endc
+        body += line + "\n"
+    return body
+
+
 def state_inc():
     return ".include %s\n" % os.path.join(ROOT, "benches/inc/state.inc")
 
@@ -613,15 +629,7 @@ def main():
     C1l, C2l, td_lad = math.exp(p[1]), math.exp(p[2]), p[3] * 1e-9
 
     # ---------------- inl: the nominal transfer over all 256 codes (the INL bench's deck)
-    src = open(os.path.join(ROOT, "benches/inl.sp")).read().split("\n")
-    body = ""
-    for line in src[1:]:
-        if line.replace(" ", "").startswith(".parammode="):
-            continue          # the header sets the run's mode
-        if line.startswith(".include "):
-            line = ".include " + os.path.normpath(os.path.join(ROOT, "benches", line.split()[1]))
-        body += line + "\n"
-    log = ngspice("inl", body)
+    log = ngspice("inl", bench_deck("inl.sp"))
     nom = {}
     for mm in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M):
         nom[mm.group(1)] = float(mm.group(2))
@@ -717,17 +725,7 @@ def main():
         sfdr_db = 20 * math.log10(car / band.max())
 
     # ---------------- the transistor macro on the same steps (the settle bench's deck)
-    src = open(os.path.join(ROOT, "benches/settle.sp")).read().split("\n")
-    body = ""
-    for line in src[1:]:
-        if line.replace(" ", "").startswith(".parammode="):
-            continue          # the header sets the run's mode
-        if line.startswith(".include inc/"):
-            line = ".include " + os.path.join(ROOT, "benches", line.split()[1])
-        if line.strip() == ".endc":
-            body += "wrdata macro.txt v(vout)\n"
-        body += line + "\n"
-    log = ngspice("macro", body)
+    log = ngspice("macro", bench_deck("settle.sp", "wrdata macro.txt v(vout)\n"))
     fig = {}
     for mm in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M):
         fig[mm.group(1)] = float(mm.group(2))
