@@ -21,6 +21,7 @@ it does not know, a row with no verdict, or a README without its markers.
 """
 import csv
 import json
+import os
 import re
 import sys
 import textwrap
@@ -262,6 +263,60 @@ def model_text(fig):
                     n, lo, mean, hi, _ = vals[c]
                     cells.append(fmt(mean) if n == 1 else "%s to %s" % (fmt(lo), fmt(hi)))
             out.append("| %s | %s | %s | %s |" % (name, setting_label(at) if at else "", " | ".join(cells), unit_of(name)))
+    return "\n".join(out) + "\n\n" + params_text()
+
+
+# The model's parameters as the committed tables hold them (model/params/CORNER_MODE.svh, written
+# by `make model-params`; the row model_table_drift holds each within 2% of the run's own fit):
+# (name in the table, what, scale, unit)
+PARAMS = [
+    ("treg", "CLK pin to the ladder's new code", 1e9, "ns"),
+    ("ra+rb", "ladder's output resistance, two sections", 1e-3, "kOhm"),
+    ("vos", "buffer offset at 0.5 V, nominal devices", 1e3, "mV"),
+    ("sr_r", "slew rate, rising (first-stage clip / Cc)", 1e-6, "V/us"),
+    ("sr_f", "slew rate, falling", 1e-6, "V/us"),
+    ("wu_b", "gm1/Cc at 0.2 V, over 2 pi", 1e-6 / (2 * 3.141592653589793), "MHz"),
+    ("wu_t", "gm1/Cc at 0.8 V, over 2 pi", 1e-6 / (2 * 3.141592653589793), "MHz"),
+    ("gm5_b", "gm of the second stage at 0.2 V", 1e3, "mS"),
+    ("gm5_t", "gm of the second stage at 0.8 V", 1e3, "mS"),
+    ("rz_b", "nulling resistor at 0.2 V", 1.0, "Ohm"),
+    ("rz_t", "nulling resistor at 0.8 V", 1.0, "Ohm"),
+    ("tm", "lag of the mirror M3/M4", 1e9, "ns"),
+    ("tbias", "bias settling after a change of MODE", 1e9, "ns"),
+]
+
+
+def read_params(path):
+    vals = {}
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"^p_(\w+)\[\d+\]\s*=\s*([-+0-9.eE]+);", line.strip())
+            if m:
+                vals[m.group(1)] = float(m.group(2))
+    return vals
+
+
+def params_text():
+    out = ["Parameters of the committed tables (model/params/CORNER_MODE.svh, `make model-params`):",
+           "",
+           "| parameter | mode | %s | unit |" % " | ".join(CORNERS), "|---|---|%s---|" % ("---|" * len(CORNERS))]
+    tabs = {}
+    for c in CORNERS:
+        for mode in ("fast", "slow"):
+            path = os.path.join("model", "params", "%s_%s.svh" % (c, mode))
+            if not os.path.exists(path):
+                fail("no model table %s" % path)
+            tabs[(c, mode)] = read_params(path)
+    for key, what, scale, unit in PARAMS:
+        for mode in ("fast", "slow"):
+            cells = []
+            for c in CORNERS:
+                t = tabs[(c, mode)]
+                parts = key.split("+")
+                if any(k not in t for k in parts):
+                    fail("model table %s_%s has no p_%s" % (c, mode, key))
+                cells.append(fmt(sum(t[k] for k in parts) * scale))
+            out.append("| %s (%s) | %s | %s | %s |" % (what, key, mode, " | ".join(cells), unit))
     return "\n".join(out)
 
 

@@ -7,7 +7,7 @@ BUILD_DIR holds the run's folders of both configurations, wendac/ and wendac_opa
 build/signoff/ after `make test`); RUN_NAME names the run, e.g. "CI-7, commit 8ca9fd0". It reads,
 and judges nothing itself:
   - spec/values.csv of each configuration: every row's value by corner, parameters and sample;
-  - spec/BENCH/RUN/run.log and post.log: every `name = number` line that each run printed, the
+  - spec/BENCH/RUN/run.log, post.log and (a command bench) command.log: every `name = number` line that each run printed, the
     figures that are no row (slew, unity-gain frequency, loop gain, glitch, model parameters ...);
   - spec/BENCH/RUN/cells.spice: whether the run simulated an extracted layout (a subcircuit that
     Magic extracted), for the source of each figure: "extracted" where it did, else "schematic";
@@ -156,7 +156,7 @@ def collect(config, folder, cfg, rows_out):
         corner, at = parse_folder(os.path.basename(run), corners)
         src = source_of(bench, run)
         sources.setdefault((bench, corner, at), set()).add(src)
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             for name, value in printed(os.path.join(run, log)):
                 printed_by.setdefault((bench, name, corner, at), []).append(value)
     for (bench, name, corner, at), vals in sorted(printed_by.items()):
