@@ -323,3 +323,23 @@ are from `signoff sim signoff/wendac.toml model`.
     10.2 to 11.3 s. A run now takes 36 to 40.5 CPU-seconds (the settle deck 16 to 23 s of it).
     The register deck's first change ended its transient at its second CLK edge, and every run
     stopped with "no crossing" (exit 1), as a run that cannot read a figure must.
+
+## The register at the falling edge
+
+36. **B took the next code at the CLK falling edge, at ff_cold.** CI-8 (`.ci/run` on a clean
+    clone of commit 8b7dccd) failed the rows dac_fast and dac_slow at ff_cold only: 0.98 and
+    2.01 LSB. The dac bench's settled level of code 219 (fast) read code 218, and of code 100
+    (slow) code 102. A scratch run of the same deck with B saved showed it: B0 (fast) and B1
+    (slow) switched to the next code's bit 1 ns after the CLK falling edge of that hold, when D
+    changed. Cause: D and MODE change at the CLK falling edge (Specification, "Bench
+    conditions"), and CLK, which drives nine flops, reaches them a little after D, which drives
+    one; at ff, -40 C the kit's dfrtp_1 let the new D run through its master, just opened, and
+    its slave, not yet closed. The margin was that of the edges alone: with the ideal sources'
+    ramps at 0.1 ns it had held (CI-7), with 1 ns ramps (item 30) it failed. The stimulus was
+    not the fault: a chip's bus moves D at that edge too. Fix: a delay cell
+    (sky130_fd_sc_hd__dlygate4sd3_1, the kit's hold-fix cell: about 0.35 ns at ff, -40 C,
+    1.95 V and 0.5 ns at tt, from its Liberty) in front of each D bit and MODE, in the
+    structure that the synthesis script maps (synth/wendac_ctrl_hold.v around the RTL), so that
+    the SPICE view, the testbench's gate-level run and the flow's layout all have them; the
+    flow keeps them through its buffer removal (flow/keep_delay_cells.tcl). The register grows
+    from 290 to 380 um^2 of cells; setup and hold slack stay 1.37 and 0.21 ns (`make flow`).
