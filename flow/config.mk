@@ -44,8 +44,6 @@ export PLACE_DENSITY = 0.35
 # The flow's default put a clkdlybuf4s15_1 on each of the 19 ports (190 um^2, and its delay
 # between each flop and its pin).
 export DONT_BUFFER_PORTS = 1
-# the register's delay cells on D and MODE are the design's: kept through buffer removal
-export PRE_FLOORPLAN_TCL = $(WENDAC_FLOW)/keep_delay_cells.tcl
 
 # One thread: the sign-off's CPU budget counts every thread (architecture, "Benches and make
 # targets").

@@ -16,9 +16,10 @@ import sys
 T0 = 200e-9          # first CLK rising edge; RST_N is released at 100 ns
 PERIOD = {1: 250e-9, 0: 1.5e-6}
 HOLD = {1: 1e-6, 0: 6e-6}
-EDGE = 1e-9          # rise and fall time of the ideal sources; the buf_2 cells make the edges
-                     # at the pins, and a 1 ns ramp lets each time step after a source corner
-                     # start ten times longer: 10% fewer time points, the same figures to 1e-3 LSB
+EDGE = 0.1e-9        # rise and fall time of the ideal sources; the breakpoints of short ramps
+                     # keep the time step small where the register's flops switch (with 1 ns
+                     # ramps the trapezoidal rule stepped 0.35 ns across their clock edges and
+                     # flipped a latch: design notes, item 36)
 
 
 def codes():

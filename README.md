@@ -17,7 +17,7 @@ behavioural model comes next (signoff/pending).
     |     |    |    |
  +--v-----v----v----v--+ B7..B0  +-------------------+  VLAD  +-- wendac_buf -------------------+
  | wendac_ctrl         |-------->| wendac_ladder     |------->| INP   wendac_opamp              |
- | 9 flops, 9 delays   |         | R-2R, 30 kOhm     |        |       M1/M2 lvt pfet pair       |--+--> VOUT
+ | 9 reset flops       |         | R-2R, 30 kOhm     |        |       M1/M2 lvt pfet pair       |--+--> VOUT
  | (sky130_fd_sc_hd)   |         | lvt TG to VREFH,  |    +-->| INN   M3/M4 lvt mirror, M5 lvt  |  |  10 pF
  +---------+-----------+         | nfet to VREFL,    |    |   |       M6 pfet source            |  |  || 20 kOhm
            | MQ                  | non-overlap drive |    |   | N1 -- wendac_comp: Mz + Cc --OUT |  |
@@ -205,12 +205,12 @@ register's bench and flow.
 | `spice/wendac_ladder.spice`, `wendac_bias`, `wendac_rzbias`, `wendac_opamp`, `wendac_comp` | the five analog blocks, hand-written subcircuits with the reason for each size |
 | `spice/wendac_buf.spice`, `spice/wendac.spice` | the two wiring levels (buffer with its loop open; the top) |
 | `layout/wendac_opamp.py`, `scripts/layout_png.py` | the op-amp core's layout (klayout.db) and its picture |
-| `rtl/wendac_ctrl.sv`, `synth/wendac_ctrl.ys`, `synth/wendac_ctrl_hold.v`, `scripts/ctrl_netlist.py` | the register, its synthesis (with the delay cells in front of it) and its generator; `spice/wendac_ctrl.spice` is generated (`make ctrl`) |
+| `rtl/wendac_ctrl.sv`, `synth/wendac_ctrl.ys`, `scripts/ctrl_netlist.py` | the register and its generator; `spice/wendac_ctrl.spice` is generated (`make ctrl`) |
 | `benches/*.sp`, `benches/inc/` | plain ngspice benches: settle, stab, inl, offset, supply, dac, modechange, ladder, opamp_gain, rzprobe |
 | `scripts/dac_sequence.py`, `benches/dac_stim.inc`, `benches/dac_post.py` | the dac bench's code sequence, its generated stimulus and its after-run figures |
 | `signoff/` | the two configurations, the locked limits, `pending` |
 | `tb/wendac_ctrl_tb.sv`, `tb/run_logic.py` | the register's self-checking testbench and its runner (RTL and gate level) |
-| `flow/config.mk`, `flow/constraint.sdc`, `flow/keep_delay_cells.tcl`, `flow/report.py` | the register's OpenROAD flow on sky130hd, its hook that keeps the delay cells, and the script that reads its reports |
+| `flow/config.mk`, `flow/constraint.sdc`, `flow/report.py` | the register's OpenROAD flow on sky130hd and the script that reads its reports |
 | `model/wendac.sv`, `model/tb_settle.sv`, `model/tb_sfdr.sv` | the real-number model and its two test harnesses (the settle bench's steps; the sine for SFDR) |
 | `benches/model.py`, `scripts/model_params.py`, `model/params/*.svh` | the model bench (a command bench of the sign-off), the tables' generator, the tables (generated) |
 | `tests/faults/` | planted faults (patches applied to a copy by signoff's faults check) |

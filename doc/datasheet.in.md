@@ -8,7 +8,7 @@
 
 wendac turns an 8-bit code into a voltage between the chip's two references. On each rising edge
 of CLK a register of nine reset flip-flops (sky130_fd_sc_hd) loads the code D7..D0 and the mode
-bit MODE, each through a delay cell that lets D and MODE change at the CLK falling edge. The code switches a voltage-mode R-2R ladder of res_high_po (unit R 30 kOhm) between
+bit MODE. The code switches a voltage-mode R-2R ladder of res_high_po (unit R 30 kOhm) between
 VREFL and VREFH; a two-stage Miller op-amp in unity gain (pfet_01v8_lvt input pair, NMOS
 common-source second stage, compensation on cap_mim_m3_1) buffers the ladder onto VOUT. MODE high
 selects the fast mode, MODE low the slow, low-current mode: the op-amp's bias currents scale by

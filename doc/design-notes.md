@@ -265,9 +265,9 @@ integration at the default trtol and holds of 2 us (fast) and 2.4 us (slow).
       gained nothing more (25.0 s).
     The same rule is not used where a waveform is judged: in the dac bench it read 0.046 LSB
     (fast, tt) where the trapezoidal rule reads 0.0012 LSB, the error of its coarse steps before
-    each next edge; the settle, modechange and dac benches keep the trapezoidal rule. The dac
-    stimulus's ideal ramps went from 0.1 to 1 ns (the buf_2 cells make the edges at the pins):
-    86 s against 95 s a run, the worst update error 1.2e-3 against 6.3e-4 LSB (fast, tt).
+    each next edge; the settle, modechange and dac benches keep the trapezoidal rule. Ideal
+    ramps of 1 ns in place of 0.1 ns in the dac stimulus took 86 s against 95 s a run (fast, tt),
+    but broke the register's simulation at the ff corners (item 36) and were taken back.
 
 ## The real-number model
 
@@ -324,22 +324,25 @@ are from `signoff sim signoff/wendac.toml model`.
     The register deck's first change ended its transient at its second CLK edge, and every run
     stopped with "no crossing" (exit 1), as a run that cannot read a figure must.
 
-## The register at the falling edge
+## A latch flipped by the time step
 
-36. **B took the next code at the CLK falling edge, at ff_cold.** CI-8 (`.ci/run` on a clean
-    clone of commit 8b7dccd) failed the rows dac_fast and dac_slow at ff_cold only: 0.98 and
-    2.01 LSB. The dac bench's settled level of code 219 (fast) read code 218, and of code 100
-    (slow) code 102. A scratch run of the same deck with B saved showed it: B0 (fast) and B1
-    (slow) switched to the next code's bit 1 ns after the CLK falling edge of that hold, when D
-    changed. Cause: D and MODE change at the CLK falling edge (Specification, "Bench
-    conditions"), and CLK, which drives nine flops, reaches them a little after D, which drives
-    one; at ff, -40 C the kit's dfrtp_1 let the new D run through its master, just opened, and
-    its slave, not yet closed. The margin was that of the edges alone: with the ideal sources'
-    ramps at 0.1 ns it had held (CI-7), with 1 ns ramps (item 30) it failed. The stimulus was
-    not the fault: a chip's bus moves D at that edge too. Fix: a delay cell
-    (sky130_fd_sc_hd__dlygate4sd3_1, the kit's hold-fix cell: about 0.35 ns at ff, -40 C,
-    1.95 V and 0.5 ns at tt, from its Liberty) in front of each D bit and MODE, in the
-    structure that the synthesis script maps (synth/wendac_ctrl_hold.v around the RTL), so that
-    the SPICE view, the testbench's gate-level run and the flow's layout all have them; the
-    flow keeps them through its buffer removal (flow/keep_delay_cells.tcl). The register grows
-    from 290 to 380 um^2 of cells; setup and hold slack stay 1.37 and 0.21 ns (`make flow`).
+36. **The dac rows failed at one ff corner in two sign-off runs.** CI-8 (`.ci/run` on a clean
+    clone of commit 8b7dccd, with the dac stimulus's ideal ramps at 1 ns, item 30) read 0.98 and
+    2.01 LSB at ff_cold (fast and slow): the settled level of code 219 read code 218 and that of
+    code 100 code 102. A scratch run of the same deck with B saved showed B0 (fast) and B1 (slow)
+    taking the next code's bit at the CLK falling edge of that hold, as if D ran through the
+    flop. Taken first for a race in the kit's dfrtp_1 (D, which drives one flop, reaching the
+    pins before CLK, which drives nine), it was answered with a delay cell on each D bit and MODE;
+    CI-9 (commit d44e60c) then failed at ff_hot instead, 252 LSB: there B7 fell to 0 at a falling
+    edge with D held at 1, which no race explains. Cause: the trapezoidal rule. With 1 ns ramps
+    at the ideal sources the time step after their breakpoints grows to 0.35 ns, and it stepped
+    across the flops' internal clock edges in one or two points (125.30, 125.65, 125.98 ns); the
+    regenerative slave latch settled on the wrong side. The same decks with trtol = 1 or with Gear
+    integration kept B right (ff_hot, and ff_cold: B0 held, worst update errors 2.3e-4 and
+    6.1e-3 LSB; scratch runs), and with reltol = 1e-5 alone the ff_hot flip stayed: the step, not
+    the Newton tolerance. With 0.1 ns ramps the breakpoints keep the step near 10 ps across the
+    edges, as in every sign-off run before (CI-4 to CI-7). Fix: the ramps back at 0.1 ns, the
+    register as it was (the delay cells answered a race that the circuit does not have; they were
+    taken out again). The dac rows now guard the bench as well as the macro: a stimulus that lets
+    the solver skip a clock edge fails them at some corner.
+
