@@ -268,6 +268,9 @@ integration at the default trtol and holds of 2 us (fast) and 2.4 us (slow).
     each next edge; the settle, modechange and dac benches keep the trapezoidal rule. Ideal
     ramps of 1 ns in place of 0.1 ns in the dac stimulus took 86 s against 95 s a run (fast, tt),
     but broke the register's simulation at the ff corners (item 36) and were taken back.
+    With the model bench and the register's bench and flow added, CI-10 (`.ci/run` on a clean
+    clone of commit 8485d7d) took 7,652 CPU-seconds and 1,115 s on 8 cores, against the plan's
+    9,000.
 
 ## The real-number model
 
