@@ -89,7 +89,9 @@ to build.
 
 Every figure below is from **CI-10**: `.ci/run` (that is `make test`) on a clean clone of commit
 8485d7d with an empty HOME, 2026-12-25, 1115 s on 8 cores and 7,652 CPU-seconds (the plan's
-budget: 9,000), ending `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the macro. The two runs
+budget: 9,000), ending `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the macro; CI-12
+(commit d3cd7cd: these documents and one line of signoff/pending since) gave every row's figure
+the same, in 1047 s and 7,577 CPU-seconds. The two runs
 before it, CI-8 (commit 8b7dccd) and CI-9 (commit d44e60c), ended `SIGNOFF FAIL` on the rows
 dac_fast and dac_slow at one ff corner each, a fault of the dac bench's stimulus and not of the
 macro (design notes, item 36). "Extracted" means the op-amp core simulated from its layout's

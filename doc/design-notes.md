@@ -260,11 +260,12 @@ integration at the default trtol and holds of 2 us (fast) and 2.4 us (slow).
       the code change has passed. INL and DNL came within 2e-6 LSB of the reference at tt fast and
       ff_cold fast and slow (0.209575 / 0.161300 LSB against 0.209576 / 0.161300 at tt), where the
       trapezoidal rule had been 0.0034 LSB off in INL and 0.006 LSB in DNL (ff_cold fast: 0.246954 /
-      0.158146 against 0.250312 / 0.164180); hold_drift_uv falls from up to 150 uV to under 1 uV.
-      Runs took 24.5 s against 40.3 s at tt and 31 s against about 44 s at ff_cold. trtol = 100
-      gained nothing more (25.0 s).
+      0.158146 against 0.250312 / 0.164180); hold_drift_uv falls from up to 150 uV to at most 9.8 uV (ss_hot, slow; CI-10).
+      Runs took 24.5 s against 40.3 s at tt, and 31 to 35 s at ff_cold, where the trapezoidal
+      runs of CI-7 averaged about 44 s a run over all corners. trtol = 100 gained nothing more
+      (25.0 s).
     The same rule is not used where a waveform is judged: in the dac bench it read 0.046 LSB
-    (fast, tt) where the trapezoidal rule reads 0.0012 LSB, the error of its coarse steps before
+    (fast, tt, the deck with 1 ns ramps below) where the trapezoidal rule read 0.0012 LSB, the error of its coarse steps before
     each next edge; the settle, modechange and dac benches keep the trapezoidal rule. Ideal
     ramps of 1 ns in place of 0.1 ns in the dac stimulus took 86 s against 95 s a run (fast, tt),
     but broke the register's simulation at the ff corners (item 36) and were taken back.
