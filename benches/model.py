@@ -262,6 +262,27 @@ def settle_rule(t, v, tc2, tc3, tw):
     return max(sr, sf), sr, sf, step_mv
 
 
+# ------------------------------------------------------------------ spectrum
+def sfdr_of(v, n, m, os_):
+    """SFDR in dB of a coherent record v of n update periods, os_ samples each, holding m cycles:
+    the carrier (bin m) over the largest other line from bin 1 up to half the update rate
+    (bin n/2, 2 MHz at 4 MHz updates)."""
+    v = np.asarray(v, float)
+    if v.ndim != 1 or len(v) != n * os_:
+        fail("sfdr record has %s samples, not %d" % (v.shape, n * os_))
+    if not np.all(np.isfinite(v)):
+        fail("sfdr record holds a value that is not a number")
+    if not 0 < m < n // 2:
+        fail("sfdr: carrier bin %d outside 1 to %d" % (m, n // 2 - 1))
+    sp = np.abs(np.fft.rfft(v - np.mean(v)))
+    band = sp[1:n // 2 + 1].copy()
+    car = band[m - 1]
+    band[m - 1] = 0.0
+    if not car > 0 or not band.max() > 0:
+        fail("sfdr: no carrier or no other line in the record")
+    return 20 * math.log10(car / band.max())
+
+
 # ------------------------------------------------------------------ tables
 PSCALAR = ["treg", "ra", "rb", "c1l", "c2l", "vos", "tbias",
            "wu_b", "gm5_b", "c1_b", "rz_b", "wu_t", "gm5_t", "c1_t", "rz_t",
@@ -713,16 +734,7 @@ def main():
             ds = np.loadtxt(os.path.join(OUT, "sfdr.txt"))
         except Exception as ex:
             fail("sfdr output unreadable: %s" % ex)
-        v = ds[:, 1]
-        OS = 16
-        if len(v) != N * OS:
-            fail("sfdr record has %d samples, not %d" % (len(v), N * OS))
-        sp = np.abs(np.fft.rfft(v - np.mean(v)))
-        nyq = N // 2 * 1          # 2 MHz is bin N/2 of the record (bin spacing 4 MHz / N)
-        band = sp[1:nyq + 1].copy()
-        car = band[M - 1]
-        band[M - 1] = 0.0
-        sfdr_db = 20 * math.log10(car / band.max())
+        sfdr_db = sfdr_of(ds[:, 1], N, M, 16)
 
     # ---------------- the transistor macro on the same steps (the settle bench's deck)
     log = ngspice("macro", bench_deck("settle.sp", "wrdata macro.txt v(vout)\n"))
