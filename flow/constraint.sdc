@@ -31,3 +31,8 @@ set_output_delay -min 0.0 -clock clk $outputs
 
 # Transitions of at most 1.5 ns on every net (the kit Liberty's own default limit).
 set_max_transition 1.5 [current_design]
+
+# A 5% derate on every cell and net delay at both Liberty corners (Specification, "The check":
+# flow_setup_slack and flow_hold_slack): late paths 5% slower, early paths 5% faster.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
