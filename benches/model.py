@@ -60,6 +60,9 @@ OQ = 0.5              # level where n = 0
 QE = np.array([-0.6, -0.45, -0.3, -0.2, -0.15, -0.1, -0.07, -0.05, -0.03, -0.02, -0.01, -0.005, 0.0,
                0.005, 0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6])
 LSB = 0.6 / 256
+SEC_HOLD = 3e-5       # pull of a small-signal section's log-parameters toward their start
+EDGE_HOLD = 0.01      # pull of the knees, M5's slopes and the mirror's lag toward K_REF, VT_REF, TM_REF
+K_REF, VT_REF, TM_REF = 3.0, 0.2, 1e-9
 BAND = 1.2e-3
 
 CPU = []              # (run, CPU seconds)
@@ -168,6 +171,40 @@ def nelder_mead(fun, x0, scale, iters):
     return pts[i], vals[i]
 
 
+def levenberg(resid_cols, x0, dx=1e-5, iters=200, xtol=1e-10):
+    """Levenberg-Marquardt on the residuals r(x): resid_cols(X) gives r for each row of X as a
+    column. Central differences; four dampings tried at once in each iteration. Deterministic: the
+    same x0 and residuals give the same x, and it stops only where a step moves no parameter by
+    more than xtol (or none lowers the cost), so nearby inputs give nearby results."""
+    x = np.array(x0, float)
+    n = len(x)
+    r = resid_cols(x[None, :])[:, 0]
+    c = float(r @ r)
+    mu = 1e-3
+    for _ in range(iters):
+        E = np.eye(n) * dx
+        R = resid_cols(np.vstack([x + E, x - E]))
+        J = (R[:, :n] - R[:, n:]) / (2 * dx)
+        g = J.T @ r
+        H = J.T @ J
+        D = np.diag(np.maximum(np.diag(H), 1e-12 * np.max(np.diag(H))))
+        mus = [mu / 10, mu, mu * 10, mu * 100]
+        cand = np.array([x - np.linalg.solve(H + m * D, g) for m in mus])
+        Rc = resid_cols(cand)
+        cc = np.sum(Rc ** 2, axis=0)
+        k = int(np.argmin(cc))
+        if not cc[k] < c:
+            mu *= 1000
+            if mu > 1e8:
+                break
+            continue
+        step = float(np.max(np.abs(cand[k] - x)))
+        x, r, c, mu = cand[k], Rc[:, k], float(cc[k]), max(mus[k], 1e-9)
+        if step < xtol:
+            break
+    return x, c
+
+
 def lin_response(A, B, t, tr):
     """Response of x' = A x + B u to u rising linearly from 0 to 1 over tr from t = 0 (then 1)."""
     w, V = np.linalg.eig(A)
@@ -262,6 +299,108 @@ def settle_rule(t, v, tc2, tc3, tw):
     return max(sr, sf), sr, sf, step_mv
 
 
+# ------------------------------------------------------------------ the model in Icarus
+def icarus(wd, name, top, params, pf, ps):
+    """Compile model/TOP.sv with model/wendac.sv and the tables pf (fast) and ps (slow), run it
+    in wd; its log is wd/NAME.log. Fails unless the bench finished."""
+    os.makedirs(wd, exist_ok=True)
+    vvp = os.path.join(wd, name + ".vvp")
+    cmd = ["iverilog", "-g2012", "-o", vvp,
+           '-DWENDAC_PARAMS_FAST="%s"' % os.path.abspath(pf), '-DWENDAC_PARAMS_SLOW="%s"' % os.path.abspath(ps)]
+    cmd += ["-P%s.%s=%s" % (top, k, v) for k, v in params.items()]
+    cmd += [os.path.join(ROOT, "model", top + ".sv"), os.path.join(ROOT, "model/wendac.sv")]
+    c0 = child_cpu()
+    p1 = subprocess.run(cmd, cwd=wd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if p1.returncode != 0:
+        fail("iverilog %s: %s" % (name, p1.stdout[-2000:]))
+    p2 = subprocess.run(["vvp", "-n", vvp], cwd=wd, stdout=subprocess.PIPE,
+                        stderr=subprocess.STDOUT, text=True)
+    CPU.append((name, child_cpu() - c0))
+    with open(os.path.join(wd, name + ".log"), "w") as f:
+        f.write(p1.stdout + p2.stdout)
+    if p2.returncode != 0 or "$finish called" not in p2.stdout:
+        fail("vvp %s did not finish: %s" % (name, p2.stdout[-2000:]))
+    return p2.stdout
+
+
+def trace(path):
+    """A model bench's output, "time_ns volts" a line: at least 100 finite samples in time order."""
+    try:
+        d = np.loadtxt(path, comments="#", ndmin=2)
+    except Exception as ex:
+        fail("cannot read %s: %s" % (path, ex))
+    if d.ndim != 2 or d.shape[1] != 2 or d.shape[0] < 100:
+        fail("%s: %s values, not a trace of time and VOUT" % (path, d.shape))
+    if not np.all(np.isfinite(d)) or not np.all(np.diff(d[:, 0]) > 0):
+        fail("%s: a value that is not a number, or time not increasing" % path)
+    return d
+
+
+def refstep_header(path):
+    """The event times (ns) and due levels (V) on the first line of tb_refstep's refstep.txt."""
+    try:
+        first = open(path).readline()
+    except OSError as ex:
+        fail("cannot read %s: %s" % (path, ex))
+    got = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", first))
+    keys = ("t_ref1", "t_ref2", "t_end", "level1", "level2")
+    if not first.startswith("#") or any(k not in got for k in keys):
+        fail("%s: no line of event times and levels" % path)
+    return dict((k, float(got[k])) for k in keys)
+
+
+def refstep_error(path, limit_ns):
+    """After each reference step, the largest |VOUT - due level| from the step plus the mode's
+    settling limit to the next event, in LSB."""
+    hd = refstep_header(path)
+    d = trace(path)
+    worst = None
+    for ts, te, lev in ((hd["t_ref1"], hd["t_ref2"], hd["level1"]), (hd["t_ref2"], hd["t_end"], hd["level2"])):
+        m = (d[:, 0] >= ts + limit_ns) & (d[:, 0] < te)
+        if np.sum(m) < 10:
+            fail("%s: too few samples after the reference step at %g ns" % (path, ts))
+        e = float(np.max(np.abs(d[m, 1] - lev))) / LSB
+        worst = e if worst is None else max(worst, e)
+    return worst
+
+
+def table_check(wd, fit_tab, com_tab, other_tab, mode, h):
+    """What the committed table does against what this run's fit does, in LSB: the model run with
+    each (the other mode's committed table beside both) on the settle bench's steps, the mode
+    changes and the reference steps, the largest |VOUT| difference; and at rest, each code's level
+    (its INL entry plus the offset). Returns (largest difference, where, offset difference)."""
+    pairs = {"fit": (fit_tab, other_tab) if mode else (other_tab, fit_tab),
+             "committed": (com_tab, other_tab) if mode else (other_tab, com_tab)}
+    stims = (("settle", "tb_settle", {"MODE_FAST": mode, "STEP_NS": h * 1e9}, "vout.txt"),
+             ("modechange", "tb_modechange", {"STEP_NS": 0.1}, "modechange.txt"),
+             ("refstep", "tb_refstep", {"MODE_FAST": mode, "STEP_NS": h * 1e9}, "refstep.txt"))
+    worst, where = 0.0, ""
+    for stim, top, params, fname in stims:
+        tr = {}
+        for k, (pf, ps) in pairs.items():
+            sub = os.path.join(wd, "%s_%s" % (k, stim))
+            icarus(sub, "%s_%s" % (k, stim), top, params, pf, ps)
+            tr[k] = trace(os.path.join(sub, fname))
+        a, b = tr["fit"], tr["committed"]
+        if a.shape != b.shape or np.any(a[:, 0] != b[:, 0]):
+            fail("table check: the %s runs differ in their time points" % stim)
+        d = float(np.max(np.abs(a[:, 1] - b[:, 1]))) / LSB
+        if d > worst or not where:
+            worst, where = d, stim
+    F, C = read_table(fit_tab), read_table(com_tab)
+    if "vos" not in C or len(C["inl"]) != 256 or len(F["inl"]) != 256:
+        fail("table check: %s or %s lacks the offset or the INL table" % (com_tab, fit_tab))
+    dvos = (F["vos"] - C["vos"]) / LSB
+    for c in range(256):
+        i = mode * 256 + c
+        if i not in C["inl"]:
+            fail("table check: %s has no p_inl[%d]" % (com_tab, i))
+        d = abs(F["inl"][i] - C["inl"][i] + dvos)
+        if d > worst:
+            worst, where = d, "level of code %d" % c
+    return worst, where, abs(dvos)
+
+
 # ------------------------------------------------------------------ spectrum
 def sfdr_of(v, n, m, os_):
     """SFDR in dB of a coherent record v of n update periods, os_ samples each, holding m cycles:
@@ -346,20 +485,14 @@ def read_table(path):
 
 
 # ------------------------------------------------------------------ main
-def main():
-    t_start = time.time()
-    for k, v in (("SIGNOFF_DIR", OUT), ("SIGNOFF_HEADER", HEADER), ("SIGNOFF_NETLIST", NETLIST),
-                 ("SIGNOFF_CORNER", CORNER), ("SIGNOFF_VDD", VDD_S), ("SIGNOFF_MODE", MODE_S)):
-        if not v:
-            fail("%s is not set (run through signoff)" % k)
-    vdd = float(VDD_S)
-    mode = 1 if float(MODE_S) > 0.5 else 0
-    fast = mode == 1
-    # time scale of the mode: the slow mode's bias is a third of the fast mode's
-    S = 1.0 if fast else 3.0
-    h = 0.1e-9 if fast else 0.25e-9       # the model's fixed step in this mode (tb STEP_NS)
+def at(x, y, tt):
+    return float(np.interp(tt, x, y))
 
-    # ---------------- buf: the buffer alone
+
+def buf_schedule(S):
+    """Times (s) of the buffer-alone run and its input levels: a full-scale step up (T0) and down
+    (T1), 20 mV steps at the bottom (T2, T3) and the top (T5, T6), holds (at 0.5 V from T4), MQ
+    to the other mode (T7) and back (T8), end TE; S is the mode's time scale."""
     WL, WS, WO, WB = 400e-9 * S, 250e-9 * S, 400e-9 * S, 300e-9
     tr = 0.5e-9
     T0 = 20e-9
@@ -375,23 +508,18 @@ def main():
     lev = [(0, 0.2), (T0, 0.2), (T0 + tr, 0.8), (T1, 0.8), (T1 + tr, 0.2), (T2, 0.2), (T2 + tr, 0.22),
            (T3, 0.22), (T3 + tr, 0.2), (T4, 0.2), (T4 + tr, 0.5), (T5, 0.5), (T5 + tr, 0.78),
            (T6, 0.78), (T6 + tr, 0.8), (TE, 0.8)]
-    mq0 = vdd * mode
-    mq1 = vdd * (1 - mode)
-    mqw = [(0, mq0), (T7, mq0), (T7 + 0.1e-9, mq1), (T8, mq1), (T8 + 0.1e-9, mq0), (TE, mq0)]
-    body = state_inc() + ".include %s\n" % os.path.join(ROOT, "spice/wendac_buf.spice")
-    body += "vvdd vdd 0 {vdd}\nvibr vibr 0 {vdd}\nibias vibr ibias 10u\n"
-    body += "vmq mq_i 0 %s\n" % pwl(mqw)
-    body += "".join("vb%d b%d_i 0 0\n" % (k, k) for k in range(8))
-    body += "vin inp 0 %s\n" % pwl(lev)
-    body += "xbuf vdd 0 ibias mq inp out out wendac_buf\nrl out 0 20k\ncl out 0 10p\n"
-    body += ".save v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n"
-    body += ".tran 0.1n %.6e 0 %.3gn\n" % (TE, 1.0 * S)
-    body += ".control\nrun\nwrdata buf.txt v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n.endc\n.end\n"
-    ngspice("buf", body)
-    t, (vo, vi, ii, pb, vmq) = wrdata(os.path.join(OUT, "buf.txt"), 5)
+    return dict(WL=WL, WS=WS, WO=WO, WB=WB, tr=tr, T0=T0, T1=T1, T2=T2, T3=T3, T4=T4, T5=T5,
+                T6=T6, T7=T7, T8=T8, TE=TE, lev=lev)
 
-    def at(x, y, tt):
-        return float(np.interp(tt, x, y))
+
+def fit_buffer(t, vo, vi, ii, pb, vmq, fast, h):
+    """The buffer-alone run's waveforms (time, VOUT, VIN, the source's current, PB, MQ) to the
+    model's buffer parameters: offset, static transfer, input charge, the small-signal sections
+    at 0.2 and 0.8 V, the large steps' edges and the bias line's settling."""
+    S = 1.0 if fast else 3.0
+    sc = buf_schedule(S)
+    tr, WS = sc["tr"], sc["WS"]
+    T0, T1, T2, T3, T4, T5, T6, T7, T8, TE = (sc[k] for k in ("T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "T8", "TE"))
 
     # static transfer: VOUT - VIN at the ends of the holds
     st_lv = []
@@ -471,6 +599,19 @@ def main():
             if best is None or val < best[1]:
                 best = (p, val)
         p, val = nelder_mead(cost, best[0], [0.1, 0.1, 0.1, 0.1], 150)
+
+        # a 20 mV step fixes three combinations of the four: one (mostly c1 against gm5 and rz)
+        # leaves the small-signal response unchanged to 1e-8, so a faint pull toward the start
+        # p0 holds it, and the fit is polished to that one minimum whatever the search's path
+        def res_cols(X):
+            cols = []
+            for pp in X:
+                A, B = lin_ab(*np.exp(pp))
+                r = lin_response(A, B, tt, tr)[2]
+                cols.append(np.concatenate([(r - yn) / math.sqrt(len(yn)), SEC_HOLD * (pp - p0)]))
+            return np.stack(cols, axis=1)
+        p, _ = levenberg(res_cols, p)
+        val = cost(p)
         wu, gm5, c1, rz = np.exp(p)
         lin[key] = dict(wu=wu, gm5=gm5, c1=c1, rz=rz, rms=math.sqrt(val) * abs(v1 - v0))
 
@@ -489,50 +630,43 @@ def main():
     vos_r = segs[0]["vo"][-1] - 0.8
     vos_f = segs[1]["vo"][-1] - 0.2
     ling = {"b": lin["b"], "t": lin["t"]}
-    rng = np.random.default_rng(20261225)
-    # log-parameters: sr_r, k_r, vt_r, sr_f, k_f, vt_f, tm
-    mu = np.array([math.log(segs[0]["sr"]), math.log(3.0), math.log(0.2),
-                   math.log(segs[1]["sr"]), math.log(3.0), math.log(0.2), math.log(1e-9 * S)])
-    sd = np.array([0.1, 0.6, 1.0, 0.1, 0.6, 1.0, 1.0])
-    lo = np.array([mu[0] - 0.5, math.log(1.2), math.log(0.03), mu[3] - 0.5, math.log(1.2), math.log(0.03),
-                   math.log(0.3e-9 * S)])
-    hi = np.array([mu[0] + 0.5, math.log(30.0), math.log(10.0), mu[3] + 0.5, math.log(30.0), math.log(10.0),
-                   math.log(20e-9 * S)])
-    NP = 7
-    K, NE = 48, 12
-
+    # log-parameters: sr_r, k_r, vt_r, sr_f, k_f, vt_f, tm. The slew rates are fixed by the steps;
+    # the knees, M5's two slopes and the mirror's lag trade against each other (singular values of
+    # the fit's Jacobian down to 3e-4 of the largest at ss_cold, slow), so a faint pull toward
+    # K_REF, VT_REF and TM_REF holds them, and the fit is the one minimum that a damped Newton
+    # search reaches from the measured slew rates: inputs a few parts in 1e5 apart give tables
+    # as close (design notes).
+    x0 = np.array([math.log(segs[0]["sr"]), math.log(K_REF), math.log(VT_REF),
+                   math.log(segs[1]["sr"]), math.log(K_REF), math.log(VT_REF), math.log(TM_REF * S)])
+    hold = EDGE_HOLD * np.array([0.0, 1, 1, 0, 1, 1, 1])
     Tn = min(len(segs[0]["vin"]), len(segs[1]["vin"]))
+    wgts = []
+    for sg in segs:
+        ref = sg["vo"][:Tn]
+        dd = np.abs(ref - ref[-1])
+        # the approach to the band and the recovery from slewing weigh most: that is the
+        # settling time (finding R10); smooth in the data, so that nearby runs weigh alike
+        wgts.append(np.sqrt((1.0 + 20.0 / (1.0 + (dd / 0.03) ** 8) + 3000.0 / (1.0 + (dd / 0.005) ** 8)) / Tn))
 
-    def evaluate(X):
-        # both steps side by side: columns 0..K-1 the rise, K..2K-1 the fall
+    def edges_of(X):
+        return dict(sr_r=np.exp(X[:, 0]), k_r=np.exp(X[:, 1]), vt_r=np.exp(X[:, 2]),
+                    sr_f=np.exp(X[:, 3]), k_f=np.exp(X[:, 4]), vt_f=np.exp(X[:, 5]), tm=np.exp(X[:, 6]))
+
+    def resid_cols(X):
+        # both steps side by side: columns 0..n-1 the rise, n..2n-1 the fall
         n = len(X)
-        XX = np.concatenate([X, X])
-        E = dict(sr_r=np.exp(XX[:, 0]), k_r=np.exp(XX[:, 1]), vt_r=np.exp(XX[:, 2]),
-                 sr_f=np.exp(XX[:, 3]), k_f=np.exp(XX[:, 4]), vt_f=np.exp(XX[:, 5]), tm=np.exp(XX[:, 6]))
         vin = np.concatenate([np.repeat(segs[0]["vin"][:Tn, None], n, 1), np.repeat(segs[1]["vin"][:Tn, None], n, 1)], 1)
         vos_c = np.concatenate([np.full(n, vos_r), np.full(n, vos_f)])
         v0_c = np.concatenate([np.full(n, 0.2), np.full(n, 0.8)])
-        mo = twin_buffer(h, vin, vos_c, ling, E, v0_c)
-        cost = np.zeros(n)
-        for j, sg in enumerate(segs):
-            ref = sg["vo"][:Tn]
-            err = mo[:, j * n:(j + 1) * n] - ref[:, None]
-            # the approach to the band and the recovery from slewing weigh most: that is the
-            # settling time (finding R10)
-            wgt = 1.0 + 20.0 * (np.abs(ref - ref[-1]) < 0.03)[:, None] + 3000.0 * (np.abs(ref - ref[-1]) < 0.005)[:, None]
-            cost += np.mean(wgt * err ** 2, axis=0)
-        return cost
-    best_x, best_c = mu.copy(), float(evaluate(mu[None, :].repeat(2, axis=0))[0])
-    for it in range(NE):
-        X = np.clip(mu + sd * rng.standard_normal((K, NP)), lo, hi)
-        X[0] = best_x
-        c = evaluate(X)
-        o = np.argsort(c)
-        if c[o[0]] < best_c:
-            best_c, best_x = float(c[o[0]]), X[o[0]].copy()
-        elite = X[o[:10]]
-        mu = elite.mean(axis=0)
-        sd = np.maximum(elite.std(axis=0), 0.01)
+        with np.errstate(all="ignore"):
+            mo = twin_buffer(h, vin, vos_c, ling, edges_of(np.concatenate([X, X])), v0_c)
+        R = [wgts[j][:, None] * (mo[:, j * n:(j + 1) * n] - segs[j]["vo"][:Tn, None]) for j in range(2)]
+        R.append(hold[:, None] * (X.T - x0[:, None]))
+        R = np.concatenate(R, axis=0)
+        return np.where(np.isfinite(R), R, 1e3)
+    best_x, _ = levenberg(resid_cols, x0, dx=1e-4, iters=60, xtol=1e-8)
+    rb = resid_cols(best_x[None, :])[:2 * Tn, 0]
+    best_c = float(rb @ rb)
     # the fitted model's settling on the buffer-alone steps, against the transistors'
     n_b = 2
     XX = np.concatenate([best_x[None, :]] * n_b)
@@ -564,6 +698,46 @@ def main():
         return -1.0 / sl
     tbias_this = tau_of(T8 + 0.1e-9, TE - 1e-9)
     tbias_other = tau_of(T7 + 0.1e-9, T8 - 1e-9)
+
+    return dict(vos=vos, v_mq=v_mq, qtab=qtab, cfix=cfix, lin=lin, edge=edge,
+                large_rms_mv=large_rms_mv, buf_settle=buf_settle, tbias_this=tbias_this,
+                tbias_other=tbias_other)
+
+
+def main():
+    t_start = time.time()
+    for k, v in (("SIGNOFF_DIR", OUT), ("SIGNOFF_HEADER", HEADER), ("SIGNOFF_NETLIST", NETLIST),
+                 ("SIGNOFF_CORNER", CORNER), ("SIGNOFF_VDD", VDD_S), ("SIGNOFF_MODE", MODE_S)):
+        if not v:
+            fail("%s is not set (run through signoff)" % k)
+    vdd = float(VDD_S)
+    mode = 1 if float(MODE_S) > 0.5 else 0
+    fast = mode == 1
+    # time scale of the mode: the slow mode's bias is a third of the fast mode's
+    S = 1.0 if fast else 3.0
+    h = 0.1e-9 if fast else 0.25e-9       # the model's fixed step in this mode (tb STEP_NS)
+
+    # ---------------- buf: the buffer alone
+    sc = buf_schedule(S)
+    T7, T8, TE, lev = sc["T7"], sc["T8"], sc["TE"], sc["lev"]
+    mq0 = vdd * mode
+    mq1 = vdd * (1 - mode)
+    mqw = [(0, mq0), (T7, mq0), (T7 + 0.1e-9, mq1), (T8, mq1), (T8 + 0.1e-9, mq0), (TE, mq0)]
+    body = state_inc() + ".include %s\n" % os.path.join(ROOT, "spice/wendac_buf.spice")
+    body += "vvdd vdd 0 {vdd}\nvibr vibr 0 {vdd}\nibias vibr ibias 10u\n"
+    body += "vmq mq_i 0 %s\n" % pwl(mqw)
+    body += "".join("vb%d b%d_i 0 0\n" % (k, k) for k in range(8))
+    body += "vin inp 0 %s\n" % pwl(lev)
+    body += "xbuf vdd 0 ibias mq inp out out wendac_buf\nrl out 0 20k\ncl out 0 10p\n"
+    body += ".save v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n"
+    body += ".tran 0.1n %.6e 0 %.3gn\n" % (TE, 1.0 * S)
+    body += ".control\nrun\nwrdata buf.txt v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n.endc\n.end\n"
+    ngspice("buf", body)
+    t, (vo, vi, ii, pb, vmq) = wrdata(os.path.join(OUT, "buf.txt"), 5)
+
+    fb = fit_buffer(t, vo, vi, ii, pb, vmq, fast, h)
+    vos, v_mq, qtab, cfix, lin, edge = fb["vos"], fb["v_mq"], fb["qtab"], fb["cfix"], fb["lin"], fb["edge"]
+    large_rms_mv, buf_settle, tbias_this, tbias_other = fb["large_rms_mv"], fb["buf_settle"], fb["tbias_this"], fb["tbias_other"]
 
     # ---------------- reg: the register's clock-to-output delay
     body = "vvdd vdd 0 {vdd}\nvdrv vdrv 0 {vdd}\n"
@@ -693,24 +867,7 @@ def main():
     pf = os.path.join(pdir, tname) if fast else other
     ps = other if fast else os.path.join(pdir, tname)
 
-    def icarus(name, top, params):
-        vvp = os.path.join(OUT, name + ".vvp")
-        cmd = ["iverilog", "-g2012", "-o", vvp,
-               '-DWENDAC_PARAMS_FAST="%s"' % pf, '-DWENDAC_PARAMS_SLOW="%s"' % ps]
-        cmd += ["-P%s.%s=%s" % (top, k, v) for k, v in params.items()]
-        cmd += [os.path.join(ROOT, "model", top + ".sv"), os.path.join(ROOT, "model/wendac.sv")]
-        c0 = child_cpu()
-        p1 = subprocess.run(cmd, cwd=OUT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        if p1.returncode != 0:
-            fail("iverilog %s: %s" % (name, p1.stdout[-2000:]))
-        p2 = subprocess.run(["vvp", "-n", vvp], cwd=OUT, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-        CPU.append((name, child_cpu() - c0))
-        with open(os.path.join(OUT, name + ".log"), "w") as f:
-            f.write(p1.stdout + p2.stdout)
-        if p2.returncode != 0 or "$finish called" not in p2.stdout:
-            fail("vvp %s did not finish: %s" % (name, p2.stdout[-2000:]))
-    icarus("model_settle", "tb_settle", {"MODE_FAST": mode, "STEP_NS": h * 1e9})
+    icarus(OUT, "model_settle", "tb_settle", {"MODE_FAST": mode, "STEP_NS": h * 1e9}, pf, ps)
     try:
         dm = np.loadtxt(os.path.join(OUT, "vout.txt"))
     except Exception as ex:
@@ -729,7 +886,7 @@ def main():
         # its equations (Rz against C1 in series with Cc) would make Heun's rule inaccurate
         tau_st = min(min(P["rz_" + x] * P["c1_" + x] * CC / (P["c1_" + x] + CC) for x in "bt"), P["tm"])
         h_sfdr = 0.25e-9 if tau_st >= 0.16e-9 else (0.2e-9 if tau_st >= 0.125e-9 else 0.1e-9)
-        icarus("model_sfdr", "tb_sfdr", {"N": N, "M": M, "STEP_NS": h_sfdr * 1e9})
+        icarus(OUT, "model_sfdr", "tb_sfdr", {"N": N, "M": M, "STEP_NS": h_sfdr * 1e9}, pf, ps)
         try:
             ds = np.loadtxt(os.path.join(OUT, "sfdr.txt"))
         except Exception as ex:
@@ -767,37 +924,21 @@ def main():
         for a_, b_, c_ in zip(tg, vg_m, vg_t):
             f.write("%.4f,%.7g,%.7g\n" % (a_ * 1e9, b_, c_))
 
-    # ---------------- drift of the committed table
+    # ---------------- the model after reference steps (finding G1: its level follows them)
+    lim_ns = 250.0 if fast else 1500.0
+    icarus(os.path.join(OUT, "refstep"), "model_refstep", "tb_refstep", {"MODE_FAST": mode, "STEP_NS": h * 1e9}, pf, ps)
+    refstep_lsb = refstep_error(os.path.join(OUT, "refstep", "refstep.txt"), lim_ns)
+
+    # ---------------- the committed table against this run's fit, by what the model does
     committed = os.path.join(ROOT, "model/params", tname)
-    drift_pct = None
-    if os.path.exists(committed):
-        C = read_table(committed)
-        Q = read_table(os.path.join(pdir, tname))
-        worst, wk = 0.0, ""
-        for k in PSCALAR:
-            if k not in C:
-                print("table drift: the committed table has no p_%s" % k)
-                worst, wk = max(worst, 100.0), k
-                continue
-            if k == "vos":
-                d = abs(C[k] - Q[k]) / LSB * 100
-            else:
-                d = abs(C[k] - Q[k]) / abs(Q[k]) * 100
-            if d > worst:
-                worst, wk = d, k
-        qmax = max(abs(x) for x in Q["q"].values())
-        for i, x in Q["q"].items():
-            d = abs(C["q"].get(i, float("nan")) - x) / qmax * 100
-            if not d <= worst:
-                worst, wk = d, "q[%d]" % i
-        for i, x in Q["inl"].items():
-            d = abs(C["inl"].get(i, float("nan")) - x) * 100
-            if not d <= worst:
-                worst, wk = d, "inl[%d]" % i
-        drift_pct = worst
-        print("table drift: largest on %s" % wk)
+    other_c = os.path.join(ROOT, "model/params", "%s_%s.svh" % (CORNER, "slow" if fast else "fast"))
+    table_lsb = table_vos_lsb = None
+    if os.path.exists(committed) and os.path.exists(other_c):
+        table_lsb, where, table_vos_lsb = table_check(os.path.join(OUT, "check"), os.path.join(pdir, tname),
+                                                      committed, other_c, mode, h)
+        print("table check: largest difference in %s" % where)
     else:
-        print("model: no committed table %s (make model-params); table_drift_pct not printed" % committed)
+        print("model: no committed tables %s and %s (make model-params); table_lsb not printed" % (committed, other_c))
 
     # ---------------- report
     print("fit: ladder Ra %.4g Rb %.4g Ohm, C1 %.4g C2 %.4g F, drivers %.3f ns, register %.3f ns, fit cost %.2g"
@@ -836,8 +977,14 @@ def main():
     if sfdr_db is not None:
         print("sfdr_dt_ns = %.6g" % (h_sfdr * 1e9))
         print("sfdr_db = %.6g" % sfdr_db)
-    if drift_pct is not None:
-        print("table_drift_pct = %.6g" % drift_pct)
+    print("refstep_err_lsb = %.6g" % refstep_lsb)
+    if table_lsb is not None:
+        print("table_lsb = %.6g" % table_lsb)
+        print("table_vos_lsb = %.6g" % table_vos_lsb)
+    cpu_m = sum(c for name, c in CPU if name == "model_settle")
+    cpu_t = sum(c for name, c in CPU if name == "macro")
+    print("cpu_model_settle_s = %.4g" % cpu_m)
+    print("cpu_tran_settle_s = %.4g" % cpu_t)
     print("cpu_s = %.6g" % tot)
 
 
