@@ -14,6 +14,7 @@
 #   make figures RUN="CI-8, commit abc1234" doc/figures.csv from a whole sign-off run (BUILD=build/signoff)
 #   make model-check [CORNER=ss TEMP=85]    the model bench at one corner, both modes
 #   make model-params                       the model's tables, all corners and modes
+#   make unit                               the measurements' tests (tests/run.py)
 
 CONFIG  := signoff/wendac.toml
 CORNER  ?= tt
@@ -148,6 +149,12 @@ model-check: layout
 # all five corners and both modes (scripts/model_params.py, two runs at a time).
 model-params: layout
 	$(PYTHON) scripts/model_params.py
+
+# The measurements' own tests (tests/run.py, standard library and NumPy): known answers, worst
+# picks in both orders, broken inputs; tests/misses lists the cases known to fail, with the reason.
+.PHONY: unit
+unit:
+	$(PYTHON) tests/run.py
 
 clean:
 	rm -rf build

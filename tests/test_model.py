@@ -1,0 +1,127 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+from common import ROOT, call, check, must_raise, near
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model  # noqa: E402
+
+BAND = 1.2e-3
+T1, TW = 200e-9, 1e-6            # the settle bench's fast mode
+TC2, TC3, TEND = T1 + TW, T1 + 2 * TW, T1 + 3 * TW
+H = 0.1e-9
+DELAY = 8e-9                     # from the CLK edge to the start of the step
+
+
+def tri(x, centre, peak, half):
+    return peak * np.clip(1 - np.abs(x - centre) / half, 0, None)
+
+
+def steps(s_rise, s_fall, v0=0.2, vf=0.8, v1=0.2, bumps=(), end=TEND):
+    """0 -> full scale at TC2 and back at TC3, each an exponential from DELAY after its edge whose
+    last exit from the 1.2 mV band is s_rise or s_fall after the edge; bumps (edge, centre, peak,
+    half-width) add triangles after an edge"""
+    t = np.arange(int(round(end / H)) + 1) * H
+    tr = (s_rise - DELAY) / math.log((vf - v0) / BAND)
+    tf = (s_fall - DELAY) / math.log((vf - v1) / BAND)
+    xr = np.clip(t - TC2 - DELAY, 0, None)
+    xf = np.clip(t - TC3 - DELAY, 0, None)
+    v = np.where(t < TC3, vf - (vf - v0) * np.exp(-xr / tr), v1 + (vf - v1) * np.exp(-xf / tf))
+    for edge, centre, peak, half in bumps:
+        v = v + tri(t - edge, centre, peak, half)
+    return t, v
+
+
+def rule(t, v):
+    kind, got = call(model.settle_rule, t, v, TC2, TC3, TW)
+    check(kind == "value", "failed on a good record: %s" % (got,))
+    return got
+
+
+def settle(s_rise, s_fall, v0, v1, step_mv):
+    def case():
+        got = rule(*steps(s_rise * 1e-9, s_fall * 1e-9, v0=v0, v1=v1))
+        near(got[1], s_rise, 0.15, "rise ns")
+        near(got[2], s_fall, 0.15, "fall ns")
+        near(got[0], max(s_rise, s_fall), 0.15, "settle ns")
+        near(got[3], step_mv, 1e-3, "step mV")
+    return case
+
+
+def last_exit():
+    # enters the band about 60 ns after each edge; a 3 mV bump leaves it again up to 162 ns after
+    # the rising edge, a -3 mV dip up to 212 ns after the falling one
+    t, v = steps(60e-9, 60e-9, bumps=[(TC2, 150e-9, 3e-3, 20e-9), (TC3, 200e-9, -3e-3, 20e-9)])
+    got = rule(t, v)
+    near(got[1], 162.0, 0.15, "rise ns")
+    near(got[2], 212.0, 0.15, "fall ns")
+    near(got[0], 212.0, 0.15, "settle ns")
+
+
+def bad_settle(make):
+    def case():
+        t, v = make()
+        must_raise(model.settle_rule, t, v, TC2, TC3, TW)
+    return case
+
+
+def nan_final():
+    t, v = steps(120e-9, 80e-9)
+    v[np.searchsorted(t, TEND - 20e-9)] = np.nan
+    return t, v
+
+
+N, M, OS = 512, 13, 16           # the model bench's sine record
+
+
+def sine(spurs, dc=0.5, amp=0.29):
+    """carrier at bin M plus spurs {bin: dB below the carrier}; bins count cycles in the record"""
+    i = np.arange(N * OS)
+    v = dc + amp * np.sin(2 * np.pi * M * i / (N * OS))
+    for k, (b, db) in enumerate(sorted(spurs.items())):
+        v += amp * 10 ** (-db / 20) * np.sin(2 * np.pi * b * i / (N * OS) + 0.7 + k)
+    return v
+
+
+def sfdr(spurs, want):
+    def case():
+        kind, got = call(model.sfdr_of, sine(spurs), N, M, OS)
+        check(kind == "value", "failed on a good record: %s" % (got,))
+        near(got, want, 0.01, "sfdr dB")
+    return case
+
+
+def bad_sfdr(v, m=M):
+    def case():
+        must_raise(model.sfdr_of, v, N, m, OS)
+    return case
+
+
+def with_nan():
+    v = sine({3 * M: 50})
+    v[1000] = np.nan
+    return v
+
+
+CASES = [
+    ("settle_rise_slower", settle(120.0, 80.0, 0.2, 0.21, 590.0)),
+    ("settle_fall_slower", settle(80.0, 120.0, 0.21, 0.2, 590.0)),
+    ("settle_last_exit", last_exit),
+    ("settle_empty_record", bad_settle(lambda: (np.array([]), np.array([])))),
+    ("settle_record_ends_before_fall", bad_settle(lambda: steps(120e-9, 80e-9, end=TC3 - 100e-9))),
+    ("settle_nan_in_final_window", bad_settle(nan_final)),
+    ("sfdr_spur_50db", sfdr({3 * M: 50.0}, 50.0)),
+    ("sfdr_spur_62db", sfdr({200: 62.3}, 62.3)),
+    ("sfdr_lower_bin_larger", sfdr({5: 50.0, 2 * M: 55.0}, 50.0)),
+    ("sfdr_higher_bin_larger", sfdr({5: 55.0, 2 * M: 50.0}, 50.0)),
+    ("sfdr_band_edge", sfdr({N // 2: 50.0, N // 2 + 1: 30.0, 3000: 20.0}, 50.0)),
+    ("sfdr_short_record", bad_sfdr(sine({3 * M: 50})[:-1])),
+    ("sfdr_nan", bad_sfdr(with_nan())),
+    ("sfdr_flat_record", bad_sfdr(np.full(N * OS, 0.5))),
+    ("sfdr_carrier_at_dc", bad_sfdr(sine({3 * M: 50}), m=0)),
+    ("sfdr_carrier_at_nyquist", bad_sfdr(sine({3 * M: 50}), m=N // 2)),
+    ("sfdr_two_columns", bad_sfdr(np.stack([sine({3 * M: 50})] * 2, axis=1))),
+]
