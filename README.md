@@ -57,7 +57,14 @@ to build.
   `doc/datasheet.md` and the tables below from `doc/figures.csv`; `make figures RUN="CI-8, commit
   abc1234" BUILD=build/signoff` remakes `doc/figures.csv` from a whole sign-off run's folders.
 - The tests: `make test` (what `.ci/run` calls) draws the core, runs both configurations and
-  prints the open items.
+  prints the open items. `make unit` (`tests/run.py`, a few seconds) tests the project's own
+  measurements (`benches/dac_post.py`, the model bench's `settle_rule` and `sfdr_of`,
+  `flow/report.py`, `scripts/figures.py`) on signals and reports with known answers, worst picks
+  in both orders and broken inputs; its inputs are in `tests/cases/` (written for the tests) and
+  `tests/fixtures/` (trimmed real outputs, with the commands that made them), and
+  `tests/misses` lists the cases that fail today, with the reason. It prints a line a case and
+  last `N passed, N failed`, and fails on a failing case that is not listed or a listed one that
+  passes.
 
 - The register: `make logic` (`tb/run_logic.py`) maps the RTL with the project's own synthesis
   into `build/logic/` and runs the self-checking testbench `tb/wendac_ctrl_tb.sv` in Icarus
@@ -234,6 +241,7 @@ the least.
 | `model/wendac.sv`, `model/tb_settle.sv`, `model/tb_sfdr.sv` | the real-number model and its two test harnesses (the settle bench's steps; the sine for SFDR) |
 | `benches/model.py`, `scripts/model_params.py`, `model/params/*.svh` | the model bench (a command bench of the sign-off), the tables' generator, the tables (generated) |
 | `tests/faults/` | planted faults (patches applied to a copy by signoff's faults check) |
+| `tests/run.py`, `tests/test_*.py`, `tests/cases/`, `tests/fixtures/`, `tests/misses` | the measurements' tests (`make unit`), their inputs and the list of known misses |
 | `doc/datasheet.md`, `doc/datasheet.in.md`, `doc/figures.csv`, `doc/datasheet_*.png` | the datasheet (generated from its text and the figures), the figures of one sign-off run (generated), its plots (generated) |
 | `scripts/figures.py`, `scripts/datasheet.py`, `scripts/plots.py` | their generators |
 | `doc/design-notes.md`, `doc/review.md` | design failures with cause and fix; the review table (R1 to R11, S1, F1 to F8) |

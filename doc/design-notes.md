@@ -350,3 +350,24 @@ are from `signoff sim signoff/wendac.toml model`.
     taken out again). The dac rows now guard the bench as well as the macro: a stimulus that lets
     the solver skip a clock edge fails them at some corner.
 
+
+## The measurements' tests
+
+37. **Five broken inputs read as figures** (finding G4 of the design review of the whole design).
+    `make unit` on the scripts of commit cfe4b18: 60 cases passed and 5 failed, the five listed
+    in `tests/misses`; each still runs. Causes, and the fixes they need (open: the scripts under
+    test are as they were, and each case stays listed until its fix makes it pass):
+    - `benches/dac_post.py` takes the worst error with `max()` over tuples, and a NaN at a read
+      point compares false, so it is passed over and a finite worst_err_lsb printed. Fix: exit
+      when VOUT holds a value that is not finite.
+    - `settle_rule` in `benches/model.py` ends the falling window at the record's last sample: a
+      record that stops before the third CLK edge returns the rise alone, a fall of 0 ns and a
+      step of 0 mV (the model_step row fails it, the rule does not); a NaN in the fall's last 5%
+      makes its final value NaN, every comparison false, the fall 0 ns and the step 600 mV, all
+      finite, so the bench's isfinite check passes. Fix: give the rule the end of the window
+      (t1 + 3 tw) and fail on a record short of it or holding a value that is not finite.
+    - `flow/report.py` counts `violation type:` lines: a non-empty `5_route_drc.rpt` without
+      one reads as 0 router violations. Fix: fail on a non-empty report in which no violation
+      can be read.
+    - `scripts/figures.py` takes `nan` from `values.csv` as a number and writes it as least, mean
+      and greatest. Fix: fail on a value that is not finite.
