@@ -187,6 +187,10 @@ The op-amp core alone (`signoff/wendac_opamp.toml`, CI-10): drawn 75.8 x 57.7 um
 devices), DRC clean in Magic's full rules and the kit's KLayout deck, LVS matched, 551.5 fF of
 extracted wiring capacitance; open-loop gain with ideal bias and compensation into
 10 pF || 20 kOhm at 0.5 V, fast mode: 63.7 dB at the least (ff_hot), against the plan's 56 dB.
+A planted layout slip (finding G2), one finger of M1 with its gate on the INP track
+(`tests/faults/pair_finger_gate_swap.patch`), leaves both DRC decks clean and the gain row met
+(62.5 dB at ff_hot, a scratch run of the row on the patched layout) and is caught by LVS (the
+faults check of `signoff run signoff/wendac_opamp.toml`).
 
 ![op-amp core layout](doc/wendac_opamp_layout.png)
 
