@@ -350,3 +350,64 @@ are from `signoff sim signoff/wendac.toml model`.
     taken out again). The dac rows now guard the bench as well as the macro: a stimulus that lets
     the solver skip a clock edge fails them at some corner.
 
+
+## The crossings of the ranges
+
+A record, not part of CI, and no row judges these corners. "Runs" here are, on commit fb8b974
+after `make layout`, `signoff sim build/cross/cross.toml BENCH --corner X1,X2,X3,X4 -j 2` for the
+benches stab, ladder and modechange (stab at the loads and modes that its rows set: 10 pF and
+50 pF, both modes), with `--at mode=1,0` for settle and supply and `--samples 8` for offset
+(both modes, seeds 1 to 8). `build/cross/cross.toml` is a scratch file that includes
+`signoff/wendac.toml` and adds the four corners below; about 520 CPU-seconds in all.
+
+37. **Four crossings that the ranges allow and the locked corners leave out.** X1: ss, 1.9 V,
+    -40 C, res and cap high; X2: ff, 1.7 V, 85 C, low; X3: ss, 1.7 V, 85 C, low; X4: ff, 1.9 V,
+    -40 C, high. Every binding row (locked and the project's) is met at all four, and no block
+    stops working; the stretch rows into 50 pF are missed as at the locked corners, and the plan's
+    gain budget as well (below). The last column is the worst of the five locked corners in CI-10
+    (offset: 50 samples there, 8 here).
+
+    | bench: figure | mode | limit | X1 | X2 | X3 | X4 | corners, CI-10 |
+    |---|---|---|---|---|---|---|---|
+    | stab: pm_deg (10 pF) | fast | >= 55 | 70.46 | 64.71 | 64.65 | 70.29 | 64.56 (ff_hot) |
+    | stab: pm_deg (10 pF) | slow | >= 55 | 69.29 | 63.81 | 63.48 | 69.17 | 63.82 (ff_hot) |
+    | stab: pm_deg (50 pF, stretch) | fast | >= 50 | 47.52 | 40.87 | 40.60 | 47.55 | 40.65 (ff_hot) |
+    | stab: pm_deg (50 pF, stretch) | slow | >= 50 | 45.76 | 39.55 | 39.14 | 45.72 | 39.53 (ff_hot) |
+    | stab: vgz_headroom_mv | fast | >= 300 | 639.0 | 695.0 | 595.5 | 736.9 | 441.6 (ss_cold) |
+    | stab: vgz_headroom_mv | slow | >= 300 | 730.1 | 813.8 | 714.5 | 827.7 | 532.3 (ss_cold) |
+    | stab: pair_headroom_mv | fast | >= 50 | 477.7 | 223.3 | 333.4 | 364.9 | 253.4 (ff_hot) |
+    | stab: pair_headroom_mv | slow | >= 50 | 532.1 | 295.1 | 405.7 | 418.7 | 324.6 (ff_hot) |
+    | stab: gain_db (budget, pending) | fast | >= 56 | 61.95 | 55.23 | 58.63 | 61.33 | |
+    | stab: gain_db (budget, pending) | slow | >= 56 | 57.63 | 53.32 | 55.54 | 57.22 | 54.16 (ff_hot) |
+    | stab: gain_var_db (budget, pending) | fast | <= 6 | 3.78 | 9.15 | 6.12 | 4.25 | 8.16 (ff_hot) |
+    | stab: gain_var_db (budget, pending) | slow | <= 6 | 1.30 | 3.90 | 2.16 | 1.57 | |
+    | stab: ugf_mhz (10 pF) | fast | | 12.40 | 11.42 | 11.48 | 12.40 | |
+    | stab: ugf_mhz (10 pF) | slow | | 4.51 | 4.35 | 4.35 | 4.59 | |
+    | ladder: ron_h_ohm | | <= 90 | 14.14 | 24.65 | 41.01 | 9.94 | 41.03 (ss_hot) |
+    | ladder: ron_l_ohm | | <= 90 | 21.24 | 30.53 | 35.22 | 13.61 | 35.22 (ss_hot) |
+    | settle: settle_ns (rise / fall) | fast | <= 250 | 112.8 / 91.4 | 113.3 / 104.2 | 113.9 / 103.5 | 115.3 / 89.3 | 141.9 (ss_hot) |
+    | settle: settle_ns (rise / fall) | slow | <= 1500 | 318.8 / 227.7 | 297.8 / 257.0 | 302.2 / 258.6 | 313.5 / 224.1 | 358 (ss_hot) |
+    | settle: slew_vus (rise / fall) | fast | | 8.68 / 9.57 | 10.67 / 11.82 | 10.58 / 11.75 | 8.77 / 9.65 | |
+    | settle: slew_vus (rise / fall) | slow | | 2.86 / 3.23 | 3.44 / 3.99 | 3.41 / 3.96 | 2.89 / 3.26 | |
+    | settle: step_mv | fast | >= 590 | 597.1 | 596.8 | 596.9 | 597.1 | 596.9 (ff_hot) |
+    | settle: step_mv | slow | >= 590 | 596.8 | 596.5 | 596.6 | 596.8 | 596.5 (ff_hot) |
+    | offset: vos_mv, mean -/+ 3 sigma | fast | +/-12 | -4.42, 5.80 | -4.86, 5.54 | -4.66, 5.69 | -4.56, 5.60 | -4.87, 5.64 |
+    | offset: vos_mv, mean -/+ 3 sigma | slow | +/-12 | -4.77, 6.28 | -5.22, 5.72 | -5.00, 5.92 | -4.90, 6.00 | -5.10, 5.80 |
+    | supply: idd_ua (row at tt only) | fast | <= 800 | 425.0 | 430.1 | 426.8 | 427.9 | 427.8 (tt) |
+    | supply: idd_ua (row at tt only) | slow | <= 250 | 149.7 | 152.1 | 150.5 | 150.7 | 150.7 (tt) |
+    | supply: vout_v | fast / slow | | 0.5006 / 0.5006 | 0.5002 / 0.5001 | 0.5003 / 0.5003 | 0.5004 / 0.5004 | |
+    | modechange: recover_ns (two changes) | | <= 1500 | 57.1, 126.5 | 58.3, 139.5 | 60.5, 138.7 | 57.8, 124.7 | 166.7 (ss_hot) |
+    | modechange: glitch_mv (two changes) | | | 19.5, 29.0 | 25.5, 39.1 | 25.4, 39.4 | 19.5, 28.5 | 40 at most |
+
+    MQ read back right in every run (v_mq: VDD in fast mode, under 0.2 uV in slow mode, in the
+    stab, settle, offset, supply and modechange benches); the ladder bench's b7_hi_v and b7_lo_v
+    were VDD and 0 V. The raw measures that the benches also print (clock edges, 20% and 80%
+    crossings, held levels) are in the runs' logs only. Where the crossings go past the locked
+    corners: the low supply with hot, fast devices (X2) gives the least pair headroom (223 mV
+    against 253 mV at ff_hot) and the least loop gain, 53.32 dB in slow mode at 0.2 V against
+    54.16 dB, with 9.15 dB of spread in fast mode against 8.16 dB: the plan's gain budget
+    (signoff/pending, gain_budget) is missed there by more than at any locked corner, and the
+    locked rows that it feeds (inl, dnl) were not run at the crossings. X3 gives the least phase
+    margin in slow mode, 63.48 deg against 63.82 deg at ff_hot. X3 differs from ss_hot only in
+    its resistor and capacitor corners, and settles in 113.9 against 141.9 ns (fast mode) and
+    302.2 against 358 ns (slow mode): those corners alone move the settling by 28 and 56 ns.
