@@ -10,6 +10,7 @@ carry_glitch_mv, a figure of the datasheet and not a row: over the 0x7F/0x80 upd
 the largest excursion of VOUT beyond the two codes' settled levels between an edge and the next.
 """
 import bisect
+import math
 import os
 import sys
 
@@ -26,7 +27,12 @@ def load(path):
             parts = line.split()
             if len(parts) < 2:
                 continue
-            t, v = float(parts[0]), float(parts[1])
+            try:
+                t, v = float(parts[0]), float(parts[1])
+            except ValueError:
+                sys.exit(f"dac_post: {path}: a line that is not two numbers: {line.strip()[:60]}")
+            if not (math.isfinite(t) and math.isfinite(v)):
+                sys.exit(f"dac_post: {path}: a value that is not a number at {parts[0]}")
             if times and t <= times[-1]:
                 continue
             times.append(t)

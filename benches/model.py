@@ -287,6 +287,10 @@ def settle_rule(t, v, tc2, tc3, tw):
         tt = np.concatenate([[a], tt, [b]])
         vv = np.concatenate([[np.interp(a, t, v)], vv, [np.interp(b, t, v)]])
         return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        fail("settling: the record holds a value that is not a number")
+    if t[0] > tc2 - 0.05 * tw or t[-1] < tc3 + 0.95 * tw:
+        fail("settling: the record (%.4g to %.4g s) does not hold both windows" % (t[0], t[-1]))
     tend = t[-1]
     v00 = avg(tc2 - 0.05 * tw, tc2)
     vff = avg(tc3 - 0.05 * tw, tc3)
@@ -417,8 +421,8 @@ def sfdr_of(v, n, m, os_):
     band = sp[1:n // 2 + 1].copy()
     car = band[m - 1]
     band[m - 1] = 0.0
-    if not car > 0 or not band.max() > 0:
-        fail("sfdr: no carrier or no other line in the record")
+    if not car > 0 or not band.max() > 1e-9 * car:
+        fail("sfdr: no carrier, or no other line above rounding, in the record")
     return 20 * math.log10(car / band.max())
 
 

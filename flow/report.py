@@ -90,7 +90,10 @@ def main():
     # when there is none (the router always writes it).
     path = os.path.join(reports, "5_route_drc.rpt")
     text = read(path)
-    figures["route_drc_violations"] = len(re.findall(r"^\s*violation type:", text, re.M))
+    count = len(re.findall(r"^\s*violation type:", text, re.M))
+    if count == 0 and text.strip():
+        fail(f"{path} is not empty, but no violation can be read from it")
+    figures["route_drc_violations"] = count
 
     # KLayout's run of the platform's DRC deck on 6_final.gds: a marker database, one <item> a
     # violation.

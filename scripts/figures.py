@@ -30,6 +30,7 @@ Exits non-zero when a file is missing or a line cannot be read.
 import csv
 import glob
 import json
+import math
 import os
 import re
 import sys
@@ -172,7 +173,13 @@ def collect(config, folder, cfg, rows_out):
             if rec["row"] not in rowdef:
                 fail("values.csv names row %r, which the configuration does not have" % rec["row"])
             corner, at = parse_where(rec["where"], corners)
-            values.setdefault((rec["row"], corner, at), []).append(float(rec["value"]))
+            try:
+                val = float(rec["value"])
+            except (TypeError, ValueError):
+                fail("values.csv: row %s has the value %r, not a number" % (rec["row"], rec["value"]))
+            if not math.isfinite(val):
+                fail("values.csv: row %s has the value %s, not a finite number" % (rec["row"], rec["value"]))
+            values.setdefault((rec["row"], corner, at), []).append(val)
     for (row, corner, at), vals in values.items():
         bench = rowdef[row]["figure"].split(".")[0]
         src = sources.get((bench, corner, at))

@@ -121,6 +121,7 @@ CASES = [
     ("sfdr_short_record", bad_sfdr(sine({3 * M: 50})[:-1])),
     ("sfdr_nan", bad_sfdr(with_nan())),
     ("sfdr_flat_record", bad_sfdr(np.full(N * OS, 0.5))),
+    ("sfdr_pure_sine", bad_sfdr(sine({}))),
     ("sfdr_carrier_at_dc", bad_sfdr(sine({3 * M: 50}), m=0)),
     ("sfdr_carrier_at_nyquist", bad_sfdr(sine({3 * M: 50}), m=N // 2)),
     ("sfdr_two_columns", bad_sfdr(np.stack([sine({3 * M: 50})] * 2, axis=1))),

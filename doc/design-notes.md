@@ -355,8 +355,9 @@ are from `signoff sim signoff/wendac.toml model`.
 
 37. **Five broken inputs read as figures** (finding G4 of the design review of the whole design).
     `make unit` on the scripts of commit cfe4b18: 60 cases passed and 5 failed, the five listed
-    in `tests/misses`; each still runs. Causes, and the fixes they need (open: the scripts under
-    test are as they were, and each case stays listed until its fix makes it pass):
+    in `tests/misses`; each still runs. Causes, and their fixes (each made in the script under
+    test; the five cases then passed and left the list, `make unit`: 66 passed, 0 failed, with a
+    pure sine added, which `sfdr_of` read as 304 dB and now refuses):
     - `benches/dac_post.py` takes the worst error with `max()` over tuples, and a NaN at a read
       point compares false, so it is passed over and a finite worst_err_lsb printed. Fix: exit
       when VOUT holds a value that is not finite.
