@@ -39,30 +39,30 @@ corner_ff85  := ff_hot
 CORNER_NAME  = $(if $(findstring _,$(CORNER)),$(CORNER),$(or $(corner_$(CORNER)$(if $(filter tt,$(CORNER)),,$(TEMP))),$(error no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt, or ss/ff with TEMP=-40 or 85)))
 TEMP_AT      = $(if $(and $(filter tt,$(CORNER)),$(TEMP)),--at temp=$(TEMP))
 
-.PHONY: all dac settle stab inl rzprobe test ctrl layout lvs pex model-check model-params datasheet figures clean logic flow
+.PHONY: all dac settle stab inl rzprobe test unit ctrl layout lvs pex model-check model-params datasheet figures clean logic flow
 
 all: test
 
-dac:
+dac: layout
 	$(SIGNOFF) sim $(CONFIG) dac --corner $(CORNER_NAME) --at mode=$(MODE_NUM) $(TEMP_AT)
 
-settle:
+settle: layout
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(CORNER_NAME) --at mode=$(MODE_NUM) $(TEMP_AT)
 
-stab:
+stab: layout
 	$(SIGNOFF) sim $(CONFIG) stab --corner $(CORNER_NAME) $(TEMP_AT)
 
-inl:
+inl: layout
 	$(SIGNOFF) sim $(CONFIG) inl --corner $(CORNER_NAME) --samples $(SEEDS) $(TEMP_AT)
 
 # Rz x gm5 from device probes, on the schematics only (the extracted core renumbers its devices)
 rzprobe:
 	$(SIGNOFF) sim $(CONFIG) rzprobe --schematic --corner $(CORNER_NAME) --at mode=0,1 $(TEMP_AT)
 
-# The whole sign-off: the op-amp core drawn, then its own configuration (DRC, LVS, extraction and
+# The whole sign-off: the measurements' own tests (make unit), the op-amp core drawn, then its own configuration (DRC, LVS, extraction and
 # its row), then the macro's, whose rows simulate the extracted core. Both run before either
 # verdict fails the target, so that CI prints every figure.
-test: layout
+test: unit layout
 	@st=0; \
 	$(SIGNOFF) run signoff/wendac_opamp.toml || st=1; \
 	$(SIGNOFF) run $(CONFIG) || st=1; \
