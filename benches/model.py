@@ -516,10 +516,11 @@ def buf_schedule(S):
                 T6=T6, T7=T7, T8=T8, TE=TE, lev=lev)
 
 
-def fit_buffer(t, vo, vi, ii, pb, vmq, fast, h):
+def fit_buffer(t, vo, vi, ii, pb, vmq, fast, h, lin=None):
     """The buffer-alone run's waveforms (time, VOUT, VIN, the source's current, PB, MQ) to the
     model's buffer parameters: offset, static transfer, input charge, the small-signal sections
-    at 0.2 and 0.8 V, the large steps' edges and the bias line's settling."""
+    at 0.2 and 0.8 V, the large steps' edges and the bias line's settling. Given sections (lin:
+    'b' and 't', each wu, gm5, c1, rz), the large steps are fitted on those instead."""
     S = 1.0 if fast else 3.0
     sc = buf_schedule(S)
     tr, WS = sc["tr"], sc["WS"]
@@ -576,8 +577,12 @@ def fit_buffer(t, vo, vi, ii, pb, vmq, fast, h):
                       [(1 / rz - gm5) / CL, -1 / (rz * CL), (-1 / rz - GL) / CL]])
         B = np.array([-gm1 / c1, 0.0, 0.0])
         return A, B
+    given = lin
     lin = {}
     for key, ts, v0, v1 in (("b", T3, 0.22, 0.2), ("t", T6, 0.78, 0.8)):
+        if given is not None:
+            lin[key] = dict(given[key])
+            continue
         m = (t >= ts - 2e-9) & (t <= ts + WS - 1e-9)
         tt = t[m] - ts
         y0 = at(t, vo, ts - 1e-9)

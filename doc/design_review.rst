@@ -1,0 +1,187 @@
+wendac design review table
+==========================
+
+One line a finding of the design reviews (wendac design review: of the plan, R1 to R11; the
+second review of the plan, S1; of the first cut, F1 to F8; of the whole design, G1 to G7), with
+its failing case, its severity, the fix or the reason for none, and the row, test or run that
+covers it. Severity: **high**, a binding row of the specification fails or a failure passes the
+sign-off; **medium**, a budget of the plan, a cost or a check that says less than it should;
+**low**, words and form. Runs: **CI-5** is `.ci/run` on a clean clone of commit 18fcf60 (the
+op-amp core extracted into every row), **CI-10** of commit 8485d7d (with the model, the
+register's bench and flow, the datasheet), **CI-13** the closing run of this table's last rows
+(commit named in the README). The figures of the design that CI-13 leaves unchanged are the same
+in CI-10 and CI-13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - the R-2R ladder draws a code-dependent reference current: with 100 Ohm sources and
+       R = 20 kOhm, INL 0.90 LSB and DNL 0.42 LSB with no mismatch
+     - high
+     - unit R 30 kOhm; the bench's references behind the rated 30 Ohm, which the datasheet
+       states as the largest source impedance at which INL and DNL hold
+     - rows inl and dnl (30 Ohm, 16 seeds, every corner and mode): at most 0.252 and 0.174 LSB;
+       rows inl_ref and dnl_ref (0 Ohm, nominal, every corner): 0.067 and 0.040 LSB (CI-10)
+   * - R2
+     - a replica at M5's current density gives VGZ = V(N1): the nulling MOS has no gate drive at
+       ss_cold and Cc hangs from N1
+     - high
+     - stacked replica (Mz's copy on M5's copy), Mz, its copy and M5 on nfet_01v8_lvt
+     - row vgz_headroom, at least 441.6 mV (ss_cold, fast; CI-10); planted fault
+       rzbias_unstacked.patch fails pm_fast (-11.5 deg, CI-5); `make rzprobe` prints Rz x gm5
+   * - R3
+     - at ff_hot a regular-Vt mirror puts VGS(M3) above 0.2 V + abs(Vtp): the pair leaves
+       saturation near code 0x00
+     - high
+     - lvt mirror and M5; the pair's body on VDD (design notes, items 2 and 25); ff_hot a locked
+       corner
+     - row pair_headroom, at least 253.4 mV (ff_hot, fast; CI-10); 223.3 mV at the crossing X2
+       (design notes, item 38). The planted regular-Vt mirror (mirror_regular_vt.patch) is
+       **not caught**: it leaves 150 mV; this design does not have the plan's failing case;
+       listed in signoff/pending
+   * - R4
+     - RST_N undriven, or the register never clocked: a macro stuck in reset or in the wrong
+       mode reads 0 ns of settling or the other mode's figures
+     - high
+     - RST_N a bench condition; every bench prints its state; a row on it
+     - rows settle_step, mode_fast and mode_slow, and the mode rows of F8 and G3; planted fault
+       mq_stuck_low.patch fails mode_fast (CI-5 onward)
+   * - R5
+     - INN tied to VOUT inside the top: the loop cannot be opened without a copy of the blocks
+     - high
+     - the wiring level wendac_buf with INN a port; the top and the benches use it
+     - the stab and offset benches instantiate wendac_buf (read in the decks)
+   * - R6
+     - 20 um^2 lvt pair devices: 3-sigma offset about 12 mV
+     - high
+     - pair W*L >= 50 um^2 (100 um^2 drawn), mirror >= 80 um^2 with L >= 2 um
+     - row offset, 50 seeds, every corner and mode: -5.10 to 5.80 mV (CI-10)
+   * - R7
+     - a sigma of 0.1% per leg gives a 3-sigma DNL of 0.54 LSB
+     - high
+     - the budget per unit, 2R as two units; units of 884 um^2 (sigma 0.069%)
+     - row dnl, 16 seeds: at most 0.174 LSB (ss_cold, slow; CI-10)
+   * - R8
+     - a 70 dB gain target forces a slow input and breaks settling
+     - medium
+     - gain >= 56 dB, varying <= 6 dB over 0.2 to 0.8 V (only the variation is INL)
+     - the stab bench prints gain_db and gain_var_db; budget **not met**: 54.16 dB and 8.16 dB
+       (ff_hot; CI-10), three recorded attempts (design notes, item 21); listed in
+       signoff/pending as gain_budget; the rows it feeds, inl and dnl, are met
+   * - R9
+     - into 50 pF, p2 falls to or below the unity-gain frequency: about 34 to 41 deg
+     - medium (stretch rows)
+     - none within the current limits; a heavy-load mode is planned (architecture, section 6)
+     - stretch rows pm_fast_50p and pm_slow_50p, printed: 40.65 and 39.53 deg (ff_hot; CI-10)
+   * - R10
+     - a model fitted to AC figures misses settling by more than 15%
+     - high
+     - delay, per-edge slew, the op-amp as its circuit, the ladder and the pair's charge, fitted
+       to block runs only and measured with the settle bench's rule (design notes, items 31 to 33)
+     - rows model_fast and model_slow at every corner
+   * - R11
+     - the VREFH switch at 0.8 V has almost no drive at ss_cold: Ron moves with code
+     - high
+     - lvt devices in the VREFH gate; MSB Ron <= 0.15% of 2R on both sides
+     - rows msb_ron_h and msb_ron_l: at most 41.0 and 35.2 Ohm (CI-10); planted fault
+       vrefh_gate_regular_vt.patch fails msb_ron_h (148.9 Ohm at ss_cold, CI-5)
+   * - S1
+     - the stab bench held INP at AC ground: the ladder's 30 kOhm at INP was left out of the
+       phase margin
+     - high
+     - the stab bench drives INP through wendac_ladder with both references at the output
+       level behind 30 Ohm (design notes, item 39)
+     - rows pm_fast and pm_slow: at least 64.56 and 63.82 deg (ff_hot; CI-10)
+   * - F1
+     - no junction areas on the op-amp, compensation and replica: N1, X and TS without their
+       junction capacitance
+     - medium
+     - ad, as, pd, ps on every device
+     - stab and settle before and after (design notes, item 23)
+   * - F2
+     - one sign-off of about 21,000 CPU-seconds, past CI's 120 minutes on 2 cores
+     - high
+     - the 0 Ohm pass once a corner, holds by mode, Gear integration in the INL bench (design
+       notes, items 26 and 30); no row eased
+     - `.ci/run` prints its CPU time: 7,652 s (CI-10); see the README for CI-13
+   * - F3
+     - dac and modechange at tt only
+     - medium
+     - both at every corner
+     - locked rows dac_typ, dac_fast, dac_slow; row modechange_recover (every corner)
+   * - F4
+     - the planted faults of R2, R3 and R11 not written
+     - medium
+     - a patch each, on short benches
+     - R2 and R11 caught; R3 not caught (see R3)
+   * - F5
+     - the gain budget
+     - medium
+     - three recorded attempts (design notes, item 21)
+     - not closed: pending as gain_budget
+   * - F6
+     - files naming working sessions; a resistor joining two ports of one net
+     - low
+     - words replaced by the runs; wendac_rzbias with one port VGZ
+     - read in the files
+   * - F7
+     - device probes (@m...[gm]) void every run once the core is extracted
+     - high
+     - nets only in the sign-off decks; Rz x gm5 in the schematic-only bench rzprobe
+     - every stab run gives its figures on the extracted core (CI-5 onward)
+   * - F8
+     - only the supply bench's MQ read by a row: a fast row run in the slow mode passes
+     - high
+     - a mode row per bench and mode on the runs that happen anyway
+     - rows settle_mode_*, stab_mode_*, inl_mode_*, offset_mode_*, model_mode_*
+   * - G1
+     - the model recomputes its level only when a code arrives: references started after
+       reset leave VOUT at 0.36 mV (0.5 V due); VREFH moved to 0.74 V changes nothing
+     - high
+     - the level follows VREFH and VREFL at every step (VREFH = VREFL guarded); the model rests
+       between events (G7b)
+     - row model_refstep (every corner and mode): REFSTEP_FIG
+   * - G2
+     - no planted fault in the layout, and none that moves a figure of the model
+     - medium
+     - pair_finger_gate_swap.patch (one pair finger's gate on the INP track, layout only);
+       bias_leg_unit_to_vss.patch (one unit of the bias's switched leg on VSS)
+     - the core's faults check: caught by LVS; the macro's: model_table_fast fails (CI-13)
+   * - G3
+     - with MQ stuck low, modechange reads recover_ns = 0 and passes; a macro stuck in reset
+       gives worst_err_lsb = 0 and passes dac_typ, dac_fast and dac_slow
+     - high
+     - rows on the state those runs reach
+     - rows dac_step (at least 590 mV), dac_mode_fast, dac_mode_slow, modechange_mode_fast,
+       modechange_mode_slow (CI-13)
+   * - G4
+     - the measurements that make locked figures have no tests
+     - medium
+     - short tests: known answers, worst picks in both orders, broken inputs (design notes,
+       item 37: five broken inputs read as figures, fixed)
+     - `make unit` (tests/run.py), run by `make test` before the sign-off: UNIT_FIG
+   * - G5
+     - no derate in the flow: the slack rows judged an unnamed condition
+     - medium
+     - set_timing_derate -early 0.95 and -late 1.05 in flow/constraint.sdc
+     - locked rows flow_setup_slack and flow_hold_slack: FLOW_FIG
+   * - G6
+     - a clean clone on another machine ended SIGNOFF FAIL: the table check read 15.5% at
+       ss_cold, slow, the large-step fit landing elsewhere on a flat direction
+     - high
+     - fits polished to one minimum with faint holds on the flat directions; the table judged by
+       what the model does, in LSB (design notes, item 40)
+     - rows model_table_fast, model_table_slow, model_table_vos; tests/test_model_stable.py
+       (inputs scaled by 1 +/- 1e-5 and 1 +/- 1e-4 at ss_cold slow and ff_cold fast): STABLE_FIG
+   * - G7
+     - on a fresh clone `make dac` stopped: no build/layout/wendac_opamp.gds
+     - medium
+     - every simulation target draws the core first
+     - `make dac` and `make settle MODE=slow` on a fresh clone: FRESH_FIG

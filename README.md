@@ -27,71 +27,6 @@ behavioural model comes next (signoff/pending).
                                    VREFH     VREFL        +--------- INN tied to VOUT -------------+
 ```
 
-## Sign-off
-
-The project needs the sign-off tool `signoff` (on the chip machines, `/usr/local/bin/signoff`),
-besides ngspice, Magic, netgen, KLayout and its Python module, Yosys, Icarus Verilog, OpenROAD
-with OpenROAD-flow-scripts in `$FLOW_HOME`, NumPy and the sky130A kit under `$PDK_ROOT`. Two configurations: `signoff/wendac_opamp.toml` checks the drawn op-amp core alone
-(Magic's DRC and the kit's KLayout deck, netgen LVS, capacitance extraction, and its open-loop gain
-row), and `signoff/wendac.toml` judges every row of the locked specification
-(`signoff/wendac.limits.toml`, an equal copy of the lock) and the project's own rows, benches and
-planted faults, on the core's extracted netlist. **Only the last line `SIGNOFF PASS` signs the IP
-off.** Today the core's configuration ends `SIGNOFF PASS` and the macro's `SIGNOFF OPEN`: what is
-not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
-
-## Use
-
-Set-up: a chip machine (ngspice 45, Magic, netgen, Yosys, Icarus Verilog, `signoff`, the kit in
-`$PDK_ROOT`, `$PYTHON_EXE` with the klayout module, OpenROAD-flow-scripts in `$FLOW_HOME`); nothing
-to build.
-
-- The main job, the whole macro on its 100-update code sequence: `make dac` (the typical corner),
-  `make dac CORNER=ss TEMP=-40 MODE=fast`; also `make settle MODE=slow`, `make stab`,
-  `make inl SEEDS=16`, `make rzprobe` (Rz x gm5 from device probes, schematics only) and
-  `make ctrl` (the register's netlist from its RTL).
-- The op-amp core: `make layout` draws it into `build/layout/`, `make lvs` runs DRC and LVS,
-  `make pex` writes its extracted netlist to `build/extracted/`; `scripts/layout_png.py` draws
-  `doc/wendac_opamp_layout.png` from the GDS.
-- The datasheet: `make datasheet` runs the settle, stab and inl benches at tt for its plots
-  (`scripts/plots.py`; matplotlib, installed into `build/venv` where it is missing) and writes
-  `doc/datasheet.md` and the tables below from `doc/figures.csv`; `make figures RUN="CI-8, commit
-  abc1234" BUILD=build/signoff` remakes `doc/figures.csv` from a whole sign-off run's folders.
-- The tests: `make test` (what `.ci/run` calls) draws the core, runs both configurations and
-  prints the open items. `make unit` (`tests/run.py`, a few seconds) tests the project's own
-  measurements (`benches/dac_post.py`, the model bench's `settle_rule` and `sfdr_of`,
-  `flow/report.py`, `scripts/figures.py`) on signals and reports with known answers, worst picks
-  in both orders and broken inputs; its inputs are in `tests/cases/` (written for the tests) and
-  `tests/fixtures/` (trimmed real outputs, with the commands that made them), and
-  `tests/misses` lists the cases that fail today, with the reason. It prints a line a case and
-  last `N passed, N failed`, and fails on a failing case that is not listed or a listed one that
-  passes.
-
-- The register: `make logic` (`tb/run_logic.py`) maps the RTL with the project's own synthesis
-  into `build/logic/` and runs the self-checking testbench `tb/wendac_ctrl_tb.sv` in Icarus
-  Verilog, on the RTL and on the mapped netlist with the kit's Verilog cell models: power-up and
-  mid-sequence resets, every D bit and MODE toggled, 1,200 seeded random cycles at the fast mode's
-  250 ns. It prints `vectors`, `failures`, `gate_vectors`, `gate_failures`, and `spice_differs`
-  (1 when the committed `spice/wendac_ctrl.spice` is not the view of the netlist just checked).
-  `make flow` lays that netlist out with OpenROAD-flow-scripts on sky130hd (`flow/config.mk`,
-  `flow/constraint.sdc`: 250 ns clock, slow and fast Liberty corners) in `build/flow/`, runs the
-  platform's KLayout DRC on the GDS, and `flow/report.py` prints setup and hold slack (worst over
-  both corners), DRC, router DRC and antenna violations, core and cell area; the flow's own output
-  goes to `build/flow/flow.log`. It needs `$FLOW_HOME` and works with an empty HOME. Both are
-  benches of the sign-off (`logic` and `flow`, rows at tt only).
-- The model: `model/wendac.sv` is a real-number SystemVerilog model of the macro (ports as the
-  top, references and VOUT as reals; Icarus, `iverilog -g2012`) for the chip's simulations, with
-  parameter tables `model/params/CORNER_MODE.svh` (`WENDAC_PARAMS_FAST` and `WENDAC_PARAMS_SLOW`
-  name the two it loads; compile with `-I model` for the default tables). `make model-check`
-  (CORNER= and TEMP= as for `make dac`, default tt) runs the model bench (`benches/model.py`) in
-  both modes: it simulates the register, the ladder and the buffer alone at that corner and the
-  INL bench's deck on nominal devices (the INL table), fits the model to them, runs it on the
-  settle bench's full-scale steps and on a 101.6 kHz sine, runs the settle bench's deck on the
-  macro, and prints settle_model_ns, settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and
-  table_drift_pct, the largest difference between the committed table and this fit (a row keeps
-  it at most 2%). `make model-params` runs the bench at all five corners and both modes (two runs
-  at a time, about 10 CPU-minutes) and writes the tables with `scripts/model_params.py`; rerun it
-  and commit the tables after any change to a block.
-
 ## Results
 
 Every figure below is from **CI-10**: `.ci/run` (that is `make test`) on a clean clone of commit
@@ -228,6 +163,71 @@ three recorded attempts, design notes item 21), and the planted fault of finding
 because that failing case does not break this design (design notes, item 25). Stretch rows
 missed as the review of the plan expected (R9): phase margin into 50 pF, 40.7 and 39.5 deg at
 the least.
+
+## Sign-off
+
+The project needs the sign-off tool `signoff` (on the chip machines, `/usr/local/bin/signoff`),
+besides ngspice, Magic, netgen, KLayout and its Python module, Yosys, Icarus Verilog, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME`, NumPy and the sky130A kit under `$PDK_ROOT`. Two configurations: `signoff/wendac_opamp.toml` checks the drawn op-amp core alone
+(Magic's DRC and the kit's KLayout deck, netgen LVS, capacitance extraction, and its open-loop gain
+row), and `signoff/wendac.toml` judges every row of the locked specification
+(`signoff/wendac.limits.toml`, an equal copy of the lock) and the project's own rows, benches and
+planted faults, on the core's extracted netlist. **Only the last line `SIGNOFF PASS` signs the IP
+off.** Today the core's configuration ends `SIGNOFF PASS` and the macro's `SIGNOFF OPEN`: what is
+not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+
+## Use
+
+Set-up: a chip machine (ngspice 45, Magic, netgen, Yosys, Icarus Verilog, `signoff`, the kit in
+`$PDK_ROOT`, `$PYTHON_EXE` with the klayout module, OpenROAD-flow-scripts in `$FLOW_HOME`); nothing
+to build.
+
+- The main job, the whole macro on its 100-update code sequence: `make dac` (the typical corner),
+  `make dac CORNER=ss TEMP=-40 MODE=fast`; also `make settle MODE=slow`, `make stab`,
+  `make inl SEEDS=16`, `make rzprobe` (Rz x gm5 from device probes, schematics only) and
+  `make ctrl` (the register's netlist from its RTL).
+- The op-amp core: `make layout` draws it into `build/layout/`, `make lvs` runs DRC and LVS,
+  `make pex` writes its extracted netlist to `build/extracted/`; `scripts/layout_png.py` draws
+  `doc/wendac_opamp_layout.png` from the GDS.
+- The datasheet: `make datasheet` runs the settle, stab and inl benches at tt for its plots
+  (`scripts/plots.py`; matplotlib, installed into `build/venv` where it is missing) and writes
+  `doc/datasheet.md` and the tables below from `doc/figures.csv`; `make figures RUN="CI-8, commit
+  abc1234" BUILD=build/signoff` remakes `doc/figures.csv` from a whole sign-off run's folders.
+- The tests: `make test` (what `.ci/run` calls) draws the core, runs both configurations and
+  prints the open items. `make unit` (`tests/run.py`, a few seconds) tests the project's own
+  measurements (`benches/dac_post.py`, the model bench's `settle_rule` and `sfdr_of`,
+  `flow/report.py`, `scripts/figures.py`) on signals and reports with known answers, worst picks
+  in both orders and broken inputs; its inputs are in `tests/cases/` (written for the tests) and
+  `tests/fixtures/` (trimmed real outputs, with the commands that made them), and
+  `tests/misses` lists the cases that fail today, with the reason. It prints a line a case and
+  last `N passed, N failed`, and fails on a failing case that is not listed or a listed one that
+  passes.
+
+- The register: `make logic` (`tb/run_logic.py`) maps the RTL with the project's own synthesis
+  into `build/logic/` and runs the self-checking testbench `tb/wendac_ctrl_tb.sv` in Icarus
+  Verilog, on the RTL and on the mapped netlist with the kit's Verilog cell models: power-up and
+  mid-sequence resets, every D bit and MODE toggled, 1,200 seeded random cycles at the fast mode's
+  250 ns. It prints `vectors`, `failures`, `gate_vectors`, `gate_failures`, and `spice_differs`
+  (1 when the committed `spice/wendac_ctrl.spice` is not the view of the netlist just checked).
+  `make flow` lays that netlist out with OpenROAD-flow-scripts on sky130hd (`flow/config.mk`,
+  `flow/constraint.sdc`: 250 ns clock, slow and fast Liberty corners) in `build/flow/`, runs the
+  platform's KLayout DRC on the GDS, and `flow/report.py` prints setup and hold slack (worst over
+  both corners), DRC, router DRC and antenna violations, core and cell area; the flow's own output
+  goes to `build/flow/flow.log`. It needs `$FLOW_HOME` and works with an empty HOME. Both are
+  benches of the sign-off (`logic` and `flow`, rows at tt only).
+- The model: `model/wendac.sv` is a real-number SystemVerilog model of the macro (ports as the
+  top, references and VOUT as reals; Icarus, `iverilog -g2012`) for the chip's simulations, with
+  parameter tables `model/params/CORNER_MODE.svh` (`WENDAC_PARAMS_FAST` and `WENDAC_PARAMS_SLOW`
+  name the two it loads; compile with `-I model` for the default tables). `make model-check`
+  (CORNER= and TEMP= as for `make dac`, default tt) runs the model bench (`benches/model.py`) in
+  both modes: it simulates the register, the ladder and the buffer alone at that corner and the
+  INL bench's deck on nominal devices (the INL table), fits the model to them, runs it on the
+  settle bench's full-scale steps and on a 101.6 kHz sine, runs the settle bench's deck on the
+  macro, and prints settle_model_ns, settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and
+  table_drift_pct, the largest difference between the committed table and this fit (a row keeps
+  it at most 2%). `make model-params` runs the bench at all five corners and both modes (two runs
+  at a time, about 10 CPU-minutes) and writes the tables with `scripts/model_params.py`; rerun it
+  and commit the tables after any change to a block.
 
 ## Files
 
