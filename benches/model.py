@@ -28,11 +28,20 @@ Block simulations (never the macro's full-scale step, which the model is judged 
          whole macro: settle_tran_ns, and VOUT for a check that this script's settling rule reads
          the same time from it as the deck's own rule.
 
+The fits: least squares polished by Levenberg-Marquardt to one minimum, with faint holds on the
+directions that the block runs leave flat (a small-signal section's fourth parameter; the knees,
+M5's slopes and the mirror's lag), so that runs a few parts in 1e5 apart give tables as close.
+
 The model: parameters fitted here are written to $SIGNOFF_DIR/params/CORNER_MODE.svh (the table
 that `make model-params` commits), Icarus runs model/tb_settle.sv on the settle bench's steps
-(settle_model_ns with the same rule) and, in fast mode, model/tb_sfdr.sv on a sine (sfdr_db).
-table_drift_pct compares this run's table with the committed one. Exits non-zero when a
-simulation fails or a figure cannot be read.
+(settle_model_ns with the same rule), model/tb_refstep.sv on reference steps with a code held
+(refstep_err_lsb) and, in fast mode, model/tb_sfdr.sv on a sine (sfdr_db). The committed table is
+judged by what it does: table_lsb, the largest |VOUT| difference between the model with the
+committed table and with this run's fit on the settle steps, the mode changes
+(model/tb_modechange.sv) and the reference steps, and of each code's level at rest; table_vos_lsb
+their offsets' difference. cpu_model_settle_s and cpu_tran_settle_s are the CPU time of the model
+and of the transistor macro on the same settle steps. Exits non-zero when a simulation fails or a
+figure cannot be read.
 """
 import math
 import os
