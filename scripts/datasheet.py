@@ -263,11 +263,24 @@ def model_text(fig):
                     n, lo, mean, hi, _ = vals[c]
                     cells.append(fmt(mean) if n == 1 else "%s to %s" % (fmt(lo), fmt(hi)))
             out.append("| %s | %s | %s | %s |" % (name, setting_label(at) if at else "", " | ".join(cells), unit_of(name)))
-    return "\n".join(out) + "\n\n" + params_text()
+    ratios = []
+    for at in fig.settings("figure", "model.cpu_tran_settle_s"):
+        tr = fig.values("figure", "model.cpu_tran_settle_s", at)
+        mo = fig.values("figure", "model.cpu_model_settle_s", at)
+        for c in CORNERS:
+            if c in tr and c in mo and mo[c][2] > 0:
+                ratios.append(tr[c][2] / mo[c][2])
+    if not ratios:
+        fail("figures.csv holds no CPU time of the model and the transistors on the settle steps")
+    text = ("\n\nOn the settle bench's steps the model took %s to %s times less CPU time than the transistor "
+            "macro (cpu_tran_settle_s over cpu_model_settle_s, every corner and mode of the run; the "
+            "seconds themselves depend on the machine)." % (fmt(min(ratios)), fmt(max(ratios))))
+    return "\n".join(out) + text + "\n\n" + params_text()
 
 
 # The model's parameters as the committed tables hold them (model/params/CORNER_MODE.svh, written
-# by `make model-params`; the row model_table_drift holds each within 2% of the run's own fit):
+# by `make model-params`; the rows model_table_fast and model_table_slow hold what the model does
+# with them to within 0.25 LSB of what it does with the run's own fit):
 # (name in the table, what, scale, unit)
 PARAMS = [
     ("treg", "CLK pin to the ladder's new code", 1e9, "ns"),
