@@ -433,3 +433,44 @@ benches stab, ladder and modechange (stab at the loads and modes that its rows s
     margin in slow mode, 63.48 deg against 63.82 deg at ff_hot. X3 differs from ss_hot only in
     its resistor and capacitor corners, and settles in 113.9 against 141.9 ns (fast mode) and
     302.2 against 358 ns (slow mode): those corners alone move the settling by 28 and 56 ns.
+
+## The review's notes, moved here
+
+39. **The ladder's 30 kOhm at the buffer's input costs phase margin** (second review of the plan,
+    case S1). The plan's stab bench held INP at AC ground. Measured on the first cut at tt with a
+    scratch loop-gain bench of the op-amp, not kept (the same double injection, INP from an ideal
+    source against INP behind a 30 kOhm res_high_po): the 30 kOhm costs about 4 deg in fast mode
+    and 1 deg in slow mode, not the 9 deg that the review estimated. Fix: the stab bench drives
+    INP through wendac_ladder with both references at the output level behind 30 Ohm, so its
+    figure includes the ladder's own distributed capacitance (about 94 fF a unit to substrate)
+    as well; pm_fast and pm_slow read at least 64.56 and 63.82 deg with it (CI-10).
+
+## A table check that holds on any machine
+
+40. **The model's table check failed on another machine** (review of the whole design, G6). A
+    clean clone of commit 6a4aede on another machine of the same kind read table_drift_pct 15.5%
+    at ss_cold, slow mode (limit 2%), with every transistor figure equal to the printed digit.
+    Cause, found by refitting the ss_cold slow buffer run (scratch script on the run's buf.txt,
+    inputs scaled as in tests/test_model_stable.py):
+    - the small-signal sections were Nelder-Mead's stopping points, not minima: a 20 mV step
+      fixes three combinations of wu, gm5, c1 and rz, the fourth (mostly c1 against gm5 and rz)
+      leaves the response unchanged to 1e-8 of the largest singular value of the fit's Jacobian,
+      and the stopping point moved along it (wu_b by 1.2e-3 for data scaled by 1e-5);
+    - the large steps were fitted by a seeded random search of 12 generations, whose elite
+      reordered under such a change: with the waveforms' gain scaled by 1 +/- 1e-5, vt_f moved
+      from 0.301 to 0.224 or 0.372 V and k_f from 3.74 to 4.53; at 1e-4 the weighted misfit
+      doubled (5.08 to 10.1 mV). The Jacobian's singular values at the minimum ran from 0.68 down
+      to 2.2e-4 (mostly vt_f), then 4.7e-3 to 3.2e-2 for mixtures of the knees, M5's slopes and
+      the mirror's lag.
+    Fix: both fits are polished by Levenberg-Marquardt to one minimum (stopping only where no
+    parameter moves by more than 1e-8 to 1e-10 in log), with faint holds on the flat
+    directions: the section's log-parameters toward their start (3e-5 against singular values
+    of 0.12 to 8.6e-4), and the knees, M5's slopes and the mirror's lag toward 3, 0.2 V and 1 ns
+    times the mode's time scale (0.01); the weights near the final value are smooth in the data.
+    With it, on the same run and the waveforms' time stretched about each stimulus edge and
+    their gain scaled by 1 + 1e-5, vt_r moved by 0.4% and the sections by 1e-5; at 1e-4 by 4%
+    (scratch). The weighted misfit of the large steps rose from 4.99 to 5.24 mV. A time scaled
+    about t = 0 is no test of this: it moves each stimulus edge (3.2 us into the run) by 32 ps
+    against its window, which the data then really show. The table is now judged by what the
+    model does with it (rows model_table_fast, model_table_slow and model_table_vos), and the
+    table check's stability is a test of its own, tests/test_model_stable.py.
