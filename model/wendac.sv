@@ -18,7 +18,9 @@
 //                register's clock-to-output delay plus the ladder's break-before-make drivers).
 //   level        v_code = VREFL + (VREFH - VREFL) * (code + inl[code]) / 256: the ideal level plus
 //                the nominal transfer's deviation in LSB (ladder, references behind 30 Ohm, buffer
-//                gain; the offset apart), from the INL bench's deck on nominal devices.
+//                gain; the offset apart), from the INL bench's deck on nominal devices. code + inl
+//                is set when the code or the bias weight changes; v_code follows VREFH and VREFL at
+//                every step, and no span VREFH - VREFL divides anything (both may be 0 V).
 //   ladder       two RC sections: v_code -> RB -> node A (C2L) -> RA -> VLAD (C1L), fitted to the
 //                ladder's own full-scale step and to its output impedance (a current step into
 //                VLAD). C1L holds the buffer's fixed input capacitance.
@@ -38,8 +40,9 @@
 //                with e = VLAD + vos - o. The states of Cc, N1 and the mirror when the slew ends are the
 //                circuit's, so the recovery from slewing is part of the model (finding R10).
 //                gm1 = wu Cc, gm5, C1 and Rz come from small steps at 0.2 V and 0.8 V and are
-//                interpolated over the output level; SR, the knee k of dI(e) and vt from the large
-//                steps, each edge apart (rise: e > 0, n < 0; fall: e < 0, n > 0), and tm from both.
+//                interpolated over the output level in volts (not against the references); SR, the
+//                knee k of dI(e) and vt from the large steps, each edge apart (rise: e > 0, n < 0;
+//                fall: e < 0, n > 0), and tm from both.
 //   offset       vos, the buffer's offset at 0.5 V (as the offset bench: nominal devices).
 //   bias         after MODE changes, the parameters move from one mode's to the other's with the
 //                bias line's time constant (PB, from the buffer's MQ toggles): w' = (mq - w)/tau.
@@ -64,6 +67,9 @@ module wendac #(parameter real STEP_NS = 0.1) (
     localparam real CL = 10.3e-12;
     localparam real GL = 1.0 / 20.0e3;
     localparam real OQ = 0.5;
+    // output levels of the small-signal fits (the rated references)
+    localparam real VB = 0.2;
+    localparam real VT = 0.8;
     localparam integer NQ = 25;
     // Differential input levels (V) of the input-charge table p_q
     real qe [0:NQ-1];
@@ -151,7 +157,7 @@ module wendac #(parameter real STEP_NS = 0.1) (
     task deriv(input real vth, input real a, input real l, input real n, input real vc,
                input real o, input real dm);
         // small-signal section at the present output level, between the 0.2 V and 0.8 V fits
-        lev_ = (o - VREFL) / (VREFH - VREFL);
+        lev_ = (o - VB) / (VT - VB);
         lev_ = (lev_ < 0.0) ? 0.0 : ((lev_ > 1.0) ? 1.0 : lev_);
         wu_ = wu_b + lev_ * (wu_t - wu_b);    gm5_ = gm5_b + lev_ * (gm5_t - gm5_b);
         c1_ = c1_b + lev_ * (c1_t - c1_b);    rz_ = rz_b + lev_ * (rz_t - rz_b);
@@ -186,8 +192,11 @@ module wendac #(parameter real STEP_NS = 0.1) (
     // ---- state and its fixed-step update
     real a, l, n, vc, o, dm, vth;
     real h;
-    function automatic real level(input reg [7:0] c, input real wt);
-        level = VREFL + (VREFH - VREFL) * (c + mix(p_inl[c], p_inl[256 + c], wt)) / 256.0;
+    // the ladder's code with its INL (LSB), set when the code or the bias weight moves; the level
+    // follows the references at every step
+    real lc;
+    function automatic real code_lsb(input reg [7:0] c, input real wt);
+        code_lsb = c + mix(p_inl[c], p_inl[256 + c], wt);
     endfunction
     initial begin
         h = STEP_NS * 1.0e-9;
@@ -208,7 +217,8 @@ module wendac #(parameter real STEP_NS = 0.1) (
         lut_base = 0;
         blend;
         // steady state at code 0x00 in slow mode: e = 0, iz = 0, i5 = -GL (o - OQ)
-        vth = level(8'h00, w);
+        lc = code_lsb(8'h00, w);
+        vth = VREFL + (VREFH - VREFL) * lc / 256.0;
         a = vth; l = vth; o = vth + vos;
         n = vt_f * $ln(1.0 - GL * (o - OQ) / (gm5_b * vt_f));
         vc = n - o;
@@ -223,15 +233,16 @@ module wendac #(parameter real STEP_NS = 0.1) (
         real da1, dl1, dn1, dvc1, do1, dm1;
         if (code_lad != code_q && $realtime * 1.0e-9 >= t_due) begin
             code_lad = code_q;
-            vth = level(code_lad, w);
+            lc = code_lsb(code_lad, w);
         end
         if (w != (mq ? 1.0 : 0.0)) begin
             w = w + h * ((mq ? 1.0 : 0.0) - w) / p_tbias[mq];
             if ((mq && w > 1.0 - 1.0e-9) || (!mq && w < 1.0e-9)) w = mq ? 1.0 : 0.0;
             blend;
             lut_base = (w >= 0.5) ? NLUT : 0;
-            vth = level(code_lad, w);
+            lc = code_lsb(code_lad, w);
         end
+        vth = VREFL + (VREFH - VREFL) * lc / 256.0;
         deriv(vth, a, l, n, vc, o, dm);
         da1 = d_a; dl1 = d_l; dn1 = d_n; dvc1 = d_vc; do1 = d_o; dm1 = d_m;
         deriv(vth, a + h * da1, l + h * dl1, n + h * dn1, vc + h * dvc1, o + h * do1, dm + h * dm1);

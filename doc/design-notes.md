@@ -350,3 +350,32 @@ are from `signoff sim signoff/wendac.toml model`.
     taken out again). The dac rows now guard the bench as well as the macro: a stimulus that lets
     the solver skip a clock edge fails them at some corner.
 
+
+## The model's references and its cost (review of the whole design, G1 and its minor item)
+
+Runs here are Icarus runs of the model's benches in `model/`, one at a time:
+`iverilog -g2012 -I model -Ptb_settle.MODE_FAST=1 -Ptb_settle.STEP_NS=0.1 -o sim.vvp
+model/tb_settle.sv model/wendac.sv` and `vvp -n sim.vvp` (slow mode: MODE_FAST=0, STEP_NS=0.25;
+tb_sfdr: N=512, M=13, STEP_NS=0.25; tb_refstep as tb_settle), with the tt tables unless `-DWENDAC_PARAMS_FAST=` and `-DWENDAC_PARAMS_SLOW=` name
+others; CPU time is user + sys of vvp by /usr/bin/time, three runs each. "Stepped" is the model
+of commit cfe4b18, before these items. Settling times and SFDR are read from the VOUT files by
+`settle_rule` and `sfdr_of` of benches/model.py; the reference steps by the last sample more than
+1 LSB from the due level (a scratch script).
+
+37. **The model ignored its references while a code was held** (G1). With 0x80 clocked in while
+    VREFH = VREFL = 0 V and the references then stepped to 0.8 and 0.2 V, the stepped model's VOUT
+    stayed at 0.356 mV (0.500 V due), and with VREFH then at 0.74 V it stayed there (0.470 V due;
+    model/tb_refstep.sv, fast mode). Cause: the ladder's level was computed only when a code
+    arrived or the bias weight moved; and the buffer's small-signal section was interpolated over
+    (VOUT - VREFL) / (VREFH - VREFL), a division by zero with both references at 0 V. Fix:
+    code + inl is set when the code or the weight changes, and v_code = VREFL + (VREFH - VREFL)
+    (code + inl) / 256 is formed at every step; the small-signal section is interpolated over VOUT
+    in volts between the levels of its fits (0.2 and 0.8 V), what its parameters depend on, with
+    no span to divide by (at the rated references the two are the same to the last bits of a
+    double). tb_refstep at tt: fast mode, within 1 LSB of the new level 98.0 ns after the
+    references arrive and 47.1 ns after VREFH drops (limit 250 ns), 0.500369441 V against
+    0.500369441 V due at the end of the first window and 0.470368095 V against 0.470368096 V at
+    the end of the second; slow mode 240.9 and 82.4 ns (limit 1500 ns), 0.500337778 against
+    0.500337776 V and 0.470336431 against 0.470336431 V. Tables ff_cold_fast and ss_cold_slow:
+    80.5 and 32.8 ns fast, 219.6 and 90.4 ns slow; ss_cold_fast and ff_cold_slow: 88.2 and
+    56.3 ns, 213.9 and 60.4 ns; every window ends within 7e-7 LSB of its due level.
