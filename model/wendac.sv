@@ -48,8 +48,14 @@
 //                bias line's time constant (PB, from the buffer's MQ toggles): w' = (mq - w)/tau.
 //
 // One state (VLAD's two nodes, N1, Cc, the mirror, VOUT, the bias weight) updated on a fixed
-// time step STEP_NS by Heun's rule (0.1 ns in fast mode; the model bench runs the slow mode at
-// 0.25 ns, and its sine at 0.25 ns).
+// time grid of STEP_NS by Heun's rule (0.1 ns in fast mode; the model bench runs the slow mode at
+// 0.25 ns, and its sine at 0.25 ns). The state rests, taking no steps, once no code is due, the
+// bias weight has arrived and the state's speed times 10 us is under 1 uV (VOUT is then within a
+// few nV of where the stepped model goes). It wakes on a CLK rising edge, RST_N falling, a change
+// of the register's code or MQ, or of VREFH or VREFL, and steps on from the same state on the
+// same grid, from the first grid step at or after the event not yet taken: the step at which the
+// stepped model would first see the event, so the figures are the stepped model's (design notes,
+// item 38).
 `timescale 1ns/1ps
 module wendac #(parameter real STEP_NS = 0.1) (
     input  wire       CLK,
@@ -70,6 +76,11 @@ module wendac #(parameter real STEP_NS = 0.1) (
     // output levels of the small-signal fits (the rated references)
     localparam real VB = 0.2;
     localparam real VT = 0.8;
+    // rest: the state's speed times TREST under VREST (far under the 1.2 mV band; TREST is some 250
+    // times the slowest tail's time constant, so what is left to move is a few nV)
+    localparam real TREST = 10.0e-6;
+    localparam real VREST = 1.0e-6;
+    localparam real SMAX = VREST / TREST;
     localparam integer NQ = 25;
     // Differential input levels (V) of the input-charge table p_q
     real qe [0:NQ-1];
@@ -189,9 +200,11 @@ module wendac #(parameter real STEP_NS = 0.1) (
         d_l = ((a - l) / ra + cq_ * d_o) / (c1l + cq_);
     endtask
 
-    // ---- state and its fixed-step update
+    // ---- state, its fixed-step update and its rest
     real a, l, n, vc, o, dm, vth;
     real h;
+    reg  rest;
+    real t_rest, t_next;
     // the ladder's code with its INL (LSB), set when the code or the bias weight moves; the level
     // follows the references at every step
     real lc;
@@ -224,13 +237,23 @@ module wendac #(parameter real STEP_NS = 0.1) (
         vc = n - o;
         dm = 0.0;
         VOUT = o;
+        #(STEP_NS);
         forever begin
-            #(STEP_NS);
             step;
+            if (rest) begin
+                // asleep until an event that can move the state; then on from the grid's first
+                // step at or after it that was not taken (the stepped model's first to see it)
+                t_rest = $realtime;
+                @(posedge CLK or negedge RST_N or code_q or mq or VREFH or VREFL);
+                t_next = STEP_NS * $ceil(($realtime - 1.0e-4) / STEP_NS);
+                if (t_next < t_rest + 0.5 * STEP_NS) t_next = t_next + STEP_NS;
+                if (t_next > $realtime) #(t_next - $realtime);
+            end else
+                #(STEP_NS);
         end
     end
     task step;
-        real da1, dl1, dn1, dvc1, do1, dm1;
+        real da1, dl1, dn1, dvc1, do1, dm1, sa, sl, sn, svc, so, sm;
         if (code_lad != code_q && $realtime * 1.0e-9 >= t_due) begin
             code_lad = code_q;
             lc = code_lsb(code_lad, w);
@@ -246,12 +269,22 @@ module wendac #(parameter real STEP_NS = 0.1) (
         deriv(vth, a, l, n, vc, o, dm);
         da1 = d_a; dl1 = d_l; dn1 = d_n; dvc1 = d_vc; do1 = d_o; dm1 = d_m;
         deriv(vth, a + h * da1, l + h * dl1, n + h * dn1, vc + h * dvc1, o + h * do1, dm + h * dm1);
-        a  = a  + 0.5 * h * (da1 + d_a);
-        l  = l  + 0.5 * h * (dl1 + d_l);
-        n  = n  + 0.5 * h * (dn1 + d_n);
-        vc = vc + 0.5 * h * (dvc1 + d_vc);
-        o  = o  + 0.5 * h * (do1 + d_o);
-        dm = dm + 0.5 * h * (dm1 + d_m);
+        // the step's mean slopes
+        sa = 0.5 * (da1 + d_a);  sl = 0.5 * (dl1 + d_l);  sn = 0.5 * (dn1 + d_n);
+        svc = 0.5 * (dvc1 + d_vc);  so = 0.5 * (do1 + d_o);  sm = 0.5 * (dm1 + d_m);
+        a  = a  + h * sa;
+        l  = l  + h * sl;
+        n  = n  + h * sn;
+        vc = vc + h * svc;
+        o  = o  + h * so;
+        dm = dm + h * sm;
         VOUT = o;
+        // at rest: no code due, the bias settled, and the state's speed (the mirror's current
+        // referred to the input by gm1 at 0.2 V) times TREST under VREST
+        rest = 1'b0;
+        if (so * so < SMAX * SMAX && code_lad == code_q && w == (mq ? 1.0 : 0.0)) begin
+            sm = sm / (wu_b * CC);
+            rest = sa * sa + sl * sl + sn * sn + svc * svc + so * so + sm * sm < SMAX * SMAX;
+        end
     endtask
 endmodule

@@ -356,7 +356,8 @@ are from `signoff sim signoff/wendac.toml model`.
 Runs here are Icarus runs of the model's benches in `model/`, one at a time:
 `iverilog -g2012 -I model -Ptb_settle.MODE_FAST=1 -Ptb_settle.STEP_NS=0.1 -o sim.vvp
 model/tb_settle.sv model/wendac.sv` and `vvp -n sim.vvp` (slow mode: MODE_FAST=0, STEP_NS=0.25;
-tb_sfdr: N=512, M=13, STEP_NS=0.25; tb_refstep as tb_settle), with the tt tables unless `-DWENDAC_PARAMS_FAST=` and `-DWENDAC_PARAMS_SLOW=` name
+tb_sfdr: N=512, M=13, STEP_NS=0.25; tb_refstep as tb_settle; tb_hold: MODE_FAST=1,
+STEP_NS=0.1), with the tt tables unless `-DWENDAC_PARAMS_FAST=` and `-DWENDAC_PARAMS_SLOW=` name
 others; CPU time is user + sys of vvp by /usr/bin/time, three runs each. "Stepped" is the model
 of commit cfe4b18, before these items. Settling times and SFDR are read from the VOUT files by
 `settle_rule` and `sfdr_of` of benches/model.py; the reference steps by the last sample more than
@@ -372,10 +373,40 @@ of commit cfe4b18, before these items. Settling times and SFDR are read from the
     (code + inl) / 256 is formed at every step; the small-signal section is interpolated over VOUT
     in volts between the levels of its fits (0.2 and 0.8 V), what its parameters depend on, with
     no span to divide by (at the rated references the two are the same to the last bits of a
-    double). tb_refstep at tt: fast mode, within 1 LSB of the new level 98.0 ns after the
-    references arrive and 47.1 ns after VREFH drops (limit 250 ns), 0.500369441 V against
-    0.500369441 V due at the end of the first window and 0.470368095 V against 0.470368096 V at
-    the end of the second; slow mode 240.9 and 82.4 ns (limit 1500 ns), 0.500337778 against
-    0.500337776 V and 0.470336431 against 0.470336431 V. Tables ff_cold_fast and ss_cold_slow:
-    80.5 and 32.8 ns fast, 219.6 and 90.4 ns slow; ss_cold_fast and ff_cold_slow: 88.2 and
-    56.3 ns, 213.9 and 60.4 ns; every window ends within 7e-7 LSB of its due level.
+    double). tb_refstep at tt (the model with item 38's rest): fast mode, within 1 LSB of the new
+    level 98.0 ns after the references arrive and 47.1 ns after VREFH drops (limit 250 ns);
+    0.500369441 V against 0.500369441 V due at the end of the first window, 0.470368095 V against
+    0.470368096 V at the end of the second; slow mode 240.9 and 82.4 ns (limit 1500 ns),
+    0.500337778 against 0.500337776 V and 0.470336431 against 0.470336431 V. Tables ff_cold_fast
+    and ss_cold_slow: 80.5 and 32.8 ns fast, 219.6 and 90.4 ns slow; ss_cold_fast and
+    ff_cold_slow: 88.2 and 56.3 ns, 213.9 and 60.4 ns; every window ends within 7e-7 LSB
+    of its due level.
+38. **The model's cost over held codes.** The stepped model took a step of STEP_NS whatever its
+    state: one code held for 100 us (model/tb_hold.sv) cost 19.3 to 21.0 CPU-seconds. Cause: the
+    fixed step, with no test of whether the state still moves. Fix: the model rests, taking no
+    steps, once no code is due, the bias weight has arrived and the state's speed (its step's mean
+    slopes, the mirror's current referred to the input by gm1) times 10 us is under 1 uV. In the
+    stepped model VOUT's distance to its final value falls a decade every 14 to 38 ns (fast) and
+    28 to 93 ns (slow; tb_settle at tt), so 10 us is some 250 times the tail's time constant and
+    what is left to move at rest is a few nV. The model rests 258 and 278 ns (fast) and 580 and
+    744 ns (slow) after tb_settle's steps, and 169 to 212 ns into 523 of the sine's 529 updates.
+    It wakes on a CLK rising edge, RST_N falling, a change of the register's code or MQ, or of
+    VREFH or VREFL, and steps on from the same state on the same grid, from the first
+    grid step at or after the event that it has not taken: the step at which the stepped model
+    first sees the event (the register's new code and MQ are nonblocking writes, so a step at
+    the edge's own time sees the old ones in both). A first cut went on from the grid step after
+    the event: the reference bench, whose references move at 1200 ns, on the grid, then saw them
+    one step late and differed from the same model with its rest turned off by up to 976 uV
+    during the slew; now by 1.9 nV at most, and a scratch bench of 200 random events (code
+    loads, MODE toggles, reset pulses, reference moves, on and off the grid) by 3.9 nV. A first
+    rest test (six magnitudes through a function, and the level through a function at every
+    step) made each step 22% dearer; as kept, with one square compared first, 4 to 5% (a 10 us
+    hold with the rest turned off, least of three or four runs).
+    Against the stepped model, tb_settle in both modes and tb_sfdr, with the tt tables, with
+    ff_cold_fast and ss_cold_slow, and with ss_cold_fast and ff_cold_slow: VOUT within 2.3 nV at
+    every sample; the same settling times, steps and SFDR to every printed digit (tt: 118.15 ns
+    fast, 306.875 ns slow, 63.1655 dB), and `make model-check` at tt reads settle_err_pct 1.7308
+    and 2.0598% and sfdr_db 63.166, as CI-10. CPU, stepped against resting (tt): tb_settle fast
+    0.77 to 0.85 s against 0.35 to 0.66 s, slow 1.58 to 1.64 s against 0.28 to 0.30 s; the held
+    code 19.3 to 21.0 s against 0.19 to 0.27 s; the sine, which rests only in the last 40 to 80 ns
+    of its updates, 10.3 to 12.3 s against 9.2 to 9.5 s.
