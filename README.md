@@ -9,8 +9,9 @@ from a stacked replica of the output device, so Rz tracks 1/gm5 in both modes. F
 and 1 LSB 2.34 mV. Every block is in transistors of the kit; the op-amp core is drawn
 (`layout/wendac_opamp.py`), passes DRC and LVS, and every row simulates its extracted netlist;
 every locked transistor row is met at all five corners, with mismatch. The register has its own
-testbench and OpenROAD flow (`make logic flow`). The datasheet is `doc/datasheet.md`. The
-behavioural model comes next (signoff/pending).
+testbench and OpenROAD flow (`make logic flow`), and a real-number model (`model/wendac.sv`) is
+fitted to the blocks at every corner and judged against the transistors. The datasheet is
+`doc/datasheet.md`; the design review table is `doc/design_review.rst`.
 
 ```
  D7..D0 CLK RST_N MODE
@@ -242,10 +243,11 @@ to build.
 | `signoff/` | the two configurations, the locked limits, `pending` |
 | `tb/wendac_ctrl_tb.sv`, `tb/run_logic.py` | the register's self-checking testbench and its runner (RTL and gate level) |
 | `flow/config.mk`, `flow/constraint.sdc`, `flow/report.py` | the register's OpenROAD flow on sky130hd and the script that reads its reports |
-| `model/wendac.sv`, `model/tb_settle.sv`, `model/tb_sfdr.sv` | the real-number model and its two test harnesses (the settle bench's steps; the sine for SFDR) |
+| `model/wendac.sv`, `model/tb_*.sv` | the real-number model and its benches: the settle bench's steps, the sine for SFDR, reference steps with a code held, the mode changes, a held code (its cost) |
 | `benches/model.py`, `scripts/model_params.py`, `model/params/*.svh` | the model bench (a command bench of the sign-off), the tables' generator, the tables (generated) |
+| `scripts/model_cases.py`, `tests/cases/model/` | the buffer-alone runs that the table check's stability test refits (generated from model bench runs) |
 | `tests/faults/` | planted faults (patches applied to a copy by signoff's faults check) |
 | `tests/run.py`, `tests/test_*.py`, `tests/cases/`, `tests/fixtures/`, `tests/misses` | the measurements' tests (`make unit`), their inputs and the list of known misses |
 | `doc/datasheet.md`, `doc/datasheet.in.md`, `doc/figures.csv`, `doc/datasheet_*.png` | the datasheet (generated from its text and the figures), the figures of one sign-off run (generated), its plots (generated) |
 | `scripts/figures.py`, `scripts/datasheet.py`, `scripts/plots.py` | their generators |
-| `doc/design-notes.md`, `doc/review.md` | design failures with cause and fix; the review table (R1 to R11, S1, F1 to F8) |
+| `doc/design-notes.md`, `doc/design_review.rst` | design failures with cause and fix; the design review table (R1 to R11, S1, F1 to F8, G1 to G7) |
