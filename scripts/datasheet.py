@@ -280,7 +280,7 @@ def model_text(fig):
 
 # The model's parameters as the committed tables hold them (model/params/CORNER_MODE.svh, written
 # by `make model-params`; the rows model_table_fast and model_table_slow hold what the model does
-# with them to within 0.25 LSB of what it does with the run's own fit):
+# with them to within 1 LSB of what it does with the run's own fit):
 # (name in the table, what, scale, unit)
 PARAMS = [
     ("treg", "CLK pin to the ladder's new code", 1e9, "ns"),

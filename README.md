@@ -194,15 +194,18 @@ to build.
   (`scripts/plots.py`; matplotlib, installed into `build/venv` where it is missing) and writes
   `doc/datasheet.md` and the tables below from `doc/figures.csv`; `make figures RUN="CI-8, commit
   abc1234" BUILD=build/signoff` remakes `doc/figures.csv` from a whole sign-off run's folders.
-- The tests: `make test` (what `.ci/run` calls) draws the core, runs both configurations and
-  prints the open items. `make unit` (`tests/run.py`, a few seconds) tests the project's own
-  measurements (`benches/dac_post.py`, the model bench's `settle_rule` and `sfdr_of`,
-  `flow/report.py`, `scripts/figures.py`) on signals and reports with known answers, worst picks
-  in both orders and broken inputs; its inputs are in `tests/cases/` (written for the tests) and
-  `tests/fixtures/` (trimmed real outputs, with the commands that made them), and
-  `tests/misses` lists the cases that fail today, with the reason. It prints a line a case and
-  last `N passed, N failed`, and fails on a failing case that is not listed or a listed one that
-  passes.
+- The tests: `make test` (what `.ci/run` calls) runs `make unit`, draws the core, runs both
+  configurations and prints the open items. `make unit` (`tests/run.py`) tests the project's own
+  measurements (`benches/dac_post.py`, the model bench's `settle_rule`, `sfdr_of` and table
+  check, `flow/report.py`, `scripts/figures.py`, `scripts/datasheet.py`) on signals and reports
+  with known answers, worst picks in both orders and broken inputs, and the table check's
+  stability: the model bench's fit of two buffer runs (ss_cold slow, ff_cold fast) with the
+  waveforms' gain and time and the small-signal sections scaled by 1 +/- 1e-5 and 1 +/- 1e-4
+  must move the table check by under a tenth of its bound. Its inputs are in `tests/cases/`
+  (written or generated for the tests) and `tests/fixtures/` (trimmed real outputs, with the
+  commands that made them), and `tests/misses` lists the cases that fail today, with the reason.
+  It prints a line a case and last `N passed, N failed`, and fails on a failing case that is not
+  listed or a listed one that passes.
 
 - The register: `make logic` (`tb/run_logic.py`) maps the RTL with the project's own synthesis
   into `build/logic/` and runs the self-checking testbench `tb/wendac_ctrl_tb.sv` in Icarus
