@@ -473,7 +473,26 @@ benches stab, ladder and modechange (stab at the loads and modes that its rows s
     about t = 0 is no test of this: it moves each stimulus edge (3.2 us into the run) by 32 ps
     against its window, which the data then really show. The table is now judged by what the
     model does with it (rows model_table_fast, model_table_slow and model_table_vos), and the
-    table check's stability is a test of its own, tests/test_model_stable.py.
+    table check's stability is a test of its own, tests/test_model_stable.py. On the buffer runs
+    of ss_cold slow and ff_cold fast (tests/cases/model/), with the committed tables of commit
+    a5e202c's `make model-params`: waveforms' gain and time scaled by 1 +/- 1e-5 moved the check
+    by 0.015 to 0.019 LSB and the offset by 0.0021 LSB, by 1 +/- 1e-4 0.144 to 0.189 LSB and
+    0.021 LSB; the sections scaled by 1 +/- 1e-5 and 1 +/- 1e-4, 2.4e-4 and 2.3e-3 LSB (`make
+    unit`). At 1e-4 the gain alone moves a full-scale step by 60 uV (0.026 LSB) and the 0.5 V
+    hold by 50 uV (the offset's 0.021 LSB); the rest is the fit's own response, linear in the
+    perturbation. The table rows' bound is 1 LSB, as the reference-step row's.
+    The tables that `make model-params` wrote with these fits moved the model's settling error:
+    fast mode 0.09 to 2.70% (CI-10: 1.67 to 3.33%), slow mode 1.05 to 2.46% and 11.28% at
+    ff_hot (CI-10: 1.05 to 2.36%). At ff_hot, slow, the model's rising step undershoots to
+    -1.2065 mV after its overshoot, 6.5 uV past the band's edge, so its settling time reads
+    324.4 ns against the transistors' 291.5 ns (whose undershoot is -0.30 mV); the buffer alone
+    shows the same (model -0.86 mV, transistors -0.15 mV, 13.1 mV weighted misfit against 5 to
+    11 mV at the other corners). Model runs of the ff_hot slow table with one parameter moved
+    (scratch, Icarus) read 284 to 290 ns wherever the undershoot stays inside the band and 324
+    to 339 ns where it does not. A heavier weight on the last 1.5 mV did not bring the tails
+    closer (scratch fits of four corners' buffer runs): the model's second-order tail is the
+    limit, not the fit. The row model_slow (at most 15%) is met; where the undershoot sits, a
+    change of a few uV moves the figure between about 2% and 11%.
 
 ## The model's references and its cost (review of the whole design, G1 and its minor item)
 
