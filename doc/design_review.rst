@@ -127,7 +127,7 @@ in CI-10 and CI-13.
      - three recorded attempts (design notes, item 21)
      - not closed: pending as gain_budget
    * - F6
-     - files naming working sessions; a resistor joining two ports of one net
+     - files that said when their figures were made, not which run made them; a resistor joining two ports of one net
      - low
      - words replaced by the runs; wendac_rzbias with one port VGZ
      - read in the files
