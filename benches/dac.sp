@@ -3,7 +3,8 @@ wendac dac: the whole macro on a 100-update code sequence (architecture, "Benche
 * full-scale steps, the 0x7F/0x80 carry, one-LSB steps and random codes; phase B: each distinct
 * code held for th (four times the settling limit). benches/dac_post.py compares VOUT 1 ns before
 * each next edge with the code's settled level from phase B: worst_err_lsb. MODE is clocked in on
-* the first edge; prints v_mq over phase A. Stimulus: benches/dac_stim.inc (generated).
+* the first edge; prints v_mq over phase A and mq_err_v, its distance from the mode's level.
+* Stimulus: benches/dac_stim.inc (generated).
 .param mode=1
 .param tp={mode > 0.5 ? 250n : 1.5u}
 .param th={mode > 0.5 ? 1u : 6u}
@@ -14,7 +15,8 @@ wendac dac: the whole macro on a 100-update code sequence (architecture, "Benche
 vrst rst_i 0 pwl(0 0 100n 0 100.1n {vdd})
 vmode mode_i 0 {mode*vdd}
 vptp ptp 0 {tp}
-.save v(vout) v(xdut.mq) v(ptp)
+vpmode pmode 0 {mode}
+.save v(vout) v(xdut.mq) v(ptp) v(pmode) v(vdd)
 * time steps of at most 25 ns (fast) and 100 ns (slow), where VOUT is read settled; longer steps
 * let the trapezoidal rule ring by 0.1 mV (the INL bench's scratch runs)
 .param tmax={mode > 0.5 ? 25n : 100n}
@@ -24,6 +26,9 @@ run
 let tp = v(ptp)[0]
 let ta = 200n + 100*tp
 meas tran v_mq avg v(xdut.mq) from=200n to=ta
+* MQ against the run's mode (VDD fast, 0 slow), so that one row holds in either mode
+let mqe = abs(v_mq - v(pmode)[0]*v(vdd)[0])
+echo "mq_err_v = $&mqe"
 wrdata dac_vout.txt v(vout)
 .endc
 .end

@@ -159,7 +159,7 @@ in CI-10 and CI-13.
        gives worst_err_lsb = 0 and passes dac_typ, dac_fast and dac_slow
      - high
      - rows on the state those runs reach
-     - rows dac_step (at least 590 mV), dac_mode_fast, dac_mode_slow, modechange_mode_fast,
+     - rows dac_step (at least 590 mV), dac_mode (MQ within 0.1 V of the mode's level), modechange_mode_fast,
        modechange_mode_slow (CI-13)
    * - G4
      - the measurements that make locked figures have no tests
