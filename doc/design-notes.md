@@ -553,3 +553,37 @@ of commit cfe4b18, before these items. Settling times and SFDR are read from the
     0.77 to 0.85 s against 0.35 to 0.66 s, slow 1.58 to 1.64 s against 0.28 to 0.30 s; the held
     code 19.3 to 21.0 s against 0.19 to 0.27 s; the sine, which rests only in the last 40 to 80 ns
     of its updates, 10.3 to 12.3 s against 9.2 to 9.5 s.
+
+## The main rows' state, the derate and a newcomer's first command
+
+"Scratch" runs here are `signoff sim` runs of this project's benches at tt on a clone of commit
+1460a98 with one change made in the clone, as said.
+
+43. **A dead macro passed the main rows** (review of the whole design, G3). With the planted
+    patch that holds MQ low (tests/faults/mq_stuck_low.patch, `make ctrl`), the modechange bench
+    read recover_ns = 0 and v_mq_fast = 0 V: the mode never changed, and modechange_recover was
+    met. With RST_N held low through the dac bench (its vrst source at 0 V), the macro sat at
+    0x00 and the dac bench read worst_err_lsb = 8.3e-7 LSB against VOUT's own settled levels,
+    under the locked rows' 0.5 LSB. Cause: neither row reads the state that its run reached.
+    Fix: rows on the runs that happen anyway, at their benches' corners: dac_step (the settled
+    levels of 0xFF and 0x00 at least 590 mV apart), dac_mode (MQ within 0.1 V of the mode's
+    level, VDD or 0 V, one row for both modes, so that `make dac MODE=...` judges it in the mode
+    it ran), modechange_mode_fast and modechange_mode_slow. The same scratch runs: MQ held low,
+    modechange_mode_fast reads about 0 V (at least 1.6 V) and dac_mode 1.8 V in fast mode (at
+    most 0.1 V; that run's worst update error was 2.96 LSB as well); RST_N held low, dac_step
+    reads 1.1e-7 mV (at least 590 mV). The first cut of these rows had dac_mode_fast and
+    dac_mode_slow, each at its own mode; `make dac` on a fresh clone (commit 61fe7f3) then ended
+    with exit 2, since `signoff sim --at mode=1` judges every row at that mode and dac_mode_slow
+    read 1.8 V. The settle bench's locked rows settle_fast and settle_slow do the same to
+    `make settle MODE=slow` (settle_fast read at the slow mode's 313 ns), which no project row
+    can change.
+44. **No derate in the flow** (G5). `flow/constraint.sdc` now has `set_timing_derate -early
+    0.95` and `-late 1.05`; the flow's results carry it into every stage's SDC. `make flow`:
+    setup slack 1.37 to 1.30 ns, hold slack 0.21 to 0.18 ns (the worse over the slow and fast
+    Liberty corners), 0 DRC, router DRC and antenna violations as before.
+45. **A newcomer's first command stopped** (G7): on a fresh clone `make dac` found no
+    build/layout/wendac_opamp.gds. Fix: dac, settle, stab, inl, model-check, model-params and
+    datasheet depend on `make layout`, and `make test` runs `make unit` first. On a fresh clone
+    of commit 1460a98 with an empty HOME, `make dac` and then `make dac CORNER=ss TEMP=-40
+    MODE=fast` drew the core and ended with exit 0, every row of the dac bench met (worst update
+    error 6.3e-4 LSB at tt).
