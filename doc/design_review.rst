@@ -8,9 +8,9 @@ covers it. Severity: **high**, a binding row of the specification fails or a fai
 sign-off; **medium**, a budget of the plan, a cost or a check that says less than it should;
 **low**, words and form. Runs: **CI-5** is `.ci/run` on a clean clone of commit 18fcf60 (the
 op-amp core extracted into every row), **CI-10** of commit 8485d7d (with the model, the
-register's bench and flow, the datasheet), **CI-13** the closing run of this table's last rows
-(commit named in the README). The figures of the design that CI-13 leaves unchanged are the same
-in CI-10 and CI-13.
+register's bench and flow, the datasheet), **CI-14** the closing run of this table's last rows
+(commit named in the README). The figures of the design that CI-14 leaves unchanged are the same
+in CI-10 and CI-14.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,9 @@ in CI-10 and CI-13.
      - high
      - delay, per-edge slew, the op-amp as its circuit, the ladder and the pair's charge, fitted
        to block runs only and measured with the settle bench's rule (design notes, items 31 to 33)
-     - rows model_fast and model_slow at every corner
+     - rows model_fast and model_slow at every corner: 0.09 to 2.70% fast, 1.05 to 11.28% slow
+       (ff_hot, where the model's undershoot sits at the band's edge; design notes, item 40;
+       CI-14)
    * - R11
      - the VREFH switch at 0.8 V has almost no drive at ss_cold: Ron moves with code
      - high
@@ -110,7 +112,7 @@ in CI-10 and CI-13.
      - high
      - the 0 Ohm pass once a corner, holds by mode, Gear integration in the INL bench (design
        notes, items 26 and 30); no row eased
-     - `.ci/run` prints its CPU time: 7,652 s (CI-10); see the README for CI-13
+     - `.ci/run` prints its CPU time: 7,652 s (CI-10); see the README for CI-14
    * - F3
      - dac and modechange at tt only
      - medium
@@ -147,31 +149,36 @@ in CI-10 and CI-13.
      - high
      - the level follows VREFH and VREFL at every step (VREFH = VREFL guarded); the model rests
        between events (G7b)
-     - row model_refstep (every corner and mode): REFSTEP_FIG
+     - row model_refstep (every corner and mode): at most 4.2e-5 LSB from the new level
+       (ff_hot, fast; CI-14), against 1 LSB; the model before the fix stayed 213 LSB off
+       (design notes, item 41)
    * - G2
      - no planted fault in the layout, and none that moves a figure of the model
      - medium
      - pair_finger_gate_swap.patch (one pair finger's gate on the INP track, layout only);
        bias_leg_unit_to_vss.patch (one unit of the bias's switched leg on VSS)
-     - the core's faults check: caught by LVS; the macro's: model_table_fast fails (CI-13)
+     - the core's faults check: caught by LVS; the macro's: model_table_fast fails (CI-14)
    * - G3
      - with MQ stuck low, modechange reads recover_ns = 0 and passes; a macro stuck in reset
        gives worst_err_lsb = 0 and passes dac_typ, dac_fast and dac_slow
      - high
      - rows on the state those runs reach
-     - rows dac_step (at least 590 mV), dac_mode (MQ within 0.1 V of the mode's level), modechange_mode_fast,
-       modechange_mode_slow (CI-13)
+     - rows dac_step (at least 590 mV), dac_mode (MQ within 0.1 V of the mode's level),
+       modechange_mode_fast, modechange_mode_slow, met at every corner (CI-14); scratch runs
+       with MQ held low and with RST_N held low fail them (design notes, item 43)
    * - G4
      - the measurements that make locked figures have no tests
      - medium
      - short tests: known answers, worst picks in both orders, broken inputs (design notes,
        item 37: five broken inputs read as figures, fixed)
-     - `make unit` (tests/run.py), run by `make test` before the sign-off: UNIT_FIG
+     - `make unit` (tests/run.py), run by `make test` before the sign-off: 74 passed, 0 failed,
+       none listed as a miss (CI-14)
    * - G5
      - no derate in the flow: the slack rows judged an unnamed condition
      - medium
      - set_timing_derate -early 0.95 and -late 1.05 in flow/constraint.sdc
-     - locked rows flow_setup_slack and flow_hold_slack: FLOW_FIG
+     - locked rows flow_setup_slack and flow_hold_slack: 1.30 and 0.18 ns with the derate
+       (1.37 and 0.21 ns without; CI-14, design notes, item 44)
    * - G6
      - a clean clone on another machine ended SIGNOFF FAIL: the table check read 15.5% at
        ss_cold, slow, the large-step fit landing elsewhere on a flat direction
@@ -179,9 +186,14 @@ in CI-10 and CI-13.
      - fits polished to one minimum with faint holds on the flat directions; the table judged by
        what the model does, in LSB (design notes, item 40)
      - rows model_table_fast, model_table_slow, model_table_vos; tests/test_model_stable.py
-       (inputs scaled by 1 +/- 1e-5 and 1 +/- 1e-4 at ss_cold slow and ff_cold fast): STABLE_FIG
+       (inputs scaled by 1 +/- 1e-5 and 1 +/- 1e-4 at ss_cold slow and ff_cold fast): the check
+       moved by at most 0.019 LSB at 1e-5 and 0.189 LSB at 1e-4 (bound 1 LSB), the offset by
+       0.0021 and 0.021 LSB (bound 0.1 LSB); the planted bias slip reads 34.7 LSB at tt (CI-14,
+       faults check, and a scratch run)
    * - G7
      - on a fresh clone `make dac` stopped: no build/layout/wendac_opamp.gds
      - medium
      - every simulation target draws the core first
-     - `make dac` and `make settle MODE=slow` on a fresh clone: FRESH_FIG
+     - `make dac`, then `make dac CORNER=ss TEMP=-40 MODE=fast`, on a fresh clone of commit
+       1460a98 with an empty HOME: both exit 0, every row of the dac bench met (design notes,
+       item 45)
