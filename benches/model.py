@@ -367,6 +367,8 @@ def refstep_error(path, limit_ns):
     settling limit to the next event, in LSB."""
     hd = refstep_header(path)
     d = trace(path)
+    if d[-1, 0] < hd["t_end"] - 1.0:
+        fail("%s: the record ends at %g ns, before the last window's end at %g ns" % (path, d[-1, 0], hd["t_end"]))
     worst = None
     for ts, te, lev in ((hd["t_ref1"], hd["t_ref2"], hd["level1"]), (hd["t_ref2"], hd["t_end"], hd["level2"])):
         m = (d[:, 0] >= ts + limit_ns) & (d[:, 0] < te)

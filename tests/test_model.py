@@ -126,3 +126,47 @@ CASES = [
     ("sfdr_carrier_at_nyquist", bad_sfdr(sine({3 * M: 50}), m=N // 2)),
     ("sfdr_two_columns", bad_sfdr(np.stack([sine({3 * M: 50})] * 2, axis=1))),
 ]
+
+
+HEAD = "# mode=1 step_ns=0.1 t_code=200 t_ref1=1200 t_ref2=2200 t_end=3200 level1=0.5 level2=0.47\n"
+
+
+def refstep_file(path, late_mv=0.0, first=HEAD, end=3200.0):
+    """VOUT at its due levels, but late_mv off 300 ns after the second step (past the 250 ns limit)"""
+    t = np.arange(0.05, end, 0.1)
+    v = np.where(t < 1200, 0.0, np.where(t < 2200, 0.5, 0.47))
+    v = v + np.where((t > 2500) & (t < 2510), late_mv * 1e-3, 0.0)
+    with open(path, "w") as f:
+        f.write(first)
+        for a, b in zip(t, v):
+            f.write("%.4f %.9e\n" % (a, b))
+
+
+def refstep(late_mv, want):
+    def fn():
+        from common import scratch
+        with scratch() as d:
+            p = os.path.join(d, "refstep.txt")
+            refstep_file(p, late_mv)
+            kind, got = call(model.refstep_error, p, 250.0)
+            check(kind == "value", "failed on a good record: %s" % (got,))
+            near(got, want, 1e-3, "refstep_err_lsb")
+    return fn
+
+
+def bad_refstep(**kw):
+    def fn():
+        from common import scratch
+        with scratch() as d:
+            p = os.path.join(d, "refstep.txt")
+            refstep_file(p, **kw)
+            must_raise(model.refstep_error, p, 250.0)
+    return fn
+
+
+CASES += [
+    ("refstep_settled", refstep(0.0, 0.0)),
+    ("refstep_late_error", refstep(-4.6875, 2.0)),
+    ("refstep_record_ends_early", bad_refstep(end=2600.0)),
+    ("refstep_no_event_line", bad_refstep(first="0.0 0.0\n")),
+]
