@@ -39,20 +39,20 @@ corner_ff85  := ff_hot
 CORNER_NAME  = $(if $(findstring _,$(CORNER)),$(CORNER),$(or $(corner_$(CORNER)$(if $(filter tt,$(CORNER)),,$(TEMP))),$(error no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt, or ss/ff with TEMP=-40 or 85)))
 TEMP_AT      = $(if $(and $(filter tt,$(CORNER)),$(TEMP)),--at temp=$(TEMP))
 
-.PHONY: all dac settle stab inl rzprobe test unit ctrl layout lvs pex model-check model-params datasheet figures clean logic flow
+.PHONY: all dac settle stab inl rzprobe test unit ctrl layout lvs pex views png model-check model-params datasheet figures clean logic flow
 
 all: test
 
-dac: layout
+dac: views
 	$(SIGNOFF) sim $(CONFIG) dac --corner $(CORNER_NAME) --at mode=$(MODE_NUM) $(TEMP_AT)
 
-settle: layout
+settle: views
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(CORNER_NAME) --at mode=$(MODE_NUM) $(TEMP_AT)
 
-stab: layout
+stab: views
 	$(SIGNOFF) sim $(CONFIG) stab --corner $(CORNER_NAME) $(TEMP_AT)
 
-inl: layout
+inl: views
 	$(SIGNOFF) sim $(CONFIG) inl --corner $(CORNER_NAME) --samples $(SEEDS) $(TEMP_AT)
 
 # Rz x gm5 from device probes, on the schematics only (the extracted core renumbers its devices)
@@ -62,9 +62,11 @@ rzprobe:
 # The whole sign-off: the measurements' own tests (make unit), the op-amp core drawn, then its own configuration (DRC, LVS, extraction and
 # its row), then the macro's, whose rows simulate the extracted core. Both run before either
 # verdict fails the target, so that CI prints every figure.
-test: unit layout
+test: unit views
 	@st=0; \
 	$(SIGNOFF) run signoff/wendac_opamp.toml || st=1; \
+	$(SIGNOFF) run signoff/wendac_ladder.toml || st=1; \
+	$(SIGNOFF) run signoff/wendac_comp.toml || st=1; \
 	$(SIGNOFF) run $(CONFIG) || st=1; \
 	echo "== signoff/pending: open items, each still run and printed above =="; \
 	cat signoff/pending; \
@@ -79,19 +81,37 @@ ctrl:
 benches/dac_stim.inc: scripts/dac_sequence.py
 	$(PYTHON) scripts/dac_sequence.py $@
 
-# The op-amp core's layout (klayout.db script) into build/layout/, its DRC and LVS through
-# signoff/wendac_opamp.toml (Magic, the kit's KLayout deck, netgen), and its C-extracted netlist
-# (build/extracted/wendac_opamp.spice).
+# The drawn blocks (klayout.db scripts layout/CELL.py) into build/layout/, each checked alone by
+# signoff/CELL.toml (Magic DRC, the kit's KLayout deck, netgen LVS, one row). `make pex` writes
+# each one's C-extracted netlist (build/extracted/CELL.spice) and, for the ladder and the
+# compensation, the same with parallel fingers merged (build/merged/CELL.spice), the netlist
+# that their configurations and the macro's rows simulate. CELL=wendac_ladder for one block.
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+DRAWN  := wendac_opamp wendac_ladder wendac_comp
+MERGED := wendac_ladder wendac_comp
+CELLS   = $(or $(CELL),$(DRAWN))
 
 layout:
-	$(LAYOUT_PYTHON) layout/wendac_opamp.py build/layout/wendac_opamp.gds
+	@for c in $(CELLS); do $(LAYOUT_PYTHON) layout/$$c.py build/layout/$$c.gds || exit 1; done
 
 lvs: layout
-	$(SIGNOFF) run signoff/wendac_opamp.toml --only drc,lvs
+	@st=0; for c in $(CELLS); do $(SIGNOFF) run signoff/$$c.toml --only drc,lvs || st=1; done; exit $$st
 
 pex: layout
-	$(SIGNOFF) extract signoff/wendac_opamp.toml wendac_opamp
+	@mkdir -p build/merged
+	@for c in $(CELLS); do \
+	  $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; \
+	  if echo " $(MERGED) " | grep -q " $$c "; then \
+	    $(PYTHON) scripts/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; fi; \
+	done
+
+# doc/CELL_layout.png of every drawn block (scripts/layout_png.py)
+png: layout
+	@for c in $(CELLS); do $(LAYOUT_PYTHON) scripts/layout_png.py build/layout/$$c.gds doc/$${c}_layout.png || exit 1; done
+
+# What every simulation needs: all blocks drawn, and the merged netlists.
+views:
+	@$(MAKE) -s pex CELL=
 
 # The register's own testbench (tb/wendac_ctrl_tb.sv) on the RTL and on the netlist that
 # synth/wendac_ctrl.ys maps, with the kit's Verilog cell models; everything under build/logic.
@@ -120,7 +140,7 @@ flow:
 # installed into build/venv only where $(PYTHON) lacks it.
 VENV_PY := build/venv/bin/python
 
-datasheet: layout
+datasheet: views
 	@if $(PYTHON) -c 'import matplotlib' 2>/dev/null; then py=$(PYTHON); else \
 	  if ! $(VENV_PY) -c 'import matplotlib' 2>/dev/null; then \
 	    echo "matplotlib: installing into build/venv"; \
@@ -142,12 +162,12 @@ figures:
 # (benches/model.py) fits it to this corner's block simulations and prints settle_model_ns,
 # settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and table_drift_pct, in both modes (each
 # row's own mode: no --at, so that every row is judged on its own run).
-model-check: layout
+model-check: views
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER_NAME) -j 2 $(TEMP_AT)
 
 # The model's parameter tables model/params/CORNER_MODE.svh (committed), from the model bench at
 # all five corners and both modes (scripts/model_params.py, two runs at a time).
-model-params: layout
+model-params: views
 	$(PYTHON) scripts/model_params.py
 
 # The measurements' own tests (tests/run.py, standard library and NumPy): known answers, worst

@@ -1,8 +1,8 @@
-# doc/wendac_opamp_layout.png is generated from build/layout/wendac_opamp.gds by this script
-# (make layout first):
+# doc/CELL_layout.png is generated from build/layout/CELL.gds by this script (`make png`, which
+# draws the blocks first):
 #   $PYTHON_EXE scripts/layout_png.py [in.gds] [out.png]
-# The kit's layer colours; wells, implants and cuts hidden, so that the devices, li and the two
-# metals read at the datasheet's size.
+# The kit's layer colours; wells, implants and cuts hidden, so that the devices, li, the metals and
+# the MIM plates read at the datasheet's size.
 import os
 import sys
 
@@ -13,7 +13,7 @@ png = sys.argv[2] if len(sys.argv) > 2 else "doc/wendac_opamp_layout.png"
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (68, 44), (125, 44),
-         (68, 5), (69, 5)}
+         (70, 20), (71, 20), (89, 44), (86, 20), (68, 5), (69, 5), (70, 5), (71, 5)}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -32,5 +32,7 @@ while not it.at_end():
         lp.dither_pattern = 1                           # the n-well as a faint outline
     it.next()
 view.zoom_fit()
-view.save_image(png, 900, 690)
+bb = view.active_cellview().layout().top_cell().dbbox()
+height = int(min(1200, max(300, 900 * bb.height() / bb.width() + 20)))    # the block's own aspect
+view.save_image(png, 900, height)
 print("wrote %s (%d bytes)" % (png, os.path.getsize(png)))
