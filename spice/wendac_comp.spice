@@ -10,7 +10,9 @@
 * I6 less the load current, the replica I6/30, so m falls with VOUT. m= is fine here.
 * Junction areas of one unfolded stripe a finger (0.29 um of diffusion): about 0.1 pF on N1 and on X
 xmz  N1  VGZ X   VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.6 m=17 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* Cc = 3.0 pF (budget, one capacitor for both modes): 38.6 x 38.6 um at 2 fF/um^2 plus edge;
-* bottom plate (c1, second port) on the low-impedance OUT, top plate on X
-xcc  X   OUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+* Cc = 3.0 pF (budget, one capacitor for both modes) as two units of 27.24 x 27.24 um, within the
+* kit's 30 um a side: its model gives 2 fF/um^2 over (w + 0.15 um)^2 (the edge in the 0.15 um),
+* 1.500 pF a unit at tt; bottom plates (c1, second port) on the low-impedance OUT, top plates on X
+xcc1 X   OUT sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcc2 X   OUT sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 .ends wendac_comp
