@@ -11,6 +11,10 @@ CAPM_SP = 1.2                              # capm to capm (capm.2b)
 BOT = 0.2                                  # metal-3 bottom plate beyond capm (kit generator)
 MIMCC = 0.2                                # capm beyond the top-plate contact (kit generator)
 TOP = 0.005                                # metal 4 beyond the contact (kit generator)
+# top-plate contact over 30% of the plate's width, centred, full height (the generator's ccov):
+# Magic counts metal 4 over capm as metal-4-to-metal-3 overlap although capm shields it, 63 fF a
+# unit at full cover (design notes); the plate carries at most the tail's 36 uA
+CCOV = 0.3
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -24,12 +28,15 @@ def vias3(x1, y1, x2, y2):
 
 
 def mim_unit(x, y, w):
-    """capm of w x w at (x, y), its top-plate contact as the kit's generator draws it (via3 over
-    all of capm less MIMCC, metal 4 over the contact); the bottom plate is the caller's.
+    """capm of w x w at (x, y), its top-plate contact as the kit's generator draws it with ccov
+    (via3 over a centred strip of capm less MIMCC, metal 4 over the contact); the bottom plate is
+    the caller's.
     Returns the metal-4 box."""
     box("capm", x, y, x + w, y + w)
-    vias3(x + MIMCC + 0.1, y + MIMCC + 0.1, x + w - MIMCC - 0.1, y + w - MIMCC - 0.1)
-    m4 = (x + MIMCC - TOP, y + MIMCC - TOP, x + w - MIMCC + TOP, y + w - MIMCC + TOP)
+    cw = (w - 2 * MIMCC) * CCOV
+    cx1 = x + (w - cw) / 2
+    vias3(cx1 + 0.1, y + MIMCC + 0.1, cx1 + cw - 0.1, y + w - MIMCC - 0.1)
+    m4 = (cx1 - TOP, y + MIMCC - TOP, cx1 + cw + TOP, y + w - MIMCC + TOP)
     box("met4", *m4)
     return m4
 

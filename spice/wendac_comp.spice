@@ -8,7 +8,8 @@
 * conductance is about k*n*gm(Mzr), so Rz*gm5 ~ (I5/IREP)/(n*k): k = 17 sets m near 2.0 fast and
 * 1.3 slow at mid-range. m moves 0.8 to 2.5 over modes, 0.2 to 0.8 V and corners: M5 carries
 * I6 less the load current, the replica I6/30, so m falls with VOUT. m= is fine here.
-* Junction areas of one unfolded stripe a finger (0.29 um of diffusion): about 0.1 pF on N1 and on X
+* Junction areas of one unfolded stripe a finger (0.29 um of diffusion): about 0.1 pF on N1 and on X;
+* the drawn block shares its strips (63 um^2 a side, extracted)
 xmz  N1  VGZ X   VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.6 m=17 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * Cc = 3.0 pF (budget, one capacitor for both modes) as two units of 27.24 x 27.24 um, within the
 * kit's 30 um a side: its model gives 2 fF/um^2 over (w + 0.15 um)^2 (the edge in the 0.15 um),
