@@ -100,9 +100,10 @@ lvs: layout
 pex: layout
 	@mkdir -p build/merged
 	@for c in $(CELLS); do \
-	  $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; \
 	  if echo " $(MERGED) " | grep -q " $$c "; then \
-	    $(PYTHON) scripts/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; fi; \
+	    $(SIGNOFF) extract signoff/$$c.toml $$c -D merged= || exit 1; \
+	    $(PYTHON) scripts/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice || exit 1; \
+	  else $(SIGNOFF) extract signoff/$$c.toml $$c || exit 1; fi; \
 	done
 
 # doc/CELL_layout.png of every drawn block (scripts/layout_png.py)
