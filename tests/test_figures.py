@@ -64,16 +64,17 @@ def whole():
               "first line does not name the script and the run: %r" % first[:120])
         w, o = "wendac", "wendac_opamp"
         # rows: one value, values in both orders, a 3-sigma pair, sources
-        stats(rows, w, "row", "settle_fast", "tt", "mode=1", "1", 120.5, 120.5, 120.5, "extracted")
+        stats(rows, w, "row", "settle_fast", "tt", "mode=1", "1", 120.5, 120.5, 120.5, "extracted: opamp")
         stats(rows, w, "row", "settle_fast", "ss_hot", "mode=1", "1", 141.9, 141.9, 141.9, "schematic")
-        stats(rows, w, "row", "settle_slow", "tt", "mode=0", "1", 300.0, 300.0, 300.0, "extracted")
-        stats(rows, w, "row", "offset", "tt", "mode=1", "2", -4.5, 0.5, 5.5, "extracted/schematic")
-        stats(rows, w, "row", "offset", "ss_hot", "mode=1", "2", -3.9, 1.1, 6.1, "extracted")
+        stats(rows, w, "row", "settle_slow", "tt", "mode=0", "1", 300.0, 300.0, 300.0,
+              "extracted: opamp+ladder+comp")
+        stats(rows, w, "row", "offset", "tt", "mode=1", "2", -4.5, 0.5, 5.5, "extracted: opamp/schematic")
+        stats(rows, w, "row", "offset", "ss_hot", "mode=1", "2", -3.9, 1.1, 6.1, "extracted: opamp")
         stats(rows, w, "row", "dac_fast", "ss_hot", "mode=1", "1", 0.3, 0.3, 0.3, "command")
         stats(rows, w, "row", "dac_fast", "ff_cold", "mode=1", "1", 0.01, 0.01, 0.01, "command")
         stats(rows, w, "row", "sfdr", "tt", "mode=1", "1", 63.2, 63.2, 63.2, "model")
         # printed figures: run.log, post.log, command.log; sample folders pooled
-        stats(rows, w, "figure", "offset.vos_mv", "tt", "mode=1", "2", -2.0, 1.55, 5.1, "extracted/schematic")
+        stats(rows, w, "figure", "offset.vos_mv", "tt", "mode=1", "2", -2.0, 1.55, 5.1, "extracted: opamp/schematic")
         stats(rows, w, "figure", "settle.step_mv", "ss_hot", "mode=1", "1", 596.5, 596.5, 596.5, "schematic")
         stats(rows, w, "figure", "dac.carry_glitch_mv", "tt", "mode=1", "1", 57.5, 57.5, 57.5, "command")
         stats(rows, w, "figure", "model.settle_err_pct", "tt", "mode=1", "1", 1.7, 1.7, 1.7, "model")
@@ -88,9 +89,9 @@ def whole():
              text="63.2 dB (at least 48) at tt mode=1")
         same(find(rows, w, "verdict", "slew_rise"), "slew_rise", status="not measured")
         # the core's real run (tests/fixtures/signoff_opamp)
-        stats(rows, o, "row", "opamp_gain", "ff_hot", "", "1", 63.6545, 63.6545, 63.6545, "extracted")
-        stats(rows, o, "row", "opamp_gain", "ss_cold", "", "1", 65.0471, 65.0471, 65.0471, "extracted")
-        stats(rows, o, "figure", "opamp_gain.vout_v", "tt", "", "1", 0.500355, 0.500355, 0.500355, "extracted")
+        stats(rows, o, "row", "opamp_gain", "ff_hot", "", "1", 63.6545, 63.6545, 63.6545, "extracted: opamp")
+        stats(rows, o, "row", "opamp_gain", "ss_cold", "", "1", 65.0471, 65.0471, 65.0471, "extracted: opamp")
+        stats(rows, o, "figure", "opamp_gain.vout_v", "tt", "", "1", 0.500355, 0.500355, 0.500355, "extracted: opamp")
         same(find(rows, o, "verdict", "opamp_gain"), "opamp_gain", status="met", limit=">= 56")
         same(find(rows, o, "check", "lvs:wendac_opamp"), "lvs", status="pass", text="7 devices and 7 ports match")
         same(find(rows, o, "value", "wendac_opamp.area_um2"), "area", least=4370.628)
@@ -169,4 +170,8 @@ CASES = [
     ("figures_folder_of_no_corner", broken(lambda d: shutil.copytree(
         os.path.join(d, "build/wendac/spec/settle/tt_mode_1"), os.path.join(d, "build/wendac/spec/settle/typ_mode_1")))),
     ("figures_no_run_name", broken(lambda d: None, run_name=" ")),
+    ("figures_extracted_block_not_drawn", broken(edit("wendac/spec/settle/tt_mode_1/cells.spice",
+                                                      lambda t: t + "* wendac_bias, extracted by Magic\n"))),
+    ("figures_missing_block_run", broken(lambda d: shutil.copy(os.path.join(d, "signoff", "wendac_opamp.toml"),
+                                                               os.path.join(d, "signoff", "wendac_comp.toml")))),
 ]
