@@ -1,11 +1,12 @@
 * wendac_ladder: 8-bit voltage-mode R-2R ladder between VREFL (0.2 V) and VREFH (0.8 V)
 *
-* Ladder: unit R = 30 kOhm of sky130_fd_pr__res_high_po, W = 3.1 um, L = 285.24 um (W*L = 884 um^2:
-*   body sigma 2.06%/sqrt(W*L) = 0.069% <= 0.07%, the DNL budget of the top bits and of everything
-*   behind them, so every unit is the same). 2R is two units in series; every unit is its own instance
-*   (no m=), so each draws its own mismatch. Bodies to VSS. The unit measures 30.0 kOhm and
-*   94 fF of poly-to-substrate capacitance at tt (113 fF at cap high, 76 fF at cap low): 2.4 pF
-*   spread over the 25 units, which puts the ladder's pole at VLAD near 17 ns into 0.3 pF at tt.
+* Ladder: unit R = 30 kOhm of sky130_fd_pr__res_high_po_2p85, W = 2.85 um, L = 262.13 um, as drawn
+*   and extracted (Magic and the kit draw res_high_po only 0.35, 0.69, 1.41, 2.85 or 5.73 um wide).
+*   W*L = 747 um^2: body sigma 2.06%/sqrt(W*L) = 0.075%, against the plan's 0.07% (the DNL budget of
+*   the top bits and of everything behind them, so every unit is the same). 2R is two units in
+*   series; every unit is its own instance (no m=), so each draws its own mismatch. Bodies to VSS.
+*   The unit measures 30.0 kOhm and 80 fF of poly-to-substrate capacitance at tt (95 fF in the kit's hh
+*   section, 65 fF in ll): 2.0 pF spread over the 25 units.
 * Leg k (k = 7 the MSB, at VLAD): node nk -- 2R -- sk; sk to VREFH through a transmission gate
 *   (nfet_01v8_lvt + pfet_01v8_lvt: at 0.8 V, ss, -40 C, 1.7 V the regular nfet has almost no drive)
 *   or to VREFL through an nfet_01v8. Series R between nk and nk-1. The LSB end n0 is terminated by
@@ -79,76 +80,76 @@ xsph7 VREFH ghb7 s7 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 
 * VREFL nfet: 1.3-1.5 V of drive; Ron near the middle of the VREFH side's range over corners
 xsnl7 VREFL gl7 s7 VSS sky130_fd_pr__nfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.6 ps=68.6
 * 2R leg (two units) and the series R to the next node
-xr7a s7 m7 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr7b m7 VLAD VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr7s VLAD n6 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
+xr7a s7 m7 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr7b m7 VLAD VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr7s VLAD n6 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
 
 * ---- bit 6: switches half of bit 7's
 xdrv6 VDD VSS B6 gh6 ghb6 gl6 wendac_ladder_bbm
 xsnh6 VREFH gh6 s6 VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xsph6 VREFH ghb6 s6 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xsnl6 VREFL gl6 s6 VSS sky130_fd_pr__nfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.6 ps=34.6
-xr6a s6 m6 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr6b m6 n6 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr6s n6 n5 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
+xr6a s6 m6 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr6b m6 n6 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr6s n6 n5 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
 
 * ---- bit 5: a quarter
 xdrv5 VDD VSS B5 gh5 ghb5 gl5 wendac_ladder_bbm
 xsnh5 VREFH gh5 s5 VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.15 ad=7.25 as=7.25 pd=50.6 ps=50.6
 xsph5 VREFH ghb5 s5 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xsnl5 VREFL gl5 s5 VSS sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.6 ps=17.6
-xr5a s5 m5 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr5b m5 n5 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr5s n5 n4 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
+xr5a s5 m5 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr5b m5 n5 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr5s n5 n4 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
 
 * ---- bit 4: an eighth
 xdrv4 VDD VSS B4 gh4 ghb4 gl4 wendac_ladder_bbm
 xsnh4 VREFH gh4 s4 VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.6 ps=25.6
 xsph4 VREFH ghb4 s4 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsnl4 VREFL gl4 s4 VSS sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 ad=1.233 as=1.233 pd=9.08 ps=9.08
-xr4a s4 m4 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr4b m4 n4 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr4s n4 n3 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
+xr4a s4 m4 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr4b m4 n4 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr4s n4 n3 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
 
 * ---- bit 3: a sixteenth, the floor of the scaling (Ron about 16 Ron7, 0.5-1% of 2R)
 xdrv3 VDD VSS B3 gh3 ghb3 gl3 wendac_ladder_bbm
 xsnh3 VREFH gh3 s3 VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 ad=1.813 as=1.813 pd=13.08 ps=13.08
 xsph3 VREFH ghb3 s3 VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsnl3 VREFL gl3 s3 VSS sky130_fd_pr__nfet_01v8 w=2.125 l=0.15 ad=0.616 as=0.616 pd=4.83 ps=4.83
-xr3a s3 m3 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr3b m3 n3 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr3s n3 n2 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
+xr3a s3 m3 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr3b m3 n3 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr3s n3 n2 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
 
 * ---- bit 2: bit 3's switches
 xdrv2 VDD VSS B2 gh2 ghb2 gl2 wendac_ladder_bbm
 xsnh2 VREFH gh2 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 ad=1.813 as=1.813 pd=13.08 ps=13.08
 xsph2 VREFH ghb2 s2 VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsnl2 VREFL gl2 s2 VSS sky130_fd_pr__nfet_01v8 w=2.125 l=0.15 ad=0.616 as=0.616 pd=4.83 ps=4.83
-xr2a s2 m2 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr2b m2 n2 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr2s n2 n1 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
+xr2a s2 m2 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr2b m2 n2 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr2s n2 n1 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
 
 * ---- bit 1: bit 3's switches
 xdrv1 VDD VSS B1 gh1 ghb1 gl1 wendac_ladder_bbm
 xsnh1 VREFH gh1 s1 VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 ad=1.813 as=1.813 pd=13.08 ps=13.08
 xsph1 VREFH ghb1 s1 VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsnl1 VREFL gl1 s1 VSS sky130_fd_pr__nfet_01v8 w=2.125 l=0.15 ad=0.616 as=0.616 pd=4.83 ps=4.83
-xr1a s1 m1 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr1b m1 n1 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr1s n1 n0 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
+xr1a s1 m1 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr1b m1 n1 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr1s n1 n0 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
 
 * ---- bit 0 (LSB): bit 3's switches
 xdrv0 VDD VSS B0 gh0 ghb0 gl0 wendac_ladder_bbm
 xsnh0 VREFH gh0 s0 VSS sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.15 ad=1.813 as=1.813 pd=13.08 ps=13.08
 xsph0 VREFH ghb0 s0 VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsnl0 VREFL gl0 s0 VSS sky130_fd_pr__nfet_01v8 w=2.125 l=0.15 ad=0.616 as=0.616 pd=4.83 ps=4.83
-xr0a s0 m0 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xr0b m0 n0 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
+xr0a s0 m0 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xr0b m0 n0 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
 
 * ---- termination: 2R to VREFL through an always-on copy of bit 0's VREFL switch, so the
 * termination leg carries the LSB leg's switch resistance
 xsnt VREFL VDD st VSS sky130_fd_pr__nfet_01v8 w=2.125 l=0.15 ad=0.616 as=0.616 pd=4.83 ps=4.83
-xrta st mt VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
-xrtb mt n0 VSS sky130_fd_pr__res_high_po w=3.1 l=285.24
+xrta st mt VSS sky130_fd_pr__res_high_po_2p85 l=262.13
+xrtb mt n0 VSS sky130_fd_pr__res_high_po_2p85 l=262.13
 
 .ends wendac_ladder
