@@ -197,14 +197,16 @@ t.label("VLAD", "met2", ax + xin + RING - 0.3, ay + bus["VLAD"][1])
 y_bot = ay - arr_h / 2
 for n, (x1, x2, l) in straps.items():
     t.box(l, x1, y_bot, x2, y0)
-if straps["VSS"][2] != "met1":                     # vss to the ring
-    x1, x2, l = straps["VSS"]
-    t.box("met1", x1, y_vss - 0.5, ax - xin, y_vss + 0.5)
-    t.vias(x1 + 0.1, y_vss - 0.35, x2 - 0.1, y_vss + 0.35)
-    if l in ("met3", "met4"):
-        t.box("met2", x1, y_vss - 0.5, x2, y_vss + 0.5)
-        t.vias2(x1 + 0.1, y_vss - 0.3, x2 - 0.1, y_vss + 0.3)
-    assert l != "met4"
+x1, x2, l = straps["VSS"]                        # vss to the ring's left side, in metal 1
+t.box("met1", x1, y_vss - 0.5, ax - xin, y_vss + 0.5)
+stack = ["met1", "met2", "met3", "met4"]
+for lo in stack[:stack.index(l)]:
+    hi = stack[stack.index(lo) + 1]
+    t.box(hi, x1, y_vss - 0.5, x2, y_vss + 0.5)
+    if lo == "met1":
+        t.vias(x1 + 0.1, y_vss - 0.35, x2 - 0.1, y_vss + 0.35)
+    else:
+        t.cuts({"met2": "via2", "met3": "via3"}[lo], 0.2, 0.4, x1 + 0.1, y_vss - 0.3, x2 - 0.1, y_vss + 0.3)
 for n in ("VDD", "VSS"):
     x1, x2, l = straps[n]
     t.label(n, l, (x1 + x2) / 2, y_bot + 1.0)
