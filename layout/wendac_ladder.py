@@ -211,28 +211,36 @@ for n in ("VDD", "VSS"):
     x1, x2, l = straps[n]
     t.label(n, l, (x1 + x2) / 2, y_bot + 1.0)
 
-# references: a metal-4 strap over each metal-3 strap, via3 at the port and at every slice's tap.
-# path bound from the port (the strap's bottom end) to a tap: met3 || (met4 + the tap's via3),
-# the two paths sharing only their ends (every further via only lowers it)
+# references: metal 4 over each reference's metal-3 strap and as wide as the room beside it (the
+# slices use no metal 4; the higher one reaches over the channel), via3 at the port and at every
+# slice's tap. bound from the port (the strap's bottom end) to a tap: met3 || (met4 + the tap's
+# via3), two paths that share only their ends (every further via only lowers it)
+lo_n, hi_n = sorted(("VREFH", "VREFL"), key=lambda n: straps[n][0])
+m4 = {lo_n: (0.5, straps[hi_n][0] - 0.4), hi_n: (straps[hi_n][0], ax - xin - RING - 1.0)}
 print("reference paths, port to switch (ohm): bit  VREFH  VREFL")
-worst = 0.0
 paths = {}
 for n in ("VREFH", "VREFL"):
     x1, x2, l = straps[n]
-    assert l == "met3"
-    t.box("met4", x1, y_bot, x2, y_col)
-    w = x2 - x1
+    assert l == "met3" and m4[n][0] <= x1 and x2 <= m4[n][1]
+    t.box("met4", m4[n][0], y_bot, m4[n][1], y_col)
+    w3, w4 = x2 - x1, m4[n][1] - m4[n][0]
     nport = t.cuts("via3", 0.2, 0.4, x1 + 0.1, y_bot + 0.1, x2 - 0.1, y_bot + 2.9)
     t.label(n, "met4", (x1 + x2) / 2, y_bot + 1.0)
+    ys_prev = y_bot + 3.0
     for k, ys, info in slices:
+        if n not in info["tap_y"]:
+            continue
         yt = ys + info["tap_y"][n]
+        assert yt - ys_prev > 2.5
+        ys_prev = yt
         ntap = t.cuts("via3", 0.2, 0.4, x1 + 0.1, yt - 1.0, x2 - 0.1, yt + 1.0)
-        sq = (yt - y_bot) / w
-        ra = VIA3 / nport + sq * SHEET["met3"]
-        rb = sq * SHEET["met4"] + VIA3 / ntap
+        ra = VIA3 / nport + (yt - y_bot) / w3 * SHEET["met3"]
+        rb = (yt - y_bot) / w4 * SHEET["met4"] + VIA3 / ntap
         paths.setdefault(k, {})[n] = ra * rb / (ra + rb) + info["vref_ohm"][n]
+worst = 0.0
 for k in order:
-    print("  %s  %.3f  %.3f" % (k, paths[k]["VREFH"], paths[k]["VREFL"]))
+    print("  %s  %s" % (k, "  ".join("%.3f" % paths[k][n] if n in paths[k] else "  -  "
+                                     for n in ("VREFH", "VREFL"))))
     worst = max(worst, *paths[k].values())
 
 bb = top.dbbox()
