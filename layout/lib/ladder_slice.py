@@ -1,0 +1,387 @@
+# Switch-and-driver slice of wendac_ladder (spice/wendac_ladder.spice): per bit the
+# break-before-make driver (cell wendac_ladder_bbm, drawn once), the transmission gate to VREFH and
+# the nfet to VREFL; "t" is the termination's always-on nfet. Interface: layout/wendac_ladder.py
+# stacks the slices in a column and joins their straps by abutment.
+import klayout.db as db
+
+from lib.draw import GAP, GC, SD, TW, Draw, um
+
+# nfet_01v8 W bins of the kit at L = 0.15 and L = 1 (sky130A/libs.tech/combined/continuous/
+# models_fet.spice, nshort_model.8..48, min <= W < max): 0.42-0.55, 0.55-1, 1-3, 3-5, 5-7, 7-1010.
+# every nfet_01v8 finger avoids 0.55-1 and 1-3 (they hold 0.84 and 1 um, design notes item 22):
+# 0.42 or 0.5 in the driver, 3.4, 4.25 or 0.425 in the VREFL switches
+NBIN_BAD = ((0.55, 1.0), (1.0, 3.0))
+
+# switches: schematic W (um) and fingers; strips of a row alternate VREF / s, VREF at both ends
+#   VREFH nfet_01v8_lvt l=0.15, VREFH pfet_01v8_lvt l=0.35, VREFL nfet_01v8 l=0.15
+SW = {
+    7: ((100, 16), (40, 8), (34, 10)),     # 6.25, 5, 3.4 um fingers: the rows fit the driver's height
+    6: ((50, 16), (20, 8), (17, 5)),       # 3.125, 2.5, 3.4: short fingers, many VREF strips
+    5: ((25, 8), (10, 4), (8.5, 2)),       # 3.125, 2.5, 4.25
+    4: ((12.5, 4), (5, 4), (4.25, 10)),    # 3.125, 1.25, 0.425 (10 fingers: a single 4.25 has one VREF strip)
+    3: ((6.25, 2), (2.5, 2), (2.125, 5)),  # 3.125, 1.25, 0.425 (2.125 leaves only fingers under 0.55)
+    "t": (None, None, (2.125, 5)),         # the termination: bit 0's VREFL switch, gate on VDD
+}
+L_NH, L_PH, L_NL = 0.15, 0.35, 0.15
+
+# sheet and cut resistance (sky130A.tech): met1/met2 0.125, met3 0.047 ohm/sq; mcon 9.3, via 4.5,
+# via2 3.41 ohm a cut
+R_M12, R_M3, R_MCON, R_VIA, R_VIA2 = 0.125, 0.047, 9.3, 4.5, 3.41
+
+# vertical plan (um from the slice bottom)
+Y_PTAP = (0.6, 1.1)                 # p-tap and VSS rail
+Y_NT0 = 1.6                         # driver nfet s/d tracks, upwards
+Y_DN = 8.4                          # driver nfet diffusion
+Y_NG0 = 10.2                        # driver nfet gate tracks
+Y_PG0 = 15.6                        # driver pfet gate tracks
+Y_DP = 21.4                         # driver pfet diffusion
+Y_PT0 = 24.1                        # driver pfet s/d tracks
+Y_NTAP = (30.1, 30.6)               # n-tap and VDD rail
+H = 31.6
+Y_NW_TOP = H - 0.7                  # n-well 0.7 inside the edge: 1.4 to the next slice's n-well
+Y_NW_DRV = 15.3                     # driver n-well bottom
+Y_GH, Y_GL = Y_NT0, Y_NT0 + 0.6     # switch gate tracks (under the switch nfets)
+Y_SWN = 3.2                         # switch nfet diffusion bottom
+TP = 0.6
+
+N_TRACKS = ["bb", "d1", "d2", "BD", "nh", "x1", "al", "alb", "GH", "GL", "GHB"]
+NG_TRACKS = ["B", "bb", "d1", "d2", "BD", "nh", "GH", "al", "alb"]
+PG_TRACKS = ["alb", "al", "GH", "nh", "BD", "d2", "d1", "bb", "B"]
+P_TRACKS = ["GL", "GHB", "GH", "alb", "al", "nh", "BD", "d2", "d1", "bb"]
+SPINES = ["bb", "d1", "d2", "BD", "nh", "al", "alb", "GH", "GL", "GHB"]   # outputs last
+
+# driver rows: (w, l, islands); islands as in Draw.mos_row (strip nets, gate nets)
+DRV_N = [
+    (0.42, 0.15, [(["bb", "VSS", "al", "VSS", "x1", "nh", "x1", "VSS", "alb"],
+                   ["B", "B", "BD", "BD", "B", "B", "BD", "al"])]),   # i0n n2a n2b n1b n1a n1a n1b i3n
+    (0.5, 0.15, [(["VSS", "GH", "VSS", "GHB", "VSS", "GL", "VSS"],
+                  ["nh", "nh", "GH", "GH", "alb", "alb"])]),          # i1n i2n i4n, two fingers each
+    (0.42, 1.0, [(["d1", "VSS", "d2"], ["bb", "d1"]), (["VSS", "BD"], ["d2"])]),   # d1n d2n d3n
+]
+DRV_P = [
+    (0.84, 0.15, [(["bb", "VDD", "nh", "VDD", "alb"], ["B", "B", "BD", "al"])]),  # i0p p1a p1b i3p
+    (2.0, 0.15, [(["GH", "VDD", "GHB"], ["nh", "GH"]), (["VDD", "GL"], ["alb"])]),  # i1p i2p i4p
+    (1.68, 0.15, [(["VDD", "p2", "al"], ["B", "BD"])]),                            # p2a p2b
+    (0.84, 1.0, [(["d1", "VDD", "d2"], ["bb", "d1"]), (["VDD", "BD"], ["d2"])]),   # d1p d2p d3p
+]
+X_DRV = 1.6                         # driver rows start; B spine left of them
+X_BSP = 0.8
+
+_CELLS = {}
+
+
+class _Draw(Draw):
+    """Draw with cut arrays whose origin is snapped to the grid first: a finger whose half width is
+    off the 5 nm grid (3.125, 0.425) otherwise rounds neighbouring cuts 0.165 apart."""
+
+    def cuts(self, layer, size, pitch, x1, y1, x2, y2):
+        nx = max(1, int((x2 - x1 - size) / pitch + 1e-9) + 1)
+        ny = max(1, int((y2 - y1 - size) / pitch + 1e-9) + 1)
+        x0 = um((x1 + x2) / 2 - ((nx - 1) * pitch + size) / 2)
+        y0 = um((y1 + y2) / 2 - ((ny - 1) * pitch + size) / 2)
+        s, p = um(size), um(pitch)
+        for i in range(nx):
+            for j in range(ny):
+                self.cell.shapes(self.L[layer]).insert(db.Box(x0 + i * p, y0 + j * p, x0 + i * p + s, y0 + j * p + s))
+        return nx * ny
+
+
+def _centres(x0, l, islands):
+    """Strip and gate centres of a mos_row, as it draws them."""
+    strips, gates = [], []
+    x = x0
+    for snets, gnets in islands:
+        n = len(gnets)
+        strips += [(x + k * (SD + l) + SD / 2, net) for k, net in enumerate(snets)]
+        gates += [(x + SD + k * (SD + l) + l / 2, net) for k, net in enumerate(gnets)]
+        x += n * (SD + l) + SD + GAP
+    return strips, gates, x - GAP
+
+
+def _poly_pads(d, gates, yc, l):
+    # gate contact pads where the gate is narrower than licon + 2 x 0.05
+    if l < 0.27:
+        for gx, _ in gates:
+            d.box("poly", gx - 0.135, yc - 0.165, gx + 0.135, yc + 0.165)
+
+
+def _tap_strip(d, x1, x2, y1, y2, kind):
+    """A tap strip with li and a metal-1 rail over it."""
+    d.box("tap", x1, y1, x2, y2)
+    d.box("li", x1, y1, x2, y2)
+    d.box("met1", x1, y1, x2, y2)
+    d.box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    d.licons(x1 + 0.2, y1, x2 - 0.2, y2)
+    d.mcons(x1 + 0.2, y1, x2 - 0.2, y2)
+
+
+def _cached(ly, name):
+    c = ly.cell(name)
+    return (c, _CELLS[name]) if c is not None and name in _CELLS else None
+
+
+def _driver(ly):
+    hit = _cached(ly, "wendac_ladder_bbm")
+    if hit:
+        return hit
+    cell = ly.create_cell("wendac_ladder_bbm")
+    d = _Draw(ly, cell)
+    yn = {net: Y_NT0 + TP * k for k, net in enumerate(N_TRACKS)}
+    yng = {net: Y_NG0 + TP * k for k, net in enumerate(NG_TRACKS)}
+    ypg = {net: Y_PG0 + TP * k for k, net in enumerate(PG_TRACKS)}
+    yp = {net: Y_PT0 + TP * k for k, net in enumerate(P_TRACKS)}
+    conn = {}                            # (band, net) -> x of every connection
+
+    def row(segs, kind, y0, sd, gt, band_sd, band_g):
+        x = X_DRV
+        tops = []
+        for w, l, isl in segs:
+            strips, gates, xr = _centres(x, l, isl)
+            tr = dict(sd)
+            for _, net in strips:
+                if net == "p2":          # p2a-p2b middle strip, local
+                    tr["p2"] = (y0 + w + 0.1, 0.2, "met1")
+            d.mos_row(x, y0, w, l, isl, kind, kind == "n", tr, gt)
+            yc = y0 + w + GC if kind == "n" else y0 - GC
+            _poly_pads(d, gates, yc, l)
+            for cx, net in strips:
+                if net not in ("VSS", "VDD", "p2"):
+                    conn.setdefault((band_sd, net), []).append(cx)
+            for gx, net in gates:
+                conn.setdefault((band_g, net), []).append(gx)
+            tops.append((x, xr, y0, y0 + w))
+            x = xr + 0.6
+        # one implant over the whole row (the segments' own boxes would leave gaps under 0.38)
+        imp = "nsdm" if kind == "n" else "psdm"
+        d.box(imp, X_DRV - 0.125, min(t[2] for t in tops) - 0.125, x - 0.6 + 0.125, max(t[3] for t in tops) + 0.125)
+        return x - 0.6
+
+    # pfet row: gates down, s/d up; the row's diffusion bottom is Y_DP
+    sd_n = {net: (y, TW, "met2") for net, y in yn.items()}
+    sd_n["VSS"] = ((Y_PTAP[0] + Y_PTAP[1]) / 2, Y_PTAP[1] - Y_PTAP[0], "met1")
+    sd_p = {net: (y, TW, "met2") for net, y in yp.items()}
+    sd_p["VDD"] = ((Y_NTAP[0] + Y_NTAP[1]) / 2, Y_NTAP[1] - Y_NTAP[0], "met1")
+    xn = row(DRV_N, "n", Y_DN, sd_n, yng, "n", "ng")
+    # pfet rows are drawn with their diffusion bottom at Y_DP: mos_row's y0 is the bottom
+    xp = row(DRV_P, "p", Y_DP, sd_p, ypg, "p", "pg")
+    x_sp0 = max(xn, xp) + 0.9
+    xsp = {net: x_sp0 + TP * k for k, net in enumerate(SPINES)}
+    xsp["B"] = X_BSP
+    ys = {"n": yn, "ng": yng, "pg": ypg, "p": yp}
+    span = {}
+    for (band, net), xs in conn.items():
+        y = ys[band][net]
+        sx = xsp.get(net)
+        if sx is None:                   # local net (x1): a track over its strips only
+            d.track(y, min(xs) - 0.16, max(xs) + 0.16)
+            continue
+        x1, x2 = min(xs + [sx]) - 0.16, max(xs + [sx]) + 0.16
+        if net == "B" and band == "ng":
+            x1 = 0.0                     # the code input, on the left edge
+        d.track(y, x1, x2)
+        d.vias(sx - 0.075, y - 0.075, sx + 0.075, y + 0.075)
+        span.setdefault(net, []).append(y)
+    # outputs reach down to the switch gate tracks and over the slice's ghb tracks
+    span["GH"].append(Y_GH)
+    span["GL"].append(Y_GL)
+    for net, yy in span.items():
+        d.box("met1", xsp[net] - 0.15, min(yy) - 0.16, xsp[net] + 0.15, max(yy) + 0.16)
+    x_end = xsp["GHB"] + 0.6
+    d.box("nwell", 0.7, Y_NW_DRV, x_end, Y_NW_TOP)
+    info = {"x_end": x_end, "spine": xsp, "span": {k: (min(v), max(v)) for k, v in span.items()},
+            "y_b": yng["B"], "n_dev": sum(len(g) for _, _, isl in DRV_N + DRV_P for _, g in isl)}
+    _CELLS[cell.name] = info
+    return cell, info
+
+
+def _fingers(w, nf):
+    wf = round(w / nf, 4)
+    assert abs(wf * nf - w) < 1e-9 and abs(wf * 200 - round(wf * 200)) < 1e-6, (w, nf)
+    return wf
+
+
+def _alt(nf, vref):
+    strips = [vref if k % 2 == 0 else "S" for k in range(nf + 1)]
+    return strips
+
+
+# zones in x, fixed for every slice
+_drv_w = None
+
+
+def _zones(ly):
+    _, di = _driver(ly)
+    x_l0 = di["x_end"] + 1.0                                # VREFL switch row
+    wl = max(nf * (SD + L_NL) + SD for b, (_, _, (w, nf)) in SW.items())
+    x_h0 = x_l0 + wl + 2.0                                  # VREFH nfet and pfet rows
+    wh = max(max(SW[b][0][1] * (SD + L_NH), SW[b][1][1] * (SD + L_PH)) + SD for b in SW if b != "t")
+    return {"xl": (x_l0, x_l0 + wl), "xh": (x_h0, x_h0 + wh), "w": x_h0 + wh + 1.2}
+
+
+def slice_width(ly):
+    return _zones(ly)["w"]
+
+
+def _ron_path(n_via2, bus, n_strips, hw, run, vias_per_strip, mcons):
+    """Strap to diffusion contacts: via2 array, met2 bus (across it), the met1 strips in parallel
+    from the bus edge to the middle of the fingers, vias and mcons in parallel."""
+    (bx1, by1, bx2, by2) = bus
+    r = R_VIA2 / n_via2 + R_M12 * (by2 - by1) / (bx2 - bx1)
+    r += R_VIA / (vias_per_strip * n_strips)
+    r += R_M12 * run / (2 * hw) / n_strips
+    r += R_MCON / mcons
+    return r
+
+
+def make_slice(ly, bit):
+    key = 3 if bit in (2, 1, 0) else bit
+    hit = _cached(ly, "wendac_ladder_slice_%s" % key)
+    if hit:
+        return hit
+    z = _zones(ly)
+    W = z["w"]
+    cell = ly.create_cell("wendac_ladder_slice_%s" % key)
+    d = _Draw(ly, cell)
+    sw = SW[key]
+    info = {"pins": {}, "straps": {}, "vref_ohm": {}, "tap_y": {}, "n_dev": 0}
+    has_drv = key != "t"
+    if has_drv:
+        dcell, di = _driver(ly)
+        cell.insert(db.CellInstArray(dcell.cell_index(), db.Trans()))
+        info["pins"]["B"] = (0.0, di["y_b"], "met2")
+        info["n_dev"] += di["n_dev"]
+
+    # ---- switch rows (nfets: gates down, buses up; pfet: gates up, buses down)
+    wl, nfl = sw[2]
+    wfl = _fingers(wl, nfl)
+    assert not any(a <= wfl < b for a, b in NBIN_BAD), wfl
+    rows_n = [("VREFL", wfl, nfl, L_NL, z["xl"][0], Y_GL, False)]
+    if has_drv:
+        wfh = _fingers(*sw[0])
+        rows_n.append(("VREFH", wfh, sw[0][1], L_NH, z["xh"][0], Y_GH, True))
+    ytop_n = Y_SWN + max(r[1] for r in rows_n)
+    bus_vn = (ytop_n + 0.4, ytop_n + 1.9)        # VREF buses of the nfet rows
+    bus_s = (ytop_n + 2.2, ytop_n + 4.0)         # switch node s: nfet vias low, pfet vias high
+    bus_vp = (ytop_n + 4.3, ytop_n + 5.8)        # VREFH bus of the pfet row
+    y_s = sum(bus_s) / 2
+    s_n, s_p = (ytop_n + 2.6, 0.8, "met2"), (ytop_n + 3.6, 0.8, "met2")
+    hw_n, hw_p = 0.35, 0.5                       # half width of the widened VREF strips
+    paths = {}
+    x_s0 = W
+    for net, wf, nf, l, x0, yg, lvt in rows_n:
+        strips = _alt(nf, net)
+        isl = [(strips, [net + "_g"] * nf)]
+        d.mos_row(x0, Y_SWN, wf, l, isl, "n", False,
+                  {net: (sum(bus_vn) / 2, bus_vn[1] - bus_vn[0], "met1"), "S": s_n},
+                  {net + "_g": yg}, lvt=lvt)
+        st, gt, xr = _centres(x0, l, isl)
+        _poly_pads(d, gt, Y_SWN - GC, l)
+        d.track(yg, min(g for g, _ in gt) - 0.16, max(g for g, _ in gt) + 0.16)
+        nv = nm = ns = 0
+        for cx, n in st:
+            if n != net:
+                continue
+            d.box("met1", cx - hw_n, Y_SWN + 0.06, cx + hw_n, bus_vn[1])
+            nv_s = d.vias(cx - hw_n + 0.085, bus_vn[0] + 0.085, cx + hw_n - 0.085, bus_vn[1] - 0.085)
+            nv += nv_s
+            ns += 1
+            nm += max(1, int((wf - 0.24 - 0.17) / 0.36 + 1e-9) + 1)
+        bus = (x0 - 0.4, bus_vn[0], xr + 0.4, bus_vn[1])
+        d.box("met2", *bus)
+        x_s0 = min(x_s0, x0 - 0.4)
+        zx = z["xl"] if net == "VREFL" else z["xh"]
+        n2 = d.vias2(max(bus[0], zx[0] - 0.4) + 0.1, bus[1] + 0.1, min(bus[2], zx[1] + 0.4) - 0.1, bus[3] - 0.1)
+        paths[net + "_n"] = _ron_path(n2, bus, ns, hw_n, bus_vn[0] - (Y_SWN + wf / 2), nv // ns, nm)
+        info["tap_y"][net] = sum(bus_vn) / 2
+        info["n_dev"] += nf
+        # implant gaps: one box over the row is drawn by mos_row
+    d.box("met2", x_s0, bus_s[0], W, bus_s[1])   # s, out to the right edge
+    d.label("S", "met2", W - 0.3, y_s)
+    info["pins"]["S"] = (W, y_s, "met2")
+
+    if has_drv:
+        wp, nfp = sw[1]
+        wfp = _fingers(wp, nfp)
+        x0 = z["xh"][0]
+        y0p = bus_vp[1] + 0.9
+        strips = _alt(nfp, "VREFH")
+        isl = [(strips, ["ghb"] * nfp)]
+        ycp = y0p + wfp + GC
+        y_ghb = ycp + 0.7
+        d.mos_row(x0, y0p, wfp, L_PH, isl, "p", True,
+                  {"VREFH": (sum(bus_vp) / 2, bus_vp[1] - bus_vp[0], "met1"), "S": s_p},
+                  {"ghb": y_ghb}, lvt=True)
+        st, gt, xr = _centres(x0, L_PH, isl)
+        nv = nm = ns = 0
+        for cx, n in st:
+            if n != "VREFH":
+                continue
+            d.box("met1", cx - hw_p, bus_vp[0], cx + hw_p, y0p + wfp - 0.06)
+            nv += d.vias(cx - hw_p + 0.085, bus_vp[0] + 0.085, cx + hw_p - 0.085, bus_vp[1] - 0.085)
+            ns += 1
+            nm += max(1, int((wfp - 0.24 - 0.17) / 0.36 + 1e-9) + 1)
+        bus = (x0 - 0.4, bus_vp[0], xr + 0.4, bus_vp[1])
+        d.box("met2", *bus)
+        n2 = d.vias2(bus[0] + 0.1, bus[1] + 0.1, bus[2] - 0.1, bus[3] - 0.1)
+        paths["VREFH_p"] = _ron_path(n2, bus, ns, hw_p, y0p + wfp / 2 - bus_vp[1], nv // ns, nm)
+        d.box("nwell", x0 - 1.0, y0p - 0.8, xr + 1.0, Y_NW_TOP)
+        # n-tap over the pfet row (p-diff within 15 um of an n-tap), on a metal-1 bar to the VDD rail
+        y_nt = y_ghb + 0.6
+        _tap_strip(d, x0 - 0.3, xr + 0.3, y_nt, y_nt + 0.5, "n")
+        d.box("met1", xr - 0.7, y_nt, xr + 0.3, Y_NTAP[1])
+        info["n_dev"] += nfp
+        # gate tracks back to the driver's output spines
+        sp = di["spine"]
+        for net, y, xg in (("GH", Y_GH, None), ("GL", Y_GL, None), ("GHB", y_ghb, None)):
+            lo, hi = di["span"][net]
+            assert lo <= y <= hi or net != "GHB", (net, y, lo, hi)
+        d.track(Y_GH, sp["GH"] - 0.16, z["xh"][0] + 1.0)
+        d.track(Y_GL, sp["GL"] - 0.16, z["xl"][0] + 1.0)
+        d.track(y_ghb, sp["GHB"] - 0.16, xr - 0.3)
+        for net, y in (("GH", Y_GH), ("GL", Y_GL), ("GHB", y_ghb)):
+            d.vias(sp[net] - 0.075, y - 0.075, sp[net] + 0.075, y + 0.075)
+        if y_ghb > di["span"]["GHB"][1]:
+            d.box("met1", sp["GHB"] - 0.15, di["span"]["GHB"][1], sp["GHB"] + 0.15, y_ghb + 0.16)
+        h = H
+        info["vref_ohm"]["VREFH"] = max(paths["VREFH_n"], paths["VREFH_p"])
+    else:
+        h = bus_s[1] + 1.4
+    info["vref_ohm"]["VREFL"] = paths["VREFL_n"]
+    info["paths"] = paths
+
+    # ---- taps, rails, straps
+    _tap_strip(d, 1.0, W - 1.0, Y_PTAP[0], Y_PTAP[1], "p")
+    straps = {"VSS": (2.0, 4.0, "met3"), "VDD": (5.0, 7.0, "met3"),
+              "VREFL": (z["xl"][0] - 0.4, z["xl"][1] + 0.4, "met3"),
+              "VREFH": (z["xh"][0] - 0.4, z["xh"][1] + 0.4, "met3")}
+    if has_drv:
+        _tap_strip(d, 1.0, W - 1.0, Y_NTAP[0], Y_NTAP[1], "n")
+        d.box("nwell", 0.7, Y_NTAP[0] - 0.5, W - 0.7, Y_NW_TOP)
+    for net, (x1, x2, _) in straps.items():
+        d.box("met3", x1, 0.0, x2, h)
+    for net, ry in (("VSS", Y_PTAP), ("VDD", Y_NTAP)):
+        if net == "VDD" and not has_drv:
+            continue
+        x1, x2, _ = straps[net]
+        d.box("met2", x1, ry[0], x2, ry[1])
+        d.vias(x1 + 0.1, ry[0] + 0.085, x2 - 0.1, ry[1] - 0.085)
+        d.vias2(x1 + 0.1, ry[0] + 0.1, x2 - 0.1, ry[1] - 0.1)
+    if not has_drv:
+        # the termination's gate on VDD: its gate track runs under the VDD strap
+        x1, x2, _ = straps["VDD"]
+        d.track(Y_GL, x1, z["xl"][0] + 1.0, 0.6)
+        d.vias2(x1 + 0.1, Y_GL - 0.2, x2 - 0.1, Y_GL + 0.2)
+    info["straps"] = straps
+    info["h"] = h
+    _CELLS[cell.name] = info
+    return cell, info
+
+
+def _slice_w():
+    ly = db.Layout()
+    ly.dbu = 0.001
+    return round(slice_width(ly), 3)
+
+
+SLICE_W = _slice_w()
+READY = True
