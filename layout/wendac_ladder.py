@@ -23,6 +23,8 @@ VIA3 = 3.41             # ohm a cut
 # the thevenin resistance behind each node, weighted 1, 1/4, 1/16 ... from the node down:
 # r7s at the centre, and r6s, r5s, r4s at 1, -5, 4 (1 - 5/4 + 4/16 = 0) and r3s, r2s, r1s at
 # -1, 5, -4 cancel both at the msb carry and at the bit-6 carry. the msb legs nearest the centre.
+# every unit has the same neighbours: a unit on each side at one pitch, a dummy at each row end;
+# every unit spans the array's height, so a gradient along y cancels in each unit.
 LEG_SLOT = {7: 2, 6: 3, 5: 6, 4: 7, 3: 8, 2: 9, 1: 10, 0: 11, "t": 12}
 SER_SLOT = {7: 0, 6: 1, 5: -5, 4: 4, 3: -1, 2: 5, 1: -4}
 NDUM = 13
