@@ -12,15 +12,15 @@ from lib.draw import GAP, GC, SD, TW, Draw, um
 # 0.42 or 0.5 in the driver, 3.4, 4.25 or 0.425 in the VREFL switches
 NBIN_BAD = ((0.55, 1.0), (1.0, 3.0))
 
-# switches: schematic W (um) and fingers; strips of a row alternate VREF / s, VREF at both ends
+# switches: schematic W (um) and fingers a diffusion island; strips alternate VREF / s from a VREF end
 #   VREFH nfet_01v8_lvt l=0.15, VREFH pfet_01v8_lvt l=0.35, VREFL nfet_01v8 l=0.15
 SW = {
-    7: ((100, 16), (40, 8), (34, 10)),     # 6.25, 5, 3.4 um fingers: the rows fit the driver's height
-    6: ((50, 16), (20, 8), (17, 5)),       # 3.125, 2.5, 3.4: short fingers, many VREF strips
-    5: ((25, 8), (10, 4), (8.5, 2)),       # 3.125, 2.5, 4.25
-    4: ((12.5, 4), (5, 4), (4.25, 10)),    # 3.125, 1.25, 0.425 (10 fingers: a single 4.25 has one VREF strip)
-    3: ((6.25, 2), (2.5, 2), (2.125, 5)),  # 3.125, 1.25, 0.425 (2.125 leaves only fingers under 0.55)
-    "t": (None, None, (2.125, 5)),         # the termination: bit 0's VREFL switch, gate on VDD
+    7: ((100, (16,)), (40, (8,)), (34, (8,))),        # 6.25, 5, 4.25 um fingers: rows within the driver's height
+    6: ((50, (16,)), (20, (8,)), (17, (4,))),         # 3.125, 2.5, 4.25: short fingers, many VREF strips
+    5: ((25, (8,)), (10, (4,)), (8.5, (2,))),         # 3.125, 2.5, 4.25
+    4: ((12.5, (4,)), (5, (4,)), (4.25, (1,))),       # 3.125, 1.25, 4.25 (one finger: 3 to 5 um is a good bin)
+    3: ((6.25, (2,)), (2.5, (2,)), (2.125, (2, 2, 1))),   # 3.125, 1.25, 0.425 in three islands:
+    "t": (None, None, (2.125, (2, 2, 1))),            # 2.125 leaves only fingers under 0.55, all VREF strips at ends
 }
 L_NH, L_PH, L_NL = 0.15, 0.35, 0.15
 
@@ -200,26 +200,84 @@ def _fingers(w, nf):
     return wf
 
 
-def _alt(nf, vref):
-    strips = [vref if k % 2 == 0 else "S" for k in range(nf + 1)]
-    return strips
+ISL_GAP = 0.9      # between islands of a switch row: 0.25 end contacts each side, diffusion 0.4 apart
+EXT = 0.25         # diffusion beyond an end strip, for a second contact column on VREF ends
 
 
-# zones in x, fixed for every slice
-_drv_w = None
+def _row_len(isl, l):
+    return sum(n * (SD + l) + SD for n in isl) + ISL_GAP * (len(isl) - 1)
 
 
 def _zones(ly):
     _, di = _driver(ly)
-    x_l0 = di["x_end"] + 1.0                                # VREFL switch row
-    wl = max(nf * (SD + L_NL) + SD for b, (_, _, (w, nf)) in SW.items())
-    x_h0 = x_l0 + wl + 2.0                                  # VREFH nfet and pfet rows
-    wh = max(max(SW[b][0][1] * (SD + L_NH), SW[b][1][1] * (SD + L_PH)) + SD for b in SW if b != "t")
-    return {"xl": (x_l0, x_l0 + wl), "xh": (x_h0, x_h0 + wh), "w": x_h0 + wh + 1.2}
+    x_l0 = di["x_end"] + 1.0 + EXT                           # VREFL switch row
+    wl = max(_row_len(v[2][1], L_NL) for v in SW.values())
+    x_h0 = x_l0 + wl + 2.0 + 2 * EXT                         # VREFH nfet and pfet rows
+    wh = max(max(_row_len(v[0][1], L_NH), _row_len(v[1][1], L_PH)) for k, v in SW.items() if k != "t")
+    return {"xl": (x_l0, x_l0 + wl), "xh": (x_h0, x_h0 + wh), "w": round(x_h0 + wh + EXT + 1.5, 3)}
 
 
 def slice_width(ly):
     return _zones(ly)["w"]
+
+
+def _switch(d, x0, y0, w, isl, l, kind, vref, bus, s_track, g_net, g_y, lvt, hw):
+    """One switch row, islands of fingers (strips VREF, s, VREF ...) from x0, diffusion bottom y0.
+    nfets have their gates down and buses up, pfets the other way. The VREF strips are widened in
+    metal 1 to the VREF bus (vias over their width); VREF strips at island ends get a second
+    contact column on EXT more diffusion. Returns the row's right end and the VREF path's counts."""
+    wf = _fingers(w, sum(isl))
+    up = kind == "p"
+    ytop = y0 + wf
+    yc = ytop + GC if up else y0 - GC
+    x = x0
+    gates = []
+    cnt = {"strips": 0, "vias": 0, "mcons": 0, "xr": 0}
+    ncol = max(1, int((wf - 0.24 - 0.17) / 0.36 + 1e-9) + 1)       # contacts a column, as drawn
+    m1 = (bus[0], ytop - 0.06) if up else (y0 + 0.06, bus[1])
+    for n in isl:
+        strips = [vref if k % 2 == 0 else "S" for k in range(n + 1)]
+        one = [(strips, [g_net] * n)]
+        d.mos_row(x, y0, wf, l, one, kind, up, {vref: ((bus[0] + bus[1]) / 2, bus[1] - bus[0], "met1"), "S": s_track},
+                  {g_net: g_y}, lvt=lvt)
+        st, gt, xr = _centres(x, l, one)
+        gates += gt
+        for k, (cx, net) in enumerate(st):
+            if net != vref:
+                continue
+            x1, x2 = cx - hw, cx + hw
+            cols = 1
+            for end, sgn in ((k == 0, -1), (k == len(st) - 1, 1)):
+                if not end:
+                    continue
+                xe = cx + sgn * SD / 2                                # diffusion edge
+                d.box("diff", xe, y0, xe + sgn * EXT, ytop)
+                d.licons(min(xe + sgn * 0.005, xe + sgn * 0.175), y0 + 0.12, max(xe + sgn * 0.005, xe + sgn * 0.175), ytop - 0.12)
+                d.box("li", xe + sgn * EXT, y0 + 0.04, cx, ytop - 0.04)
+                d.mcons(min(xe + sgn * 0.025, xe + sgn * 0.195), y0 + 0.12, max(xe + sgn * 0.025, xe + sgn * 0.195), ytop - 0.12)
+                if sgn < 0:
+                    x1 = xe - 0.3
+                else:
+                    x2 = xe + 0.3
+                cols += 1
+            d.box("met1", x1, m1[0], x2, m1[1])
+            cnt["vias"] += d.vias(x1 + 0.085, bus[0] + 0.085, x2 - 0.085, bus[1] - 0.085)
+            cnt["strips"] += 1
+            cnt["mcons"] += cols * ncol
+        x = xr + ISL_GAP
+    xr = x - ISL_GAP
+    _poly_pads(d, gates, yc, l)
+    d.track(g_y, min(g for g, _ in gates) - 0.16, max(g for g, _ in gates) + 0.16)
+    imp = "psdm" if up else "nsdm"
+    d.box(imp, x0 - EXT - 0.125, y0 - 0.125, xr + EXT + 0.125, ytop + 0.125)
+    if lvt:
+        d.box("lvtn", x0 - EXT - 0.3, min(y0, yc) - 0.3, xr + EXT + 0.3, max(ytop, yc) + 0.3)
+    d.box("met2", x0 - EXT - 0.3, bus[0], xr + EXT + 0.3, bus[1])
+    cnt["xr"] = xr
+    cnt["wf"] = wf
+    cnt["bus"] = (x0 - EXT - 0.3, bus[0], xr + EXT + 0.3, bus[1])
+    cnt["run"] = (bus[0] - (y0 + wf / 2)) if not up else (y0 + wf / 2 - bus[1])
+    return cnt
 
 
 def _ron_path(n_via2, bus, n_strips, hw, run, vias_per_strip, mcons):
@@ -252,89 +310,52 @@ def make_slice(ly, bit):
         info["n_dev"] += di["n_dev"]
 
     # ---- switch rows (nfets: gates down, buses up; pfet: gates up, buses down)
-    wl, nfl = sw[2]
-    wfl = _fingers(wl, nfl)
-    assert not any(a <= wfl < b for a, b in NBIN_BAD), wfl
-    rows_n = [("VREFL", wfl, nfl, L_NL, z["xl"][0], Y_GL, False)]
+    (wl, isl_l) = sw[2]
+    assert not any(a <= _fingers(wl, sum(isl_l)) < b for a, b in NBIN_BAD)
+    rows_n = [("VREFL", wl, isl_l, L_NL, z["xl"][0], Y_GL, False)]
     if has_drv:
-        wfh = _fingers(*sw[0])
-        rows_n.append(("VREFH", wfh, sw[0][1], L_NH, z["xh"][0], Y_GH, True))
-    ytop_n = Y_SWN + max(r[1] for r in rows_n)
+        rows_n.append(("VREFH", sw[0][0], sw[0][1], L_NH, z["xh"][0], Y_GH, True))
+    ytop_n = Y_SWN + max(_fingers(r[1], sum(r[2])) for r in rows_n)
     bus_vn = (ytop_n + 0.4, ytop_n + 1.9)        # VREF buses of the nfet rows
     bus_s = (ytop_n + 2.2, ytop_n + 4.0)         # switch node s: nfet vias low, pfet vias high
     bus_vp = (ytop_n + 4.3, ytop_n + 5.8)        # VREFH bus of the pfet row
     y_s = sum(bus_s) / 2
     s_n, s_p = (ytop_n + 2.6, 0.8, "met2"), (ytop_n + 3.6, 0.8, "met2")
-    hw_n, hw_p = 0.35, 0.5                       # half width of the widened VREF strips
     paths = {}
     x_s0 = W
-    for net, wf, nf, l, x0, yg, lvt in rows_n:
-        strips = _alt(nf, net)
-        isl = [(strips, [net + "_g"] * nf)]
-        d.mos_row(x0, Y_SWN, wf, l, isl, "n", False,
-                  {net: (sum(bus_vn) / 2, bus_vn[1] - bus_vn[0], "met1"), "S": s_n},
-                  {net + "_g": yg}, lvt=lvt)
-        st, gt, xr = _centres(x0, l, isl)
-        _poly_pads(d, gt, Y_SWN - GC, l)
-        d.track(yg, min(g for g, _ in gt) - 0.16, max(g for g, _ in gt) + 0.16)
-        nv = nm = ns = 0
-        for cx, n in st:
-            if n != net:
-                continue
-            d.box("met1", cx - hw_n, Y_SWN + 0.06, cx + hw_n, bus_vn[1])
-            nv_s = d.vias(cx - hw_n + 0.085, bus_vn[0] + 0.085, cx + hw_n - 0.085, bus_vn[1] - 0.085)
-            nv += nv_s
-            ns += 1
-            nm += max(1, int((wf - 0.24 - 0.17) / 0.36 + 1e-9) + 1)
-        bus = (x0 - 0.4, bus_vn[0], xr + 0.4, bus_vn[1])
-        d.box("met2", *bus)
-        x_s0 = min(x_s0, x0 - 0.4)
-        zx = z["xl"] if net == "VREFL" else z["xh"]
-        n2 = d.vias2(max(bus[0], zx[0] - 0.4) + 0.1, bus[1] + 0.1, min(bus[2], zx[1] + 0.4) - 0.1, bus[3] - 0.1)
-        paths[net + "_n"] = _ron_path(n2, bus, ns, hw_n, bus_vn[0] - (Y_SWN + wf / 2), nv // ns, nm)
+
+    def path(c, zx, hw):
+        bx1, by1, bx2, by2 = c["bus"]
+        n2 = d.vias2(max(bx1, zx[0] - 0.4) + 0.1, by1 + 0.1, min(bx2, zx[1] + 0.4) - 0.1, by2 - 0.1)
+        return _ron_path(n2, c["bus"], c["strips"], hw, c["run"], c["vias"] / c["strips"], c["mcons"])
+
+    for net, w, isl, l, x0, yg, lvt in rows_n:
+        c = _switch(d, x0, Y_SWN, w, isl, l, "n", net, bus_vn, s_n, net + "_g", yg, lvt, 0.35)
+        x_s0 = min(x_s0, x0 - EXT - 0.3)
+        paths[net + "_n"] = path(c, z["xl"] if net == "VREFL" else z["xh"], 0.35)
         info["tap_y"][net] = sum(bus_vn) / 2
-        info["n_dev"] += nf
-        # implant gaps: one box over the row is drawn by mos_row
+        info["n_dev"] += sum(isl)
     d.box("met2", x_s0, bus_s[0], W, bus_s[1])   # s, out to the right edge
     d.label("S", "met2", W - 0.3, y_s)
     info["pins"]["S"] = (W, y_s, "met2")
 
     if has_drv:
-        wp, nfp = sw[1]
-        wfp = _fingers(wp, nfp)
+        wp, isl_p = sw[1]
+        wfp = _fingers(wp, sum(isl_p))
         x0 = z["xh"][0]
         y0p = bus_vp[1] + 0.9
-        strips = _alt(nfp, "VREFH")
-        isl = [(strips, ["ghb"] * nfp)]
-        ycp = y0p + wfp + GC
-        y_ghb = ycp + 0.7
-        d.mos_row(x0, y0p, wfp, L_PH, isl, "p", True,
-                  {"VREFH": (sum(bus_vp) / 2, bus_vp[1] - bus_vp[0], "met1"), "S": s_p},
-                  {"ghb": y_ghb}, lvt=True)
-        st, gt, xr = _centres(x0, L_PH, isl)
-        nv = nm = ns = 0
-        for cx, n in st:
-            if n != "VREFH":
-                continue
-            d.box("met1", cx - hw_p, bus_vp[0], cx + hw_p, y0p + wfp - 0.06)
-            nv += d.vias(cx - hw_p + 0.085, bus_vp[0] + 0.085, cx + hw_p - 0.085, bus_vp[1] - 0.085)
-            ns += 1
-            nm += max(1, int((wfp - 0.24 - 0.17) / 0.36 + 1e-9) + 1)
-        bus = (x0 - 0.4, bus_vp[0], xr + 0.4, bus_vp[1])
-        d.box("met2", *bus)
-        n2 = d.vias2(bus[0] + 0.1, bus[1] + 0.1, bus[2] - 0.1, bus[3] - 0.1)
-        paths["VREFH_p"] = _ron_path(n2, bus, ns, hw_p, y0p + wfp / 2 - bus_vp[1], nv // ns, nm)
-        d.box("nwell", x0 - 1.0, y0p - 0.8, xr + 1.0, Y_NW_TOP)
+        y_ghb = y0p + wfp + GC + 0.7
+        c = _switch(d, x0, y0p, wp, isl_p, L_PH, "p", "VREFH", bus_vp, s_p, "ghb", y_ghb, True, 0.5)
+        xr = c["xr"]
+        paths["VREFH_p"] = path(c, z["xh"], 0.5)
+        d.box("nwell", x0 - EXT - 0.8, y0p - 0.8, xr + EXT + 0.8, Y_NW_TOP)
+        info["n_dev"] += sum(isl_p)
         # n-tap over the pfet row (p-diff within 15 um of an n-tap), on a metal-1 bar to the VDD rail
         y_nt = y_ghb + 0.6
         _tap_strip(d, x0 - 0.3, xr + 0.3, y_nt, y_nt + 0.5, "n")
         d.box("met1", xr - 0.7, y_nt, xr + 0.3, Y_NTAP[1])
-        info["n_dev"] += nfp
         # gate tracks back to the driver's output spines
         sp = di["spine"]
-        for net, y, xg in (("GH", Y_GH, None), ("GL", Y_GL, None), ("GHB", y_ghb, None)):
-            lo, hi = di["span"][net]
-            assert lo <= y <= hi or net != "GHB", (net, y, lo, hi)
         d.track(Y_GH, sp["GH"] - 0.16, z["xh"][0] + 1.0)
         d.track(Y_GL, sp["GL"] - 0.16, z["xl"][0] + 1.0)
         d.track(y_ghb, sp["GHB"] - 0.16, xr - 0.3)
