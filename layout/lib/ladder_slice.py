@@ -12,15 +12,16 @@ from lib.draw import GAP, GC, SD, TW, Draw, um
 # 0.42 or 0.5 in the driver, 3.4, 4.25 or 0.425 in the VREFL switches
 NBIN_BAD = ((0.55, 1.0), (1.0, 3.0))
 
-# switches: schematic W (um) and fingers a diffusion island; strips alternate VREF / s from a VREF end
-#   VREFH nfet_01v8_lvt l=0.15, VREFH pfet_01v8_lvt l=0.35, VREFL nfet_01v8 l=0.15
+# switches: (schematic W in um, fingers of each diffusion island, contact columns added on each VREF
+# end strip); strips alternate VREF / s from a VREF end. VREFH nfet_01v8_lvt l=0.15, VREFH
+# pfet_01v8_lvt l=0.35, VREFL nfet_01v8 l=0.15
 SW = {
-    7: ((100, (16,)), (40, (8,)), (34, (8,))),        # 6.25, 5, 4.25 um fingers: rows within the driver's height
-    6: ((50, (16,)), (20, (8,)), (17, (4,))),         # 3.125, 2.5, 4.25: short fingers, many VREF strips
-    5: ((25, (8,)), (10, (4,)), (8.5, (2,))),         # 3.125, 2.5, 4.25
-    4: ((12.5, (4,)), (5, (4,)), (4.25, (1,))),       # 3.125, 1.25, 4.25 (one finger: 3 to 5 um is a good bin)
-    3: ((6.25, (2,)), (2.5, (2,)), (2.125, (2, 2, 1))),   # 3.125, 1.25, 0.425 in three islands:
-    "t": (None, None, (2.125, (2, 2, 1))),            # 2.125 leaves only fingers under 0.55, all VREF strips at ends
+    7: ((100, (16,), 2), (40, (8,), 2), (34, (8,), 2)),     # 6.25, 5, 4.25 um: rows within the driver's height
+    6: ((50, (16,), 2), (20, (8,), 2), (17, (4,), 2)),      # 3.125, 2.5, 4.25: short fingers, many VREF strips
+    5: ((25, (8,), 2), (10, (4,), 2), (8.5, (2,), 2)),      # 3.125, 2.5, 4.25
+    4: ((12.5, (4,), 2), (5, (4,), 2), (4.25, (2,) * 5, 1)),    # 3.125, 1.25, 0.425 (4.25 as one finger has one VREF strip)
+    3: ((6.25, (2,), 2), (2.5, (2,), 2), (2.125, (2, 2, 1), 2)),   # 3.125, 1.25, 0.425: 2.125 leaves only fingers
+    "t": (None, None, (2.125, (2, 2, 1), 2)),               # under 0.55; every VREF strip at an island end
 }
 L_NH, L_PH, L_NL = 0.15, 0.35, 0.15
 
@@ -200,39 +201,44 @@ def _fingers(w, nf):
     return wf
 
 
-ISL_GAP = 0.9      # between islands of a switch row: 0.25 end contacts each side, diffusion 0.4 apart
-EXT = 0.25         # diffusion beyond an end strip, for a second contact column on VREF ends
+def _ext(ends):
+    # diffusion beyond a VREF end strip for 1 or 2 more contact columns
+    return 0.25 + 0.35 * (ends - 1)
 
 
-def _row_len(isl, l):
-    return sum(n * (SD + l) + SD for n in isl) + ISL_GAP * (len(isl) - 1)
+def _row_len(dev, l):
+    _, isl, ends = dev
+    return sum(n * (SD + l) + SD for n in isl) + (2 * _ext(ends) + 0.4) * (len(isl) - 1)
 
 
 def _zones(ly):
     _, di = _driver(ly)
-    x_l0 = di["x_end"] + 1.0 + EXT                           # VREFL switch row
-    wl = max(_row_len(v[2][1], L_NL) for v in SW.values())
-    x_h0 = x_l0 + wl + 2.0 + 2 * EXT                         # VREFH nfet and pfet rows
-    wh = max(max(_row_len(v[0][1], L_NH), _row_len(v[1][1], L_PH)) for k, v in SW.items() if k != "t")
-    return {"xl": (x_l0, x_l0 + wl), "xh": (x_h0, x_h0 + wh), "w": round(x_h0 + wh + EXT + 1.5, 3)}
+    e = _ext(2)
+    x_l0 = di["x_end"] + 1.0 + e                             # VREFL switch row
+    wl = max(_row_len(v[2], L_NL) for v in SW.values())
+    x_h0 = x_l0 + wl + 2.0 + 2 * e                           # VREFH nfet and pfet rows
+    wh = max(max(_row_len(v[0], L_NH), _row_len(v[1], L_PH)) for k, v in SW.items() if k != "t")
+    return {"xl": (x_l0, x_l0 + wl), "xh": (x_h0, x_h0 + wh), "w": round(x_h0 + wh + e + 1.5, 3)}
 
 
 def slice_width(ly):
     return _zones(ly)["w"]
 
 
-def _switch(d, x0, y0, w, isl, l, kind, vref, bus, s_track, g_net, g_y, lvt, hw):
+def _switch(d, x0, y0, dev, l, kind, vref, bus, s_track, g_net, g_y, lvt, hw):
     """One switch row, islands of fingers (strips VREF, s, VREF ...) from x0, diffusion bottom y0.
     nfets have their gates down and buses up, pfets the other way. The VREF strips are widened in
     metal 1 to the VREF bus (vias over their width); VREF strips at island ends get a second
-    contact column on EXT more diffusion. Returns the row's right end and the VREF path's counts."""
+    contact columns on more diffusion. Returns the row's right end and the VREF path's counts."""
+    w, isl, ends = dev
+    ext = _ext(ends)
     wf = _fingers(w, sum(isl))
     up = kind == "p"
     ytop = y0 + wf
     yc = ytop + GC if up else y0 - GC
     x = x0
     gates = []
-    cnt = {"strips": 0, "vias": 0, "mcons": 0, "xr": 0}
+    cnt = {"m1w": 0.0, "vias": 0, "mcons": 0}
     ncol = max(1, int((wf - 0.24 - 0.17) / 0.36 + 1e-9) + 1)       # contacts a column, as drawn
     m1 = (bus[0], ytop - 0.06) if up else (y0 + 0.06, bus[1])
     for n in isl:
@@ -251,44 +257,44 @@ def _switch(d, x0, y0, w, isl, l, kind, vref, bus, s_track, g_net, g_y, lvt, hw)
                 if not end:
                     continue
                 xe = cx + sgn * SD / 2                                # diffusion edge
-                d.box("diff", xe, y0, xe + sgn * EXT, ytop)
-                d.licons(min(xe + sgn * 0.005, xe + sgn * 0.175), y0 + 0.12, max(xe + sgn * 0.005, xe + sgn * 0.175), ytop - 0.12)
-                d.box("li", xe + sgn * EXT, y0 + 0.04, cx, ytop - 0.04)
-                d.mcons(min(xe + sgn * 0.025, xe + sgn * 0.195), y0 + 0.12, max(xe + sgn * 0.025, xe + sgn * 0.195), ytop - 0.12)
+                d.box("diff", xe, y0, xe + sgn * ext, ytop)
+                d.box("li", xe + sgn * ext, y0 + 0.04, cx, ytop - 0.04)
+                for j in range(ends):
+                    a, b = xe + sgn * (0.005 + 0.34 * j), xe + sgn * (0.175 + 0.34 * j)
+                    d.licons(min(a, b), y0 + 0.12, max(a, b), ytop - 0.12)
+                    a, b = xe + sgn * (0.025 + 0.36 * j), xe + sgn * (0.195 + 0.36 * j)
+                    d.mcons(min(a, b), y0 + 0.12, max(a, b), ytop - 0.12)
                 if sgn < 0:
-                    x1 = xe - 0.3
+                    x1 = xe - ext - 0.05
                 else:
-                    x2 = xe + 0.3
-                cols += 1
+                    x2 = xe + ext + 0.05
+                cols += ends
             d.box("met1", x1, m1[0], x2, m1[1])
             cnt["vias"] += d.vias(x1 + 0.085, bus[0] + 0.085, x2 - 0.085, bus[1] - 0.085)
-            cnt["strips"] += 1
+            cnt["m1w"] += x2 - x1
             cnt["mcons"] += cols * ncol
-        x = xr + ISL_GAP
-    xr = x - ISL_GAP
+        x = xr + 2 * ext + 0.4
+    xr = x - 2 * ext - 0.4
     _poly_pads(d, gates, yc, l)
     d.track(g_y, min(g for g, _ in gates) - 0.16, max(g for g, _ in gates) + 0.16)
     imp = "psdm" if up else "nsdm"
-    d.box(imp, x0 - EXT - 0.125, y0 - 0.125, xr + EXT + 0.125, ytop + 0.125)
+    d.box(imp, x0 - ext - 0.125, y0 - 0.125, xr + ext + 0.125, ytop + 0.125)
     if lvt:
-        d.box("lvtn", x0 - EXT - 0.3, min(y0, yc) - 0.3, xr + EXT + 0.3, max(ytop, yc) + 0.3)
-    d.box("met2", x0 - EXT - 0.3, bus[0], xr + EXT + 0.3, bus[1])
+        d.box("lvtn", x0 - ext - 0.3, min(y0, yc) - 0.3, xr + ext + 0.3, max(ytop, yc) + 0.3)
+    d.box("met2", x0 - ext - 0.3, bus[0], xr + ext + 0.3, bus[1])
     cnt["xr"] = xr
     cnt["wf"] = wf
-    cnt["bus"] = (x0 - EXT - 0.3, bus[0], xr + EXT + 0.3, bus[1])
+    cnt["bus"] = (x0 - ext - 0.3, bus[0], xr + ext + 0.3, bus[1])
     cnt["run"] = (bus[0] - (y0 + wf / 2)) if not up else (y0 + wf / 2 - bus[1])
     return cnt
 
 
-def _ron_path(n_via2, bus, n_strips, hw, run, vias_per_strip, mcons):
-    """Strap to diffusion contacts: via2 array, met2 bus (across it), the met1 strips in parallel
-    from the bus edge to the middle of the fingers, vias and mcons in parallel."""
-    (bx1, by1, bx2, by2) = bus
-    r = R_VIA2 / n_via2 + R_M12 * (by2 - by1) / (bx2 - bx1)
-    r += R_VIA / (vias_per_strip * n_strips)
-    r += R_M12 * run / (2 * hw) / n_strips
-    r += R_MCON / mcons
-    return r
+def _ron_path(n_via2, bus, m1w, run, n_via, n_mcon):
+    """Strap to diffusion contacts: via2 array, the met2 bus across its height, the VREF met1 strips
+    in parallel (total width m1w) from the bus edge to the middle of the fingers, vias and mcons."""
+    bx1, by1, bx2, by2 = bus
+    return (R_VIA2 / n_via2 + R_M12 * (by2 - by1) / (bx2 - bx1) + R_VIA / n_via
+            + R_M12 * run / m1w + R_MCON / n_mcon)
 
 
 def make_slice(ly, bit):
@@ -310,46 +316,44 @@ def make_slice(ly, bit):
         info["n_dev"] += di["n_dev"]
 
     # ---- switch rows (nfets: gates down, buses up; pfet: gates up, buses down)
-    (wl, isl_l) = sw[2]
-    assert not any(a <= _fingers(wl, sum(isl_l)) < b for a, b in NBIN_BAD)
-    rows_n = [("VREFL", wl, isl_l, L_NL, z["xl"][0], Y_GL, False)]
+    assert not any(a <= _fingers(sw[2][0], sum(sw[2][1])) < b for a, b in NBIN_BAD)
+    rows_n = [("VREFL", sw[2], L_NL, z["xl"][0], Y_GL, False)]
     if has_drv:
-        rows_n.append(("VREFH", sw[0][0], sw[0][1], L_NH, z["xh"][0], Y_GH, True))
-    ytop_n = Y_SWN + max(_fingers(r[1], sum(r[2])) for r in rows_n)
-    bus_vn = (ytop_n + 0.4, ytop_n + 1.9)        # VREF buses of the nfet rows
-    bus_s = (ytop_n + 2.2, ytop_n + 4.0)         # switch node s: nfet vias low, pfet vias high
-    bus_vp = (ytop_n + 4.3, ytop_n + 5.8)        # VREFH bus of the pfet row
+        rows_n.append(("VREFH", sw[0], L_NH, z["xh"][0], Y_GH, True))
+    ytop_n = Y_SWN + max(_fingers(r[1][0], sum(r[1][1])) for r in rows_n)
+    bus_vn = (ytop_n + 0.4, ytop_n + 2.7)        # VREF buses of the nfet rows
+    bus_s = (ytop_n + 3.0, ytop_n + 4.8)         # switch node s: nfet vias low, pfet vias high
+    bus_vp = (ytop_n + 5.1, ytop_n + 7.4)        # VREFH bus of the pfet row
     y_s = sum(bus_s) / 2
-    s_n, s_p = (ytop_n + 2.6, 0.8, "met2"), (ytop_n + 3.6, 0.8, "met2")
+    s_n, s_p = (ytop_n + 3.4, 0.8, "met2"), (ytop_n + 4.4, 0.8, "met2")
     paths = {}
     x_s0 = W
 
-    def path(c, zx, hw):
+    def path(c, zx):
         bx1, by1, bx2, by2 = c["bus"]
         n2 = d.vias2(max(bx1, zx[0] - 0.4) + 0.1, by1 + 0.1, min(bx2, zx[1] + 0.4) - 0.1, by2 - 0.1)
-        return _ron_path(n2, c["bus"], c["strips"], hw, c["run"], c["vias"] / c["strips"], c["mcons"])
+        return _ron_path(n2, c["bus"], c["m1w"], c["run"], c["vias"], c["mcons"])
 
-    for net, w, isl, l, x0, yg, lvt in rows_n:
-        c = _switch(d, x0, Y_SWN, w, isl, l, "n", net, bus_vn, s_n, net + "_g", yg, lvt, 0.35)
-        x_s0 = min(x_s0, x0 - EXT - 0.3)
-        paths[net + "_n"] = path(c, z["xl"] if net == "VREFL" else z["xh"], 0.35)
+    for net, dev, l, x0, yg, lvt in rows_n:
+        c = _switch(d, x0, Y_SWN, dev, l, "n", net, bus_vn, s_n, net + "_g", yg, lvt, 0.35)
+        x_s0 = min(x_s0, c["bus"][0])
+        paths[net + "_n"] = path(c, z["xl"] if net == "VREFL" else z["xh"])
         info["tap_y"][net] = sum(bus_vn) / 2
-        info["n_dev"] += sum(isl)
+        info["n_dev"] += sum(dev[1])
     d.box("met2", x_s0, bus_s[0], W, bus_s[1])   # s, out to the right edge
     d.label("S", "met2", W - 0.3, y_s)
     info["pins"]["S"] = (W, y_s, "met2")
 
     if has_drv:
-        wp, isl_p = sw[1]
-        wfp = _fingers(wp, sum(isl_p))
+        wfp = _fingers(sw[1][0], sum(sw[1][1]))
         x0 = z["xh"][0]
         y0p = bus_vp[1] + 0.9
         y_ghb = y0p + wfp + GC + 0.7
-        c = _switch(d, x0, y0p, wp, isl_p, L_PH, "p", "VREFH", bus_vp, s_p, "ghb", y_ghb, True, 0.5)
+        c = _switch(d, x0, y0p, sw[1], L_PH, "p", "VREFH", bus_vp, s_p, "ghb", y_ghb, True, 0.5)
         xr = c["xr"]
-        paths["VREFH_p"] = path(c, z["xh"], 0.5)
-        d.box("nwell", x0 - EXT - 0.8, y0p - 0.8, xr + EXT + 0.8, Y_NW_TOP)
-        info["n_dev"] += sum(isl_p)
+        paths["VREFH_p"] = path(c, z["xh"])
+        d.box("nwell", x0 - _ext(2) - 0.8, y0p - 0.8, xr + _ext(2) + 0.8, Y_NW_TOP)
+        info["n_dev"] += sum(sw[1][1])
         # n-tap over the pfet row (p-diff within 15 um of an n-tap), on a metal-1 bar to the VDD rail
         y_nt = y_ghb + 0.6
         _tap_strip(d, x0 - 0.3, xr + 0.3, y_nt, y_nt + 0.5, "n")
