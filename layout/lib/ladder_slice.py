@@ -1,7 +1,3 @@
-# Switch-and-driver slice of wendac_ladder (spice/wendac_ladder.spice): per bit the
-# break-before-make driver (cell wendac_ladder_bbm, drawn once), the transmission gate to VREFH and
-# the nfet to VREFL; "t" is the termination's always-on nfet. Interface: layout/wendac_ladder.py
-# stacks the slices in a column and joins their straps by abutment.
 import klayout.db as db
 
 from lib.draw import GAP, GC, SD, TW, Draw, um
@@ -9,7 +5,7 @@ from lib.draw import GAP, GC, SD, TW, Draw, um
 # nfet_01v8 W bins of the kit at L = 0.15 and L = 1 (sky130A/libs.tech/combined/continuous/
 # models_fet.spice, nshort_model.8..48, min <= W < max): 0.42-0.55, 0.55-1, 1-3, 3-5, 5-7, 7-1010.
 # every nfet_01v8 finger avoids 0.55-1 and 1-3 (they hold 0.84 and 1 um, design notes item 22):
-# 0.42 or 0.5 in the driver, 3.4, 4.25 or 0.425 in the VREFL switches
+# 0.42 or 0.5 in the driver, 4.25 or 0.425 in the VREFL switches
 NBIN_BAD = ((0.55, 1.0), (1.0, 3.0))
 
 # switches: (schematic W in um, fingers of each diffusion island, contact columns added on each VREF
@@ -72,8 +68,8 @@ _CELLS = {}
 
 
 class _Draw(Draw):
-    """Draw with cut arrays whose origin is snapped to the grid first: a finger whose half width is
-    off the 5 nm grid (3.125, 0.425) otherwise rounds neighbouring cuts 0.165 apart."""
+    # cut arrays snapped to the grid as a whole: a finger whose half width is off the 5 nm grid
+    # (3.125, 0.425) had its cuts rounded one by one, some 0.165 apart
 
     def cuts(self, layer, size, pitch, x1, y1, x2, y2):
         nx = max(1, int((x2 - x1 - size) / pitch + 1e-9) + 1)
@@ -88,7 +84,7 @@ class _Draw(Draw):
 
 
 def _centres(x0, l, islands):
-    """Strip and gate centres of a mos_row, as it draws them."""
+    # strip and gate centres of a mos_row, as it draws them
     strips, gates = [], []
     x = x0
     for snets, gnets in islands:
@@ -107,7 +103,6 @@ def _poly_pads(d, gates, yc, l):
 
 
 def _tap_strip(d, x1, x2, y1, y2, kind):
-    """A tap strip with li and a metal-1 rail over it."""
     d.box("tap", x1, y1, x2, y2)
     d.box("li", x1, y1, x2, y2)
     d.box("met1", x1, y1, x2, y2)
@@ -157,13 +152,11 @@ def _driver(ly):
         d.box(imp, X_DRV - 0.125, min(t[2] for t in tops) - 0.125, x - 0.6 + 0.125, max(t[3] for t in tops) + 0.125)
         return x - 0.6
 
-    # pfet row: gates down, s/d up; the row's diffusion bottom is Y_DP
     sd_n = {net: (y, TW, "met2") for net, y in yn.items()}
     sd_n["VSS"] = ((Y_PTAP[0] + Y_PTAP[1]) / 2, Y_PTAP[1] - Y_PTAP[0], "met1")
     sd_p = {net: (y, TW, "met2") for net, y in yp.items()}
     sd_p["VDD"] = ((Y_NTAP[0] + Y_NTAP[1]) / 2, Y_NTAP[1] - Y_NTAP[0], "met1")
     xn = row(DRV_N, "n", Y_DN, sd_n, yng, "n", "ng")
-    # pfet rows are drawn with their diffusion bottom at Y_DP: mos_row's y0 is the bottom
     xp = row(DRV_P, "p", Y_DP, sd_p, ypg, "p", "pg")
     x_sp0 = max(xn, xp) + 0.9
     xsp = {net: x_sp0 + TP * k for k, net in enumerate(SPINES)}
@@ -226,10 +219,8 @@ def slice_width(ly):
 
 
 def _switch(d, x0, y0, dev, l, kind, vref, bus, s_track, g_net, g_y, lvt, hw):
-    """One switch row, islands of fingers (strips VREF, s, VREF ...) from x0, diffusion bottom y0.
-    nfets have their gates down and buses up, pfets the other way. The VREF strips are widened in
-    metal 1 to the VREF bus (vias over their width); VREF strips at island ends get a second
-    contact columns on more diffusion. Returns the row's right end and the VREF path's counts."""
+    # one switch row from x0, diffusion bottom y0; nfets gates down and buses up, pfets the other
+    # way; VREF strips widened in metal 1 up to their bus, end strips with more contact columns
     w, isl, ends = dev
     ext = _ext(ends)
     wf = _fingers(w, sum(isl))
@@ -290,8 +281,8 @@ def _switch(d, x0, y0, dev, l, kind, vref, bus, s_track, g_net, g_y, lvt, hw):
 
 
 def _ron_path(n_via2, bus, m1w, run, n_via, n_mcon):
-    """Strap to diffusion contacts: via2 array, the met2 bus across its height, the VREF met1 strips
-    in parallel (total width m1w) from the bus edge to the middle of the fingers, vias and mcons."""
+    # strap to diffusion contacts: via2 array, met2 bus across its height, the VREF met1 strips in
+    # parallel (total width m1w) from the bus edge to mid-finger, vias, mcons
     bx1, by1, bx2, by2 = bus
     return (R_VIA2 / n_via2 + R_M12 * (by2 - by1) / (bx2 - bx1) + R_VIA / n_via
             + R_M12 * run / m1w + R_MCON / n_mcon)
@@ -372,7 +363,6 @@ def make_slice(ly, bit):
     else:
         h = bus_s[1] + 1.4
     info["vref_ohm"]["VREFL"] = paths["VREFL_n"]
-    info["paths"] = paths
 
     # ---- taps, rails, straps
     _tap_strip(d, 1.0, W - 1.0, Y_PTAP[0], Y_PTAP[1], "p")
@@ -397,7 +387,12 @@ def make_slice(ly, bit):
         d.track(Y_GL, x1, z["xl"][0] + 1.0, 0.6)
         d.vias2(x1 + 0.1, Y_GL - 0.2, x2 - 0.1, Y_GL + 0.2)
     info["straps"] = straps
-    info["h"] = h
+    info["h"] = round(h, 3)
+    assert abs(info["h"] * 200 - round(info["h"] * 200)) < 1e-6
+    for k in ("pins", "straps"):
+        info[k] = {n: tuple(round(v, 3) if isinstance(v, float) else v for v in t) for n, t in info[k].items()}
+    for k in ("vref_ohm", "tap_y"):
+        info[k] = {n: round(v, 3) for n, v in info[k].items()}
     _CELLS[cell.name] = info
     return cell, info
 
