@@ -43,14 +43,15 @@ rrefh refh_s vrefh {rref}
 vrefl_src refl_s 0 0.2
 rrefl refl_s vrefl {rref}
 vmq mq_i 0 {mode*vdd}
-* a binary counter: bit k toggles every 2^k holds, so code n is held from n*th to (n+1)*th
-vb0 b0_i 0 pulse(0 {vdd} {1*th} 1n 1n {1*th-1n} {2*th})
-vb1 b1_i 0 pulse(0 {vdd} {2*th} 1n 1n {2*th-1n} {4*th})
-vb2 b2_i 0 pulse(0 {vdd} {4*th} 1n 1n {4*th-1n} {8*th})
-vb3 b3_i 0 pulse(0 {vdd} {8*th} 1n 1n {8*th-1n} {16*th})
-vb4 b4_i 0 pulse(0 {vdd} {16*th} 1n 1n {16*th-1n} {32*th})
-vb5 b5_i 0 pulse(0 {vdd} {32*th} 1n 1n {32*th-1n} {64*th})
-vb6 b6_i 0 pulse(0 {vdd} {64*th} 1n 1n {64*th-1n} {128*th})
+* a Gray counter: hold n carries the code n xor n/2, one bit changing at each hold; bit k (k < 7)
+* toggles every 2^(k+1) holds from hold 2^k, bit 7 once at hold 128
+vb0 b0_i 0 pulse(0 {vdd} {1*th} 1n 1n {2*th-1n} {4*th})
+vb1 b1_i 0 pulse(0 {vdd} {2*th} 1n 1n {4*th-1n} {8*th})
+vb2 b2_i 0 pulse(0 {vdd} {4*th} 1n 1n {8*th-1n} {16*th})
+vb3 b3_i 0 pulse(0 {vdd} {8*th} 1n 1n {16*th-1n} {32*th})
+vb4 b4_i 0 pulse(0 {vdd} {16*th} 1n 1n {32*th-1n} {64*th})
+vb5 b5_i 0 pulse(0 {vdd} {32*th} 1n 1n {64*th-1n} {128*th})
+vb6 b6_i 0 pulse(0 {vdd} {64*th} 1n 1n {128*th-1n} {256*th})
 vb7 b7_i 0 pulse(0 {vdd} {128*th} 1n 1n {128*th-1n} {256*th})
 xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder
 xbuf vdd 0 ibias mq vlad out out wendac_buf
@@ -74,8 +75,23 @@ setplot new
 let te = (vector(256) + 0.75) * th - 10e-9
 setscale te
 let ve = interpolate({$p30}.v(out))
-let vv = {$pk}.vv
-let hold_drift_uv = vecmax(abs(vv - ve)) * 1e6
+let vh = {$pk}.vv
+let hold_drift_uv = vecmax(abs(vh - ve)) * 1e6
+* vv[code]: the level of hold n belongs to the code n xor n/2
+let vv = vector(256)
+let n = 0
+while n lt 256
+  let g = 0
+  let k = 0
+  while k lt 8
+    let bk = floor(n / 2^k) - 2 * floor(n / 2^(k + 1))
+    let bk1 = floor(n / 2^(k + 1)) - 2 * floor(n / 2^(k + 2))
+    let g = g + 2^k * (bk + bk1 - 2 * bk * bk1)
+    let k = k + 1
+  end
+  let vv[g] = vh[n]
+  let n = n + 1
+end
 let vq = mean({$p30}.v(mq))
 let idx = vector(256)
 let lsb = (vv[255] - vv[0]) / 255

@@ -213,12 +213,13 @@ for n in ("VDD", "VSS"):
     x1, x2, l = straps[n]
     t.label(n, l, (x1 + x2) / 2, y_bot + 1.0)
 
-# references: metal 4 over each reference's metal-3 strap and as wide as the room beside it (the
-# slices use no metal 4; the higher one reaches over the channel), via3 at the port and at every
+# references: metal 4 over each reference's metal-3 strap and as wide as the column beside it (the
+# slices use no metal 4), never over the channel: a plate over the s tracks coupled 16 to 79 fF
+# from VREFH into each switch node and doubled the INL bench's time (design notes); via3 at the port and at every
 # slice's tap. bound from the port (the strap's bottom end) to a tap: met3 || (met4 + the tap's
 # via3), two paths that share only their ends (every further via only lowers it)
 lo_n, hi_n = sorted(("VREFH", "VREFL"), key=lambda n: straps[n][0])
-m4 = {lo_n: (0.5, straps[hi_n][0] - 0.4), hi_n: (straps[hi_n][0], ax - xin - RING - 1.0)}
+m4 = {lo_n: (0.5, straps[hi_n][0] - 0.4), hi_n: (straps[hi_n][0], SLICE_W - 0.3)}
 print("reference paths, port to switch (ohm): bit  VREFH  VREFL")
 paths = {}
 for n in ("VREFH", "VREFL"):
