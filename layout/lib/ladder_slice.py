@@ -25,44 +25,46 @@ L_NH, L_PH, L_NL = 0.15, 0.35, 0.15
 # via2 3.41 ohm a cut
 R_M12, R_M3, R_MCON, R_VIA, R_VIA2 = 0.125, 0.047, 9.3, 4.5, 3.41
 
-# vertical plan (um from the slice bottom)
+# slice plan (um from the slice bottom)
 Y_PTAP = (0.6, 1.1)                 # p-tap and VSS rail
-Y_NT0 = 1.6                         # driver nfet s/d tracks, upwards
-Y_DN = 8.4                          # driver nfet diffusion
-Y_NG0 = 10.2                        # driver nfet gate tracks
-Y_PG0 = 15.6                        # driver pfet gate tracks
-Y_DP = 21.4                         # driver pfet diffusion
-Y_PT0 = 24.1                        # driver pfet s/d tracks
 Y_NTAP = (30.1, 30.6)               # n-tap and VDD rail
 H = 31.6
 Y_NW_TOP = H - 0.7                  # n-well 0.7 inside the edge: 1.4 to the next slice's n-well
-Y_NW_DRV = 15.3                     # driver n-well bottom
-Y_GH, Y_GL = Y_NT0, Y_NT0 + 0.6     # switch gate tracks (under the switch nfets)
+Y_GH, Y_GL = 1.6, 2.2               # switch gate tracks (under the switch nfets)
 Y_SWN = 3.2                         # switch nfet diffusion bottom
-TP = 0.6
 
-N_TRACKS = ["bb", "d1", "d2", "BD", "nh", "x1", "al", "alb", "GH", "GL", "GHB"]
-NG_TRACKS = ["B", "bb", "d1", "d2", "BD", "nh", "GH", "al", "alb"]
-PG_TRACKS = ["alb", "al", "GH", "nh", "BD", "d2", "d1", "bb", "B"]
-P_TRACKS = ["GL", "GHB", "GH", "alb", "al", "nh", "BD", "d2", "d1", "bb"]
-SPINES = ["bb", "d1", "d2", "BD", "nh", "al", "alb", "GH", "GL", "GHB"]   # outputs last
+# driver: one row of stages on the VSS rail, nfets below, pfets above under a local VDD rail; every
+# gate contacted in li on one of two rows between them, every output strip in met1 from n to p.
+# nets go stage to stage in li; only B and BD in met2 (crossing, never along another net), GH out
+# over the VSS rail, GL at its switch track, GHB up alone
+Y_DN = 1.7                          # nfet diffusion bottom
+Y_RA, Y_RB = 2.75, 3.45             # gate contact rows
+Y_DP = 3.9                          # pfet diffusion bottom
+Y_VDD = (6.35, 6.85)                # local n-tap and VDD rail
+Y_NW_DRV = (3.1, 7.2)               # driver n-well
+Y_B = 4.7                           # B track, over the pfets
+Y_GHO = 0.85                        # GH out, over the VSS rail
+X_GHJ = 36.9                        # GH up to its switch track, between the switch rows
+X_END = 25.8                        # driver's right end (the switch rows' place)
 
-# driver rows: (w, l, islands); islands as in Draw.mos_row (strip nets, gate nets)
-DRV_N = [
-    (0.42, 0.15, [(["bb", "VSS", "al", "VSS", "x1", "nh", "x1", "VSS", "alb"],
-                   ["B", "B", "BD", "BD", "B", "B", "BD", "al"])]),   # i0n n2a n2b n1b n1a n1a n1b i3n
-    (0.5, 0.15, [(["VSS", "GH", "VSS", "GHB", "VSS", "GL", "VSS"],
-                  ["nh", "nh", "GH", "GH", "alb", "alb"])]),          # i1n i2n i4n, two fingers each
-    (0.42, 1.0, [(["d1", "VSS", "d2"], ["bb", "d1"]), (["VSS", "BD"], ["d2"])]),   # d1n d2n d3n
+# stages, left to right: (name, gap before, l, nfet (w, strips, gates), pfet (w, strips, gates),
+# contact row of each gate net); pfet fingers from the stage's left end
+STAGES = [
+    ("i0", 0.0, 0.15, (0.42, ["VSS", "bb"], ["B"]), (0.84, ["VDD", "bb"], ["B"]), {"B": "A"}),
+    ("d1", 0.5, 1.0, (0.42, ["VSS", "d1"], ["bb"]), (0.84, ["VDD", "d1"], ["bb"]), {"bb": "B"}),
+    ("d2", 0.5, 1.0, (0.42, ["VSS", "d2"], ["d1"]), (0.84, ["VDD", "d2"], ["d1"]), {"d1": "A"}),
+    ("d3", 0.5, 1.0, (0.42, ["VSS", "BD"], ["d2"]), (0.84, ["VDD", "BD"], ["d2"]), {"d2": "B"}),
+    ("nand", 0.8, 0.15, (0.42, ["VSS", "x1", "nh", "x1", "VSS"], ["BD", "B", "B", "BD"]),
+     (0.84, ["VDD", "nh", "VDD"], ["BD", "B"]), {"BD": "A", "B": "B"}),
+    ("i1", 0.8, 0.15, (0.5, ["VSS", "GH", "VSS"], ["nh", "nh"]), (2.0, ["VDD", "GH"], ["nh"]), {"nh": "B"}),
+    ("i2", 0.5, 0.15, (0.5, ["VSS", "GHB", "VSS"], ["GH", "GH"]), (2.0, ["VDD", "GHB"], ["GH"]), {"GH": "A"}),
+    ("nor", 0.8, 0.15, (0.42, ["VSS", "al", "VSS"], ["B", "BD"]), (1.68, ["VDD", "p2", "al"], ["B", "BD"]),
+     {"B": "B", "BD": "A"}),
+    ("i3", 0.5, 0.15, (0.42, ["VSS", "alb"], ["al"]), (0.84, ["VDD", "alb"], ["al"]), {"al": "B"}),
+    ("i4", 0.5, 0.15, (0.5, ["VSS", "GL", "VSS"], ["alb", "alb"]), (2.0, ["VDD", "GL"], ["alb"]), {"alb": "A"}),
 ]
-DRV_P = [
-    (0.84, 0.15, [(["bb", "VDD", "nh", "VDD", "alb"], ["B", "B", "BD", "al"])]),  # i0p p1a p1b i3p
-    (2.0, 0.15, [(["GH", "VDD", "GHB"], ["nh", "GH"]), (["VDD", "GL"], ["alb"])]),  # i1p i2p i4p
-    (1.68, 0.15, [(["VDD", "p2", "al"], ["B", "BD"])]),                            # p2a p2b
-    (0.84, 1.0, [(["d1", "VDD", "d2"], ["bb", "d1"]), (["VDD", "BD"], ["d2"])]),   # d1p d2p d3p
-]
-X_DRV = 1.6                         # driver rows start; B spine left of them
-X_BSP = 0.8
+X_DRV = 1.3                         # first stage's left end; B lands left of it
+STRAP_VSS, STRAP_VDD = (2.0, 4.0), (5.0, 7.0)   # met3 straps, x
 
 _CELLS = {}
 
@@ -122,68 +124,175 @@ def _driver(ly):
         return hit
     cell = ly.create_cell("wendac_ladder_bbm")
     d = _Draw(ly, cell)
-    yn = {net: Y_NT0 + TP * k for k, net in enumerate(N_TRACKS)}
-    yng = {net: Y_NG0 + TP * k for k, net in enumerate(NG_TRACKS)}
-    ypg = {net: Y_PG0 + TP * k for k, net in enumerate(PG_TRACKS)}
-    yp = {net: Y_PT0 + TP * k for k, net in enumerate(P_TRACKS)}
-    conn = {}                            # (band, net) -> x of every connection
+    box = d.box
+    yr = {"A": Y_RA, "B": Y_RB}
+    pts = {"A": [], "B": []}             # li row -> (x, net): gate pads, taps, landings
+    outs = {}                            # output net -> (x of the n strip, x of the p strip, p top)
+    land = {}                            # landing -> x
+    gx_all, xn_end, xp_end = [], 0.0, 0.0
+    n_dev = 0
 
-    def row(segs, kind, y0, sd, gt, band_sd, band_g):
-        x = X_DRV
-        tops = []
-        for w, l, isl in segs:
-            strips, gates, xr = _centres(x, l, isl)
-            tr = dict(sd)
-            for _, net in strips:
-                if net == "p2":          # p2a-p2b middle strip, local
-                    tr["p2"] = (y0 + w + 0.1, 0.2, "met1")
-            d.mos_row(x, y0, w, l, isl, kind, kind == "n", tr, gt)
-            yc = y0 + w + GC if kind == "n" else y0 - GC
-            _poly_pads(d, gates, yc, l)
-            for cx, net in strips:
-                if net not in ("VSS", "VDD", "p2"):
-                    conn.setdefault((band_sd, net), []).append(cx)
-            for gx, net in gates:
-                conn.setdefault((band_g, net), []).append(gx)
-            tops.append((x, xr, y0, y0 + w))
-            x = xr + 0.6
-        # one implant over the whole row (the segments' own boxes would leave gaps under 0.38)
-        imp = "nsdm" if kind == "n" else "psdm"
-        d.box(imp, X_DRV - 0.125, min(t[2] for t in tops) - 0.125, x - 0.6 + 0.125, max(t[3] for t in tops) + 0.125)
-        return x - 0.6
+    def strip(cx, y0, w):
+        d.licons(cx - 0.085, y0 + 0.12, cx + 0.085, y0 + w - 0.12)
+        box("li", cx - 0.125, y0 + 0.04, cx + 0.125, y0 + w - 0.04)
 
-    sd_n = {net: (y, TW, "met2") for net, y in yn.items()}
-    sd_n["VSS"] = ((Y_PTAP[0] + Y_PTAP[1]) / 2, Y_PTAP[1] - Y_PTAP[0], "met1")
-    sd_p = {net: (y, TW, "met2") for net, y in yp.items()}
-    sd_p["VDD"] = ((Y_NTAP[0] + Y_NTAP[1]) / 2, Y_NTAP[1] - Y_NTAP[0], "met1")
-    xn = row(DRV_N, "n", Y_DN, sd_n, yng, "n", "ng")
-    xp = row(DRV_P, "p", Y_DP, sd_p, ypg, "p", "pg")
-    x_sp0 = max(xn, xp) + 0.9
-    xsp = {net: x_sp0 + TP * k for k, net in enumerate(SPINES)}
-    xsp["B"] = X_BSP
-    ys = {"n": yn, "ng": yng, "pg": ypg, "p": yp}
-    span = {}
-    for (band, net), xs in conn.items():
-        y = ys[band][net]
-        sx = xsp.get(net)
-        if sx is None:                   # local net (x1): a track over its strips only
-            d.track(y, min(xs) - 0.16, max(xs) + 0.16)
-            continue
-        x1, x2 = min(xs + [sx]) - 0.16, max(xs + [sx]) + 0.16
-        if net == "B" and band == "ng":
-            x1 = 0.0                     # the code input, on the left edge
-        d.track(y, x1, x2)
-        d.vias(sx - 0.075, y - 0.075, sx + 0.075, y + 0.075)
-        span.setdefault(net, []).append(y)
-    # outputs reach down to the switch gate tracks and over the slice's ghb tracks
-    span["GH"].append(Y_GH)
-    span["GL"].append(Y_GL)
-    for net, yy in span.items():
-        d.box("met1", xsp[net] - 0.15, min(yy) - 0.16, xsp[net] + 0.15, max(yy) + 0.16)
-    x_end = xsp["GHB"] + 0.6
-    d.box("nwell", 0.7, Y_NW_DRV, x_end, Y_NW_TOP)
-    info = {"x_end": x_end, "spine": xsp, "span": {k: (min(v), max(v)) for k, v in span.items()},
-            "y_b": yng["B"], "n_dev": sum(len(g) for _, _, isl in DRV_N + DRV_P for _, g in isl)}
+    def mcon_col(cx, y0, w):
+        d.mcons(cx - 0.085, y0 + 0.12, cx + 0.085, y0 + w - 0.12)
+
+    def via(x, y, m1=True):
+        if m1:
+            box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        d.vias(x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def landing(x, row, net):
+        y = yr[row]
+        box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        d.mcons(x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        pts[row].append((x, net))
+
+    x = X_DRV
+    for name, gap, l, (wn, sn, gn), (wp, sp, gp), rows in STAGES:
+        x += gap
+        if name == "nand":
+            land["g1"] = x - gap / 2
+        elif name == "i1":
+            land["g1b"] = x - gap / 2
+        elif name == "nor":
+            land["g2"] = x - gap / 2
+        on = {}
+        for kind, y0, w, snets, gnets in (("n", Y_DN, wn, sn, gn), ("p", Y_DP, wp, sp, gp)):
+            n = len(gnets)
+            box("diff", x, y0, x + n * (SD + l) + SD, y0 + w)
+            if kind == "n":
+                xn_end = x + n * (SD + l) + SD
+            else:
+                xp_end = x + n * (SD + l) + SD
+            n_dev += n
+            for k, net in enumerate(snets):
+                cx = x + k * (SD + l) + SD / 2
+                strip(cx, y0, w)
+                if net == "p2":          # p2a-p2b middle strip: diffusion only
+                    continue
+                if net == "x1":          # n1a-n1b nodes: li under the row
+                    box("li", cx - 0.125, 1.3, cx + 0.125, y0 + 0.04)
+                    on.setdefault("x1", []).append(cx)
+                    continue
+                mcon_col(cx, y0, w)
+                if net == "VSS":
+                    box("met1", cx - 0.145, Y_PTAP[0], cx + 0.145, y0 + w - 0.06)
+                elif net == "VDD":
+                    box("met1", cx - 0.145, y0 + 0.06, cx + 0.145, Y_VDD[1])
+                else:
+                    o = outs.setdefault(net, {})
+                    o[kind] = cx
+                    if kind == "p":
+                        o["ptop"] = y0 + w
+        if "x1" in on:
+            box("li", min(on["x1"]) - 0.125, 1.3, max(on["x1"]) + 0.125, 1.55)
+        ptop = Y_DP + wp
+        for k, net in enumerate(gn):
+            gx = x + SD + k * (SD + l) + l / 2
+            gx_all.append(gx)
+            shared = k < len(gp)
+            if shared:
+                assert gp[k] == net
+            y = yr[rows[net]]
+            box("poly", gx - l / 2, Y_DN - 0.15, gx + l / 2, ptop + 0.15 if shared else y + 0.165)
+            if l < 0.27:
+                box("poly", gx - 0.135, y - 0.165, gx + 0.135, y + 0.165)
+            box("licon", gx - 0.085, y - 0.085, gx + 0.085, y + 0.085)
+            box("li", gx - 0.165, y - 0.165, gx + 0.165, y + 0.165)
+            pts[rows[net]].append((gx, net))
+        x = max(xn_end, xp_end)
+    assert x <= X_END - 0.45, x
+
+    # stage outputs: n strip to p strip in met1 (a jog where they differ), a tap on the consumer's row
+    jog = {"nh": 3.25, "al": 3.1}
+    consumer = {}
+    for name, _, _, _, _, rows in STAGES:
+        for net, row in rows.items():
+            consumer.setdefault(net, row)
+
+    for net, o in outs.items():
+        xn, xp, pt = o["n"], o["p"], o["ptop"]
+        if xn == xp:
+            box("met1", xn - 0.145, Y_DN + 0.06, xn + 0.145, pt - 0.06)
+        else:
+            yj = jog[net]
+            box("met1", xn - 0.145, Y_DN + 0.06, xn + 0.145, yj + 0.145)
+            box("met1", xp - 0.145, yj - 0.145, xp + 0.145, pt - 0.06)
+            x2 = land["g1b"] if net == "nh" else max(xn, xp)
+            box("met1", min(xn, xp) - 0.145, yj - 0.145, x2 + 0.145, yj + 0.145)
+        if net in consumer and net != "nh":
+            row = consumer[net]
+            y = yr[row]
+            box("li", xp - 0.165, y - 0.165, xp + 0.165, y + 0.165)
+            d.mcons(xp - 0.085, y - 0.085, xp + 0.085, y + 0.085)
+            pts[row].append((xp, net))
+
+    # B: from the left edge over the pfets, down to i0 (row A), the NAND and the NOR (row B)
+    xl0 = X_DRV - 0.35
+    d.track(Y_B, 0.0, land["g2"] + 0.16)
+    for xb, row in ((xl0, "A"), (land["g1"], "B"), (land["g2"], "B")):
+        landing(xb, row, "B")
+        via(xb, yr[row])
+        box("met2", xb - 0.16, yr[row], xb + 0.16, Y_B)
+    # BD: in li from d3 to the NAND, in met2 on row A from there to the NOR
+    for xb in (land["g1b"], land["g2"]):
+        landing(xb, "A", "BD")
+        via(xb, Y_RA)
+    d.track(Y_RA, land["g1b"] - 0.16, land["g2"] + 0.16)
+    # nh: the jog's met1 onto row B beside i1
+    xb = land["g1b"]
+    box("li", xb - 0.165, Y_RB - 0.165, xb + 0.165, Y_RB + 0.165)
+    box("met1", xb - 0.145, jog["nh"] - 0.145, xb + 0.145, Y_RB + 0.16)
+    d.mcons(xb - 0.085, Y_RB - 0.085, xb + 0.085, Y_RB + 0.085)
+    pts["B"].append((xb, "nh"))
+
+    # li rows: one bar over each run of one net's points; runs of different nets 0.17 apart
+    for row, pp in pts.items():
+        pp.sort()
+        runs = []
+        for px, net in pp:
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = px
+            else:
+                runs.append([net, px, px])
+        for (n1, a1, b1), (n2, a2, b2) in zip(runs, runs[1:]):
+            assert a2 - b1 >= 0.33 + 0.17, (row, n1, n2, b1, a2)
+        y = yr[row]
+        for net, a, b in runs:
+            box("li", a - 0.165, y - 0.165, b + 0.165, y + 0.165)
+
+    # outputs: GH down to a track over the VSS rail, GL onto its switch track, GHB up (from make_slice)
+    out = {}
+    xg = outs["GH"]["n"]
+    box("met1", xg - 0.145, 1.25, xg + 0.145, Y_DN + 0.1)
+    box("met1", xg - 0.16, 1.25, xg + 0.16, 1.57)
+    via(xg, 1.41, m1=False)
+    box("met2", xg - 0.16, Y_GHO - 0.16, xg + 0.16, 1.57)
+    out["GH"] = (xg, Y_GHO)
+    xg = outs["GL"]["n"]
+    via(xg, 1.975, m1=False)
+    box("met2", xg - 0.16, 1.815, xg + 0.16, Y_GL + 0.16)
+    out["GL"] = (xg, Y_GL)
+    xg = outs["GHB"]["p"]
+    via(xg, 5.5, m1=False)
+    out["GHB"] = (xg, 5.5)
+
+    # implants, npc, local VDD rail (to the VDD strap), n-well
+    box("nsdm", X_DRV - 0.125, Y_DN - 0.125, xn_end + 0.125, Y_DN + 0.5 + 0.125)
+    box("psdm", X_DRV - 0.125, Y_DP - 0.125, xp_end + 0.125, Y_DP + 2.0 + 0.125)
+    box("npc", min(gx_all) - 0.185, Y_RA - 0.185, max(gx_all) + 0.185, Y_RB + 0.185)
+    _tap_strip(d, 1.0, X_END - 0.4, Y_VDD[0], Y_VDD[1], "n")
+    x1, x2 = STRAP_VDD
+    box("met2", x1, Y_VDD[0], x2, Y_VDD[1])
+    d.vias(x1 + 0.1, Y_VDD[0] + 0.085, x2 - 0.1, Y_VDD[1] - 0.085)
+    d.vias2(x1 + 0.1, Y_VDD[0] + 0.1, x2 - 0.1, Y_VDD[1] - 0.1)
+    box("nwell", 0.7, Y_NW_DRV[0], X_END, Y_NW_DRV[1])
+    info = {"x_end": X_END, "out": out, "y_b": Y_B, "n_dev": n_dev}
     _CELLS[cell.name] = info
     return cell, info
 
@@ -349,15 +458,17 @@ def make_slice(ly, bit):
         y_nt = y_ghb + 0.6
         _tap_strip(d, x0 - 0.3, xr + 0.3, y_nt, y_nt + 0.5, "n")
         d.box("met1", xr - 0.7, y_nt, xr + 0.3, Y_NTAP[1])
-        # gate tracks back to the driver's output spines
-        sp = di["spine"]
-        d.track(Y_GH, sp["GH"] - 0.16, z["xh"][0] + 1.0)
-        d.track(Y_GL, sp["GL"] - 0.16, z["xl"][0] + 1.0)
-        d.track(y_ghb, sp["GHB"] - 0.16, xr - 0.3)
-        for net, y in (("GH", Y_GH), ("GL", Y_GL), ("GHB", y_ghb)):
-            d.vias(sp[net] - 0.075, y - 0.075, sp[net] + 0.075, y + 0.075)
-        if y_ghb > di["span"]["GHB"][1]:
-            d.box("met1", sp["GHB"] - 0.15, di["span"]["GHB"][1], sp["GHB"] + 0.15, y_ghb + 0.16)
+        # driver outputs: GH over the VSS rail and up between the switch rows, GL on its track, GHB up
+        out = di["out"]
+        xg, yg = out["GH"]
+        d.track(Y_GHO, xg - 0.16, X_GHJ + 0.16)
+        d.box("met2", X_GHJ - 0.16, Y_GHO - 0.16, X_GHJ + 0.16, Y_GH + 0.16)
+        d.track(Y_GH, X_GHJ - 0.16, z["xh"][0] + 1.0)
+        xg, yg = out["GL"]
+        d.track(Y_GL, xg - 0.16, z["xl"][0] + 1.0)
+        xg, yg = out["GHB"]
+        d.box("met2", xg - 0.16, yg - 0.16, xg + 0.16, y_ghb + 0.16)
+        d.track(y_ghb, xg - 0.16, xr - 0.3)
         h = H
         info["vref_ohm"]["VREFH"] = max(paths["VREFH_n"], paths["VREFH_p"])
     else:
@@ -366,7 +477,7 @@ def make_slice(ly, bit):
 
     # ---- taps, rails, straps
     _tap_strip(d, 1.0, W - 1.0, Y_PTAP[0], Y_PTAP[1], "p")
-    straps = {"VSS": (2.0, 4.0, "met3"), "VDD": (5.0, 7.0, "met3"),
+    straps = {"VSS": STRAP_VSS + ("met3",), "VDD": STRAP_VDD + ("met3",),
               "VREFL": (z["xl"][0] - 0.4, z["xl"][1] + 0.4, "met3"),
               "VREFH": (z["xh"][0] - 0.4, z["xh"][1] + 0.4, "met3")}
     if has_drv:
