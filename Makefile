@@ -89,9 +89,6 @@ benches/dac_stim.inc: scripts/dac_sequence.py
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 DRAWN  := wendac_opamp wendac_ladder wendac_comp
 MERGED := wendac_ladder wendac_comp
-# the ladder's logic nets: code inputs, the drivers' inner nets and the switch gates, whose
-# coupling among themselves is split to VSS in the merged netlist (scripts/merge_fingers.py)
-LOGIC_wendac_ladder := B[0-7]|gh[0-7]|ghb[0-7]|gl[0-7]|xdrv[0-7]_[a-z0-9]+
 CELLS   = $(or $(CELL),$(DRAWN))
 
 layout:
@@ -106,8 +103,7 @@ pex: layout
 
 # one block's extraction: Magic's netlist, and for a merged block the netlist that is simulated
 extract = $(if $(filter $(1),$(MERGED)),$(SIGNOFF) extract signoff/$(1).toml $(1) -D merged= && \
-  $(PYTHON) scripts/merge_fingers.py $(if $(LOGIC_$(1)),--digital '$(LOGIC_$(1))' --ground VSS) \
-  build/extracted/$(1).spice build/merged/$(1).spice,$(SIGNOFF) extract signoff/$(1).toml $(1))
+  $(PYTHON) scripts/merge_fingers.py build/extracted/$(1).spice build/merged/$(1).spice,$(SIGNOFF) extract signoff/$(1).toml $(1))
 
 # doc/CELL_layout.png of every drawn block (scripts/layout_png.py)
 png: layout
