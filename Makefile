@@ -88,7 +88,7 @@ benches/dac_stim.inc: scripts/dac_sequence.py
 # that their configurations and the macro's rows simulate. CELL=wendac_ladder for one block.
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 DRAWN  := wendac_opamp wendac_ladder wendac_comp
-MERGED := wendac_ladder wendac_comp
+MERGED := $(DRAWN)
 CELLS   = $(or $(CELL),$(DRAWN))
 
 layout:

@@ -2,8 +2,13 @@
 # usage: python3 scripts/merge_fingers.py EXTRACTED.spice MERGED.spice
 # A drawn block's C-extracted netlist (Magic, through `signoff extract`) with its parallel MOS
 # fingers merged: fingers of one model, W and L on the same gate, bulk and source/drain pair (in
-# either orientation) become one instance with m = the finger count, whose ad, as, pd and ps are
-# the fingers' mean, so that the junction areas and perimeters add up to the drawn ones.
+# either orientation) become m copies of one finger, whose ad, as, pd and ps are the fingers'
+# mean, so that the junction areas and perimeters add up to the drawn ones. Each finger keeps its
+# own width, and with it its model bin and the unit that a mirror or a replica matches (a summed
+# width moved the tail current of the core's bias mirror: 4 ns of fast settling at tt, design
+# notes). The copies share one mismatch draw; mult = m, the kit's own multiplier of the mismatch
+# area (its fets' threshold shift is a draw over sqrt(l w mult)), gives that draw the spread of
+# the fingers' mean, as m independent fingers would have.
 # Everything else (resistors, MIM units, wiring capacitors) is copied as it is. The netlist that
 # the macro's rows simulate then has the schematic's device count and all of Magic's capacitance.
 import re
@@ -77,6 +82,8 @@ def merge(text):
         if kind == "X" and len(tok) >= 6 and MOS.match(tok[5]):
             name, d, g, s, b, model, p = parse_mos(line)
             read += 1
+            if "mult" in p:
+                raise Broken("%s: a mult of its own: %r" % (name, line))
             mult = number(p.get("m", "1"), name + " m")
             if mult != int(mult) or mult < 1:
                 raise Broken("%s: m=%s is not a whole count" % (name, p.get("m")))
@@ -115,7 +122,7 @@ def merge(text):
         fields += ["%s=%s" % (k, fmt(mean[k])) for k in AREAS]
         fields += ["w=%s" % g["w"], "l=%s" % g["l"]] + ["%s=%s" % kv for kv in g["extra"]]
         if g["n"] > 1:
-            fields.append("m=%d" % g["n"])
+            fields += ["m=%d" % g["n"], "mult=%d" % g["n"]]
         text_out.append(" ".join(fields))
     return "\n".join(text_out) + "\n", read, len(order)
 

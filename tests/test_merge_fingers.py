@@ -42,16 +42,25 @@ def known_answer():
     status, out, text = merged(CASE)
     check(status == 0, "exit %d: %s" % (status, out))
     dev = mos(text)
-    check(sorted(dev) == ["X0", "X3"], "instances %s, expected X0 and X3" % sorted(dev))
+    check(sorted(dev) == ["X0", "X3", "X6"], "instances %s, expected X0, X3 and X6" % sorted(dev))
     d, g, s, b, model, p = dev["X0"]
     check((d, g, s, b) == ("A", "G", "B", "VSS"), "X0 on %s" % ((d, g, s, b),))
-    check(p["m"] == "3" and p["w"] == "0.5" and p["l"] == "0.15", "X0 params %s" % p)
+    check(p["m"] == "3" and p["mult"] == "3" and p["w"] == "0.5" and p["l"] == "0.15", "X0 params %s" % p)
     # drain A: 0.2 + 0.1 (X1 reversed) + 0.2 over three; source B: 0.4 + 0.3 + 0.2 over three
     near(float(p["ad"]), 0.5 / 3, 1e-5, "X0 ad")
     near(float(p["as"]), 0.9 / 3, 1e-5, "X0 as")
     near(float(p["pd"]), 3.5 / 3, 1e-5, "X0 pd")
     near(float(p["ps"]), 6.3 / 3, 1e-5, "X0 ps")
     check("m" not in dev["X3"][5], "a lone device took an m: %s" % dev["X3"][5])
+    # two 10 um fingers keep their width: m = mult = 2, drain A 2.5 and 2.5 (X7 reversed), source
+    # VDD 5 and 2.5
+    d, g, s, b, model, p = dev["X6"]
+    check((d, g, s, b) == ("A", "G", "VDD", "VDD"), "X6 on %s" % ((d, g, s, b),))
+    check((p["m"], p["mult"], p["w"]) == ("2", "2", "10"), "X6 params %s" % p)
+    near(float(p["ad"]), 2.5, 1e-9, "X6 ad")
+    near(float(p["as"]), 3.75, 1e-9, "X6 as")
+    near(float(p["pd"]), 11.0, 1e-9, "X6 pd")
+    near(float(p["ps"]), 16.0, 1e-9, "X6 ps")
     for line in ("X4 A B VSS sky130_fd_pr__res_high_po_2p85 l=262", "X5 B VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
                  "Cw0 A B 1.5e-15", "Cw1 A VSS 2e-15", ".ends blk"):
         check(line in text.splitlines(), "line %r not copied" % line)
@@ -73,7 +82,7 @@ def both_orders():
         s2, o2, t2 = merged(alt)
     check(s1 == 0 and s2 == 0, "exit %d / %d" % (s1, s2))
     a, b = mos(t1), mos(t2)
-    check(len(a) == len(b) == 2, "instances %d and %d" % (len(a), len(b)))
+    check(len(a) == len(b) == 3, "instances %d and %d" % (len(a), len(b)))
     ta, tb = totals(a), totals(b)
     check(sorted(ta) == sorted(tb), "nets %s and %s" % (sorted(ta), sorted(tb)))
     for k in ta:
@@ -95,8 +104,16 @@ def magic_fixture():
         near(tb[k], ta[k], 1e-4 * ta[k] + 1e-9, k)
     caps = lambda t: sorted(x for x in t.splitlines() if x.startswith("Cw"))
     check(caps(src) == caps(text) and len(caps(src)) == 32, "wiring capacitors changed")
-    m = sum(int(p.get("m", 1)) for *_, p in mos(text).values())
-    check(m == 93, "the merged instances stand for %d fingers" % m)
+    def width(devices):
+        tot = {}
+        for d, g, s, b, model, p in devices.values():
+            tot[model] = tot.get(model, 0.0) + float(p["w"]) * float(p.get("m", 1))
+        return tot
+    wa, wb = width(mos(src)), width(mos(text))
+    check(sorted(wa) == sorted(wb), "models %s and %s" % (sorted(wa), sorted(wb)))
+    for k in wa:
+        near(wb[k], wa[k], 1e-6, "total width of %s" % k)
+    check(all(p.get("m") == p.get("mult") for *_, p in mos(text).values()), "an instance whose mult is not its m")
 
 
 def broken(edit, why):
@@ -123,5 +140,6 @@ CASES = [
     ("merge_bad_param", broken(lambda t: t.replace("l=0.15\nX3", "l=0.15 junk\nX3"), "a parameter that is not NAME=VALUE")),
     ("merge_unknown_line", broken(lambda t: t.replace("Cw1", "L1"), "an inductor line it does not know")),
     ("merge_bad_number", broken(lambda t: t.replace("ad=0.3 pd=2", "ad=0.3x pd=2"), "a garbled area")),
-    ("merge_no_mos", broken(lambda t: re.sub(r"(?m)^X[0-3] .*\n(\+.*\n)?", "", t), "a netlist with no MOS device")),
+    ("merge_own_mult", broken(lambda t: t.replace("w=1.5 l=0.15", "w=1.5 l=0.15 mult=2"), "a finger with a mult of its own")),
+    ("merge_no_mos", broken(lambda t: re.sub(r"(?m)^X[012367] .*\n(\+.*\n)?", "", t), "a netlist with no MOS device")),
 ]
