@@ -4,8 +4,9 @@
 #   make settle MODE=slow                   full-scale settling and slew
 #   make stab                               loop gain and phase margin, both modes
 #   make inl SEEDS=16                       every code under mismatch
-#   make test                               draw the core, the whole sign-off, then signoff/pending
-#   make layout lvs pex                     draw, check and extract the op-amp core
+#   make test                               the tests, the drawn blocks, the whole sign-off, signoff/pending
+#   make layout lvs pex [CELL=...]          draw, check and extract the drawn blocks (or one)
+#   make png                                the drawn blocks' pictures, doc/CELL_layout.png
 #   make rzprobe                            Rz x gm5 from device probes (schematics only)
 #   make ctrl                               regenerate spice/wendac_ctrl.spice from the RTL
 #   make logic                              the register's testbench, on the RTL and at gate level
@@ -59,9 +60,10 @@ inl: views
 rzprobe:
 	$(SIGNOFF) sim $(CONFIG) rzprobe --schematic --corner $(CORNER_NAME) --at mode=0,1 $(TEMP_AT)
 
-# The whole sign-off: the measurements' own tests (make unit), the op-amp core drawn, then its own configuration (DRC, LVS, extraction and
-# its row), then the macro's, whose rows simulate the extracted core. Both run before either
-# verdict fails the target, so that CI prints every figure.
+# The whole sign-off: the measurements' own tests (make unit), the blocks drawn and extracted, then
+# each drawn block's own configuration (DRC, LVS, extraction and its row), then the macro's, whose
+# rows simulate the extracted blocks. All run before any verdict fails the target, so that CI
+# prints every figure.
 test: unit views
 	@st=0; \
 	$(SIGNOFF) run signoff/wendac_opamp.toml || st=1; \

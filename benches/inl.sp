@@ -1,8 +1,9 @@
 wendac inl: static transfer of the ladder and buffer over all 256 codes (Specification, "INL and DNL")
 * wendac_ladder with B7..B0 and MQ through buf_2 cells, references 0.8 V and 0.2 V behind 30 Ohm,
-* driving wendac_buf in unity gain into 10 pF || 20 kOhm. The code counts up from 0x00 to 0xFF, one
-* code every th (all bits change together at a carry, as from the register); VOUT is read at the
-* end of each code's hold, when it has settled. The transfer is found by a transient and not by a
+* driving wendac_buf in unity gain into 10 pF || 20 kOhm. The code steps through all 256 codes in
+* Gray order, one code every th, so that one driver switches a code (the counting order switched
+* two on average and all eight at the major carry; the same INL and DNL to 4e-6 LSB, 13% less
+* time: design notes, item 54); VOUT is read at the end of each code's hold, when it has settled. The transfer is found by a transient and not by a
 * DC sweep: in the kit's hsa compatibility mode (the mode signoff runs) ngspice solves every point
 * of a DC sweep from a cold start; at ff_cold a kit nfet of W >= 0.84 um fully on (as then in the
 * ladder's drivers) fails Newton from a cold start, so every code fell back to gmin stepping (up

@@ -8,9 +8,10 @@ doc/datasheet.in.md is the hand-written text; its placeholders are filled from d
 file signoff/wendac.limits.toml:
   {{generated}}     the line that says the file is generated, from what, and from which run
   {{run}}           the run's name
-  {{rows:locked}}   the specification's rows; {{rows:project}} the project's; {{rows:core}} the
-                    op-amp core's own configuration
-  {{core}}          the core's checks (DRC, LVS, extraction) and its area and wiring capacitance
+  {{rows:locked}}   the specification's rows; {{rows:project}} the project's; {{rows:core}},
+                    {{rows:ladder}}, {{rows:comp}} those of each drawn block's own configuration
+  {{core}}, {{ladder}}, {{comp}}  each drawn block's checks (DRC, LVS, extraction), its area and
+                    wiring capacitance
   {{modes}}         fast against slow mode
   {{others}}        figures that the benches print and no row judges
   {{model}}         every figure of the bench "model" by corner, or why there is none
@@ -230,16 +231,17 @@ def modes_table(fig):
     return "\n".join(out)
 
 
-def core_text(fig):
+def block_text(fig, config):
+    """a drawn block's checks (DRC, LVS, extraction), its area and wiring capacitance"""
     lines = []
     for r in fig.lines:
-        if r["config"] == "wendac_opamp" and r["kind"] == "check":
+        if r["config"] == config and r["kind"] == "check":
             lines.append("- %s: %s (%s)" % (r["name"].replace(":", " of "), r["status"], r["text"]))
     for r in fig.lines:
-        if r["config"] == "wendac_opamp" and r["kind"] == "value":
+        if r["config"] == config and r["kind"] == "value":
             lines.append("- %s: %s %s" % (r["name"], fmt(float(r["mean"])), unit_of(r["name"])))
     if not lines:
-        fail("figures.csv holds no check of the op-amp core")
+        fail("figures.csv holds no check of %s" % config)
     return "\n".join(lines)
 
 
@@ -344,12 +346,16 @@ def main():
         "rows:locked": rows_table(fig, locked),
         "rows:project": rows_table(fig, project),
         "rows:core": rows_table(fig, row_names(fig, "wendac_opamp"), "wendac_opamp"),
+        "rows:ladder": rows_table(fig, row_names(fig, "wendac_ladder"), "wendac_ladder"),
+        "rows:comp": rows_table(fig, row_names(fig, "wendac_comp"), "wendac_comp"),
     }
     fill = dict(tables)
     fill.update({
         "generated": "Every figure in the tables is from the sign-off run %s (doc/figures.csv); the plots are from their own runs at tt." % fig.run,
         "run": fig.run,
-        "core": core_text(fig),
+        "core": block_text(fig, "wendac_opamp"),
+        "ladder": block_text(fig, "wendac_ladder"),
+        "comp": block_text(fig, "wendac_comp"),
         "modes": modes_table(fig),
         "others": others_table(fig),
         "model": model_text(fig),
@@ -377,8 +383,10 @@ def main():
         BEGIN,
         textwrap.fill("Sign-off run %s (doc/figures.csv; the same tables as doc/datasheet.md). min and max "
                       "over the five corners (and mismatch seeds), with the corner; typ at tt (for seeds, "
-                      "their mean at tt). Source \"extracted\": the op-amp core from its extracted layout, "
-                      "the other blocks from their schematics." % fig.run, 100),
+                      "their mean at tt). Source \"extracted: ...\" names the blocks simulated from their "
+                      "extracted layouts (opamp: the op-amp core; ladder: the R-2R ladder with its switches "
+                      "and drivers; comp: the compensation), the others (bias, replica, register) from their "
+                      "schematics; \"schematic\": every block from its schematic." % fig.run, 100),
         "",
         "**Locked rows of the specification**",
         "",
@@ -391,6 +399,14 @@ def main():
         "**The op-amp core alone**",
         "",
         tables["rows:core"],
+        "",
+        "**The ladder alone**",
+        "",
+        tables["rows:ladder"],
+        "",
+        "**The compensation alone**",
+        "",
+        tables["rows:comp"],
         END])
     start, stop = readme.index(BEGIN), readme.index(END) + len(END)
     with open(README, "w") as f:

@@ -4,8 +4,8 @@
     python3 scripts/plots.py            (needs matplotlib and numpy; `make datasheet` provides them)
 
 Each plot comes from runs of the project's own benches through `signoff sim` at the typical corner
-(tt: 1.8 V, 27 C) on nominal devices, the op-amp core from its extracted layout as in every row
-(so `make layout` first), each into its own folder under build/datasheet/. No waveform is kept in
+(tt: 1.8 V, 27 C) on nominal devices, the drawn blocks (op-amp core, ladder, compensation) from their extracted layouts as in every row
+(so `make views` first), each into its own folder under build/datasheet/. No waveform is kept in
 the project: the benches write the vectors that a plot needs into their run folders (wrdata), and
 this script reads them from there.
   doc/datasheet_steps.png  VOUT on the settle bench's full-scale steps, 0x00 to 0xFF and 0xFF to
@@ -168,7 +168,7 @@ def steps():
     axes[0].legend(fontsize=7, loc="center right")
     note = ("model dashed over the transistors" if with_model else
             "no model overlay: the configuration has no bench \"model\" yet")
-    fig.suptitle("Full-scale steps into 10 pF || 20 kOhm, tt, extracted op-amp core; dotted: settled to "
+    fig.suptitle("Full-scale steps into 10 pF || 20 kOhm, tt, drawn blocks extracted; dotted: settled to "
                  "+/-1.2 mV\n%s" % note, fontsize=9)
     fig.tight_layout()
     fig.savefig("doc/datasheet_steps.png", **PNG)
@@ -203,7 +203,7 @@ def loop():
     axes[0, 0].set_ylabel("loop gain (dB)")
     axes[1, 0].set_ylabel("phase (deg)")
     axes[0, 0].legend(fontsize=7, loc="lower left")
-    fig.suptitle("Loop gain of the unity-gain buffer into 10 pF || 20 kOhm, tt, extracted op-amp core",
+    fig.suptitle("Loop gain of the unity-gain buffer into 10 pF || 20 kOhm, tt, drawn blocks extracted",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig("doc/datasheet_loop.png", **PNG)
@@ -241,7 +241,7 @@ def inl():
         ax.axhline(0, color="k", lw=0.6)
         ax.grid(alpha=0.3)
     fig.suptitle("Static transfer, fast mode, tt, nominal devices, references behind 30 Ohm, "
-                 "extracted op-amp core", fontsize=9)
+                 "drawn blocks extracted", fontsize=9)
     fig.tight_layout()
     fig.savefig("doc/datasheet_inl.png", **PNG)
     plt.close(fig)

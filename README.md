@@ -6,9 +6,11 @@ references turns it into a voltage, and a two-stage Miller op-amp in unity gain 
 10 pF || 20 kOhm. MODE selects a fast mode (full-scale settling to +/-1.2 mV in 250 ns) or a slow,
 low-current mode (1.5 us). The op-amp's Miller nulling resistor is a triode MOS whose gate comes
 from a stacked replica of the output device, so Rz tracks 1/gm5 in both modes. Full scale is 0.6 V
-and 1 LSB 2.34 mV. Every block is in transistors of the kit; the op-amp core is drawn
-(`layout/wendac_opamp.py`), passes DRC and LVS, and every row simulates its extracted netlist;
-every locked transistor row is met at all five corners, with mismatch. The register has its own
+and 1 LSB 2.34 mV. Every block is in transistors of the kit; three are drawn, each passing DRC
+and LVS alone: the op-amp core (`layout/wendac_opamp.py`), the R-2R ladder with its switches and
+drivers (`layout/wendac_ladder.py`) and the compensation (`layout/wendac_comp.py`), and every
+row simulates their extracted netlists; every locked transistor row is met at all five corners,
+with mismatch. The register has its own
 testbench and OpenROAD flow (`make logic flow`), and a real-number model (`model/wendac.sv`) is
 fitted to the blocks at every corner and judged against the transistors. The datasheet is
 `doc/datasheet.md`; the design review table is `doc/design_review.rst`.
@@ -197,13 +199,16 @@ the least.
 
 The project needs the sign-off tool `signoff` (on the chip machines, `/usr/local/bin/signoff`),
 besides ngspice, Magic, netgen, KLayout and its Python module, Yosys, Icarus Verilog, OpenROAD
-with OpenROAD-flow-scripts in `$FLOW_HOME`, NumPy and the sky130A kit under `$PDK_ROOT`. Two configurations: `signoff/wendac_opamp.toml` checks the drawn op-amp core alone
-(Magic's DRC and the kit's KLayout deck, netgen LVS, capacitance extraction, and its open-loop gain
-row), and `signoff/wendac.toml` judges every row of the locked specification
-(`signoff/wendac.limits.toml`, an equal copy of the lock) and the project's own rows, benches and
-planted faults, on the core's extracted netlist. **Only the last line `SIGNOFF PASS` signs the IP
-off.** Today the core's configuration ends `SIGNOFF PASS` and the macro's `SIGNOFF OPEN`: what is
-not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+with OpenROAD-flow-scripts in `$FLOW_HOME`, NumPy and the sky130A kit under `$PDK_ROOT`. Four
+configurations: `signoff/wendac_opamp.toml`, `signoff/wendac_ladder.toml` and
+`signoff/wendac_comp.toml` check each drawn block alone (Magic's DRC and the kit's KLayout deck,
+netgen LVS, capacitance extraction, and one row: the core's open-loop gain, the ladder's MSB
+switch to VREFH, the compensation's capacitance), and `signoff/wendac.toml` judges every row of
+the locked specification (`signoff/wendac.limits.toml`, an equal copy of the lock) and the
+project's own rows, benches and planted faults, on the three blocks' extracted netlists. **Only
+the last line `SIGNOFF PASS` signs the IP off.** Today the three blocks' configurations end
+`SIGNOFF PASS` and the macro's `SIGNOFF OPEN`: what is not met or not built yet is listed, with
+its reason, in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -215,17 +220,21 @@ to build.
   `make dac CORNER=ss TEMP=-40 MODE=fast`; also `make settle MODE=slow`, `make stab`,
   `make inl SEEDS=16`, `make rzprobe` (Rz x gm5 from device probes, schematics only) and
   `make ctrl` (the register's netlist from its RTL).
-- The op-amp core: `make layout` draws it into `build/layout/`, `make lvs` runs DRC and LVS,
-  `make pex` writes its extracted netlist to `build/extracted/`; `scripts/layout_png.py` draws
-  `doc/wendac_opamp_layout.png` from the GDS.
+- The drawn blocks (the op-amp core, the ladder, the compensation; `CELL=wendac_ladder` for one):
+  `make layout` draws them into `build/layout/`, `make lvs` runs DRC and LVS through each one's
+  configuration, `make pex` writes Magic's extracted netlists to `build/extracted/` and the
+  netlists that every row simulates, with their parallel fingers merged
+  (`scripts/merge_fingers.py`), to `build/merged/`; `make png` draws `doc/CELL_layout.png`
+  (`scripts/layout_png.py`). Every simulation target makes these first (`make views`).
 - The datasheet: `make datasheet` runs the settle, stab and inl benches at tt for its plots
   (`scripts/plots.py`; matplotlib, installed into `build/venv` where it is missing) and writes
   `doc/datasheet.md` and the tables below from `doc/figures.csv`; `make figures RUN="CI-8, commit
   abc1234" BUILD=build/signoff` remakes `doc/figures.csv` from a whole sign-off run's folders.
-- The tests: `make test` (what `.ci/run` calls) runs `make unit`, draws the core, runs both
-  configurations and prints the open items. `make unit` (`tests/run.py`) tests the project's own
-  measurements (`benches/dac_post.py`, the model bench's `settle_rule`, `sfdr_of` and table
-  check, `flow/report.py`, `scripts/figures.py`, `scripts/datasheet.py`) on signals and reports
+- The tests: `make test` (what `.ci/run` calls) runs `make unit`, draws and extracts the blocks,
+  runs the four configurations and prints the open items. `make unit` (`tests/run.py`) tests the project's own
+  measurements and netlists (`benches/dac_post.py`, the model bench's `settle_rule`, `sfdr_of`
+  and table check, `flow/report.py`, `scripts/figures.py`, `scripts/datasheet.py`,
+  `scripts/merge_fingers.py`) on signals, reports and netlists
   with known answers, worst picks in both orders and broken inputs, and the table check's
   stability: the model bench's fit of two buffer runs (ss_cold slow, ff_cold fast) with the
   waveforms' gain and time and the small-signal sections scaled by 1 +/- 1e-5 and 1 +/- 1e-4
@@ -267,11 +276,13 @@ to build.
 |---|---|
 | `spice/wendac_ladder.spice`, `wendac_bias`, `wendac_rzbias`, `wendac_opamp`, `wendac_comp` | the five analog blocks, hand-written subcircuits with the reason for each size |
 | `spice/wendac_buf.spice`, `spice/wendac.spice` | the two wiring levels (buffer with its loop open; the top) |
-| `layout/wendac_opamp.py`, `scripts/layout_png.py` | the op-amp core's layout (klayout.db) and its picture |
+| `layout/wendac_opamp.py`, `layout/wendac_ladder.py`, `layout/wendac_comp.py` | the drawn blocks (klayout.db): the op-amp core, the ladder, the compensation |
+| `layout/lib/draw.py`, `layout/lib/ladder_slice.py` | the drawing primitives that the blocks share; the ladder's switch-and-driver slice |
+| `scripts/merge_fingers.py`, `scripts/layout_png.py` | the extracted netlists with parallel fingers merged (what the rows simulate); the layouts' pictures |
 | `rtl/wendac_ctrl.sv`, `synth/wendac_ctrl.ys`, `scripts/ctrl_netlist.py` | the register and its generator; `spice/wendac_ctrl.spice` is generated (`make ctrl`) |
-| `benches/*.sp`, `benches/inc/` | plain ngspice benches: settle, stab, inl, offset, supply, dac, modechange, ladder, opamp_gain, rzprobe |
+| `benches/*.sp`, `benches/inc/` | plain ngspice benches: settle, stab, inl, offset, supply, dac, modechange, ladder, opamp_gain, comp_cap, rzprobe |
 | `scripts/dac_sequence.py`, `benches/dac_stim.inc`, `benches/dac_post.py` | the dac bench's code sequence, its generated stimulus and its after-run figures |
-| `signoff/` | the two configurations, the locked limits, `pending` |
+| `signoff/` | the four configurations (the macro's and each drawn block's), the locked limits, `pending` |
 | `tb/wendac_ctrl_tb.sv`, `tb/run_logic.py` | the register's self-checking testbench and its runner (RTL and gate level) |
 | `flow/config.mk`, `flow/constraint.sdc`, `flow/report.py` | the register's OpenROAD flow on sky130hd and the script that reads its reports |
 | `model/wendac.sv`, `model/tb_*.sv` | the real-number model and its benches: the settle bench's steps, the sine for SFDR, reference steps with a code held, the mode changes, a held code (its cost) |
@@ -281,4 +292,4 @@ to build.
 | `tests/run.py`, `tests/test_*.py`, `tests/cases/`, `tests/fixtures/`, `tests/misses` | the measurements' tests (`make unit`), their inputs and the list of known misses |
 | `doc/datasheet.md`, `doc/datasheet.in.md`, `doc/figures.csv`, `doc/datasheet_*.png` | the datasheet (generated from its text and the figures), the figures of one sign-off run (generated), its plots (generated) |
 | `scripts/figures.py`, `scripts/datasheet.py`, `scripts/plots.py` | their generators |
-| `doc/design-notes.md`, `doc/design_review.rst` | design failures with cause and fix; the design review table (R1 to R11, S1, F1 to F8, G1 to G7) |
+| `doc/design-notes.md`, `doc/design_review.rst` | design failures with cause and fix; the design review table (R1 to R11, S1, F1 to F8, G1 to G7, H1 to H6) |

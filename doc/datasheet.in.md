@@ -17,10 +17,11 @@ stacked replica of the output device, so that it tracks 1/gm of the output stage
 margin holds in both modes.
 
 Transfer: VOUT = VREFL + code x (VREFH - VREFL) / 256, straight binary. With the rated references
-(0.8 V and 0.2 V) the full scale is 0.6 V and 1 LSB is 2.34375 mV. The op-amp core is drawn and
-checked (DRC, LVS) and every figure of the analog macro below is simulated on its extracted
-netlist; the ladder, bias, replica, compensation and register are simulated from their
-schematics.
+(0.8 V and 0.2 V) the full scale is 0.6 V and 1 LSB is 2.34375 mV. Three blocks are drawn and
+checked (DRC, LVS): the op-amp core, the R-2R ladder with its switches and drivers, and the
+compensation. Every figure of the analog macro below is simulated on their extracted netlists
+(wiring capacitance; the ladder's and the compensation's with their parallel fingers merged);
+the bias, the replica and the register are simulated from their schematics.
 
 ## Pins
 
@@ -75,10 +76,10 @@ Every row of the specification (locked) and of the project, from one sign-off ru
 falls; for a row over mismatch seeds they are over every corner and seed, and "typ" is the mean
 of the seeds at tt; for offset, a band of mean -/+ 3 sigma over 50 seeds, "min" is the lowest
 mean - 3 sigma and "max" the highest mean + 3 sigma. "typ" is at tt (1.8 V, 27 C). A row split by
-mode gives one line a mode. Source: **extracted**, the op-amp core (wendac_opamp) simulated from
-its layout's C-extracted netlist and every other block from its schematic; **schematic**, every
-block simulated from its schematic (the ladder bench holds no op-amp); **model**, the
-real-number model. State is the sign-off's verdict on the row; a row that gave no figure is "not
+mode gives one line a mode. Source: **extracted: ...** names the drawn blocks that the row's runs
+simulated from their layouts' C-extracted netlists (opamp: the op-amp core; ladder: the ladder;
+comp: the compensation), every other block from its schematic; **schematic**, every block from
+its schematic; **model**, the real-number model. State is the sign-off's verdict on the row; a row that gave no figure is "not
 measured", with the reason from the project's list of open items or, failing that, the sign-off's.
 
 **Locked rows of the specification**
@@ -94,6 +95,18 @@ measured", with the reason from the project's list of open items or, failing tha
 {{rows:core}}
 
 {{core}}
+
+**The ladder alone** (its own configuration: DRC, LVS, extraction and one row)
+
+{{rows:ladder}}
+
+{{ladder}}
+
+**The compensation alone** (its own configuration: DRC, LVS, extraction and one row)
+
+{{rows:comp}}
+
+{{comp}}
 
 ## Figures that are not rows
 
@@ -115,7 +128,7 @@ error before the next edge). On the ladder's output alone a scratch bench measur
 ## Plots
 
 The plots are made by `make datasheet` (scripts/plots.py), which runs the settle, stab and inl
-benches itself through `signoff sim` at tt, one nominal run each, the op-amp core extracted; the
+benches itself through `signoff sim` at tt, one nominal run each, the drawn blocks extracted; the
 figures in their titles are those runs' own. The sign-off run above does not keep waveforms.
 
 ![full-scale steps in each mode](datasheet_steps.png)
@@ -139,3 +152,17 @@ rated 30 Ohm: the systematic part of the rows inl and dnl, whose mismatch seeds 
 The op-amp core as drawn (layout/wendac_opamp.py; picture by scripts/layout_png.py): a
 common-centroid input pair with dummies, the interdigitated mirror, the output device and its
 current source in their own rows, guard rings.
+
+![ladder layout](wendac_ladder_layout.png)
+
+The ladder as drawn (layout/wendac_ladder.py, layout/lib/ladder_slice.py): on the left the nine
+switch-and-driver slices (bit 7 at the bottom, next to the reference ports, the termination at
+the top) under their VREFH and VREFL straps; in the middle the channel of the switch nodes; on the
+right the array of 25 res_high_po units (2.85 x 262.13 um, 30 kOhm) and two dummies, in one row,
+each 2R leg's two units symmetric about the centre and the series units placed so that a linear
+gradient cancels at the bit-7 and bit-6 carries.
+
+![compensation layout](wendac_comp_layout.png)
+
+The compensation as drawn (layout/wendac_comp.py): Cc as two cap_mim_m3_1 units of 27.24 um on
+one OUT plate, and Mz's 17 fingers with a dummy at each end in their p-tap ring.

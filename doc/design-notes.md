@@ -587,3 +587,82 @@ of commit cfe4b18, before these items. Settling times and SFDR are read from the
     of commit 1460a98 with an empty HOME, `make dac` and then `make dac CORNER=ss TEMP=-40
     MODE=fast` drew the core and ended with exit 0, every row of the dac bench met (worst update
     error 6.3e-4 LSB at tt).
+
+## The ladder and the compensation drawn
+
+"Scratch" runs here are `signoff sim` runs of this project's benches, or ngspice runs of the decks
+that they wrote (one thread, timed by /usr/bin/time), at the corner given, on the blocks as they
+then were; "full run" is `make test` on the working tree of commit 0bc2e2b (the first drawn
+ladder), 9,908 CPU-seconds.
+
+46. **The ladder's unit was no width of the kit.** res_high_po is drawn only at 0.35, 0.69, 1.41,
+    2.85 and 5.73 um, and the 3.1 um unit passed both DRC decks without a word (design review,
+    H6). Fix: the kit's 2.85 um device (sky130_fd_pr__res_high_po_2p85, the name and l that
+    Magic extracts), 262.13 um for 30.0 kOhm at tt (29.99995 kOhm, a plain deck). Its body
+    mismatch is 2.06%/sqrt(2.85 x 262.13) = 0.075% against the plan's 0.07%, which the DNL
+    budget pays: 3 x 114 x 0.075% = 0.257 LSB at 3 sigma against 0.239. A unit now has 80 fF to
+    the substrate at tt (94 fF before; 95 and 65 fF at capacitors high and low). A first length,
+    259.85 um, came from a sweep of l with alterparam and reset, which printed 30.0 kOhm where a
+    plain deck of that length reads 29.74 kOhm; the length is from plain decks, one a length.
+47. **Magic counts the MIM's top contact twice.** The compensation's two 27.24 um units read
+    3.130 pF extracted at tt against 3.001 pF from the kit's model (the row comp_cc: 2.91 to
+    3.09 pF). Cause: Magic's extraction takes metal 4 over capm as metal-4-to-metal-3 overlap,
+    about 84 aF/um^2, 63 fF a unit, although capm, on the same net as metal 4, shields metal 3
+    from it. Fix: the top plate's contact over a centred 30% of each plate's width, as the kit
+    generator's ccov draws it (the plate carries at most the tail's 36 uA): 3.052 pF extracted,
+    of which about 47 fF is still that count; the rows carry it, on the slow side. The first
+    cut's via stack to metal 4 stood 0.6 um from the bottom plate (capm.2b in the kit's deck,
+    capm.11 in Magic's); it stands 1.3 um off.
+48. **The slices' first DRC runs.** Contact cuts 0.165 um apart (licon.2) where a 3.125 um
+    finger put the array's centre off the 5 nm grid and each cut was rounded on its own: the
+    slices snap the whole array's origin once. The switch pfets stood over 15 um from an n-tap
+    (LU.3, Magic): an n-tap strip over every switch pfet row.
+49. **The reference paths.** The slices' first cut had 2.06 Ohm (VREFH) and 3.63 Ohm (VREFL) of
+    metal and cuts from the strap to the switches of bits 3 to 0, over the 2 Ohm that the ladder
+    allows a whole path: a narrow switch has few mcons on its end strip (9.3 Ohm a cut). Fix:
+    the switch fingers in islands with two more contact columns on every reference end strip,
+    taller reference buses: at most 0.82 Ohm in a slice; 1.30 Ohm from the port at the most
+    (VREFH, bit 0), as `layout/wendac_ladder.py` prints.
+50. **VREFH's plate over the switch nodes.** The first top cell widened VREFH's metal 4 over the
+    channel of the s tracks: 16 to 79 fF from VREFH into each switch node, 189 fF in all. Fix:
+    each reference's metal 4 stays over the slice column (the paths above hold).
+51. **Bit 4's VREFL switch as narrow fingers moved the INL.** Drawn as ten fingers of 0.425 um
+    (its 4.25 um as one finger has one reference strip), its on-resistance rose over the
+    schematic's, and bit 4's weight error went from -162 to -458 ppm: the nominal INL with 0 Ohm
+    references (row inl_ref) read 0.0319 LSB at ff_cold against 0.0192 on the schematic.
+    Fix: one finger of 4.25 um (the kit's 3 to 5 um bin, not one of the two slow ones), as the
+    schematic: 0.0230 LSB (scratch, ff_cold). Bits 3 to 0 keep five fingers of 0.425 um, since
+    2.125 um lies in the slow 1 to 3 um bin.
+52. **The drawn ladder doubled the INL bench's time.** A nominal INL run at tt took 54.6 CPU-s
+    against 24.1 s with the schematic ladder (45.0 against 28.9 s at ff_cold), with Newton
+    iterations a time point up from 3.9 to 5.8. Scratch runs of the same deck without groups of
+    the ladder's wiring capacitors: without any, 25.4 s; without those among the drivers' own
+    logic nets, 28.0 s; without those on VREFH and VREFL, 33.4 s; with every coupling moved to
+    ground, 32.6 s. Cause: the break-before-make drivers ran their nets in bundles of parallel
+    metal-2 tracks at 0.6 um pitch, about 520 fF of coupling between their own nets over the
+    nine slices (al to alb 7 fF a slice). The full run, with that coupling split to VSS in the
+    simulated netlist as a stopgap, read 9,908 CPU-s against the plan's 9,000. Fix, in the
+    layout: the driver redrawn as one row of stages, gates and nets in li between stages, outputs
+    in metal 1, only B and BD on metal 2: 35 fF of coupling among its nets in all, 348 fF of
+    wiring on them (1,623 before), and the INL run's iterations back to the schematic's (28,555
+    against 29,554 at tt); the simulated netlist keeps all of Magic's capacitance again.
+53. **The extracted netlist's fingers, and how to merge them.** Magic writes every finger as a
+    device: 93 in the core, 356 in the ladder, 19 in the compensation, where the schematics have
+    9, 217 and 2 instances. `scripts/merge_fingers.py` merges parallel fingers (the same model,
+    W, L, gate, bulk and source/drain pair) into one instance, which the configurations simulate
+    through the `extracted` key, with all of Magic's capacitance. A first cut gave fingers of 7 um
+    and more one device of their summed width: fast settling at tt read 125.95 ns against
+    121.95 ns with Magic's fingers (ss_hot 147.79 against 144.79 ns), slew 9.18 against
+    9.51 V/us, because a 30 um device is not three times a 10 um one and the tail no longer
+    matched its 10 um bias unit. Kept: m copies of one finger with mult = m, the kit's own
+    multiplier of a fet's mismatch area (its threshold shift is a draw over sqrt(l w mult)), so
+    that the one shared draw has the spread of m independent fingers' mean. Against Magic's
+    fingers: the same fast settling (121.95 ns, tt), the same nominal INL and DNL (0.027076 and
+    0.035899 LSB, tt), and the offset over 50 seeds at tt 1.80 mV of sigma against 1.69 mV (the
+    spread of a 50-seed sigma is about 10%). A nominal INL run took 24.8 CPU-s at tt and 27.6 s
+    at ff_cold, slow (scratch, eight runs at a time), against 35.1 and 37.5 s with Magic's fingers.
+54. **The INL bench counts in Gray code.** Counting up switches two drivers a code on average and
+    all eight at the major carry; a Gray sequence switches one. The same deck and netlist gave
+    the same INL and DNL to 4e-6 LSB (tt, both modes; ff_cold, fast), 13 to 14% faster at tt.
+    The reading of each code's level is reordered in the deck; the largest step, 128 LSB at hold
+    128, leaves at most 14 uV of drift over a hold's last quarter (slow, tt).
