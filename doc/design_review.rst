@@ -2,15 +2,17 @@ wendac design review table
 ==========================
 
 One line a finding of the design reviews (wendac design review: of the plan, R1 to R11; the
-second review of the plan, S1; of the first cut, F1 to F8; of the whole design, G1 to G7), with
+second review of the plan, S1; of the first cut, F1 to F8; of the whole design, G1 to G7; of the
+plan for the drawn ladder and compensation, H1 to H6), with
 its failing case, its severity, the fix or the reason for none, and the row, test or run that
 covers it. Severity: **high**, a binding row of the specification fails or a failure passes the
 sign-off; **medium**, a budget of the plan, a cost or a check that says less than it should;
 **low**, words and form. Runs: **CI-5** is `.ci/run` on a clean clone of commit 18fcf60 (the
 op-amp core extracted into every row), **CI-10** of commit 8485d7d (with the model, the
-register's bench and flow, the datasheet), **CI-14** the closing run of this table's last rows
-(commit named in the README). The figures of the design that CI-14 leaves unchanged are the same
-in CI-10 and CI-14.
+register's bench and flow, the datasheet), **CI-14** of commit 1460a98 (the specification's last
+parts), **CI-15** of commit cbfbbef, the closing run of the H rows (the ladder and the
+compensation drawn). The figures of the design that CI-14 leaves unchanged are the same in CI-10
+and CI-14.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +199,58 @@ in CI-10 and CI-14.
      - `make dac`, then `make dac CORNER=ss TEMP=-40 MODE=fast`, on a fresh clone of commit
        1460a98 with an empty HOME: both exit 0, every row of the dac bench met (design notes,
        item 45)
+   * - H1
+     - the compensation's own row, 3 pF within 10% at three corners, cannot pass: the kit's MIM
+       gives 3.37 pF at capacitors high and 2.65 pF at low whatever the split
+     - medium
+     - 3 pF within 3% at tt alone, the macro's rows judge the other corners; Cc as two units of
+       27.24 um (the kit's generator draws at most 30 um), the top-plate contact over 30% of each
+       plate (Magic counts metal 4 over capm again as metal-4-to-metal-3 overlap; design notes,
+       item 47)
+     - row comp_cc of signoff/wendac_comp.toml: 3.052 pF extracted at tt (CI-15); the
+       schematic's 3.001 pF; 3.498 and 2.781 pF at ss_cold and ff_hot (scratch run of the block
+       before the contact's cut, schematic 3.369 and 2.652 pF)
+   * - H2
+     - the drawn ladder's fingers cost CPU: a stand-in with switch fingers of at most 5 um ran
+       the INL deck 36 to 52% slower, past the budget
+     - high
+     - every drawn block simulated from its merged netlist (parallel fingers as m copies of one
+       finger, mult = m; design notes, item 53); the drivers redrawn so that their nets barely
+       couple (item 52); the INL bench in Gray order (item 54)
+     - a nominal INL run with the drawn ladder at tt 54.6 CPU-s before the fixes, 24.8 s after,
+       against 24.1 s with the schematic ladder (scratch runs); `.ci/run` prints 7,499 CPU-s
+       (CI-15), against 9,000
+   * - H3
+     - a fault that patches a drawn block's schematic alone no longer reaches the rows
+     - high
+     - the R11 fault patches the ladder's schematic and its slices' lvt implant alike, and
+       rebuilds the layout and the merged netlist (`make views`); s7, which the ladder bench
+       probes, is labelled in the ladder's top cell
+     - the macro's faults check: vrefh_gate_regular_vt caught by msb_ron_h, 157.5 Ohm at
+       ss_cold (CI-15)
+   * - H4
+     - a table check by settling time misses a stale offset and jumps at the band's edge
+     - medium
+     - built before this table's H rows: the table judged by the largest VOUT difference and the
+       offsets in LSB (review of the whole design, G6)
+     - rows model_table_fast, model_table_slow and model_table_vos (CI-15); tests/test_model_stable.py
+   * - H5
+     - the margin aims are not the layout's: settling is set by the pair's charge kicking the
+       ladder, INL by the rated references
+     - medium
+     - the drawn blocks against the same rows with the ladder and the compensation as
+       schematics; the INL and DNL target of 0.01 LSB not met after three recorded attempts
+       (design notes, item 55)
+     - fast settling at ss_hot 144.8 ns against 142.9 ns with those two as schematics (and
+       141.9 ns in CI-14), within the 5 ns; phase margins +0.31 to +0.55 deg; INL and DNL with
+       0 Ohm references up to +0.0228 and +0.0111 LSB (ss_cold), over the 0.01 LSB: pending as
+       ladder_margin_inl_dnl (CI-15 against scratch runs)
+   * - H6
+     - the ladder's unit, 3.1 um, is no width of the kit; centring only the 2R legs does not
+       cancel a gradient
+     - medium
+     - the kit's 2.85 um unit, 262.13 um for 30.0 kOhm, its sigma 0.075% against 0.07% (DNL
+       budget 0.257 against 0.239 LSB; design notes, item 46); every 2R leg symmetric about the
+       array's centre and the series units placed so that their weighted centroid is the centre
+     - `layout/wendac_ladder.py` prints the first-order gradient error at the MSB carry and at the
+       bit-6 carry: -7.0e-13 and -1.4e-12 LSB per %/mm (zero to rounding); rows dnl and inl (CI-15)

@@ -666,3 +666,34 @@ ladder), 9,908 CPU-seconds.
     the same INL and DNL to 4e-6 LSB (tt, both modes; ff_cold, fast), 13 to 14% faster at tt.
     The reading of each code's level is reordered in the deck; the largest step, 128 LSB at hold
     128, leaves at most 14 uV of drift over a hold's last quarter (slow, tt).
+55. **What the drawn ladder and compensation moved.** CI-15 (`.ci/run` on a clean clone of commit
+    cbfbbef) against scratch runs of the same decks with the ladder and the compensation as
+    schematics (the op-amp core extracted in both, the ladder's unit already 2.85 um):
+    - fast settling 100.1 to 144.8 ns against 97.4 to 142.9 ns (+0.8 to +3.1 ns; ss_hot 144.8
+      against 142.9 ns, and 141.9 ns in CI-14); slow settling +2.8 to +4.7 ns (361.4 against
+      358.0 ns at ss_hot). Cause: Cc extracted 1.7% high (item 47) and the ladder's wiring,
+      1,660 fF in all, most of it VDD and VSS; the slew falls by as much (9.51 against
+      9.66 V/us rising, tt, fast).
+    - phase margins +0.31 to +0.55 deg in both modes (64.85 against 64.31 deg at ff_hot, fast).
+    - the nominal transfer with 0 Ohm references: INL -0.0006 to +0.0228 LSB, DNL +0.0044 to
+      +0.0111 LSB; the worst, ss_cold, 0.0897 against 0.0669 LSB in INL and 0.0459 against
+      0.0348 in DNL. Cause: the switches' fingers. A finger's on-resistance per width differs
+      from a single device's (narrow-width effects, and other model bins: 6.25 um in the 5 to
+      7 um bin at bit 7, 3.125 um in the 3 to 5 um bin below), and the binary law that item 14
+      set on the schematic's single devices breaks at the low bits: bit 3's weight error
+      -2801 against -1855 ppm at ss_cold. Attempts, each a scratch run of the INL deck's nominal
+      transfer on the merged netlist edited as said: (1) bit 4's VREFL switch as one 4.25 um
+      finger in place of ten of 0.425 um: ff_cold 0.0319 to 0.0230 LSB, kept (item 51); (2) the
+      VREFL switches of bits 3 to 0 and the termination as four fingers of 0.53 um, or as one of
+      2.125 um (the slow bin): ss_cold 0.0905 / 0.0448 and 0.0932 / 0.0404 LSB, no gain; (3)
+      every VREFL switch in 0.425 um unit fingers (80, 40, 20, 10 and 5): ss_cold 0.0715 /
+      0.0450, ss_hot 0.0493 / 0.0503, but ff_cold 0.0346 / 0.0279; with single VREFH devices at
+      bits 3 to 0 as well, ss_cold 0.0659 / 0.0393 and ss_hot 0.0477 / 0.0498. No fingering
+      tried holds every corner within 0.01 LSB; the target stays on the pending list
+      (ladder_margin_inl_dnl). The rows over 16 seeds: INL at most 0.249 LSB and DNL 0.163 LSB
+      (CI-15; 0.252 and 0.174 in CI-14, other draws of other devices).
+    - The INL bench's reading of each level is as exact as before: at ss_hot, slow, the Gray and
+      the counting orders give the same INL and DNL to 1.3e-5 LSB, though the Gray order's
+      largest steps leave up to 55 uV of drift over a hold's last quarter (hold_drift_uv, CI-15).
+    - Cost: CI-15 took 7,499 CPU-seconds (1,417 s on 8 cores) against CI-14's 8,232, with the
+      three drawn blocks simulated merged and the Gray INL order.
