@@ -1,17 +1,3 @@
-# wendac_opamp layout: the two-stage Miller op-amp core of spice/wendac_opamp.spice, drawn with
-# klayout.db on the SKY130 layers. Writes build/layout/wendac_opamp.gds, top cell wendac_opamp.
-#   $PYTHON_EXE layout/wendac_opamp.py [out.gds]
-#
-# Floorplan (VDD at the top, VSS at the bottom, one n-well over the top half):
-#   top left:     input pair M1/M2, common-centroid quad in an n-tap guard ring
-#   top right:    bias-unit pfets on PB: M6 (30 units) in two rows, the tail (3 units) in the middle
-#   bottom left:  mirror M3/M4, interdigitated, in a p-tap guard ring
-#   bottom right: M5 (30 fingers) in its own row and p-tap ring
-#   between the columns: the vertical wires D1, N1, TS (metal 1); OUT on the right edge; INN/INP
-#   on the left edge.
-# Every row has its fingers vertical (W along y); source/drain strips are contacted li + metal 1
-# columns that reach horizontal metal-2 tracks, one track a net, on the side away from the gates;
-# gates are contacted at one end and reach their own metal-2 tracks on the other side.
 import os
 import sys
 
