@@ -190,9 +190,9 @@ over the 0.01 LSB that the drawn ladder aimed at (signoff/pending).
 
 ![compensation layout](doc/wendac_comp_layout.png)
 
-Plots (`make datasheet`, its own runs at tt on commit a86eee0's design, with the tables that
-commit cbfbbef carries): full-scale steps with the model over the transistors, loop gain and
-phase, INL and DNL against code; in the datasheet.
+Plots (`make datasheet`'s own runs at tt, on the design and model tables of commit cbfbbef):
+full-scale steps with the model over the transistors, loop gain and phase, INL and DNL against
+code; in the datasheet.
 
 Other figures (CI-15, extracted; the tables above list them by corner): loop gain 54.16 dB at the
 least (ff_hot slow, 0.2 V), spread up to 8.16 dB (ff_hot fast); slew 9.51 V/us rising and
