@@ -1,7 +1,7 @@
 wendac comp_cap: Cc of wendac_comp from its current (architecture, budgets: Cc = 3 pF)
 * wendac_comp alone, Mz fully on (VGZ at vdd), N1 and OUT at 0.5 V; an AC source on N1, OUT at AC
 * ground. With Z = v(n1)/i(vout) at 100 kHz, Cc = -1/(w Im Z) exactly; Re Z is Rz (1 + Cx/Cc),
-* Cx the load of X to ground, with 1/(w Cc) near 530 kOhm against Rz near 1 kOhm.
+* Cx the load of X to ground, with 1/(w Cc) near 530 kOhm against Rz of tens of Ohm (Mz fully on).
 * Prints cc_pf and rz_ohm (state); none if the analysis fails.
 vvdd vdd 0 {vdd}
 vvgz vgz 0 {vdd}
