@@ -312,6 +312,45 @@ def settle_rule(t, v, tc2, tc3, tw):
     return max(sr, sf), sr, sf, step_mv
 
 
+def step_figures(t, v, tp, te, tn):
+    """One step of a record: the edge at te, its window to tn, the window before it from tp.
+    Levels are the mean of VOUT over the last 5% of each window; settle_ns is the last sample
+    outside +/-1.2 mV of the new level, from te; glitch_mv the largest excursion beyond the two
+    levels, with its sign (0 if none); step_mv the new level less the old."""
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        fail("step: the record holds a value that is not a number")
+    if not tp < te < tn or t[0] > tp or t[-1] < tn:
+        fail("step: the record (%.4g to %.4g s) does not hold the windows %.4g, %.4g, %.4g s" % (t[0], t[-1], tp, te, tn))
+
+    def avg(a, b):
+        m = (t >= a) & (t <= b)
+        tt = np.concatenate([[a], t[m], [b]])
+        vv = np.concatenate([[np.interp(a, t, v)], v[m], [np.interp(b, t, v)]])
+        return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
+    v0 = avg(te - 0.05 * (te - tp), te)
+    vf = avg(tn - 0.05 * (tn - te), tn)
+    m = (t >= te) & (t < tn)
+    tt, vv = t[m], v[m]
+    if len(tt) < 10:
+        fail("step: too few samples after the edge at %.4g s" % te)
+    out = np.abs(vv - vf) > BAND
+    settle = (np.max(tt[out]) - te) * 1e9 if out.any() else 0.0
+    lo, hi = min(v0, vf), max(v0, vf)
+    ex = np.where(vv > hi, vv - hi, np.where(vv < lo, vv - lo, 0.0))
+    i = int(np.argmax(np.abs(ex)))
+    return settle, float(ex[i]) * 1e3, (vf - v0) * 1e3
+
+
+def resample(d, dt, t_end):
+    """A model trace (time in ns, VOUT), piecewise linear between the model's steps, on a grid of
+    dt seconds from its first sample to t_end (s): time in s and VOUT."""
+    t = d[:, 0] * 1e-9
+    if t[-1] < t_end - 1e-12:
+        fail("model trace ends at %.6g s, before %.6g s" % (t[-1], t_end))
+    g = np.arange(t[0], t_end + 0.5 * dt, dt)
+    return g, np.interp(g, t, d[:, 1])
+
+
 # ------------------------------------------------------------------ the model in Icarus
 def icarus(wd, name, top, params, pf, ps):
     """Compile model/TOP.sv with model/wendac.sv and the tables pf (fast) and ps (slow), run it

@@ -86,11 +86,13 @@ module wendac #(parameter real STEP_NS = 0.1) (
     real qe [0:NQ-1];
 
     // Parameter tables, index 0 slow (MODE low), 1 fast (MODE high). Units: s, Ohm, F, V, A/V, rad/s.
-    real p_treg[0:1];                       // CLK edge to the ladder's new code
-    real p_ra[0:1], p_rb[0:1];              // ladder: output and inner resistance
+    real p_treg[0:1];                       // CLK edge to the changing legs' break
+    real p_tmh[0:1], p_tml[0:1];            // break to make, legs going to VREFH / to VREFL
+    real p_ra[0:1], p_rb[0:1];              // ladder: rest branch, output and far part (ra + rb = 2R)
     real p_c1l[0:1], p_c2l[0:1];            // ladder: VLAD node (with the buffer's fixed input C), inner node
     real p_vos[0:1];                        // buffer offset at 0.5 V
     real p_tbias[0:1];                      // bias settling into this mode
+    real p_dn1[0:1];                        // N1's operating point, fast less slow, entering this mode
     real p_wu_b[0:1], p_gm5_b[0:1], p_c1_b[0:1], p_rz_b[0:1];   // small-signal section at 0.2 V
     real p_wu_t[0:1], p_gm5_t[0:1], p_c1_t[0:1], p_rz_t[0:1];   // the same at 0.8 V
     real p_sr_r[0:1], p_k_r[0:1], p_vt_r[0:1];                  // rising edge: slew, knee, M5 law
@@ -118,7 +120,7 @@ module wendac #(parameter real STEP_NS = 0.1) (
     // ---- register: B <= D and MQ <= MODE on CLK rising; RST_N low clears both
     reg [7:0] code_q;
     reg       mq;
-    reg [7:0] code_lad;       // the code the ladder sees, p_treg after the edge
+    reg [7:0] code_lad;       // the code the ladder's legs are switching to, from the break
     real      t_due;
     always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -161,12 +163,18 @@ module wendac #(parameter real STEP_NS = 0.1) (
     real cq_lut[0:2*NLUT-1];
     integer lut_base;
 
+    // ladder legs and sources (ladder_src), and the code's level with its INL (LSB)
+    reg  [7:0] code_old, conn;
+    real t_mh, t_ml;
+    real f7, c7, fr, rr, rbe, v_7, v_r;
+    real lc;
+
     // ---- the equations: derivatives of the state at (a, l, n, vc, o), written to d_*
     real d_a, d_l, d_n, d_vc, d_o, d_m;
+    real dw_, wt_;
     real e_, lev_, wu_, gm5_, c1_, rz_, cur_, di_, iz_, i5_, vt_, cq_, u_, au_, k_, s_;
     integer il_;
-    task deriv(input real vth, input real a, input real l, input real n, input real vc,
-               input real o, input real dm);
+    task deriv(input real a, input real l, input real n, input real vc, input real o, input real dm);
         // small-signal section at the present output level, between the 0.2 V and 0.8 V fits
         lev_ = (o - VB) / (VT - VB);
         lev_ = (lev_ < 0.0) ? 0.0 : ((lev_ > 1.0) ? 1.0 : lev_);
@@ -189,31 +197,56 @@ module wendac #(parameter real STEP_NS = 0.1) (
         iz_ = (n - (o + vc)) / rz_;
         vt_ = (n < 0.0) ? vt_r : vt_f;
         i5_ = gm5_ * vt_ * ($exp(n / vt_) - 1.0);
-        d_n = (-cur_ - iz_) / c1_;
-        d_vc = iz_ / CC;
+        // the bias weight's move shifts N1's operating point by dn1 (n and vc are taken from it)
+        dw_ = (w != wt_) ? (wt_ - w) / p_tbias[mq] : 0.0;
+        d_n = (-cur_ - iz_) / c1_ - p_dn1[mq] * dw_;
+        d_vc = iz_ / CC - p_dn1[mq] * dw_;
         d_o = (iz_ - i5_ - GL * (o - OQ)) / CL;
         // ladder, with the input pair's charge Qin(e) taken from VLAD
         il_ = $rtoi((e_ + 0.65) * 1000.0 + 0.5);
         il_ = (il_ < 0) ? 0 : ((il_ > NLUT - 1) ? NLUT - 1 : il_);
         cq_ = cq_lut[lut_base + il_];
-        d_a = ((vth - a) / rb - (a - l) / ra) / c2l;
-        d_l = ((a - l) / ra + cq_ * d_o) / (c1l + cq_);
+        // ladder: bit 7's leg (2R) straight to VLAD, bits 6..0 through the rest branch rb, a, ra
+        d_a = ((v_r - a) / rbe - (a - l) / ra) / c2l;
+        d_l = ((a - l) / ra + c7 * (v_7 - l) / (ra + rb) + cq_ * d_o) / (c1l + cq_);
     endtask
 
     // ---- state, its fixed-step update and its rest
-    real a, l, n, vc, o, dm, vth;
+    real a, l, n, vc, o, dm;
+    // the ladder's legs: conn the connected ones; from the break the changing legs float until
+    // their make, p_tmh (to VREFH) or p_tml (to VREFL) later. Bit 7's leg: f7 of the span,
+    // connected if c7; the rest branch: a source at fr of the span behind rr (units of R).
+    task ladder_src;
+        real g, ii, rc, vcv;
+        if (conn == 8'hff) begin
+            f7 = code_lad[7];  c7 = 1.0;
+            fr = 2.0 * lc / 256.0 - f7;  rr = 2.0;
+        end else begin
+            f7 = code_lad[7];  c7 = conn[7];
+            // thevenin of legs 6..0 at node 6 (references 1 and 0), plus the series R to VLAD
+            g = 0.5;  ii = 0.0;
+            if (conn[0]) begin g = g + 0.5; ii = ii + 0.5 * code_lad[0]; end
+            for (integer k = 1; k < 7; k = k + 1) begin
+                rc = 1.0 / g + 1.0;  vcv = ii / g;
+                g = 1.0 / rc;  ii = vcv / rc;
+                if (conn[k]) begin g = g + 0.5; ii = ii + 0.5 * code_lad[k]; end
+            end
+            fr = ii / g;  rr = 1.0 / g + 1.0;
+        end
+        rbe = rb + (rr - 2.0) * 0.5 * (ra + rb);
+    endtask
     real h;
     reg  rest;
     real t_rest, t_next;
     // the ladder's code with its INL (LSB), set when the code or the bias weight moves; the level
     // follows the references at every step
-    real lc;
     function automatic real code_lsb(input reg [7:0] c, input real wt);
         code_lsb = c + mix(p_inl[c], p_inl[256 + c], wt);
     endfunction
     initial begin
         h = STEP_NS * 1.0e-9;
         code_lad = 8'h00; code_q = 8'h00; mq = 1'b0; t_due = 0.0;
+        code_old = 8'h00; conn = 8'hff; t_mh = 0.0; t_ml = 0.0;
         w = 0.0;
         #0;
         // Cq(e) = -dQin/de >= 0, on the 1 mV grid, for both modes
@@ -231,8 +264,12 @@ module wendac #(parameter real STEP_NS = 0.1) (
         blend;
         // steady state at code 0x00 in slow mode: e = 0, iz = 0, i5 = -GL (o - OQ)
         lc = code_lsb(8'h00, w);
-        vth = VREFL + (VREFH - VREFL) * lc / 256.0;
-        a = vth; l = vth; o = vth + vos;
+        ladder_src;
+        v_7 = VREFL + (VREFH - VREFL) * f7;
+        v_r = VREFL + (VREFH - VREFL) * fr;
+        l = VREFL + (VREFH - VREFL) * lc / 256.0;
+        a = l + (v_r - l) * ra / (ra + rb);
+        o = l + vos;
         n = vt_f * $ln(1.0 - GL * (o - OQ) / (gm5_b * vt_f));
         vc = n - o;
         dm = 0.0;
@@ -254,9 +291,20 @@ module wendac #(parameter real STEP_NS = 0.1) (
     end
     task step;
         real da1, dl1, dn1, dvc1, do1, dm1, sa, sl, sn, svc, so, sm;
+        // break: the legs that change float; make: each joins its new reference
         if (code_lad != code_q && $realtime * 1.0e-9 >= t_due) begin
+            code_old = code_lad;
             code_lad = code_q;
+            conn = conn & ~(code_old ^ code_lad);
+            t_mh = t_due + p_tmh[mq];
+            t_ml = t_due + p_tml[mq];
             lc = code_lsb(code_lad, w);
+            ladder_src;
+        end
+        if (conn != 8'hff) begin
+            if ($realtime * 1.0e-9 >= t_mh) conn = conn | code_lad;
+            if ($realtime * 1.0e-9 >= t_ml) conn = conn | ~code_lad;
+            ladder_src;
         end
         if (w != (mq ? 1.0 : 0.0)) begin
             w = w + h * ((mq ? 1.0 : 0.0) - w) / p_tbias[mq];
@@ -264,11 +312,14 @@ module wendac #(parameter real STEP_NS = 0.1) (
             blend;
             lut_base = (w >= 0.5) ? NLUT : 0;
             lc = code_lsb(code_lad, w);
+            ladder_src;
         end
-        vth = VREFL + (VREFH - VREFL) * lc / 256.0;
-        deriv(vth, a, l, n, vc, o, dm);
+        v_7 = VREFL + (VREFH - VREFL) * f7;
+        v_r = VREFL + (VREFH - VREFL) * fr;
+        wt_ = mq ? 1.0 : 0.0;
+        deriv(a, l, n, vc, o, dm);
         da1 = d_a; dl1 = d_l; dn1 = d_n; dvc1 = d_vc; do1 = d_o; dm1 = d_m;
-        deriv(vth, a + h * da1, l + h * dl1, n + h * dn1, vc + h * dvc1, o + h * do1, dm + h * dm1);
+        deriv(a + h * da1, l + h * dl1, n + h * dn1, vc + h * dvc1, o + h * do1, dm + h * dm1);
         // the step's mean slopes
         sa = 0.5 * (da1 + d_a);  sl = 0.5 * (dl1 + d_l);  sn = 0.5 * (dn1 + d_n);
         svc = 0.5 * (dvc1 + d_vc);  so = 0.5 * (do1 + d_o);  sm = 0.5 * (dm1 + d_m);
@@ -282,7 +333,7 @@ module wendac #(parameter real STEP_NS = 0.1) (
         // at rest: no code due, the bias settled, and the state's speed (the mirror's current
         // referred to the input by gm1 at 0.2 V) times TREST under VREST
         rest = 1'b0;
-        if (so * so < SMAX * SMAX && code_lad == code_q && w == (mq ? 1.0 : 0.0)) begin
+        if (so * so < SMAX * SMAX && code_lad == code_q && conn == 8'hff && w == (mq ? 1.0 : 0.0)) begin
             sm = sm / (wu_b * CC);
             rest = sa * sa + sl * sl + sn * sn + svc * svc + so * so + sm * sm < SMAX * SMAX;
         end

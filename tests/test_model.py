@@ -170,3 +170,73 @@ CASES += [
     ("refstep_record_ends_early", bad_refstep(end=2600.0)),
     ("refstep_no_event_line", bad_refstep(first="0.0 0.0\n")),
 ]
+
+
+GP, GE, GN = 0.0, 600e-9, 1200e-9          # windows of a carry step: before the edge, after it
+
+
+def carry(v0, vf, bumps, end=GN):
+    """v0 until GE, then an exponential to vf (tau 10 ns, from 2 ns after the edge) plus triangles
+    (centre after GE, peak, half-width)"""
+    t = np.arange(0.0, end + 0.05e-9, 0.1e-9)
+    x = np.clip(t - GE - 2e-9, 0, None)
+    v = np.where(t < GE, v0, vf + (v0 - vf) * np.exp(-x / 10e-9))
+    for centre, peak, half in bumps:
+        v = v + tri(t - GE, centre, peak, half)
+    return t, v
+
+
+def glitch(v0, vf, bumps, want_settle, want_glitch):
+    def case():
+        t, v = carry(v0, vf, bumps)
+        kind, got = call(model.step_figures, t, v, GP, GE, GN)
+        check(kind == "value", "failed on a good record: %s" % (got,))
+        near(got[0], want_settle, 0.15, "settle ns")
+        near(got[1], want_glitch, 0.05, "glitch mV")
+        near(got[2], (vf - v0) * 1e3, 1e-3, "step mV")
+    return case
+
+
+def bad_glitch(make):
+    def case():
+        t, v = make()
+        must_raise(model.step_figures, t, v, GP, GE, GN)
+    return case
+
+
+def glitch_nan():
+    t, v = carry(0.5, 0.50234, [(30e-9, 40e-3, 10e-9)])
+    v[np.searchsorted(t, GE + 50e-9)] = np.nan
+    return t, v
+
+
+# a +40 mV triangle at 30 ns (half-width 10 ns) leaves the band last at 30 + 10 (1 - 1.2/40) ns; an
+# excursion counts beyond both levels: the tail of the 2.34 mV step below the new level is
+# 2.34 exp(-(c - 2 ns) / 10 ns) mV at the centre c, and a dip on a rising step counts below the
+# old level, 2.34 mV under the new one
+CASES += [
+    ("glitch_up_bump", glitch(0.5, 0.50234, [(30e-9, 40e-3, 10e-9)], 39.7, 40.0 - 2.34 * math.exp(-2.8))),
+    ("glitch_down_dip", glitch(0.50234, 0.5, [(25e-9, -50e-3, 10e-9)], 34.76, -50.0 + 2.34 * math.exp(-2.3))),
+    ("glitch_dip_larger", glitch(0.5, 0.50234, [(20e-9, 30e-3, 5e-9), (60e-9, -45e-3, 5e-9)], 64.87, -45.0 + 2.34)),
+    ("glitch_bump_larger", glitch(0.5, 0.50234, [(20e-9, -30e-3, 5e-9), (60e-9, 45e-3, 5e-9)], 64.87, 45.0)),
+    ("glitch_none", glitch(0.5, 0.6, [], 2.0 + 10 * math.log(100e-3 / BAND), 0.0)),
+    ("glitch_record_short", bad_glitch(lambda: carry(0.5, 0.50234, [], end=GN - 100e-9))),
+    ("glitch_nan", bad_glitch(glitch_nan)),
+]
+
+
+def resample_known():
+    d = np.array([[0.0, 0.2], [10.0, 0.8], [30.0, 0.8], [40.0, 0.3]])
+    kind, got = call(model.resample, d, 2.5e-9, 40e-9)
+    check(kind == "value", "failed on a good trace: %s" % (got,))
+    g, v = got
+    check(len(g) == 17, "%d samples, not 17" % len(g))
+    near(v[2], 0.5, 1e-12, "VOUT at 5 ns")
+    near(v[14], 0.55, 1e-12, "VOUT at 35 ns")
+
+
+def resample_short():
+    must_raise(model.resample, np.array([[0.0, 0.2], [10.0, 0.8]]), 1e-9, 20e-9)
+
+
+CASES += [("resample_known", resample_known), ("resample_trace_short", resample_short)]
