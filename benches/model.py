@@ -28,9 +28,10 @@ Block simulations (never the macro's full-scale step, which the model is judged 
          whole macro: settle_tran_ns, and VOUT for a check that this script's settling rule reads
          the same time from it as the deck's own rule.
 
-The fits: least squares polished by Levenberg-Marquardt to one minimum, with faint holds on the
-directions that the block runs leave flat (a small-signal section's fourth parameter; the knees,
-M5's slopes and the mirror's lag), so that runs a few parts in 1e5 apart give tables as close.
+The fits (benches/model_fit.py): least squares (SciPy's least_squares) to one minimum, with faint
+holds on the directions that the block runs leave flat (a small-signal section's fourth parameter;
+the knees, M5's slopes and the mirror's lag), so that runs a few parts in 1e5 apart give tables as
+close.
 
 The model: parameters fitted here are written to $SIGNOFF_DIR/params/CORNER_MODE.svh (the table
 that `make model-params` commits), Icarus runs model/tb_settle.sv on the settle bench's steps
@@ -54,6 +55,9 @@ import time
 
 import numpy as np
 
+sys.dont_write_bytecode = True    # no cache beside the sources
+from model_fit import BAND, CC, QE, cross, fail, fit_buffer, fit_ladder  # noqa: E402
+
 ROOT = os.getcwd()
 OUT = os.environ.get("SIGNOFF_DIR", "")
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
@@ -62,24 +66,9 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "")
 VDD_S = os.environ.get("SIGNOFF_VDD", "")
 MODE_S = os.environ.get("SIGNOFF_MODE", "")
 
-CC = 3.0e-12          # as model/wendac.sv: Cc of wendac_comp
-CL = 10.3e-12         # rated load 10 pF plus the output node's own 0.3 pF
-GL = 1.0 / 20.0e3     # rated load 20 kOhm
-OQ = 0.5              # level where n = 0
-QE = np.array([-0.6, -0.45, -0.3, -0.2, -0.15, -0.1, -0.07, -0.05, -0.03, -0.02, -0.01, -0.005, 0.0,
-               0.005, 0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6])
 LSB = 0.6 / 256
-SEC_HOLD = 3e-5       # pull of a small-signal section's log-parameters toward their start
-EDGE_HOLD = 0.01      # pull of the knees, M5's slopes and the mirror's lag toward K_REF, VT_REF, TM_REF
-K_REF, VT_REF, TM_REF = 3.0, 0.2, 1e-9
-BAND = 1.2e-3
 
 CPU = []              # (run, CPU seconds)
-
-
-def fail(msg):
-    print("model: FAILED: " + msg)
-    sys.exit(1)
 
 
 def child_cpu():
@@ -143,145 +132,6 @@ def bench_deck(name, before_endc=""):
 
 def state_inc():
     return ".include %s\n" % os.path.join(ROOT, "benches/inc/state.inc")
-
-
-# ------------------------------------------------------------------ numerics
-def nelder_mead(fun, x0, scale, iters):
-    n = len(x0)
-    pts = [np.array(x0, float)]
-    for i in range(n):
-        p = np.array(x0, float)
-        p[i] += scale[i]
-        pts.append(p)
-    vals = [fun(p) for p in pts]
-    for _ in range(iters):
-        o = np.argsort(vals)
-        pts = [pts[i] for i in o]
-        vals = [vals[i] for i in o]
-        c = np.mean(pts[:-1], axis=0)
-        xr = c + (c - pts[-1])
-        fr = fun(xr)
-        if fr < vals[0]:
-            xe = c + 2 * (c - pts[-1])
-            fe = fun(xe)
-            pts[-1], vals[-1] = (xe, fe) if fe < fr else (xr, fr)
-        elif fr < vals[-2]:
-            pts[-1], vals[-1] = xr, fr
-        else:
-            xc = c + 0.5 * (pts[-1] - c)
-            fc = fun(xc)
-            if fc < vals[-1]:
-                pts[-1], vals[-1] = xc, fc
-            else:
-                for i in range(1, n + 1):
-                    pts[i] = pts[0] + 0.5 * (pts[i] - pts[0])
-                    vals[i] = fun(pts[i])
-    i = int(np.argmin(vals))
-    return pts[i], vals[i]
-
-
-def levenberg(resid_cols, x0, dx=1e-5, iters=200, xtol=1e-10):
-    """Levenberg-Marquardt on the residuals r(x): resid_cols(X) gives r for each row of X as a
-    column. Central differences; four dampings tried at once in each iteration. Deterministic: the
-    same x0 and residuals give the same x, and it stops only where a step moves no parameter by
-    more than xtol (or none lowers the cost), so nearby inputs give nearby results."""
-    x = np.array(x0, float)
-    n = len(x)
-    r = resid_cols(x[None, :])[:, 0]
-    c = float(r @ r)
-    mu = 1e-3
-    for _ in range(iters):
-        E = np.eye(n) * dx
-        R = resid_cols(np.vstack([x + E, x - E]))
-        J = (R[:, :n] - R[:, n:]) / (2 * dx)
-        g = J.T @ r
-        H = J.T @ J
-        D = np.diag(np.maximum(np.diag(H), 1e-12 * np.max(np.diag(H))))
-        mus = [mu / 10, mu, mu * 10, mu * 100]
-        cand = np.array([x - np.linalg.solve(H + m * D, g) for m in mus])
-        Rc = resid_cols(cand)
-        cc = np.sum(Rc ** 2, axis=0)
-        k = int(np.argmin(cc))
-        if not cc[k] < c:
-            mu *= 1000
-            if mu > 1e8:
-                break
-            continue
-        step = float(np.max(np.abs(cand[k] - x)))
-        x, r, c, mu = cand[k], Rc[:, k], float(cc[k]), max(mus[k], 1e-9)
-        if step < xtol:
-            break
-    return x, c
-
-
-def lin_response(A, B, t, tr):
-    """Response of x' = A x + B u to u rising linearly from 0 to 1 over tr from t = 0 (then 1)."""
-    w, V = np.linalg.eig(A)
-    Vi = np.linalg.inv(V)
-    b = Vi @ B.astype(complex)
-
-    def integ(tt):            # integral of the unit-step response from 0 to tt
-        tt = np.maximum(tt, 0.0)
-        ew = np.exp(np.outer(w, tt))
-        # x_step(t) = V diag((e^{wt}-1)/w) Vi B ; its integral: V diag((e^{wt}-1-wt)/w^2) Vi B
-        return (V @ (b[:, None] * (ew - 1 - np.outer(w, tt)) / (w[:, None] ** 2))).real
-
-    return (integ(t) - integ(t - tr)) / tr
-
-
-# ------------------------------------------------------------------ the model's twin
-# The buffer's equations of model/wendac.sv, vectorised over candidate parameter sets (columns),
-# stepped by the same Heun rule on the same fixed step. Used to fit the large steps only.
-def sat(u, k):
-    au = np.abs(u)
-    lo = u / (1.0 + np.minimum(au, 1.0) ** k) ** (1.0 / k)
-    hi = np.sign(u) / (1.0 + np.maximum(au, 1.0) ** (-k)) ** (1.0 / k)
-    return np.where(au <= 1.0, lo, hi)
-
-
-def twin_buffer(h, vin, vos, lin, edge, v0):
-    """vin: (T, K) inputs; vos, v0: (K,) offsets and start levels; lin: dict of small-signal
-    sets 'b' and 't' (wu, gm5, c1, rz); edge: dict sr_r, k_r, vt_r, sr_f, k_f, vt_f, each (K,).
-    Returns VOUT (T, K)."""
-    K = len(edge["sr_r"])
-    T = vin.shape[0]
-    o = np.full(K, v0 + vos)
-    lb, lt = lin["b"], lin["t"]
-    vt0 = np.where(GL * (o - OQ) > 0, edge["vt_r"], edge["vt_f"])
-    gm5_0 = lb["gm5"] + (np.clip((o - 0.2) / 0.6, 0, 1)) * (lt["gm5"] - lb["gm5"])
-    n = vt0 * np.log(1.0 - GL * (o - OQ) / (gm5_0 * vt0))
-    vc = n - o
-    dm = np.zeros(K)
-    out = np.empty((T, K))
-
-    def f(n, vc, o, dm, vi):
-        lev = np.clip((o - 0.2) / 0.6, 0.0, 1.0)
-        wu = lb["wu"] + lev * (lt["wu"] - lb["wu"])
-        gm5 = lb["gm5"] + lev * (lt["gm5"] - lb["gm5"])
-        c1 = lb["c1"] + lev * (lt["c1"] - lb["c1"])
-        rz = lb["rz"] + lev * (lt["rz"] - lb["rz"])
-        e = vi + vos - o
-        pos = e >= 0
-        s = np.where(pos, edge["sr_r"], edge["sr_f"]) * CC
-        k = np.where(pos, edge["k_r"], edge["k_f"])
-        di = s * sat(wu * CC * e / s, k)
-        cur = 0.5 * di + dm
-        iz = (n - (o + vc)) / rz
-        vt = np.where(n < 0, edge["vt_r"], edge["vt_f"])
-        i5 = gm5 * vt * np.expm1(n / vt)
-        return (-cur - iz) / c1, iz / CC, (iz - i5 - GL * (o - OQ)) / CL, (0.5 * di - dm) / edge["tm"]
-
-    for i in range(T):
-        out[i] = o
-        if i == T - 1:
-            break
-        a1, b1, c1_, d1 = f(n, vc, o, dm, vin[i])
-        a2, b2, c2_, d2 = f(n + h * a1, vc + h * b1, o + h * c1_, dm + h * d1, vin[i + 1])
-        n = n + 0.5 * h * (a1 + a2)
-        vc = vc + 0.5 * h * (b1 + b2)
-        o = o + 0.5 * h * (c1_ + c2_)
-        dm = dm + 0.5 * h * (d1 + d2)
-    return out
 
 
 # ------------------------------------------------------------------ settling rule
@@ -500,10 +350,6 @@ def read_table(path):
 
 
 # ------------------------------------------------------------------ main
-def at(x, y, tt):
-    return float(np.interp(tt, x, y))
-
-
 def buf_schedule(S):
     """Times (s) of the buffer-alone run and its input levels: a full-scale step up (T0) and down
     (T1), 20 mV steps at the bottom (T2, T3) and the top (T5, T6), holds (at 0.5 V from T4), MQ
@@ -525,203 +371,6 @@ def buf_schedule(S):
            (T6, 0.78), (T6 + tr, 0.8), (TE, 0.8)]
     return dict(WL=WL, WS=WS, WO=WO, WB=WB, tr=tr, T0=T0, T1=T1, T2=T2, T3=T3, T4=T4, T5=T5,
                 T6=T6, T7=T7, T8=T8, TE=TE, lev=lev)
-
-
-def fit_buffer(t, vo, vi, ii, pb, vmq, fast, h, lin=None):
-    """The buffer-alone run's waveforms (time, VOUT, VIN, the source's current, PB, MQ) to the
-    model's buffer parameters: offset, static transfer, input charge, the small-signal sections
-    at 0.2 and 0.8 V, the large steps' edges and the bias line's settling. Given sections (lin:
-    'b' and 't', each wu, gm5, c1, rz), the large steps are fitted on those instead."""
-    S = 1.0 if fast else 3.0
-    sc = buf_schedule(S)
-    tr, WS = sc["tr"], sc["WS"]
-    T0, T1, T2, T3, T4, T5, T6, T7, T8, TE = (sc[k] for k in ("T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "T8", "TE"))
-
-    # static transfer: VOUT - VIN at the ends of the holds
-    st_lv = []
-    for tend, lv in ((T1, 0.8), (T2, 0.2), (T3, 0.22), (T4, 0.2), (T5, 0.5), (T6, 0.78), (T7, 0.8)):
-        st_lv.append((lv, at(t, vo, tend - 1e-9) - lv))
-    vos = dict((round(lv, 3), d) for lv, d in st_lv)[0.5]
-    v_mq = at(t, vmq, T7 - 1e-9)
-
-    # input charge: q(t) = integral of the source's current; after each full-scale edge VIN is
-    # constant, so q follows Qin(e) alone (e = VIN - VOUT), taken relative to its settled value
-    def cumq(a, b):
-        m = (t >= a) & (t <= b)
-        tt, cur = t[m], ii[m]
-        q = np.concatenate([[0.0], np.cumsum(0.5 * (cur[1:] + cur[:-1]) * np.diff(tt))])
-        return tt, q
-    qtab = np.zeros(len(QE))
-    for ta, tb, sgn in ((T0 + tr + 0.5e-9, T1, 1), (T1 + tr + 0.5e-9, T2, -1)):
-        tt, q = cumq(ta, tb)
-        q = q - q[-1]
-        e = np.interp(tt, t, vi) - np.interp(tt, t, vo) - 0.0
-        # first pass of e from its largest to 0
-        k0 = np.argmax(np.abs(e) < 2e-4) if np.any(np.abs(e) < 2e-4) else len(e) - 1
-        ae, qq = np.abs(e[:k0 + 1]), q[:k0 + 1]
-        o = np.argsort(ae)
-        sel = QE * sgn > 0
-        ge = np.abs(QE[sel])
-        emax = ae.max()
-        val = np.interp(np.minimum(ge, emax), ae[o], qq[o])
-        # beyond the largest e reached: the last slope
-        if np.any(ge > emax):
-            j = ae[o] > 0.8 * emax
-            sl = np.polyfit(ae[o][j], qq[o][j], 1)[0] if np.sum(j) > 3 else 0.0
-            val = val + sl * np.maximum(ge - emax, 0)
-        qtab[sel] = val
-    # Qin must fall with e (Cq = -dQin/de >= 0): keep the table monotonic
-    for i in range(len(QE) - 2, -1, -1):
-        qtab[i] = max(qtab[i], qtab[i + 1])
-    qtab = qtab - qtab[QE == 0][0]
-    # the buffer's fixed input capacitance: the source's whole charge over the rising step
-    tt, q = cumq(T0 - 5e-9, T1 - 1e-9)
-    cfix = -q[-1] / 0.6
-    if not (20e-15 < cfix < 2e-12):
-        fail("buffer input capacitance %.3g F is out of reason" % cfix)
-
-    # small-signal sections: 3-state linear model of the buffer (deviations), input ramp of tr
-    def lin_ab(wu, gm5, c1, rz):
-        gm1 = wu * CC
-        A = np.array([[-1 / (rz * c1), 1 / (rz * c1), (gm1 + 1 / rz) / c1],
-                      [1 / (rz * CC), -1 / (rz * CC), -1 / (rz * CC)],
-                      [(1 / rz - gm5) / CL, -1 / (rz * CL), (-1 / rz - GL) / CL]])
-        B = np.array([-gm1 / c1, 0.0, 0.0])
-        return A, B
-    given = lin
-    lin = {}
-    for key, ts, v0, v1 in (("b", T3, 0.22, 0.2), ("t", T6, 0.78, 0.8)):
-        if given is not None:
-            lin[key] = dict(given[key])
-            continue
-        m = (t >= ts - 2e-9) & (t <= ts + WS - 1e-9)
-        tt = t[m] - ts
-        y0 = at(t, vo, ts - 1e-9)
-        y1 = at(t, vo, ts + WS - 1e-9)
-        yn = (vo[m] - y0) / (y1 - y0)
-        wu0 = 2 * math.pi * (10e6 if fast else 4e6)
-
-        def cost(p):
-            wu, gm5, c1, rz = np.exp(p)
-            A, B = lin_ab(wu, gm5, c1, rz)
-            try:
-                ev = np.linalg.eigvals(A)
-                if np.any(ev.real >= 0):
-                    return 1e9
-                r = lin_response(A, B, tt, tr)[2]
-            except Exception:
-                return 1e9
-            return float(np.mean((r - yn) ** 2))
-        p0 = np.log([wu0, 6e-3 if fast else 2e-3, 1e-12, 300.0 if fast else 700.0])
-        best = None
-        for start in (p0, p0 + np.array([0, 0.5, 0.5, 0.5]), p0 + np.array([0, -0.5, -0.5, -0.3])):
-            p, val = nelder_mead(cost, start, [0.3, 0.4, 0.4, 0.4], 220)
-            if best is None or val < best[1]:
-                best = (p, val)
-        p, val = nelder_mead(cost, best[0], [0.1, 0.1, 0.1, 0.1], 150)
-
-        # a 20 mV step fixes three combinations of the four: one (mostly c1 against gm5 and rz)
-        # leaves the small-signal response unchanged to 1e-8, so a faint pull toward the start
-        # p0 holds it, and the fit is polished to that one minimum whatever the search's path
-        def res_cols(X):
-            cols = []
-            for pp in X:
-                A, B = lin_ab(*np.exp(pp))
-                r = lin_response(A, B, tt, tr)[2]
-                cols.append(np.concatenate([(r - yn) / math.sqrt(len(yn)), SEC_HOLD * (pp - p0)]))
-            return np.stack(cols, axis=1)
-        p, _ = levenberg(res_cols, p)
-        val = cost(p)
-        wu, gm5, c1, rz = np.exp(p)
-        lin[key] = dict(wu=wu, gm5=gm5, c1=c1, rz=rz, rms=math.sqrt(val) * abs(v1 - v0))
-
-    # large steps: per-edge slew, knee and M5 law, fitted with the model's own equations
-    Wfit = 220e-9 * S
-    segs = []
-    for ts, v0, v1 in ((T0, 0.2, 0.8), (T1, 0.8, 0.2)):
-        tg = np.arange(ts - 2e-9, ts + Wfit, h)
-        vin_g = np.interp(tg, t, vi)
-        vo_g = np.interp(tg, t, vo)
-        # slew rate 20% to 80% for the start values
-        y = (vo_g - vo_g[0]) / (vo_g[-1] - vo_g[0])
-        t20 = tg[np.argmax(y > 0.2)]
-        t80 = tg[np.argmax(y > 0.8)]
-        segs.append(dict(tg=tg, vin=vin_g, vo=vo_g, sr=0.6 * 0.6 / (t80 - t20)))
-    vos_r = segs[0]["vo"][-1] - 0.8
-    vos_f = segs[1]["vo"][-1] - 0.2
-    ling = {"b": lin["b"], "t": lin["t"]}
-    # log-parameters: sr_r, k_r, vt_r, sr_f, k_f, vt_f, tm. The slew rates are fixed by the steps;
-    # the knees, M5's two slopes and the mirror's lag trade against each other (singular values of
-    # the fit's Jacobian down to 3e-4 of the largest at ss_cold, slow), so a faint pull toward
-    # K_REF, VT_REF and TM_REF holds them, and the fit is the one minimum that a damped Newton
-    # search reaches from the measured slew rates: inputs a few parts in 1e5 apart give tables
-    # as close (design notes).
-    x0 = np.array([math.log(segs[0]["sr"]), math.log(K_REF), math.log(VT_REF),
-                   math.log(segs[1]["sr"]), math.log(K_REF), math.log(VT_REF), math.log(TM_REF * S)])
-    hold = EDGE_HOLD * np.array([0.0, 1, 1, 0, 1, 1, 1])
-    Tn = min(len(segs[0]["vin"]), len(segs[1]["vin"]))
-    wgts = []
-    for sg in segs:
-        ref = sg["vo"][:Tn]
-        dd = np.abs(ref - ref[-1])
-        # the approach to the band and the recovery from slewing weigh most: that is the
-        # settling time (finding R10); smooth in the data, so that nearby runs weigh alike
-        wgts.append(np.sqrt((1.0 + 20.0 / (1.0 + (dd / 0.03) ** 8) + 3000.0 / (1.0 + (dd / 0.005) ** 8)) / Tn))
-
-    def edges_of(X):
-        return dict(sr_r=np.exp(X[:, 0]), k_r=np.exp(X[:, 1]), vt_r=np.exp(X[:, 2]),
-                    sr_f=np.exp(X[:, 3]), k_f=np.exp(X[:, 4]), vt_f=np.exp(X[:, 5]), tm=np.exp(X[:, 6]))
-
-    def resid_cols(X):
-        # both steps side by side: columns 0..n-1 the rise, n..2n-1 the fall
-        n = len(X)
-        vin = np.concatenate([np.repeat(segs[0]["vin"][:Tn, None], n, 1), np.repeat(segs[1]["vin"][:Tn, None], n, 1)], 1)
-        vos_c = np.concatenate([np.full(n, vos_r), np.full(n, vos_f)])
-        v0_c = np.concatenate([np.full(n, 0.2), np.full(n, 0.8)])
-        with np.errstate(all="ignore"):
-            mo = twin_buffer(h, vin, vos_c, ling, edges_of(np.concatenate([X, X])), v0_c)
-        R = [wgts[j][:, None] * (mo[:, j * n:(j + 1) * n] - segs[j]["vo"][:Tn, None]) for j in range(2)]
-        R.append(hold[:, None] * (X.T - x0[:, None]))
-        R = np.concatenate(R, axis=0)
-        return np.where(np.isfinite(R), R, 1e3)
-    best_x, _ = levenberg(resid_cols, x0, dx=1e-4, iters=60, xtol=1e-8)
-    rb = resid_cols(best_x[None, :])[:2 * Tn, 0]
-    best_c = float(rb @ rb)
-    # the fitted model's settling on the buffer-alone steps, against the transistors'
-    n_b = 2
-    XX = np.concatenate([best_x[None, :]] * n_b)
-    E = dict(sr_r=np.exp(XX[:, 0]), k_r=np.exp(XX[:, 1]), vt_r=np.exp(XX[:, 2]),
-             sr_f=np.exp(XX[:, 3]), k_f=np.exp(XX[:, 4]), vt_f=np.exp(XX[:, 5]), tm=np.exp(XX[:, 6]))
-    vin2 = np.stack([segs[0]["vin"][:Tn], segs[1]["vin"][:Tn]], 1)
-    mo2 = twin_buffer(h, vin2, np.array([vos_r, vos_f]), ling, E, np.array([0.2, 0.8]))
-    buf_settle = []
-    for j, sg in enumerate(segs):
-        tg = sg["tg"][:Tn]
-        for y in (sg["vo"][:Tn], mo2[:, j]):
-            o = np.abs(y - y[-1]) > BAND
-            buf_settle.append((tg[o].max() - tg[0]) * 1e9 if o.any() else 0.0)
-    ex = np.exp(best_x)
-    edge = dict(sr_r=ex[0], k_r=ex[1], vt_r=ex[2], sr_f=ex[3], k_f=ex[4], vt_f=ex[5], tm=ex[6])
-    large_rms_mv = math.sqrt(best_c / 2) * 1e3
-
-    # bias line: PB after MQ goes to this mode (T8) and to the other one (T7); time constant of
-    # its tail, from 20% down to 0.5% of the jump
-    def tau_of(ta, tb):
-        m = (t >= ta) & (t <= tb)
-        tt, v = t[m] - ta, pb[m]
-        vf = np.mean(v[tt > 0.9 * (tb - ta)])
-        r = np.abs(v - vf) / max(abs(v[0] - vf), 1e-9)
-        j = (r < 0.2) & (r > 0.005)
-        if np.sum(j) < 5:
-            fail("bias line: too few points to fit its settling")
-        sl = np.polyfit(tt[j], np.log(r[j]), 1)[0]
-        return -1.0 / sl
-    tbias_this = tau_of(T8 + 0.1e-9, TE - 1e-9)
-    tbias_other = tau_of(T7 + 0.1e-9, T8 - 1e-9)
-
-    return dict(vos=vos, v_mq=v_mq, qtab=qtab, cfix=cfix, lin=lin, edge=edge,
-                large_rms_mv=large_rms_mv, buf_settle=buf_settle, tbias_this=tbias_this,
-                tbias_other=tbias_other)
 
 
 def main():
@@ -755,7 +404,7 @@ def main():
     ngspice("buf", body)
     t, (vo, vi, ii, pb, vmq) = wrdata(os.path.join(OUT, "buf.txt"), 5)
 
-    fb = fit_buffer(t, vo, vi, ii, pb, vmq, fast, h)
+    fb = fit_buffer(t, vo, vi, ii, pb, vmq, sc, fast, h)
     vos, v_mq, qtab, cfix, lin, edge = fb["vos"], fb["v_mq"], fb["qtab"], fb["cfix"], fb["lin"], fb["edge"]
     large_rms_mv, buf_settle, tbias_this, tbias_other = fb["large_rms_mv"], fb["buf_settle"], fb["tbias_this"], fb["tbias_other"]
 
@@ -776,17 +425,10 @@ def main():
     ngspice("reg", body)
     t_r, (clk, b7) = wrdata(os.path.join(OUT, "reg.txt"), 2)
 
-    def cross(x, y, lvl, t0, rising):
-        m = x >= t0
-        xx, yy = x[m], y[m]
-        j = np.argmax(yy > lvl) if rising else np.argmax(yy < lvl)
-        if j == 0:
-            fail("reg: no crossing after %.3g s" % t0)
-        return xx[j - 1] + (lvl - yy[j - 1]) * (xx[j] - xx[j - 1]) / (yy[j] - yy[j - 1])
-    tc_a = cross(t_r, clk, vdd / 2, 15e-9, True)
-    tb_a = cross(t_r, b7, vdd / 2, tc_a, True)
-    tc_b = cross(t_r, clk, vdd / 2, 45e-9, True)
-    tb_b = cross(t_r, b7, vdd / 2, tc_b, False)
+    tc_a = cross(t_r, clk, vdd / 2, 15e-9, True, "reg")
+    tb_a = cross(t_r, b7, vdd / 2, tc_a, True, "reg")
+    tc_b = cross(t_r, clk, vdd / 2, 45e-9, True, "reg")
+    tb_b = cross(t_r, b7, vdd / 2, tc_b, False, "reg")
     t_cq = 0.5 * ((tb_a - tc_a) + (tb_b - tc_b))
 
     # ---------------- lad: the ladder alone, full-scale steps and a current step into VLAD
@@ -805,43 +447,7 @@ def main():
     ngspice("lad", body)
     t_l, (vl, b7l) = wrdata(os.path.join(OUT, "lad.txt"), 2)
 
-    def lad_resp(tt, Ra, Rb, C1, C2, u_th, i_inj):
-        A = np.array([[-(1 / Rb + 1 / Ra) / C2, 1 / (Ra * C2)], [1 / (Ra * C1), -1 / (Ra * C1)]])
-        B = np.array([u_th / (Rb * C2), i_inj / C1])
-        w, V = np.linalg.eig(A)
-        xss = -np.linalg.solve(A, B)
-        c = np.linalg.solve(V, -xss)
-        tt = np.maximum(tt, 0.0)
-        return (xss[:, None] + (V @ (c[:, None] * np.exp(np.outer(w, tt))))).real[1]
-    # current step
-    m = (t_l >= L2) & (t_l <= LE)
-    ti = t_l[m] - L2 - 0.05e-9
-    vinj = vl[m] - at(t_l, vl, L2)
-    Rl = vinj[-1] / 1e-6
-    steps = []
-    for ts, rising in ((L0, True), (L1, False)):
-        m = (t_l > ts) & (t_l < ts + 240e-9)
-        tt, vv, bb = t_l[m], vl[m], b7l[m]
-        tb = cross(tt, bb, vdd / 2, ts, rising)
-        v0 = at(t_l, vl, ts - 1e-9)
-        vf = at(t_l, vl, ts + 240e-9)
-        steps.append((tt - tb, (vv - vf) / (v0 - vf), v0, vf))
-
-    def lad_cost(p):
-        Ra = Rl / (1 + math.exp(-p[0]))
-        Rb = Rl - Ra
-        C1, C2, td = math.exp(p[1]), math.exp(p[2]), p[3] * 1e-9
-        mi = lad_resp(ti, Ra, Rb, C1, C2, 0.0, 1e-6)
-        c = np.mean((mi - vinj) ** 2) / np.mean(vinj ** 2)
-        for tt, y, _, _ in steps:
-            ms = 1 - lad_resp(tt - td, Ra, Rb, C1, C2, 1.0, 0.0)
-            c += np.mean((ms - y) ** 2) / np.mean(y ** 2)
-        return c
-    p, lad_c = nelder_mead(lad_cost, [0.0, math.log(0.4e-12), math.log(0.3e-12), 3.0], [1, 0.3, 0.3, 1], 300)
-    p, lad_c = nelder_mead(lad_cost, p, [0.2, 0.1, 0.1, 0.3], 200)
-    Ra = Rl / (1 + math.exp(-p[0]))
-    Rb = Rl - Ra
-    C1l, C2l, td_lad = math.exp(p[1]), math.exp(p[2]), p[3] * 1e-9
+    Ra, Rb, C1l, C2l, td_lad, lad_c = fit_ladder(t_l, vl, b7l, vdd, L0, L1, L2, LE)
 
     # ---------------- inl: the nominal transfer over all 256 codes (the INL bench's deck)
     log = ngspice("inl", bench_deck("inl.sp"))

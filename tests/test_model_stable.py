@@ -7,6 +7,7 @@ from common import CASES as CASE_DIR, ROOT, call, check, scratch
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
+import model_fit  # noqa: E402
 
 BOUND = 1.0           # rows model_table_fast and model_table_slow, LSB
 BOUND_VOS = 0.1       # row model_table_vos, LSB
@@ -51,22 +52,23 @@ def stable(corner, mode):
         fast = mode == 1
         h = 0.1e-9 if fast else 0.25e-9
         t, vo, vi, ii, pb, vmq = load(corner, mode)
+        sc = model.buf_schedule(1.0 if fast else 3.0)
         pdir = os.path.join(ROOT, "model", "params")
         committed = os.path.join(pdir, "%s_%s.svh" % (corner, "fast" if fast else "slow"))
         other = os.path.join(pdir, "%s_%s.svh" % (corner, "slow" if fast else "fast"))
         with scratch() as wd:
-            kind, fb0 = call(model.fit_buffer, t, vo, vi, ii, pb, vmq, fast, h)
+            kind, fb0 = call(model_fit.fit_buffer, t, vo, vi, ii, pb, vmq, sc, fast, h)
             check(kind == "value", "the fit of the unperturbed run failed: %s" % (fb0,))
             base = table(os.path.join(wd, "base.svh"), committed, mode, fb0)
             worst = []
             for what, eps in PERTURB[(corner, mode)]:
                 if what == "waveforms":
                     g = 1 + eps
-                    args = (stretch(t, fast, eps), vo * g, vi * g, ii * g, pb * g, vmq, fast, h)
-                    kind, fb = call(model.fit_buffer, *args)
+                    args = (stretch(t, fast, eps), vo * g, vi * g, ii * g, pb * g, vmq, sc, fast, h)
+                    kind, fb = call(model_fit.fit_buffer, *args)
                 else:
                     lin = dict((key, dict((k, v * (1 + eps)) for k, v in fb0["lin"][key].items())) for key in "bt")
-                    kind, fb = call(model.fit_buffer, t, vo, vi, ii, pb, vmq, fast, h, lin)
+                    kind, fb = call(model_fit.fit_buffer, t, vo, vi, ii, pb, vmq, sc, fast, h, lin)
                 check(kind == "value", "the fit with %s scaled by 1%+g failed: %s" % (what, eps, fb))
                 tab = table(os.path.join(wd, "p.svh"), committed, mode, fb)
                 kind, got = call(model.table_check, os.path.join(wd, "check"), tab, base, other, mode, h)

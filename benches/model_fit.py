@@ -1,0 +1,381 @@
+import math
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+CC = 3.0e-12          # as model/wendac.sv: Cc of wendac_comp
+CL = 10.3e-12         # rated load 10 pF plus the output node's own 0.3 pF
+GL = 1.0 / 20.0e3     # rated load 20 kOhm
+OQ = 0.5              # level where n = 0
+QE = np.array([-0.6, -0.45, -0.3, -0.2, -0.15, -0.1, -0.07, -0.05, -0.03, -0.02, -0.01, -0.005, 0.0,
+               0.005, 0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6])
+SEC_HOLD = 3e-5       # pull of a small-signal section's log-parameters toward their start
+EDGE_HOLD = 0.01      # pull of the knees, M5's slopes and the mirror's lag toward K_REF, VT_REF, TM_REF
+K_REF, VT_REF, TM_REF = 3.0, 0.2, 1e-9
+BAND = 1.2e-3
+
+
+def fail(msg):
+    print("model: FAILED: " + msg)
+    sys.exit(1)
+
+
+def at(x, y, tt):
+    return float(np.interp(tt, x, y))
+
+
+def cross(x, y, lvl, t0, rising, run):
+    """Time of y's first crossing of lvl after t0, rising or falling, interpolated."""
+    m = x >= t0
+    xx, yy = x[m], y[m]
+    j = np.argmax(yy > lvl) if rising else np.argmax(yy < lvl)
+    if j == 0:
+        fail("%s: no crossing after %.3g s" % (run, t0))
+    return xx[j - 1] + (lvl - yy[j - 1]) * (xx[j] - xx[j - 1]) / (yy[j] - yy[j - 1])
+
+
+def lin_response(A, B, t, tr):
+    """Response of x' = A x + B u to u rising linearly from 0 to 1 over tr from t = 0 (then 1)."""
+    w, V = np.linalg.eig(A)
+    Vi = np.linalg.inv(V)
+    b = Vi @ B.astype(complex)
+
+    def integ(tt):            # integral of the unit-step response from 0 to tt
+        tt = np.maximum(tt, 0.0)
+        ew = np.exp(np.outer(w, tt))
+        # x_step(t) = V diag((e^{wt}-1)/w) Vi B ; its integral: V diag((e^{wt}-1-wt)/w^2) Vi B
+        return (V @ (b[:, None] * (ew - 1 - np.outer(w, tt)) / (w[:, None] ** 2))).real
+
+    return (integ(t) - integ(t - tr)) / tr
+
+
+def solve(resid_cols, x0, dx, max_nfev):
+    """The x that minimises |r(x)|^2 from x0, and that sum: resid_cols(X) gives r for each row of
+    X as a column. The Jacobian by central differences of dx, the 2n sets in one call."""
+    n = len(x0)
+    E = np.eye(n) * dx
+
+    def jac(x):
+        R = resid_cols(np.vstack([x + E, x - E]))
+        return (R[:, :n] - R[:, n:]) / (2 * dx)
+
+    # trf, its trust region solved exactly: a few parameters, no bounds, the same path for the
+    # same inputs, and a trial step where the response is no number only shrinks the region.
+    # x_scale 1: each parameter is a logarithm or a time in ns, so a unit step is a like change.
+    # ftol and gtol far under the holds' pull and xtol at 1e-10 of |x|: it stops at the minimum
+    # itself, not at a point on the way, so nearby inputs give nearby results. max_nfev a count.
+    r = least_squares(lambda x: resid_cols(x[None, :])[:, 0], np.array(x0, float), jac=jac,
+                      method="trf", tr_solver="exact", x_scale=1.0, ftol=1e-15, xtol=1e-10,
+                      gtol=1e-15, max_nfev=max_nfev)
+    return r.x, float(r.fun @ r.fun)
+
+
+# the model's twin: the buffer's equations of model/wendac.sv, vectorised over candidate parameter sets (columns),
+# stepped by the same Heun rule on the same fixed step. Used to fit the large steps only.
+def sat(u, k):
+    au = np.abs(u)
+    lo = u / (1.0 + np.minimum(au, 1.0) ** k) ** (1.0 / k)
+    hi = np.sign(u) / (1.0 + np.maximum(au, 1.0) ** (-k)) ** (1.0 / k)
+    return np.where(au <= 1.0, lo, hi)
+
+
+def twin_buffer(h, vin, vos, lin, edge, v0):
+    """vin: (T, K) inputs; vos, v0: (K,) offsets and start levels; lin: dict of small-signal
+    sets 'b' and 't' (wu, gm5, c1, rz); edge: dict sr_r, k_r, vt_r, sr_f, k_f, vt_f, each (K,).
+    Returns VOUT (T, K)."""
+    K = len(edge["sr_r"])
+    T = vin.shape[0]
+    o = np.full(K, v0 + vos)
+    lb, lt = lin["b"], lin["t"]
+    vt0 = np.where(GL * (o - OQ) > 0, edge["vt_r"], edge["vt_f"])
+    gm5_0 = lb["gm5"] + (np.clip((o - 0.2) / 0.6, 0, 1)) * (lt["gm5"] - lb["gm5"])
+    n = vt0 * np.log(1.0 - GL * (o - OQ) / (gm5_0 * vt0))
+    vc = n - o
+    dm = np.zeros(K)
+    out = np.empty((T, K))
+
+    def f(n, vc, o, dm, vi):
+        lev = np.clip((o - 0.2) / 0.6, 0.0, 1.0)
+        wu = lb["wu"] + lev * (lt["wu"] - lb["wu"])
+        gm5 = lb["gm5"] + lev * (lt["gm5"] - lb["gm5"])
+        c1 = lb["c1"] + lev * (lt["c1"] - lb["c1"])
+        rz = lb["rz"] + lev * (lt["rz"] - lb["rz"])
+        e = vi + vos - o
+        pos = e >= 0
+        s = np.where(pos, edge["sr_r"], edge["sr_f"]) * CC
+        k = np.where(pos, edge["k_r"], edge["k_f"])
+        di = s * sat(wu * CC * e / s, k)
+        cur = 0.5 * di + dm
+        iz = (n - (o + vc)) / rz
+        vt = np.where(n < 0, edge["vt_r"], edge["vt_f"])
+        i5 = gm5 * vt * np.expm1(n / vt)
+        return (-cur - iz) / c1, iz / CC, (iz - i5 - GL * (o - OQ)) / CL, (0.5 * di - dm) / edge["tm"]
+
+    for i in range(T):
+        out[i] = o
+        if i == T - 1:
+            break
+        a1, b1, c1_, d1 = f(n, vc, o, dm, vin[i])
+        a2, b2, c2_, d2 = f(n + h * a1, vc + h * b1, o + h * c1_, dm + h * d1, vin[i + 1])
+        n = n + 0.5 * h * (a1 + a2)
+        vc = vc + 0.5 * h * (b1 + b2)
+        o = o + 0.5 * h * (c1_ + c2_)
+        dm = dm + 0.5 * h * (d1 + d2)
+    return out
+
+
+def fit_buffer(t, vo, vi, ii, pb, vmq, sc, fast, h, lin=None):
+    """The buffer-alone run's waveforms (time, VOUT, VIN, the source's current, PB, MQ) on its
+    schedule sc (model.buf_schedule) to the model's buffer parameters: offset, static transfer,
+    input charge, the small-signal sections at 0.2 and 0.8 V, the large steps' edges and the bias
+    line's settling. Given sections (lin: 'b' and 't', each wu, gm5, c1, rz), the large steps are
+    fitted on those instead."""
+    S = 1.0 if fast else 3.0
+    tr, WS = sc["tr"], sc["WS"]
+    T0, T1, T2, T3, T4, T5, T6, T7, T8, TE = (sc[k] for k in ("T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "T8", "TE"))
+
+    # static transfer: VOUT - VIN at the ends of the holds
+    st_lv = []
+    for tend, lv in ((T1, 0.8), (T2, 0.2), (T3, 0.22), (T4, 0.2), (T5, 0.5), (T6, 0.78), (T7, 0.8)):
+        st_lv.append((lv, at(t, vo, tend - 1e-9) - lv))
+    vos = dict((round(lv, 3), d) for lv, d in st_lv)[0.5]
+    v_mq = at(t, vmq, T7 - 1e-9)
+
+    # input charge: q(t) = integral of the source's current; after each full-scale edge VIN is
+    # constant, so q follows Qin(e) alone (e = VIN - VOUT), taken relative to its settled value
+    def cumq(a, b):
+        m = (t >= a) & (t <= b)
+        tt, cur = t[m], ii[m]
+        q = np.concatenate([[0.0], np.cumsum(0.5 * (cur[1:] + cur[:-1]) * np.diff(tt))])
+        return tt, q
+    qtab = np.zeros(len(QE))
+    for ta, tb, sgn in ((T0 + tr + 0.5e-9, T1, 1), (T1 + tr + 0.5e-9, T2, -1)):
+        tt, q = cumq(ta, tb)
+        q = q - q[-1]
+        e = np.interp(tt, t, vi) - np.interp(tt, t, vo) - 0.0
+        # first pass of e from its largest to 0
+        k0 = np.argmax(np.abs(e) < 2e-4) if np.any(np.abs(e) < 2e-4) else len(e) - 1
+        ae, qq = np.abs(e[:k0 + 1]), q[:k0 + 1]
+        o = np.argsort(ae)
+        sel = QE * sgn > 0
+        ge = np.abs(QE[sel])
+        emax = ae.max()
+        val = np.interp(np.minimum(ge, emax), ae[o], qq[o])
+        # beyond the largest e reached: the last slope
+        if np.any(ge > emax):
+            j = ae[o] > 0.8 * emax
+            sl = np.polyfit(ae[o][j], qq[o][j], 1)[0] if np.sum(j) > 3 else 0.0
+            val = val + sl * np.maximum(ge - emax, 0)
+        qtab[sel] = val
+    # Qin must fall with e (Cq = -dQin/de >= 0): keep the table monotonic
+    for i in range(len(QE) - 2, -1, -1):
+        qtab[i] = max(qtab[i], qtab[i + 1])
+    qtab = qtab - qtab[QE == 0][0]
+    # the buffer's fixed input capacitance: the source's whole charge over the rising step
+    tt, q = cumq(T0 - 5e-9, T1 - 1e-9)
+    cfix = -q[-1] / 0.6
+    if not (20e-15 < cfix < 2e-12):
+        fail("buffer input capacitance %.3g F is out of reason" % cfix)
+
+    # small-signal sections: 3-state linear model of the buffer (deviations), input ramp of tr
+    def lin_ab(wu, gm5, c1, rz):
+        gm1 = wu * CC
+        A = np.array([[-1 / (rz * c1), 1 / (rz * c1), (gm1 + 1 / rz) / c1],
+                      [1 / (rz * CC), -1 / (rz * CC), -1 / (rz * CC)],
+                      [(1 / rz - gm5) / CL, -1 / (rz * CL), (-1 / rz - GL) / CL]])
+        B = np.array([-gm1 / c1, 0.0, 0.0])
+        return A, B
+    given = lin
+    lin = {}
+    for key, ts, v0, v1 in (("b", T3, 0.22, 0.2), ("t", T6, 0.78, 0.8)):
+        if given is not None:
+            lin[key] = dict(given[key])
+            continue
+        m = (t >= ts - 2e-9) & (t <= ts + WS - 1e-9)
+        tt = t[m] - ts
+        y0 = at(t, vo, ts - 1e-9)
+        y1 = at(t, vo, ts + WS - 1e-9)
+        yn = (vo[m] - y0) / (y1 - y0)
+        wu0 = 2 * math.pi * (10e6 if fast else 4e6)
+
+        def misfit(p):
+            A, B = lin_ab(*np.exp(p))
+            try:
+                if np.any(np.linalg.eigvals(A).real >= 0):
+                    return None
+                r = lin_response(A, B, tt, tr)[2]
+            except np.linalg.LinAlgError:
+                return None
+            return r - yn if np.all(np.isfinite(r)) else None
+        p0 = np.log([wu0, 6e-3 if fast else 2e-3, 1e-12, 300.0 if fast else 700.0])
+
+        # a 20 mV step fixes three combinations of the four: one (mostly c1 against gm5 and rz)
+        # leaves the small-signal response unchanged to 1e-8, so a faint pull toward the start
+        # p0 holds it, and each start ends in one minimum whatever the search's path; an
+        # unstable or unsolvable set is a misfit of 1e3 at every sample
+        def res_cols(X):
+            cols = []
+            for pp in X:
+                d = misfit(pp)
+                d = np.full(len(yn), 1e3) if d is None else d
+                cols.append(np.concatenate([d / math.sqrt(len(yn)), SEC_HOLD * (pp - p0)]))
+            return np.stack(cols, axis=1)
+        best = None
+        for start in (p0, p0 + np.array([0, 0.5, 0.5, 0.5]), p0 + np.array([0, -0.5, -0.5, -0.3])):
+            p, c = solve(res_cols, start, 1e-5, 400)
+            if best is None or c < best[1]:
+                best = (p, c)
+        p = best[0]
+        d = misfit(p)
+        if d is None:
+            fail("the small-signal section at %.1f V has no stable fit" % v1)
+        val = float(np.mean(d ** 2))
+        wu, gm5, c1, rz = np.exp(p)
+        lin[key] = dict(wu=wu, gm5=gm5, c1=c1, rz=rz, rms=math.sqrt(val) * abs(v1 - v0))
+
+    # large steps: per-edge slew, knee and M5 law, fitted with the model's own equations
+    Wfit = 220e-9 * S
+    segs = []
+    for ts, v0, v1 in ((T0, 0.2, 0.8), (T1, 0.8, 0.2)):
+        tg = np.arange(ts - 2e-9, ts + Wfit, h)
+        vin_g = np.interp(tg, t, vi)
+        vo_g = np.interp(tg, t, vo)
+        # slew rate 20% to 80% for the start values
+        y = (vo_g - vo_g[0]) / (vo_g[-1] - vo_g[0])
+        t20 = tg[np.argmax(y > 0.2)]
+        t80 = tg[np.argmax(y > 0.8)]
+        segs.append(dict(tg=tg, vin=vin_g, vo=vo_g, sr=0.6 * 0.6 / (t80 - t20)))
+    vos_r = segs[0]["vo"][-1] - 0.8
+    vos_f = segs[1]["vo"][-1] - 0.2
+    ling = {"b": lin["b"], "t": lin["t"]}
+    # log-parameters: sr_r, k_r, vt_r, sr_f, k_f, vt_f, tm. The slew rates are fixed by the steps;
+    # the knees, M5's two slopes and the mirror's lag trade against each other (singular values of
+    # the fit's Jacobian down to 3e-4 of the largest at ss_cold, slow), so a faint pull toward
+    # K_REF, VT_REF and TM_REF holds them, and the fit is the one minimum that the search reaches
+    # from the measured slew rates: inputs a few parts in 1e5 apart give tables as close (design
+    # notes).
+    x0 = np.array([math.log(segs[0]["sr"]), math.log(K_REF), math.log(VT_REF),
+                   math.log(segs[1]["sr"]), math.log(K_REF), math.log(VT_REF), math.log(TM_REF * S)])
+    hold = EDGE_HOLD * np.array([0.0, 1, 1, 0, 1, 1, 1])
+    Tn = min(len(segs[0]["vin"]), len(segs[1]["vin"]))
+    wgts = []
+    for sg in segs:
+        ref = sg["vo"][:Tn]
+        dd = np.abs(ref - ref[-1])
+        # the approach to the band and the recovery from slewing weigh most: that is the
+        # settling time (finding R10); smooth in the data, so that nearby runs weigh alike
+        wgts.append(np.sqrt((1.0 + 20.0 / (1.0 + (dd / 0.03) ** 8) + 3000.0 / (1.0 + (dd / 0.005) ** 8)) / Tn))
+
+    def edges_of(X):
+        return dict(sr_r=np.exp(X[:, 0]), k_r=np.exp(X[:, 1]), vt_r=np.exp(X[:, 2]),
+                    sr_f=np.exp(X[:, 3]), k_f=np.exp(X[:, 4]), vt_f=np.exp(X[:, 5]), tm=np.exp(X[:, 6]))
+
+    def resid_cols(X):
+        # both steps side by side: columns 0..n-1 the rise, n..2n-1 the fall
+        n = len(X)
+        vin = np.concatenate([np.repeat(segs[0]["vin"][:Tn, None], n, 1), np.repeat(segs[1]["vin"][:Tn, None], n, 1)], 1)
+        vos_c = np.concatenate([np.full(n, vos_r), np.full(n, vos_f)])
+        v0_c = np.concatenate([np.full(n, 0.2), np.full(n, 0.8)])
+        with np.errstate(all="ignore"):
+            mo = twin_buffer(h, vin, vos_c, ling, edges_of(np.concatenate([X, X])), v0_c)
+        R = [wgts[j][:, None] * (mo[:, j * n:(j + 1) * n] - segs[j]["vo"][:Tn, None]) for j in range(2)]
+        R.append(hold[:, None] * (X.T - x0[:, None]))
+        R = np.concatenate(R, axis=0)
+        return np.where(np.isfinite(R), R, 1e3)
+    best_x, _ = solve(resid_cols, x0, 1e-4, 200)
+    rb = resid_cols(best_x[None, :])[:2 * Tn, 0]
+    best_c = float(rb @ rb)
+    # the fitted model's settling on the buffer-alone steps, against the transistors'
+    n_b = 2
+    XX = np.concatenate([best_x[None, :]] * n_b)
+    E = dict(sr_r=np.exp(XX[:, 0]), k_r=np.exp(XX[:, 1]), vt_r=np.exp(XX[:, 2]),
+             sr_f=np.exp(XX[:, 3]), k_f=np.exp(XX[:, 4]), vt_f=np.exp(XX[:, 5]), tm=np.exp(XX[:, 6]))
+    vin2 = np.stack([segs[0]["vin"][:Tn], segs[1]["vin"][:Tn]], 1)
+    mo2 = twin_buffer(h, vin2, np.array([vos_r, vos_f]), ling, E, np.array([0.2, 0.8]))
+    buf_settle = []
+    for j, sg in enumerate(segs):
+        tg = sg["tg"][:Tn]
+        for y in (sg["vo"][:Tn], mo2[:, j]):
+            o = np.abs(y - y[-1]) > BAND
+            buf_settle.append((tg[o].max() - tg[0]) * 1e9 if o.any() else 0.0)
+    ex = np.exp(best_x)
+    edge = dict(sr_r=ex[0], k_r=ex[1], vt_r=ex[2], sr_f=ex[3], k_f=ex[4], vt_f=ex[5], tm=ex[6])
+    large_rms_mv = math.sqrt(best_c / 2) * 1e3
+
+    # bias line: PB after MQ goes to this mode (T8) and to the other one (T7); time constant of
+    # its tail, from 20% down to 0.5% of the jump
+    def tau_of(ta, tb):
+        m = (t >= ta) & (t <= tb)
+        tt, v = t[m] - ta, pb[m]
+        vf = np.mean(v[tt > 0.9 * (tb - ta)])
+        r = np.abs(v - vf) / max(abs(v[0] - vf), 1e-9)
+        j = (r < 0.2) & (r > 0.005)
+        if np.sum(j) < 5:
+            fail("bias line: too few points to fit its settling")
+        sl = np.polyfit(tt[j], np.log(r[j]), 1)[0]
+        return -1.0 / sl
+    tbias_this = tau_of(T8 + 0.1e-9, TE - 1e-9)
+    tbias_other = tau_of(T7 + 0.1e-9, T8 - 1e-9)
+
+    return dict(vos=vos, v_mq=v_mq, qtab=qtab, cfix=cfix, lin=lin, edge=edge,
+                large_rms_mv=large_rms_mv, buf_settle=buf_settle, tbias_this=tbias_this,
+                tbias_other=tbias_other)
+
+
+
+def lad_resp(tt, Ra, Rb, C1, C2, u_th, i_inj):
+    """VLAD of the ladder's two RC sections (Rb into C2, Ra from C2 to C1 at VLAD) from rest, for
+    a step u_th of the source behind Rb and a current i_inj into VLAD at tt = 0."""
+    A = np.array([[-(1 / Rb + 1 / Ra) / C2, 1 / (Ra * C2)], [1 / (Ra * C1), -1 / (Ra * C1)]])
+    B = np.array([u_th / (Rb * C2), i_inj / C1])
+    w, V = np.linalg.eig(A)
+    xss = -np.linalg.solve(A, B)
+    c = np.linalg.solve(V, -xss)
+    tt = np.maximum(tt, 0.0)
+    return (xss[:, None] + (V @ (c[:, None] * np.exp(np.outer(w, tt))))).real[1]
+
+
+def fit_ladder(t, vl, b7, vdd, L0, L1, L2, LE):
+    """The ladder-alone run (time, VLAD, B7; codes 0x00 -> 0xFF at L0 and back at L1, 1 uA into
+    VLAD from L2 to the end LE) to its two RC sections and its drivers' delay from B7: returns
+    Ra, Rb (Ohm), C1, C2 (F), the delay (s) and the fit's cost (the sum of the three records'
+    mean square misfits, each over its own mean square)."""
+    m = (t >= L2) & (t <= LE)
+    ti = t[m] - L2 - 0.05e-9
+    vinj = vl[m] - at(t, vl, L2)
+    Rl = vinj[-1] / 1e-6
+    if not Rl > 0:
+        fail("lad: VLAD did not rise under the current step (%.3g V)" % vinj[-1])
+    recs = [(ti, vinj, None)]
+    for ts, rising in ((L0, True), (L1, False)):
+        m = (t > ts) & (t < ts + 240e-9)
+        tt, vv, bb = t[m], vl[m], b7[m]
+        tb = cross(tt, bb, vdd / 2, ts, rising, "lad")
+        v0 = at(t, vl, ts - 1e-9)
+        vf = at(t, vl, ts + 240e-9)
+        recs.append((tt - tb, (vv - vf) / (v0 - vf), 1))
+    norms = [math.sqrt(len(y) * np.mean(y ** 2)) for _, y, _ in recs]
+
+    def params(p):
+        Ra = Rl / (1 + math.exp(-p[0]))
+        return Ra, Rl - Ra, math.exp(p[1]), math.exp(p[2]), p[3] * 1e-9
+
+    # p: the logit of Ra / (Ra + Rb), whose sum the current step's end fixes; log C1, log C2;
+    # the delay in ns
+    def res_cols(X):
+        cols = []
+        for p in X:
+            Ra, Rb, C1, C2, td = params(p)
+            r = []
+            for (tt, y, step), nrm in zip(recs, norms):
+                if step is None:
+                    r.append((lad_resp(tt, Ra, Rb, C1, C2, 0.0, 1e-6) - y) / nrm)
+                else:
+                    r.append((1 - lad_resp(tt - td, Ra, Rb, C1, C2, 1.0, 0.0) - y) / nrm)
+            r = np.concatenate(r)
+            cols.append(np.where(np.isfinite(r), r, 1e3))
+        return np.stack(cols, axis=1)
+    p, cost = solve(res_cols, [0.0, math.log(0.4e-12), math.log(0.3e-12), 3.0], 1e-6, 400)
+    Ra, Rb, C1, C2, td = params(p)
+    return Ra, Rb, C1, C2, td, cost

@@ -240,7 +240,7 @@ notes item 55). Stretch rows missed as the review of the plan expected (R9): pha
 
 The project needs the sign-off tool `signoff` (on the chip machines, `/usr/local/bin/signoff`),
 besides ngspice, Magic, netgen, KLayout and its Python module, Yosys, Icarus Verilog, OpenROAD
-with OpenROAD-flow-scripts in `$FLOW_HOME`, NumPy and the sky130A kit under `$PDK_ROOT`. Four
+with OpenROAD-flow-scripts in `$FLOW_HOME`, NumPy, SciPy and the sky130A kit under `$PDK_ROOT`. Four
 configurations: `signoff/wendac_opamp.toml`, `signoff/wendac_ladder.toml` and
 `signoff/wendac_comp.toml` check each drawn block alone (Magic's DRC and the kit's KLayout deck,
 netgen LVS, capacitance extraction, and one row: the core's open-loop gain, the ladder's MSB
