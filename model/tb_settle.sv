@@ -1,22 +1,25 @@
 // Settle bench of the model: the settle bench's full-scale steps (benches/settle.sp) on the model.
 // Reset for the first 100 ns; MODE and 0x00 clocked in on the first CLK rising edge at t1 = 200 ns;
 // 0x00 -> 0xFF on the second edge and 0xFF -> 0x00 on the third; D changes at CLK falling edges;
-// each window tw = 1 us (fast) or 6 us (slow). VOUT is written once a model step to vout.txt
-// (time in s, volts) for the settling rule, which the model bench applies as the settle bench does.
+// each window tw = 1 us (fast) or 6 us (slow). VOUT is written to vout.txt (time in ns, volts) at
+// each change, the model's steps (linear between them), and at the end; the model bench applies the
+// settle bench's rule to it.
 `timescale 1ns/1ps
 module tb_settle;
     parameter integer MODE_FAST = 1;
     parameter real STEP_NS = 0.1;
+    parameter real TOL = 20.0e-6;
     localparam real TW = (MODE_FAST != 0) ? 1000.0 : 6000.0;
     localparam real T1 = 200.0;
     reg clk = 1'b0, rst_n = 1'b0, mode = (MODE_FAST != 0);
     reg [7:0] d = 8'h00;
     real vrefh = 0.8, vrefl = 0.2, vout;
     integer f;
-    wendac #(.STEP_NS(STEP_NS)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
-                                     .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
+    wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
+                                                .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     initial begin
         f = $fopen("vout.txt", "w");
+        rec_start;
         #100 rst_n = 1'b1;
         #(T1 - 100.0);
         repeat (3) begin
@@ -25,15 +28,28 @@ module tb_settle;
             d = ~d;
             #(TW / 2.0);
         end
+        rec_end;
         $fclose(f);
+        $display("settle mode=%0d tol=%g step_ns=%g: model steps=%0d rejected=%0d cut=%0d derivs=%0d jacobians=%0d",
+                 MODE_FAST, TOL, STEP_NS, dut.n_step, dut.n_rej, dut.n_cut, dut.n_der, dut.n_jac);
         $finish;
     end
-    // one sample a model step, half a step after each update
-    initial begin
-        #(STEP_NS / 2.0);
-        forever begin
-            $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-            #(STEP_NS);
-        end
+    // VOUT's last value at each time it changes, and at the end
+    reg  rec = 1'b0;
+    real tp, vp;
+    always @(vout) if (rec) begin
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
+        tp = $realtime;
+        vp = vout;
     end
+    task rec_start;
+        tp = $realtime;
+        vp = vout;
+        rec = 1'b1;
+    endtask
+    task rec_end;
+        rec = 1'b0;
+        $fwrite(f, "%.4f %.9e\n", tp, vp);
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
+    endtask
 endmodule

@@ -14,16 +14,23 @@
 //            -DWENDAC_PARAMS_SLOW='"params/ss_hot_slow.svh"' model/tb_settle.sv model/wendac.sv
 //
 //   register     on CLK rising, the code and MODE are loaded; RST_N low clears both (slow mode,
-//                code 0x00). The ladder sees a new code p_treg after the CLK edge at the pin (the
-//                register's clock-to-output delay plus the ladder's break-before-make drivers).
+//                code 0x00). p_treg after the CLK edge at the pin (the register's clock-to-output
+//                delay and the drivers' break) the legs that change let go of their references; each
+//                joins its new one p_tmh (to VREFH) or p_tml (to VREFL) later, the make.
 //   level        v_code = VREFL + (VREFH - VREFL) * (code + inl[code]) / 256: the ideal level plus
 //                the nominal transfer's deviation in LSB (ladder, references behind 30 Ohm, buffer
 //                gain; the offset apart), from the INL bench's deck on nominal devices. code + inl
 //                is set when the code or the bias weight changes; v_code follows VREFH and VREFL at
 //                every step, and no span VREFH - VREFL divides anything (both may be 0 V).
-//   ladder       two RC sections: v_code -> RB -> node A (C2L) -> RA -> VLAD (C1L), fitted to the
-//                ladder's own full-scale step and to its output impedance (a current step into
-//                VLAD). C1L holds the buffer's fixed input capacitance.
+//   ladder       two branches into VLAD (C1L): bit 7's leg, 2R = RA + RB straight from its
+//                reference, and bits 6..0 through their R-2R chain, lumped as a source behind RBE
+//                into node A (C2L) and RA to VLAD. With every leg connected RBE = RB and the two
+//                sources give v_code; while legs float (from the break to their make) the chain's
+//                Thevenin with those legs open sets the rest branch's source and RBE (ladder_src),
+//                so the level moves towards what the ladder gives with them open. Fitted to the
+//                ladder's own full-scale steps, its carry steps (0x7F <-> 0x80, bit 7 apart from
+//                the rest) and its output impedance (a current step into VLAD). C1L holds the
+//                buffer's fixed input capacitance.
 //   input charge the buffer's input pair takes a charge Qin(e) from VLAD that depends on its
 //                differential input e (M2 turns off while the buffer slews up, and on again as VOUT
 //                arrives): C1L dVLAD/dt = (A - VLAD)/RA - dQin(e)/dt. This kick into the ladder's
@@ -46,18 +53,24 @@
 //   offset       vos, the buffer's offset at 0.5 V (as the offset bench: nominal devices).
 //   bias         after MODE changes, the parameters move from one mode's to the other's with the
 //                bias line's time constant (PB, from the buffer's MQ toggles): w' = (mq - w)/tau.
+//                N1's operating point moves with it by p_dn1 of the new mode, and Cc's voltage with
+//                N1: dn/dt and dvc/dt take -p_dn1 dw/dt (the kick that glitches VOUT; from the buffer's
+//                MQ toggle back into this mode, by its glitch's area).
 //
-// One state (VLAD's two nodes, N1, Cc, the mirror, VOUT, the bias weight) updated on a fixed
-// time grid of STEP_NS by Heun's rule (0.1 ns in fast mode; the model bench runs the slow mode at
-// 0.25 ns, and its sine at 0.25 ns). The state rests, taking no steps, once no code is due, the
-// bias weight has arrived and the state's speed times 10 us is under 1 uV (VOUT is then within a
-// few nV of where the stepped model goes). It wakes on a CLK rising edge, RST_N falling, a change
-// of the register's code or MQ, or of VREFH or VREFL, and steps on from the same state on the
-// same grid, from the first grid step at or after the event not yet taken: the step at which the
-// stepped model would first see the event, so the figures are the stepped model's (design notes,
-// item 42).
+//   stepping     the state (a, l, n, vc, o, dm, and w while it moves) steps by verwer's ros2, a
+//                linearly implicit method on jac's jacobian (gamma = 1 + 1/sqrt(2): order 2 with
+//                any jacobian, l-stable). a step's error is its distance to the embedded first-order
+//                solution, held under TOL volts in every state (dm as dm / gm1); the next step
+//                grows or shrinks with it, and a step over TOL is taken again, shorter. steps land
+//                on next_event's times, and end at any change of an input (taken again to the
+//                change, on the inputs they had). VOUT follows each step. TOL = 0: heun's rule at
+//                STEP_NS on the same deriv, the reference. the events: the ladder's break and its
+//                two makes.
+//   rest         no steps once no event is due, w has arrived and the state's speed times 10 us is
+//                under 1 uV. it wakes on CLK rising, RST_N falling, a change of the code, MQ, VREFH
+//                or VREFL, and steps on from the time of the event.
 `timescale 1ns/1ps
-module wendac #(parameter real STEP_NS = 0.1) (
+module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 20.0e-6) (
     input  wire       CLK,
     input  wire       RST_N,
     input  wire       MODE,
@@ -117,10 +130,10 @@ module wendac #(parameter real STEP_NS = 0.1) (
 `include `WENDAC_PARAMS_FAST
     end
 
-    // ---- register: B <= D and MQ <= MODE on CLK rising; RST_N low clears both
+    // register: B <= D and MQ <= MODE on CLK rising; RST_N low clears both
     reg [7:0] code_q;
     reg       mq;
-    reg [7:0] code_lad;       // the code the ladder's legs are switching to, from the break
+    reg [7:0] code_lad;       // the code the legs switch to, from the break (p_treg after the edge, to the ps)
     real      t_due;
     always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -130,20 +143,31 @@ module wendac #(parameter real STEP_NS = 0.1) (
             code_q <= D;
             mq     <= MODE;
         end
-        t_due <= $realtime * 1.0e-9 + p_treg[mq_next(RST_N, MODE)];
+        t_due <= 1.0e-12 * $floor(($realtime * 1.0e-9 + p_treg[mq_next(RST_N, MODE)]) * 1.0e12 + 0.5);
     end
     function automatic integer mq_next(input reg rst_n, input reg mode);
         mq_next = (rst_n && mode) ? 1 : 0;
     endfunction
 
-    // ---- blended parameters (bias weight w: 0 slow, 1 fast)
-    real w;
+    // input-charge slope dQin/de (F): piecewise constant between the table's levels, looked up on a
+    // 1 mV grid over +/-0.65 V (cq_lut, made once for each mode; constant slopes beyond the table)
+    localparam integer NLUT = 1301;
+    real cq_lut[0:2*NLUT-1];
+
+    // blended parameters at the bias weight wb (0 slow, 1 fast), with the ladder's code and its INL
+    // (LSB) at that weight
+    real wb;
     real wu_b, gm5_b, c1_b, rz_b, wu_t, gm5_t, c1_t, rz_t;
     real sr_r, k_r, vt_r, sr_f, k_f, vt_f, tm, vos, ra, rb, c1l, c2l;
+    real lc;
+    integer lut_base;
     function automatic real mix(input real slow, input real fast, input real wt);
         mix = slow + wt * (fast - slow);
     endfunction
-    task automatic blend;
+    function automatic real code_lsb(input reg [7:0] c, input real wt);
+        code_lsb = c + mix(p_inl[c], p_inl[256 + c], wt);
+    endfunction
+    task blend(input real w);
         wu_b = mix(p_wu_b[0], p_wu_b[1], w);   gm5_b = mix(p_gm5_b[0], p_gm5_b[1], w);
         c1_b = mix(p_c1_b[0], p_c1_b[1], w);   rz_b = mix(p_rz_b[0], p_rz_b[1], w);
         wu_t = mix(p_wu_t[0], p_wu_t[1], w);   gm5_t = mix(p_gm5_t[0], p_gm5_t[1], w);
@@ -155,26 +179,55 @@ module wendac #(parameter real STEP_NS = 0.1) (
         vos = mix(p_vos[0], p_vos[1], w);      ra = mix(p_ra[0], p_ra[1], w);
         rb = mix(p_rb[0], p_rb[1], w);         c1l = mix(p_c1l[0], p_c1l[1], w);
         c2l = mix(p_c2l[0], p_c2l[1], w);
+        lut_base = (w >= 0.5) ? NLUT : 0;
+        lc = code_lsb(code_lad, w);
+        wb = w;
+        ladder_src;
     endtask
 
-    // input-charge slope dQin/de (F): piecewise constant between the table's levels, looked up on a
-    // 1 mV grid over +/-0.65 V (cq_lut, made once for each mode; constant slopes beyond the table)
-    localparam integer NLUT = 1301;
-    real cq_lut[0:2*NLUT-1];
-    integer lut_base;
-
-    // ladder legs and sources (ladder_src), and the code's level with its INL (LSB)
+    // the ladder's legs: conn the connected ones; from the break the changing legs float until
+    // their make. bit 7's leg: f7 of the span, connected if c7; the rest branch: a source at fr of
+    // the span behind rr (units of R), rbe in Ohm
     reg  [7:0] code_old, conn;
     real t_mh, t_ml;
-    real f7, c7, fr, rr, rbe, v_7, v_r;
-    real lc;
+    real f7, c7, fr, rr, rbe;
+    task ladder_src;
+        real g, ii, rc, vcv;
+        f7 = code_lad[7];
+        if (conn == 8'hff) begin
+            c7 = 1.0;
+            fr = 2.0 * lc / 256.0 - f7;  rr = 2.0;
+        end else begin
+            c7 = conn[7];
+            // thevenin of legs 6..0 at node 6 (references 1 and 0), plus the series R to VLAD
+            g = 0.5;  ii = 0.0;
+            if (conn[0]) begin g = g + 0.5; ii = ii + 0.5 * code_lad[0]; end
+            for (integer k = 1; k < 7; k = k + 1) begin
+                rc = 1.0 / g + 1.0;  vcv = ii / g;
+                g = 1.0 / rc;  ii = vcv / rc;
+                if (conn[k]) begin g = g + 0.5; ii = ii + 0.5 * code_lad[k]; end
+            end
+            fr = ii / g;  rr = 1.0 / g + 1.0;
+        end
+        rbe = rb + (rr - 2.0) * 0.5 * (ra + rb);
+    endtask
 
-    // ---- the equations: derivatives of the state at (a, l, n, vc, o), written to d_*
-    real d_a, d_l, d_n, d_vc, d_o, d_m;
-    real dw_, wt_;
-    real e_, lev_, wu_, gm5_, c1_, rz_, cur_, di_, iz_, i5_, vt_, cq_, u_, au_, k_, s_;
+    // the inputs as a step sees them (held over it): the references, the weight's target, its
+    // time constant and N1's shift
+    real vrh, vrl, wq, tbq, dnq;
+
+    // the equations: derivatives of the state (a, l, n, vc, o, dm, w), written to d_*
+    real d_a, d_l, d_n, d_vc, d_o, d_m, d_w;
+    real v7_, vr_, e_, lev_, wu_, gm5_, c1_, rz_, cur_, di_, iz_, i5_, vt_, cq_, u_, au_, k_, s_;
     integer il_;
-    task deriv(input real a, input real l, input real n, input real vc, input real o, input real dm);
+    integer n_der;
+    task deriv(input real a, input real l, input real n, input real vc, input real o,
+               input real dm, input real w);
+        n_der = n_der + 1;
+        // the parameters at this weight, and the ladder's sources at the references
+        if (w != wb) blend(w);
+        v7_ = vrl + (vrh - vrl) * f7;
+        vr_ = vrl + (vrh - vrl) * fr;
         // small-signal section at the present output level, between the 0.2 V and 0.8 V fits
         lev_ = (o - VB) / (VT - VB);
         lev_ = (lev_ < 0.0) ? 0.0 : ((lev_ > 1.0) ? 1.0 : lev_);
@@ -197,145 +250,320 @@ module wendac #(parameter real STEP_NS = 0.1) (
         iz_ = (n - (o + vc)) / rz_;
         vt_ = (n < 0.0) ? vt_r : vt_f;
         i5_ = gm5_ * vt_ * ($exp(n / vt_) - 1.0);
-        // the bias weight's move shifts N1's operating point by dn1 (n and vc are taken from it)
-        dw_ = (w != wt_) ? (wt_ - w) / p_tbias[mq] : 0.0;
-        d_n = (-cur_ - iz_) / c1_ - p_dn1[mq] * dw_;
-        d_vc = iz_ / CC - p_dn1[mq] * dw_;
+        // the bias weight, and N1's operating point moving with it (n and vc are taken from it)
+        d_w = (wq - w) / tbq;
+        d_n = (-cur_ - iz_) / c1_ - dnq * d_w;
+        d_vc = iz_ / CC - dnq * d_w;
         d_o = (iz_ - i5_ - GL * (o - OQ)) / CL;
         // ladder, with the input pair's charge Qin(e) taken from VLAD
         il_ = $rtoi((e_ + 0.65) * 1000.0 + 0.5);
         il_ = (il_ < 0) ? 0 : ((il_ > NLUT - 1) ? NLUT - 1 : il_);
         cq_ = cq_lut[lut_base + il_];
-        // ladder: bit 7's leg (2R) straight to VLAD, bits 6..0 through the rest branch rb, a, ra
-        d_a = ((v_r - a) / rbe - (a - l) / ra) / c2l;
-        d_l = ((a - l) / ra + c7 * (v_7 - l) / (ra + rb) + cq_ * d_o) / (c1l + cq_);
+        // bit 7's leg (ra + rb) straight to VLAD, bits 6..0 through the rest branch rbe, a, ra
+        d_a = ((vr_ - a) / rbe - (a - l) / ra) / c2l;
+        d_l = ((a - l) / ra + c7 * (v7_ - l) / (ra + rb) + cq_ * d_o) / (c1l + cq_);
     endtask
 
-    // ---- state, its fixed-step update and its rest
-    real a, l, n, vc, o, dm;
-    // the ladder's legs: conn the connected ones; from the break the changing legs float until
-    // their make, p_tmh (to VREFH) or p_tml (to VREFL) later. Bit 7's leg: f7 of the span,
-    // connected if c7; the rest branch: a source at fr of the span behind rr (units of R).
-    task ladder_src;
-        real g, ii, rc, vcv;
-        if (conn == 8'hff) begin
-            f7 = code_lad[7];  c7 = 1.0;
-            fr = 2.0 * lc / 256.0 - f7;  rr = 2.0;
-        end else begin
-            f7 = code_lad[7];  c7 = conn[7];
-            // thevenin of legs 6..0 at node 6 (references 1 and 0), plus the series R to VLAD
-            g = 0.5;  ii = 0.0;
-            if (conn[0]) begin g = g + 0.5; ii = ii + 0.5 * code_lad[0]; end
-            for (integer k = 1; k < 7; k = k + 1) begin
-                rc = 1.0 / g + 1.0;  vcv = ii / g;
-                g = 1.0 / rc;  ii = vcv / rc;
-                if (conn[k]) begin g = g + 0.5; ii = ii + 0.5 * code_lad[k]; end
-            end
-            fr = ii / g;  rr = 1.0 / g + 1.0;
-        end
-        rbe = rb + (rr - 2.0) * 0.5 * (ra + rb);
+    // their jacobian at the state: jm[6 r + c] = d d_r / d c over (a, l, n, vc, o, dm), and j_w for
+    // w. the slopes of the section's interpolation over the level, of the parameters over w and of
+    // the steps of the input-charge table are left out.
+    localparam integer IA = 0, IL = 1, IN = 2, IC = 3, IO = 4, IM = 5, IW = 6;
+    real jm[0:35];
+    real j_w;
+    real gi_, g5_, q_, r_;
+    integer n_jac;
+    task jac(input real a, input real l, input real n, input real vc, input real o,
+             input real dm, input real w);
+        integer i;
+        n_jac = n_jac + 1;
+        if (w != wb) blend(w);
+        lev_ = (o - VB) / (VT - VB);
+        lev_ = (lev_ < 0.0) ? 0.0 : ((lev_ > 1.0) ? 1.0 : lev_);
+        wu_ = wu_b + lev_ * (wu_t - wu_b);    gm5_ = gm5_b + lev_ * (gm5_t - gm5_b);
+        c1_ = c1_b + lev_ * (c1_t - c1_b);    rz_ = rz_b + lev_ * (rz_t - rz_b);
+        e_ = l + vos - o;
+        // first stage: dI/de = gm1 / (1 + |u|^k)^(1 + 1/k)
+        if (e_ >= 0.0) begin s_ = sr_r * CC; k_ = k_r; end
+        else           begin s_ = sr_f * CC; k_ = k_f; end
+        u_ = wu_ * CC * e_ / s_;
+        au_ = (u_ < 0.0) ? -u_ : u_;
+        if (au_ <= 1.0) begin q_ = 1.0 + au_ ** k_; gi_ = wu_ * CC / ((q_ ** (1.0 / k_)) * q_); end
+        else begin q_ = 1.0 + au_ ** (-k_); gi_ = wu_ * CC * (q_ - 1.0) / (au_ * (q_ ** (1.0 / k_)) * q_); end
+        // M5: gm5 exp(n / vt)
+        vt_ = (n < 0.0) ? vt_r : vt_f;
+        g5_ = gm5_ * $exp(n / vt_);
+        il_ = $rtoi((e_ + 0.65) * 1000.0 + 0.5);
+        il_ = (il_ < 0) ? 0 : ((il_ > NLUT - 1) ? NLUT - 1 : il_);
+        cq_ = cq_lut[lut_base + il_];
+        for (i = 0; i < 36; i = i + 1) jm[i] = 0.0;
+        // N1
+        jm[6 * IN + IL] = -0.5 * gi_ / c1_;
+        jm[6 * IN + IN] = -1.0 / (rz_ * c1_);
+        jm[6 * IN + IC] = 1.0 / (rz_ * c1_);
+        jm[6 * IN + IO] = (0.5 * gi_ + 1.0 / rz_) / c1_;
+        jm[6 * IN + IM] = -1.0 / c1_;
+        // Cc
+        jm[6 * IC + IN] = 1.0 / (rz_ * CC);
+        jm[6 * IC + IC] = -1.0 / (rz_ * CC);
+        jm[6 * IC + IO] = -1.0 / (rz_ * CC);
+        // OUT
+        jm[6 * IO + IN] = (1.0 / rz_ - g5_) / CL;
+        jm[6 * IO + IC] = -1.0 / (rz_ * CL);
+        jm[6 * IO + IO] = -(1.0 / rz_ + GL) / CL;
+        // mirror
+        jm[6 * IM + IL] = 0.5 * gi_ / tm;
+        jm[6 * IM + IO] = -0.5 * gi_ / tm;
+        jm[6 * IM + IM] = -1.0 / tm;
+        // ladder, VLAD with the input charge's share of OUT's rate
+        r_ = cq_ / (c1l + cq_);
+        jm[6 * IA + IA] = -(1.0 / rbe + 1.0 / ra) / c2l;
+        jm[6 * IA + IL] = 1.0 / (ra * c2l);
+        jm[6 * IL + IA] = 1.0 / (ra * (c1l + cq_));
+        jm[6 * IL + IL] = -(1.0 / ra + c7 / (ra + rb)) / (c1l + cq_);
+        jm[6 * IL + IN] = r_ * jm[6 * IO + IN];
+        jm[6 * IL + IC] = r_ * jm[6 * IO + IC];
+        jm[6 * IL + IO] = r_ * jm[6 * IO + IO];
+        // bias weight
+        j_w = -1.0 / tbq;
     endtask
-    real h;
+
+    // the stepper. steps: the first after an event or a new input, the largest, the least (the
+    // simulator's resolution); the next step from the error, within FMIN and FMAX of the last,
+    // with a margin; EPS, half the resolution
+    localparam real H0 = 0.05e-9;
+    localparam real HMAX = 50.0e-9;
+    localparam real HMIN = 1.0e-12;
+    localparam real FMIN = 0.2, FMAX = 4.0, SAFE = 0.9;
+    localparam real EPS = 0.5e-12;
+    localparam real GAM = 1.7071067811865476;     // 1 + 1/sqrt(2)
+    localparam integer NS = 7;
+    real y[0:NS-1], y1[0:NS-1];     // the state at t, and at the step's end
+    real f0[0:NS-1], k1[0:NS-1], k2[0:NS-1], tl[0:NS-1];
+    real mm[0:35], bb[0:5];
+    integer piv[0:5];
+    real t, h, hn, err, tn;
     reg  rest;
-    real t_rest, t_next;
-    // the ladder's code with its INL (LSB), set when the code or the bias weight moves; the level
-    // follows the references at every step
-    function automatic real code_lsb(input reg [7:0] c, input real wt);
-        code_lsb = c + mix(p_inl[c], p_inl[256 + c], wt);
+    integer n_step, n_rej, n_cut;
+
+    // the times the stepper lands on and never steps across (s; TNONE: none): the ladder's break
+    // and its makes, to VREFH and to VREFL
+    localparam real TNONE = 1.0e9;
+    function real next_event(input real tnow);
+        next_event = TNONE;
+        if (code_lad != code_q && t_due > tnow) next_event = t_due;
+        if ((~conn & code_lad) != 8'h00 && t_mh > tnow && t_mh < next_event) next_event = t_mh;
+        if ((~conn & ~code_lad) != 8'h00 && t_ml > tnow && t_ml < next_event) next_event = t_ml;
     endfunction
-    initial begin
-        h = STEP_NS * 1.0e-9;
-        code_lad = 8'h00; code_q = 8'h00; mq = 1'b0; t_due = 0.0;
-        code_old = 8'h00; conn = 8'hff; t_mh = 0.0; t_ml = 0.0;
-        w = 0.0;
-        #0;
-        // Cq(e) = -dQin/de >= 0, on the 1 mV grid, for both modes
-        for (integer m = 0; m < 2; m = m + 1)
-            for (integer j = 0; j < NLUT; j = j + 1) begin
-                real ee, c;
-                integer i;
-                ee = -0.65 + 0.001 * j;
-                i = 0;
-                while (i < NQ - 2 && ee > qe[i + 1]) i = i + 1;
-                c = -(p_q[m * NQ + i + 1] - p_q[m * NQ + i]) / (qe[i + 1] - qe[i]);
-                cq_lut[m * NLUT + j] = (c < 0.0) ? 0.0 : c;
-            end
-        lut_base = 0;
-        blend;
-        // steady state at code 0x00 in slow mode: e = 0, iz = 0, i5 = -GL (o - OQ)
-        lc = code_lsb(8'h00, w);
-        ladder_src;
-        v_7 = VREFL + (VREFH - VREFL) * f7;
-        v_r = VREFL + (VREFH - VREFL) * fr;
-        l = VREFL + (VREFH - VREFL) * lc / 256.0;
-        a = l + (v_r - l) * ra / (ra + rb);
-        o = l + vos;
-        n = vt_f * $ln(1.0 - GL * (o - OQ) / (gm5_b * vt_f));
-        vc = n - o;
-        dm = 0.0;
-        VOUT = o;
-        #(STEP_NS);
-        forever begin
-            step;
-            if (rest) begin
-                // asleep until an event that can move the state; then on from the grid's first
-                // step at or after it that was not taken (the stepped model's first to see it)
-                t_rest = $realtime;
-                @(posedge CLK or negedge RST_N or code_q or mq or VREFH or VREFL);
-                t_next = STEP_NS * $ceil(($realtime - 1.0e-4) / STEP_NS);
-                if (t_next < t_rest + 0.5 * STEP_NS) t_next = t_next + STEP_NS;
-                if (t_next > $realtime) #(t_next - $realtime);
-            end else
-                #(STEP_NS);
-        end
-    end
-    task step;
-        real da1, dl1, dn1, dvc1, do1, dm1, sa, sl, sn, svc, so, sm;
-        // break: the legs that change float; make: each joins its new reference
-        if (code_lad != code_q && $realtime * 1.0e-9 >= t_due) begin
+    // what happens there: at the break the legs that change float, at a make they join (moved:
+    // something did, and a new transient starts from a short step)
+    reg moved;
+    task take_events(input real tnow);
+        reg [7:0] c0;
+        if (code_lad != code_q && t_due <= tnow + EPS) begin
             code_old = code_lad;
             code_lad = code_q;
             conn = conn & ~(code_old ^ code_lad);
             t_mh = t_due + p_tmh[mq];
             t_ml = t_due + p_tml[mq];
-            lc = code_lsb(code_lad, w);
+            lc = code_lsb(code_lad, wb);
             ladder_src;
+            hn = H0;
+            moved = 1'b1;
         end
-        if (conn != 8'hff) begin
-            if ($realtime * 1.0e-9 >= t_mh) conn = conn | code_lad;
-            if ($realtime * 1.0e-9 >= t_ml) conn = conn | ~code_lad;
+        c0 = conn;
+        if (conn != 8'hff && t_mh <= tnow + EPS) conn = conn | code_lad;
+        if (conn != 8'hff && t_ml <= tnow + EPS) conn = conn | ~code_lad;
+        if (conn != c0) begin
             ladder_src;
-        end
-        if (w != (mq ? 1.0 : 0.0)) begin
-            w = w + h * ((mq ? 1.0 : 0.0) - w) / p_tbias[mq];
-            if ((mq && w > 1.0 - 1.0e-9) || (!mq && w < 1.0e-9)) w = mq ? 1.0 : 0.0;
-            blend;
-            lut_base = (w >= 0.5) ? NLUT : 0;
-            lc = code_lsb(code_lad, w);
-            ladder_src;
-        end
-        v_7 = VREFL + (VREFH - VREFL) * f7;
-        v_r = VREFL + (VREFH - VREFL) * fr;
-        wt_ = mq ? 1.0 : 0.0;
-        deriv(a, l, n, vc, o, dm);
-        da1 = d_a; dl1 = d_l; dn1 = d_n; dvc1 = d_vc; do1 = d_o; dm1 = d_m;
-        deriv(a + h * da1, l + h * dl1, n + h * dn1, vc + h * dvc1, o + h * do1, dm + h * dm1);
-        // the step's mean slopes
-        sa = 0.5 * (da1 + d_a);  sl = 0.5 * (dl1 + d_l);  sn = 0.5 * (dn1 + d_n);
-        svc = 0.5 * (dvc1 + d_vc);  so = 0.5 * (do1 + d_o);  sm = 0.5 * (dm1 + d_m);
-        a  = a  + h * sa;
-        l  = l  + h * sl;
-        n  = n  + h * sn;
-        vc = vc + h * svc;
-        o  = o  + h * so;
-        dm = dm + h * sm;
-        VOUT = o;
-        // at rest: no code due, the bias settled, and the state's speed (the mirror's current
-        // referred to the input by gm1 at 0.2 V) times TREST under VREST
-        rest = 1'b0;
-        if (so * so < SMAX * SMAX && code_lad == code_q && conn == 8'hff && w == (mq ? 1.0 : 0.0)) begin
-            sm = sm / (wu_b * CC);
-            rest = sa * sa + sl * sl + sn * sn + svc * svc + so * so + sm * sm < SMAX * SMAX;
+            hn = H0;
+            moved = 1'b1;
         end
     endtask
+
+    // lu of mm in place, partial pivoting
+    task lu;
+        integer i, j, k, p;
+        real mx, v;
+        for (k = 0; k < 6; k = k + 1) begin
+            p = k;
+            mx = (mm[7 * k] < 0.0) ? -mm[7 * k] : mm[7 * k];
+            for (i = k + 1; i < 6; i = i + 1) begin
+                v = (mm[6 * i + k] < 0.0) ? -mm[6 * i + k] : mm[6 * i + k];
+                if (v > mx) begin mx = v; p = i; end
+            end
+            piv[k] = p;
+            if (p != k)
+                for (j = 0; j < 6; j = j + 1) begin
+                    v = mm[6 * k + j]; mm[6 * k + j] = mm[6 * p + j]; mm[6 * p + j] = v;
+                end
+            for (i = k + 1; i < 6; i = i + 1) begin
+                v = mm[6 * i + k] / mm[7 * k];
+                mm[6 * i + k] = v;
+                if (v != 0.0)
+                    for (j = k + 1; j < 6; j = j + 1) mm[6 * i + j] = mm[6 * i + j] - v * mm[6 * k + j];
+            end
+        end
+    endtask
+    // bb := mm^-1 bb, on lu's factors
+    task back_sub;
+        integer i, j;
+        real v;
+        for (i = 0; i < 6; i = i + 1) begin
+            if (piv[i] != i) begin v = bb[i]; bb[i] = bb[piv[i]]; bb[piv[i]] = v; end
+            for (j = i + 1; j < 6; j = j + 1) bb[j] = bb[j] - mm[6 * j + i] * bb[i];
+        end
+        for (i = 5; i >= 0; i = i - 1) begin
+            for (j = i + 1; j < 6; j = j + 1) bb[i] = bb[i] - mm[6 * i + j] * bb[j];
+            bb[i] = bb[i] / mm[7 * i];
+        end
+    endtask
+
+    // one ros2 step of h from y (f0 and jm at y) into y1, and its error against tl (1: at TOL):
+    //   (I - gam h J) k1 = f(y),  (I - gam h J) k2 = f(y + h k1) - 2 k1,
+    //   y1 = y + h (3 k1 + k2) / 2, error h (k1 + k2) / 2 (y1 less the first-order y + h k1)
+    task ros2(input real h, output real err);
+        integer i;
+        real e;
+        for (i = 0; i < 36; i = i + 1) mm[i] = -GAM * h * jm[i];
+        for (i = 0; i < 6; i = i + 1) mm[7 * i] = mm[7 * i] + 1.0;
+        lu;
+        for (i = 0; i < 6; i = i + 1) bb[i] = f0[i];
+        back_sub;
+        for (i = 0; i < 6; i = i + 1) k1[i] = bb[i];
+        k1[IW] = f0[IW] / (1.0 - GAM * h * j_w);
+        deriv(y[IA] + h * k1[IA], y[IL] + h * k1[IL], y[IN] + h * k1[IN], y[IC] + h * k1[IC],
+              y[IO] + h * k1[IO], y[IM] + h * k1[IM], y[IW] + h * k1[IW]);
+        bb[IA] = d_a - 2.0 * k1[IA];  bb[IL] = d_l - 2.0 * k1[IL];  bb[IN] = d_n - 2.0 * k1[IN];
+        bb[IC] = d_vc - 2.0 * k1[IC]; bb[IO] = d_o - 2.0 * k1[IO];  bb[IM] = d_m - 2.0 * k1[IM];
+        back_sub;
+        for (i = 0; i < 6; i = i + 1) k2[i] = bb[i];
+        k2[IW] = (d_w - 2.0 * k1[IW]) / (1.0 - GAM * h * j_w);
+        err = 0.0;
+        for (i = 0; i < NS; i = i + 1) begin
+            y1[i] = y[i] + h * (1.5 * k1[i] + 0.5 * k2[i]);
+            e = 0.5 * h * (k1[i] + k2[i]) / tl[i];
+            e = (e < 0.0) ? -e : e;
+            if (e > err) err = e;
+        end
+    endtask
+    // heun's rule, the reference: one step of h from y (f0 at y) into y1
+    task heun(input real h);
+        integer i;
+        deriv(y[IA] + h * f0[IA], y[IL] + h * f0[IL], y[IN] + h * f0[IN], y[IC] + h * f0[IC],
+              y[IO] + h * f0[IO], y[IM] + h * f0[IM], y[IW] + h * f0[IW]);
+        k1[IA] = d_a; k1[IL] = d_l; k1[IN] = d_n; k1[IC] = d_vc; k1[IO] = d_o; k1[IM] = d_m; k1[IW] = d_w;
+        for (i = 0; i < NS; i = i + 1) y1[i] = y[i] + 0.5 * h * (f0[i] + k1[i]);
+    endtask
+    // at rest: the step's mean slopes (the mirror's current referred to the input by gm1 at 0.2 V)
+    // times TREST under VREST, no event due and the weight arrived
+    function reg still(input real h);
+        integer i;
+        real s, q;
+        still = 1'b0;
+        s = (y1[IO] - y[IO]) / h;
+        if (s * s < SMAX * SMAX && next_event(t) == TNONE && y1[IW] == wq) begin
+            q = 0.0;
+            for (i = 0; i < 6; i = i + 1) begin
+                s = (y1[i] - y[i]) / h;
+                if (i == IM) s = s / (wu_b * CC);
+                q = q + s * s;
+            end
+            still = q < SMAX * SMAX;
+        end
+    endfunction
+
+    initial begin
+        code_lad = 8'h00; code_q = 8'h00; mq = 1'b0; t_due = 0.0;
+        code_old = 8'h00; conn = 8'hff; t_mh = 0.0; t_ml = 0.0;
+        n_step = 0; n_rej = 0; n_cut = 0; n_der = 0; n_jac = 0;
+        #0;
+        // Cq(e) = -dQin/de >= 0, on the 1 mV grid, for both modes
+        for (integer m = 0; m < 2; m = m + 1) begin
+            integer i;
+            i = 0;
+            for (integer j = 0; j < NLUT; j = j + 1) begin
+                real ee, c;
+                ee = -0.65 + 0.001 * j;
+                while (i < NQ - 2 && ee > qe[i + 1]) i = i + 1;
+                c = -(p_q[m * NQ + i + 1] - p_q[m * NQ + i]) / (qe[i + 1] - qe[i]);
+                cq_lut[m * NLUT + j] = (c < 0.0) ? 0.0 : c;
+            end
+        end
+        blend(0.0);
+        // steady state at code 0x00 in slow mode: e = 0, iz = 0, i5 = -GL (o - OQ)
+        vrh = VREFH; vrl = VREFL; wq = 0.0; tbq = p_tbias[0]; dnq = p_dn1[0];
+        y[IL] = vrl + (vrh - vrl) * lc / 256.0;
+        y[IA] = y[IL] + (vrl + (vrh - vrl) * fr - y[IL]) * ra / (ra + rb);
+        y[IO] = y[IL] + vos;
+        y[IN] = vt_f * $ln(1.0 - GL * (y[IO] - OQ) / (gm5_b * vt_f));
+        y[IC] = y[IN] - y[IO];
+        y[IM] = 0.0;
+        y[IW] = 0.0;
+        for (integer i = 0; i < NS; i = i + 1) tl[i] = TOL;
+        VOUT = y[IO];
+        t = 0.0;
+        hn = H0;
+        forever begin
+            // the inputs over this step; a new transient starts from a short step
+            if (VREFH != vrh || VREFL != vrl || (mq ? 1.0 : 0.0) != wq) hn = H0;
+            vrh = VREFH; vrl = VREFL; wq = mq ? 1.0 : 0.0; tbq = p_tbias[mq]; dnq = p_dn1[mq];
+            deriv(y[IA], y[IL], y[IN], y[IC], y[IO], y[IM], y[IW]);
+            f0[IA] = d_a; f0[IL] = d_l; f0[IN] = d_n; f0[IC] = d_vc; f0[IO] = d_o; f0[IM] = d_m; f0[IW] = d_w;
+            // the step, to the next event at most
+            h = (TOL > 0.0) ? ((hn < HMAX) ? hn : HMAX) : STEP_NS * 1.0e-9;
+            h = 1.0e-12 * $floor(h * 1.0e12 + 0.5);
+            if (h > next_event(t) - t) h = next_event(t) - t;
+            if (h < HMIN) h = HMIN;
+            if (TOL > 0.0) begin
+                jac(y[IA], y[IL], y[IN], y[IC], y[IO], y[IM], y[IW]);
+                tl[IM] = TOL * wu_b * CC;
+                ros2(h, err);
+                while (err > 1.0 && h > HMIN) begin
+                    n_rej = n_rej + 1;
+                    h = h * ((SAFE / $sqrt(err) > FMIN) ? SAFE / $sqrt(err) : FMIN);
+                    h = 1.0e-12 * $floor(h * 1.0e12 + 0.5);
+                    if (h < HMIN) h = HMIN;
+                    ros2(h, err);
+                end
+                hn = (err * FMAX * FMAX < SAFE * SAFE) ? FMAX * h : SAFE * h / $sqrt(err);
+                if (hn < FMIN * h) hn = FMIN * h;
+            end else
+                heun(h);
+            // its end, or a change of an input before it: then the step to the change, on the
+            // inputs it had
+            fork
+                #(h * 1.0e9);
+                @(code_q or mq or t_due or VREFH or VREFL);
+            join_any
+            disable fork;
+            tn = $realtime * 1.0e-9;
+            if (tn < t + h - EPS) begin
+                n_cut = n_cut + 1;
+                h = 1.0e-12 * $floor((tn - t) * 1.0e12 + 0.5);
+                if (h > 0.0) begin
+                    if (TOL > 0.0) ros2(h, err);
+                    else heun(h);
+                end
+            end
+            rest = 1'b0;
+            if (h > 0.0) begin
+                n_step = n_step + 1;
+                if (y1[IW] != wq && (y1[IW] - wq) * (y1[IW] - wq) < 1.0e-18) y1[IW] = wq;
+                t = tn;
+                moved = 1'b0;
+                take_events(t);
+                rest = !moved && still(h);
+                for (integer i = 0; i < NS; i = i + 1) y[i] = y1[i];
+                VOUT = y[IO];
+            end
+            t = tn;
+            take_events(t);
+            if (rest) begin
+                // asleep until an event that can move the state, then on from its time
+                @(code_q or mq or t_due or VREFH or VREFL);
+                t = $realtime * 1.0e-9;
+                take_events(t);
+            end
+        end
+    end
 endmodule
