@@ -161,9 +161,10 @@ figures:
 	$(PYTHON) scripts/datasheet.py
 
 # The real-number model (model/wendac.sv) against the transistors: the model bench
-# (benches/model.py) fits it to this corner's block simulations and prints settle_model_ns,
-# settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and table_drift_pct, in both modes (each
-# row's own mode: no --at, so that every row is judged on its own run).
+# (benches/model.py) fits it to this corner's block simulations, runs it with the committed tables
+# and prints settle_err_pct, fit_err_pct, the carry and mode-change figures, sfdr_db (fast mode)
+# and table_lsb, in both modes (each row's own mode: no --at, so that every row is judged on its
+# own run).
 model-check: views
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER_NAME) -j 2 $(TEMP_AT)
 

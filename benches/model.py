@@ -69,6 +69,7 @@ MODE_S = os.environ.get("SIGNOFF_MODE", "")
 LSB = 0.6 / 256
 
 CPU = []              # (run, CPU seconds)
+DN1_TRY = 0.05        # V, the second trial of dn1 (the first is 0)
 
 
 def child_cpu():
@@ -251,6 +252,40 @@ def refstep_header(path):
     return dict((k, float(got[k])) for k in keys)
 
 
+def glitch_trace(path):
+    """tb_glitch's record: the edges and the end (ns) on its first line, and the trace."""
+    try:
+        first = open(path).readline()
+    except OSError as ex:
+        fail("cannot read %s: %s" % (path, ex))
+    got = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", first))
+    keys = ("tc1", "tc2", "tc3", "tc4", "tc5", "t_end")
+    if not first.startswith("#") or any(k not in got for k in keys):
+        fail("%s: no line of edge times" % path)
+    hd = dict((k, float(got[k])) for k in keys)
+    d = trace(path)
+    if d[-1, 0] < hd["t_end"] - 1e-3:
+        fail("%s: the record ends at %g ns, before %g ns" % (path, d[-1, 0], hd["t_end"]))
+    return hd, d
+
+
+def glitch_area(t, v, ta, tb):
+    """The area (V s) of v less its final level (the mean over the last 5% of ta to tb) from ta to
+    tb, trapezoidal on the samples with the window's ends interpolated."""
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        fail("glitch area: the record holds a value that is not a number")
+    if t[0] > ta or t[-1] < tb or not ta < tb:
+        fail("glitch area: the record (%.4g to %.4g s) does not hold %.4g to %.4g s" % (t[0], t[-1], ta, tb))
+
+    def win(a, b):
+        m = (t > a) & (t < b)
+        return np.concatenate([[a], t[m], [b]]), np.concatenate([[np.interp(a, t, v)], v[m], [np.interp(b, t, v)]])
+    tt, vv = win(tb - 0.05 * (tb - ta), tb)
+    vf = float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
+    tt, vv = win(ta, tb)
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1] - 2 * vf) * np.diff(tt)))
+
+
 def refstep_error(path, limit_ns):
     """After each reference step, the largest |VOUT - due level| from the step plus the mode's
     settling limit to the next event, in LSB."""
@@ -260,24 +295,24 @@ def refstep_error(path, limit_ns):
         fail("%s: the record ends at %g ns, before the last window's end at %g ns" % (path, d[-1, 0], hd["t_end"]))
     worst = None
     for ts, te, lev in ((hd["t_ref1"], hd["t_ref2"], hd["level1"]), (hd["t_ref2"], hd["t_end"], hd["level2"])):
-        m = (d[:, 0] >= ts + limit_ns) & (d[:, 0] < te)
-        if np.sum(m) < 10:
-            fail("%s: too few samples after the reference step at %g ns" % (path, ts))
-        e = float(np.max(np.abs(d[m, 1] - lev))) / LSB
+        # the model's samples in the window and its start, VOUT linear between them
+        m = (d[:, 0] > ts + limit_ns) & (d[:, 0] < te)
+        tt = np.concatenate([[ts + limit_ns], d[m, 0]])
+        e = float(np.max(np.abs(np.interp(tt, d[:, 0], d[:, 1]) - lev))) / LSB
         worst = e if worst is None else max(worst, e)
     return worst
 
 
-def table_check(wd, fit_tab, com_tab, other_tab, mode, h):
+def table_check(wd, fit_tab, com_tab, other_tab, mode):
     """What the committed table does against what this run's fit does, in LSB: the model run with
     each (the other mode's committed table beside both) on the settle bench's steps, the mode
     changes and the reference steps, the largest |VOUT| difference; and at rest, each code's level
     (its INL entry plus the offset). Returns (largest difference, where, offset difference)."""
     pairs = {"fit": (fit_tab, other_tab) if mode else (other_tab, fit_tab),
              "committed": (com_tab, other_tab) if mode else (other_tab, com_tab)}
-    stims = (("settle", "tb_settle", {"MODE_FAST": mode, "STEP_NS": h * 1e9}, "vout.txt"),
-             ("modechange", "tb_modechange", {"STEP_NS": 0.1}, "modechange.txt"),
-             ("refstep", "tb_refstep", {"MODE_FAST": mode, "STEP_NS": h * 1e9}, "refstep.txt"))
+    stims = (("settle", "tb_settle", {"MODE_FAST": mode}, "vout.txt"),
+             ("modechange", "tb_modechange", {}, "modechange.txt"),
+             ("refstep", "tb_refstep", {"MODE_FAST": mode}, "refstep.txt"))
     worst, where = 0.0, ""
     for stim, top, params, fname in stims:
         tr = {}
@@ -286,9 +321,11 @@ def table_check(wd, fit_tab, com_tab, other_tab, mode, h):
             icarus(sub, "%s_%s" % (k, stim), top, params, pf, ps)
             tr[k] = trace(os.path.join(sub, fname))
         a, b = tr["fit"], tr["committed"]
-        if a.shape != b.shape or np.any(a[:, 0] != b[:, 0]):
-            fail("table check: the %s runs differ in their time points" % stim)
-        d = float(np.max(np.abs(a[:, 1] - b[:, 1]))) / LSB
+        if a[0, 0] != b[0, 0] or a[-1, 0] != b[-1, 0]:
+            fail("table check: the %s runs do not span the same time" % stim)
+        # both at every time point of either, VOUT linear between each run's own points
+        tt = np.union1d(a[:, 0], b[:, 0])
+        d = float(np.max(np.abs(np.interp(tt, a[:, 0], a[:, 1]) - np.interp(tt, b[:, 0], b[:, 1])))) / LSB
         if d > worst or not where:
             worst, where = d, stim
     F, C = read_table(fit_tab), read_table(com_tab)
@@ -327,17 +364,20 @@ def sfdr_of(v, n, m, os_):
 
 
 # ------------------------------------------------------------------ tables
-PSCALAR = ["treg", "ra", "rb", "c1l", "c2l", "vos", "tbias",
+PSCALAR = ["treg", "tmh", "tml", "ra", "rb", "c1l", "c2l", "vos", "tbias", "dn1",
            "wu_b", "gm5_b", "c1_b", "rz_b", "wu_t", "gm5_t", "c1_t", "rz_t",
            "sr_r", "k_r", "vt_r", "sr_f", "k_f", "vt_f", "tm"]
 PDOC = {
-    "treg": "s, CLK pin to the ladder's new code: register (reg run) plus the ladder's drivers (lad run)",
-    "ra": "Ohm, ladder: output section (lad run: full-scale steps and the current step into VLAD)",
-    "rb": "Ohm, ladder: inner section (lad run)",
+    "treg": "s, CLK pin to the changing legs' break: register (reg run) plus the ladder's drivers (lad run)",
+    "tmh": "s, break to make of the legs going to VREFH (lad run: full-scale and carry steps)",
+    "tml": "s, break to make of the legs going to VREFL (lad run)",
+    "ra": "Ohm, ladder: rest branch's output part; bit 7's leg is ra + rb (lad run: steps and the current step into VLAD)",
+    "rb": "Ohm, ladder: rest branch's far part (lad run)",
     "c1l": "F, ladder: VLAD node with the buffer's fixed input capacitance (lad run, loaded by it)",
     "c2l": "F, ladder: inner node (lad run)",
     "vos": "V, buffer offset at 0.5 V, nominal devices (buf run, as the offset bench)",
     "tbias": "s, bias line settling into this mode after MQ changes (buf run, PB)",
+    "dn1": "V, N1's and Cc's shift over the bias weight's move into this mode (buf run: VOUT's glitch area after MQ returns)",
     "wu_b": "rad/s, gm1/Cc at 0.2 V (buf run, 0.22 -> 0.2 V step)",
     "gm5_b": "A/V, second stage at 0.2 V (same step)",
     "c1_b": "F, node N1 at 0.2 V (same step)",
@@ -470,14 +510,22 @@ def main():
     tb_b = cross(t_r, b7, vdd / 2, tc_b, False, "reg")
     t_cq = 0.5 * ((tb_a - tc_a) + (tb_b - tc_b))
 
-    # ---------------- lad: the ladder alone, full-scale steps and a current step into VLAD
-    L0, L1, L2, L3 = 100e-9, 350e-9, 600e-9, 800e-9
-    LE = 850e-9 + 50e-9
+    # ---------------- lad: the ladder alone, full-scale steps, a current step into VLAD and the
+    # major carry each way (bit 7 and bits 6..0 driven apart)
+    ls = dict(L0=100e-9, L1=350e-9, L2=600e-9, L3=850e-9, L4=1100e-9, L5=1350e-9, LE=1600e-9)
+    L0, L1, L2, L3, L4, L5, LE = (ls[k] for k in ("L0", "L1", "L2", "L3", "L4", "L5", "LE"))
+
+    def bits(levels):
+        pts = [(0, 0)]
+        for tk, lv in levels:
+            pts += [(tk, pts[-1][1]), (tk + 0.1e-9, lv)]
+        return pwl(pts + [(LE, pts[-1][1])])
     body = state_inc()
     body += "vvdd vdd 0 {vdd}\nvrefh_src refh_s 0 0.8\nrrefh refh_s vrefh 30\n"
     body += "vrefl_src refl_s 0 0.2\nrrefl refl_s vrefl 30\nvmq mq_i 0 0\n"
-    body += "vball ball 0 %s\n" % pwl([(0, 0), (L0, 0), (L0 + 0.1e-9, vdd), (L1, vdd), (L1 + 0.1e-9, 0), (LE, 0)])
-    body += "".join("vb%d b%d_i ball 0\n" % (k, k) for k in range(8))
+    body += "vbhi bhi 0 %s\n" % bits([(L0, vdd), (L1, 0), (L4, vdd), (L5, 0)])
+    body += "vblo blo 0 %s\n" % bits([(L0, vdd), (L1, 0), (L3, vdd), (L4, 0), (L5, vdd)])
+    body += "vb7 b7_i bhi 0\n" + "".join("vb%d b%d_i blo 0\n" % (k, k) for k in range(7))
     body += "xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder\n"
     body += "cvlad vlad 0 %.4g\n" % cfix
     body += "iinj 0 vlad %s\n" % pwl([(0, 0), (L2, 0), (L2 + 0.1e-9, 1e-6), (LE, 1e-6)])
@@ -486,7 +534,7 @@ def main():
     ngspice("lad", body)
     t_l, (vl, b7l) = wrdata(os.path.join(OUT, "lad.txt"), 2)
 
-    Ra, Rb, C1l, C2l, td_lad, lad_c = fit_ladder(t_l, vl, b7l, vdd, L0, L1, L2, LE)
+    fl = fit_ladder(t_l, vl, b7l, vdd, ls)
 
     # ---------------- inl: the nominal transfer over all 256 codes (the INL bench's deck)
     log = ngspice("inl", bench_deck("inl.sp"))
@@ -513,7 +561,8 @@ def main():
     inl = (vout_all - ideal - vos) / LSB
 
     # ---------------- the table of this run
-    P = dict(treg=t_cq + td_lad, ra=Ra, rb=Rb, c1l=C1l, c2l=C2l, vos=vos, tbias=tbias_this,
+    P = dict(treg=t_cq + fl["td"], tmh=fl["tmh"], tml=fl["tml"], ra=fl["ra"], rb=fl["rb"], c1l=fl["c1l"],
+             c2l=fl["c2l"], vos=vos, tbias=tbias_this, dn1=0.0,
              wu_b=lin["b"]["wu"], gm5_b=lin["b"]["gm5"], c1_b=lin["b"]["c1"], rz_b=lin["b"]["rz"],
              wu_t=lin["t"]["wu"], gm5_t=lin["t"]["gm5"], c1_t=lin["t"]["c1"], rz_t=lin["t"]["rz"],
              q=list(qtab), inl=list(inl))
@@ -522,43 +571,48 @@ def main():
     os.makedirs(pdir, exist_ok=True)
     tname = "%s_%s.svh" % (CORNER, "fast" if fast else "slow")
     first = "// Fitted by the model bench (benches/model.py) at corner %s, mode %d." % (CORNER, mode)
-    write_table(os.path.join(pdir, tname), P, mode, first)
     # the other index gets the same values for this run's model: the settle steps come 1 us or
     # more after MODE is clocked in, so the other mode's slot only serves the reset interval
     other = os.path.join(pdir, "other.svh")
-    write_table(other, P, 1 - mode, "// copy of %s for the other index, this run only" % tname)
-
-    # ---------------- the model in Icarus on the settle bench's steps
     pf = os.path.join(pdir, tname) if fast else other
     ps = other if fast else os.path.join(pdir, tname)
 
-    icarus(OUT, "model_settle", "tb_settle", {"MODE_FAST": mode, "STEP_NS": h * 1e9}, pf, ps)
-    try:
-        dm = np.loadtxt(os.path.join(OUT, "vout.txt"))
-    except Exception as ex:
-        fail("model output unreadable: %s" % ex)
-    tw = 1e-6 if fast else 6e-6
-    t1 = 200e-9
-    sm, smr, smf, model_step_mv = settle_rule(dm[:, 0] * 1e-9, dm[:, 1], t1 + tw, t1 + 2 * tw, tw)
-    if not all(np.isfinite([sm, smr, smf, model_step_mv])):
-        fail("model settling is not a number")
+    # ---------------- the committed tables, as a chip's simulation loads them
+    committed = os.path.join(ROOT, "model/params", tname)
+    other_c = os.path.join(ROOT, "model/params", "%s_%s.svh" % (CORNER, "slow" if fast else "fast"))
+    have_c = os.path.exists(committed) and os.path.exists(other_c)
+    if not have_c:
+        print("model: no committed tables %s and %s (make model-params): settle_err_pct, the glitch "
+              "figures and table_lsb not printed" % (committed, other_c))
+    pf_c, ps_c = (committed, other_c) if fast else (other_c, committed)
 
-    # ---------------- sfdr (fast mode): a full-scale sine from the model at 4 MHz updates
-    sfdr_db = None
-    if fast:
-        N, M = 512, 13
-        # the model's step for the 133 us of the sine: 0.25 ns, smaller if the fastest mode of
-        # its equations (Rz against C1 in series with Cc) would make Heun's rule inaccurate
-        tau_st = min(min(P["rz_" + x] * P["c1_" + x] * CC / (P["c1_" + x] + CC) for x in "bt"), P["tm"])
-        h_sfdr = 0.25e-9 if tau_st >= 0.16e-9 else (0.2e-9 if tau_st >= 0.125e-9 else 0.1e-9)
-        icarus(OUT, "model_sfdr", "tb_sfdr", {"N": N, "M": M, "STEP_NS": h_sfdr * 1e9}, pf, ps)
-        try:
-            ds = np.loadtxt(os.path.join(OUT, "sfdr.txt"))
-        except Exception as ex:
-            fail("sfdr output unreadable: %s" % ex)
-        sfdr_db = sfdr_of(ds[:, 1], N, M, 16)
+    # ---------------- dn1: VOUT's glitch when MQ returns to this mode (buf run, T8), its area
+    # matched by the model's on the same toggle (tb_glitch with VREFH = VREFL = 0.8 V, the other
+    # mode from its committed table); the area is linear in dn1, so two runs give it
+    if have_c:
+        area_t = glitch_area(t, vo, T8, TE)
+        pdn = os.path.join(OUT, "dn1")
+        areas = []
+        for k, dn in enumerate((0.0, DN1_TRY)):
+            P["dn1"] = dn
+            tab = os.path.join(pdn, "try%d.svh" % k)
+            os.makedirs(pdn, exist_ok=True)
+            write_table(tab, P, mode, "// dn1 trial %g V, this run only" % dn)
+            sub = os.path.join(pdn, "run%d" % k)
+            icarus(sub, "dn1_%d" % k, "tb_glitch", {"MODE_FAST": mode, "VH": 0.8, "VL": 0.8},
+                   tab if fast else other_c, other_c if fast else tab)
+            hd, d = glitch_trace(os.path.join(sub, "glitch.txt"))
+            g, v = resample(d, h, hd["t_end"] * 1e-9)
+            areas.append(glitch_area(g, v, hd["tc5"] * 1e-9, hd["t_end"] * 1e-9))
+        if areas[1] == areas[0]:
+            fail("dn1: the model's glitch area does not move with dn1")
+        P["dn1"] = DN1_TRY * (area_t - areas[0]) / (areas[1] - areas[0])
+        print("fit: MQ back into this mode, VOUT's glitch area %.4g V.ns (transistors); model %.4g at dn1 0, "
+              "%.4g at %g V: dn1 %.4g V" % (area_t * 1e9, areas[0] * 1e9, areas[1] * 1e9, DN1_TRY, P["dn1"]))
+    write_table(os.path.join(pdir, tname), P, mode, first)
+    write_table(other, P, 1 - mode, "// copy of %s for the other index, this run only" % tname)
 
-    # ---------------- the transistor macro on the same steps (the settle bench's deck)
+    # ---------------- the transistor macro on the settle steps (the settle bench's deck)
     log = ngspice("macro", bench_deck("settle.sp", "wrdata macro.txt v(vout)\n"))
     fig = {}
     for mm in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M):
@@ -574,40 +628,95 @@ def main():
         if not mm:
             fail("the settle deck's tc%d is not in its log" % i)
         tcs.append(float(mm.group(1)))
+    tw = 1e-6 if fast else 6e-6
+    t1 = 200e-9
     chk, _, _, _ = settle_rule(tm, vm, tcs[0], tcs[1], tw)
     if abs(chk - fig["settle_ns"]) > 0.05:
         fail("this script's rule reads %.3f ns on the macro, the settle deck %.3f ns" % (chk, fig["settle_ns"]))
     st = fig["settle_ns"]
-    err = abs(sm - st) / st * 100.0
-    # the model's and the transistors' VOUT on one time grid (the same clocking), for the
-    # datasheet's plot of the steps (scripts/plots.py): model_steps.csv in this run's folder
-    tg = np.arange(t1, t1 + 3 * tw, 1e-9 if fast else 4e-9)
-    vg_m = np.interp(tg, dm[:, 0] * 1e-9, dm[:, 1])
-    vg_t = np.interp(tg, tm, vm)
-    with open(os.path.join(OUT, "model_steps.csv"), "w") as f:
-        f.write("t_ns,vout_model_v,vout_tran_v\n")
-        for a_, b_, c_ in zip(tg, vg_m, vg_t):
-            f.write("%.4f,%.7g,%.7g\n" % (a_ * 1e9, b_, c_))
+
+    # ---------------- the model on the settle bench's steps: with this run's fit, and with the
+    # committed tables stepped as shipped and on the fixed-step reference (TOL = 0)
+    def model_settle(name, pf, ps, params):
+        wd = os.path.join(OUT, name)
+        out = icarus(wd, name, "tb_settle", dict({"MODE_FAST": mode}, **params), pf, ps)
+        g, v = resample(trace(os.path.join(wd, "vout.txt")), h, t1 + 3 * tw)
+        r = settle_rule(g, v, t1 + tw, t1 + 2 * tw, tw)
+        if not all(np.isfinite(r)):
+            fail("%s: settling is not a number" % name)
+        mm = re.search(r"model steps=(\d+) rejected=(\d+) cut=(\d+) derivs=(\d+) jacobians=(\d+)", out)
+        if not mm:
+            fail("%s: no count of the model's steps in its log" % name)
+        return r, g, v, [int(x) for x in mm.groups()]
+    (sf, sfr, sff, fit_step_mv), _, _, _ = model_settle("model_settle_fit", pf, ps, {})
+    fit_err = abs(sf - st) / st * 100.0
+    if have_c:
+        (sm, smr, smf, model_step_mv), gm, vgm, cnt = model_settle("model_settle", pf_c, ps_c, {})
+        (sx, _, _, _), _, _, cnt_x = model_settle("model_settle_fixed", pf_c, ps_c, {"TOL": 0, "STEP_NS": h * 1e9})
+        err = abs(sm - st) / st * 100.0
+        step_err = abs(sm - sx) / sx * 100.0
+        # the model's and the transistors' VOUT on one time grid (the same clocking), for the
+        # datasheet's plot of the steps (scripts/plots.py): model_steps.csv in this run's folder
+        tg = np.arange(t1, t1 + 3 * tw, 1e-9 if fast else 4e-9)
+        with open(os.path.join(OUT, "model_steps.csv"), "w") as f:
+            f.write("t_ns,vout_model_v,vout_tran_v\n")
+            for a_, b_, c_ in zip(tg, np.interp(tg, gm, vgm), np.interp(tg, tm, vm)):
+                f.write("%.4f,%.7g,%.7g\n" % (a_ * 1e9, b_, c_))
+
+    # ---------------- sfdr (fast mode): a full-scale sine from the model at 4 MHz updates
+    sfdr_db = None
+    if fast and have_c:
+        N, M, OS = 512, 13, 16
+        wd = os.path.join(OUT, "sfdr")
+        icarus(wd, "model_sfdr", "tb_sfdr", {"N": N, "M": M}, pf_c, ps_c)
+        d = trace(os.path.join(wd, "sfdr.txt"))
+        # the samples: from 16 update periods (250 ns) after the first edge at 200 ns, OS a period
+        ts = 200.0 + 16 * 250.0 + (1 + np.arange(N * OS)) * 250.0 / OS
+        if d[0, 0] > ts[0] or d[-1, 0] < ts[-1]:
+            fail("sfdr: the record (%g to %g ns) does not hold the samples" % (d[0, 0], d[-1, 0]))
+        sfdr_db = sfdr_of(np.interp(ts, d[:, 0], d[:, 1]), N, M, OS)
+
+    # ---------------- the glitches: the major carry each way and a change of MODE each way, on
+    # the whole macro (benches/glitch.sp) and on the model with the committed tables (tb_glitch)
+    glitch = None
+    if have_c:
+        log = ngspice("glitch", bench_deck("glitch.sp"))
+        gt = {}
+        for k in ("tc1", "tc2", "tc3", "tc4", "tc5", "v_mq", "v_mq_other"):
+            mm = re.search(r"^%s\s*=\s*([-+0-9.eE]+)" % k, log, re.M)
+            if not mm:
+                fail("the glitch deck printed no %s" % k)
+            gt[k] = float(mm.group(1))
+        tgl, (vgl,) = wrdata(os.path.join(OUT, "glitch_vout.txt"), 1)
+        wd = os.path.join(OUT, "glitch")
+        icarus(wd, "model_glitch", "tb_glitch", {"MODE_FAST": mode}, pf_c, ps_c)
+        hd, d = glitch_trace(os.path.join(wd, "glitch.txt"))
+        gg, vg = resample(d, h, hd["t_end"] * 1e-9)
+        et = [gt["tc%d" % k] for k in range(1, 6)] + [tgl[-1]]
+        em = [hd["tc%d" % k] * 1e-9 for k in range(1, 6)] + [hd["t_end"] * 1e-9]
+        glitch = []
+        for k, what in ((1, "carry up"), (2, "carry down"), (3, "mode to the other"), (4, "mode back")):
+            ft = step_figures(tgl, vgl, et[k - 1], et[k], et[k + 1])
+            fm = step_figures(gg, vg, em[k - 1], em[k], em[k + 1])
+            glitch.append((what, ft, fm))
 
     # ---------------- the model after reference steps (finding G1: its level follows them)
     lim_ns = 250.0 if fast else 1500.0
-    icarus(os.path.join(OUT, "refstep"), "model_refstep", "tb_refstep", {"MODE_FAST": mode, "STEP_NS": h * 1e9}, pf, ps)
+    icarus(os.path.join(OUT, "refstep"), "model_refstep", "tb_refstep", {"MODE_FAST": mode}, pf, ps)
     refstep_lsb = refstep_error(os.path.join(OUT, "refstep", "refstep.txt"), lim_ns)
 
     # ---------------- the committed table against this run's fit, by what the model does
-    committed = os.path.join(ROOT, "model/params", tname)
-    other_c = os.path.join(ROOT, "model/params", "%s_%s.svh" % (CORNER, "slow" if fast else "fast"))
     table_lsb = table_vos_lsb = None
-    if os.path.exists(committed) and os.path.exists(other_c):
+    if have_c:
         table_lsb, where, table_vos_lsb = table_check(os.path.join(OUT, "check"), os.path.join(pdir, tname),
-                                                      committed, other_c, mode, h)
+                                                      committed, other_c, mode)
         print("table check: largest difference in %s" % where)
-    else:
-        print("model: no committed tables %s and %s (make model-params); table_lsb not printed" % (committed, other_c))
 
     # ---------------- report
-    print("fit: ladder Ra %.4g Rb %.4g Ohm, C1 %.4g C2 %.4g F, drivers %.3f ns, register %.3f ns, fit cost %.2g"
-          % (Ra, Rb, C1l, C2l, td_lad * 1e9, t_cq * 1e9, lad_c))
+    print("fit: ladder Ra %.4g Rb %.4g Ohm, C1 %.4g C2 %.4g F, break %.3f ns after B7, make %.3f ns (to VREFH) "
+          "%.3f ns (to VREFL), register %.3f ns, fit cost %.2g"
+          % (fl["ra"], fl["rb"], fl["c1l"], fl["c2l"], fl["td"] * 1e9, fl["tmh"] * 1e9, fl["tml"] * 1e9, t_cq * 1e9, fl["cost"]))
+    print("fit: ladder alone, carry up %.1f mV (fit %.1f), down %.1f mV (fit %.1f)" % (fl["peaks"][0] + fl["peaks"][1]))
     print("fit: nominal transfer (inl deck, 30 Ohm references): INL %.4f LSB, DNL %.4f LSB, hold drift %.2f uV"
           % (nom["inl_lsb"], nom["dnl_lsb"], nom.get("hold_drift_uv", float("nan"))))
     for key in ("b", "t"):
@@ -621,8 +730,16 @@ def main():
           % tuple(buf_settle))
     print("fit: input charge over +/-0.6 V %.2f / %.2f fC, fixed input C %.1f fF; bias tau %.1f ns (this mode), %.1f ns (other)"
           % (qtab[0] * 1e15, qtab[-1] * 1e15, cfix * 1e15, tbias_this * 1e9, tbias_other * 1e9))
-    print("model: rise %.2f ns, fall %.2f ns; transistors: rise %.2f ns, fall %.2f ns"
-          % (smr, smf, fig["settle_rise_ns"], fig["settle_fall_ns"]))
+    print("model (this run's fit): settle %.2f ns; transistors: rise %.2f ns, fall %.2f ns"
+          % (sf, fig["settle_rise_ns"], fig["settle_fall_ns"]))
+    if have_c:
+        print("model (committed tables): rise %.2f ns, fall %.2f ns; %d steps (%d taken again, %d cut at an "
+              "input), %d derivatives, %d jacobians; fixed step %.3g ns: %.2f ns, %d steps, %d derivatives"
+              % (smr, smf, cnt[0], cnt[1], cnt[2], cnt[3], cnt[4], h * 1e9, sx, cnt_x[0], cnt_x[3]))
+    if glitch is not None:
+        for what, ft, fm in glitch:
+            print("glitch: %s: transistors settle %.1f ns, peak %+.2f mV, step %+.2f mV; model %.1f ns, %+.2f mV, %+.2f mV"
+                  % ((what,) + ft + fm))
     tot = 0.0
     for name, c in CPU:
         print("cpu: %s %.2f s" % (name, c))
@@ -634,22 +751,44 @@ def main():
     print("v_mq = %.6g" % fig["v_mq"])
     print("buf_v_mq = %.6g" % v_mq)
     print("step_mv = %.6g" % fig["step_mv"])
-    print("model_step_mv = %.6g" % model_step_mv)
-    print("model_dt_ns = %.6g" % (h * 1e9))
-    print("settle_model_ns = %.6g" % sm)
     print("settle_tran_ns = %.6g" % st)
-    print("settle_err_pct = %.6g" % err)
-    if sfdr_db is not None:
-        print("sfdr_dt_ns = %.6g" % (h_sfdr * 1e9))
-        print("sfdr_db = %.6g" % sfdr_db)
+    print("settle_fit_ns = %.6g" % sf)
+    print("fit_err_pct = %.6g" % fit_err)
     print("refstep_err_lsb = %.6g" % refstep_lsb)
-    if table_lsb is not None:
+    cpu_t = sum(c for name, c in CPU if name == "macro")
+    print("cpu_tran_settle_s = %.4g" % cpu_t)
+    if have_c:
+        print("model_step_mv = %.6g" % model_step_mv)
+        print("settle_model_ns = %.6g" % sm)
+        print("settle_err_pct = %.6g" % err)
+        print("settle_fixed_ns = %.6g" % sx)
+        print("step_err_pct = %.6g" % step_err)
+        print("model_steps = %d" % cnt[0])
+        print("fixed_steps = %d" % cnt_x[0])
+        # the work of a step: each derivative, and each jacobian with its factoring, as one
+        work, work_x = cnt[3] + cnt[4], cnt_x[3] + cnt_x[4]
+        print("work_ratio = %.6g" % (work_x / work))
+        cpu_m = sum(c for name, c in CPU if name == "model_settle")
+        cpu_x = sum(c for name, c in CPU if name == "model_settle_fixed")
+        print("cpu_model_settle_s = %.4g" % cpu_m)
+        print("cpu_fixed_settle_s = %.4g" % cpu_x)
+        print("cpu_ratio = %.6g" % (cpu_t / cpu_m))
+        if sfdr_db is not None:
+            print("sfdr_db = %.6g" % sfdr_db)
         print("table_lsb = %.6g" % table_lsb)
         print("table_vos_lsb = %.6g" % table_vos_lsb)
-    cpu_m = sum(c for name, c in CPU if name == "model_settle")
-    cpu_t = sum(c for name, c in CPU if name == "macro")
-    print("cpu_model_settle_s = %.4g" % cpu_m)
-    print("cpu_tran_settle_s = %.4g" % cpu_t)
+        print("glitch_v_mq = %.6g" % gt["v_mq"])
+        print("glitch_v_mq_other = %.6g" % gt["v_mq_other"])
+        (_, cu_t, cu_m), (_, cd_t, cd_m), (_, mo_t, mo_m), (_, mb_t, mb_m) = glitch
+        print("carry_tran_ns = %.6g" % max(cu_t[0], cd_t[0]))
+        print("carry_model_ns = %.6g" % max(cu_m[0], cd_m[0]))
+        print("carry_err_pct = %.6g" % max(abs(m_[0] - t_[0]) / t_[0] * 100 for t_, m_ in ((cu_t, cu_m), (cd_t, cd_m))))
+        print("carry_glitch_tran_mv = %.6g" % max(abs(cu_t[1]), abs(cd_t[1])))
+        print("carry_glitch_err_pct = %.6g" % max(abs(m_[1] - t_[1]) / abs(t_[1]) * 100
+                                                  for t_, m_ in ((cu_t, cu_m), (cd_t, cd_m))))
+        print("mode_glitch_tran_mv = %.6g" % max(abs(mo_t[1]), abs(mb_t[1])))
+        print("mode_glitch_err_pct = %.6g" % max(abs(m_[1] - t_[1]) / abs(t_[1]) * 100
+                                                 for t_, m_ in ((mo_t, mo_m), (mb_t, mb_m))))
     print("cpu_s = %.6g" % tot)
 
 

@@ -324,11 +324,86 @@ def fit_buffer(t, vo, vi, ii, pb, vmq, sc, fast, h, lin=None):
 
 
 
-def lad_resp(tt, Ra, Rb, C1, C2, u_th, i_inj):
-    """VLAD of the ladder's two RC sections (Rb into C2, Ra from C2 to C1 at VLAD) from rest, for
-    a step u_th of the source behind Rb and a current i_inj into VLAD at tt = 0."""
-    A = np.array([[-(1 / Rb + 1 / Ra) / C2, 1 / (Ra * C2)], [1 / (Ra * C1), -1 / (Ra * C1)]])
-    B = np.array([u_th / (Rb * C2), i_inj / C1])
+def lad_thevenin(conn, code):
+    """The rest branch's source (fraction of the span) and resistance (units of R) of bits 6..0 of
+    the R-2R ladder with the legs of conn (a mask) connected, as ladder_src of model/wendac.sv."""
+    g, ii = 0.5, 0.0
+    if conn & 1:
+        g, ii = g + 0.5, ii + 0.5 * (code & 1)
+    for k in range(1, 7):
+        rc = 1.0 / g + 1.0
+        g, ii = 1.0 / rc, ii / g / rc
+        if conn >> k & 1:
+            g, ii = g + 0.5, ii + 0.5 * (code >> k & 1)
+    return ii / g, 1.0 / g + 1.0
+
+
+def lad_src(conn, code, Ra, Rb):
+    """Bit 7's leg (fraction of the span, connected or not) and the rest branch's source and
+    resistance for the lumped ladder: (f7, c7, fr, rbe)."""
+    f7 = float(code >> 7 & 1)
+    if conn == 0xff:
+        return f7, 1.0, 2.0 * code / 256.0 - f7, Rb
+    fr, rr = lad_thevenin(conn, code)
+    return f7, float(conn >> 7 & 1), fr, Rb + (rr - 2.0) * 0.5 * (Ra + Rb)
+
+
+def lad_window(tt, Ra, Rb, C1, C2, c_old, c_new, td, tmh, tml, span=0.6):
+    """VLAD of the lumped ladder (model/wendac.sv: bit 7's leg Ra + Rb to VLAD, the rest branch
+    rbe, node A (C2), Ra, VLAD (C1)) from rest at c_old, its legs that change let go at td and
+    joining their references tmh (to VREFH) and tml (to VREFL) later, at times tt: VLAD less its
+    final level, in V of a span `span`. Exact between the events."""
+    def mats(conn, code):
+        f7, c7, fr, rbe = lad_src(conn, code, Ra, Rb)
+        A = np.array([[-(1 / rbe + 1 / Ra) / C2, 1 / (Ra * C2)],
+                      [1 / (Ra * C1), -(1 / Ra + c7 / (Ra + Rb)) / C1]])
+        B = np.array([span * fr / (rbe * C2), c7 * span * f7 / ((Ra + Rb) * C1)])
+        return A, B
+
+    def rest(code):
+        A, B = mats(0xff, code)
+        return -np.linalg.solve(A, B)
+
+    x = rest(c_old)
+    xf = rest(c_new)
+    ch = c_old ^ c_new
+    open_ = 0xff & ~ch
+    # the legs connected from each event on
+    times = [td, td + min(tmh, tml), td + max(tmh, tml)]
+    conns = []
+    for tk in times:
+        cn = open_
+        if tk >= td + tmh - 1e-15:
+            cn |= ch & c_new
+        if tk >= td + tml - 1e-15:
+            cn |= ch & ~c_new & 0xff
+        conns.append(cn)
+    out = np.empty(len(tt))
+    segs = [(-np.inf, times[0], 0xff, c_old)] + [(times[k], times[k + 1] if k + 1 < 3 else np.inf, conns[k], c_new)
+                                               for k in range(3)]
+    for a, b, cn, code in segs:
+        m = (tt >= a) & (tt < b)
+        if a == -np.inf:
+            out[m] = x[1]
+            continue
+        if b <= a:
+            continue
+        A, B = mats(cn, code)
+        xs = -np.linalg.solve(A, B)
+        w, V = np.linalg.eig(A)
+        c = np.linalg.solve(V, x - xs)
+        if m.any():
+            out[m] = (xs[1] + (V[1] * c) @ np.exp(np.outer(w, tt[m] - a))).real
+        if np.isfinite(b):
+            x = (xs + V @ (c * np.exp(w * (b - a)))).real
+    return out - xf[1]
+
+
+def lad_inj(tt, Ra, Rb, C1, C2, i_inj):
+    """VLAD's rise from rest for a current i_inj into VLAD at tt = 0, every leg connected."""
+    A = np.array([[-(1 / Rb + 1 / Ra) / C2, 1 / (Ra * C2)],
+                  [1 / (Ra * C1), -(1 / Ra + 1 / (Ra + Rb)) / C1]])
+    B = np.array([0.0, i_inj / C1])
     w, V = np.linalg.eig(A)
     xss = -np.linalg.solve(A, B)
     c = np.linalg.solve(V, -xss)
@@ -336,46 +411,60 @@ def lad_resp(tt, Ra, Rb, C1, C2, u_th, i_inj):
     return (xss[:, None] + (V @ (c[:, None] * np.exp(np.outer(w, tt))))).real[1]
 
 
-def fit_ladder(t, vl, b7, vdd, L0, L1, L2, LE):
-    """The ladder-alone run (time, VLAD, B7; codes 0x00 -> 0xFF at L0 and back at L1, 1 uA into
-    VLAD from L2 to the end LE) to its two RC sections and its drivers' delay from B7: returns
-    Ra, Rb (Ohm), C1, C2 (F), the delay (s) and the fit's cost (the sum of the three records'
-    mean square misfits, each over its own mean square)."""
-    m = (t >= L2) & (t <= LE)
+LAD_STEPS = ((0x00, 0xff, 1.0), (0xff, 0x00, 1.0), (0x7f, 0x80, 5.0), (0x80, 0x7f, 5.0))
+LAD_WIN = 240e-9
+
+
+def fit_ladder(t, vl, b7, vdd, sc):
+    """The ladder-alone run (time, VLAD, B7; schedule sc: codes 0x00 -> 0xFF at L0 and back at
+    L1, 1 uA into VLAD from L2, then 0x7F at L3, 0x80 at L4 and 0x7F at L5, end LE) to the lumped
+    ladder of model/wendac.sv: returns Ra, Rb (Ohm), C1, C2 (F), the drivers' delay from B7 to the
+    break, the make after it to VREFH and to VREFL (s), the fit's cost, and the carry steps'
+    peak excursion beyond their levels (mV, transistors and fit, up and down)."""
+    L2, L3 = sc["L2"], sc["L3"]
+    m = (t >= L2) & (t <= L3)
     ti = t[m] - L2 - 0.05e-9
     vinj = vl[m] - at(t, vl, L2)
-    Rl = vinj[-1] / 1e-6
+    Rl = (at(t, vl, L3 - 1e-9) - at(t, vl, L2)) / 1e-6
     if not Rl > 0:
-        fail("lad: VLAD did not rise under the current step (%.3g V)" % vinj[-1])
-    recs = [(ti, vinj, None)]
-    for ts, rising in ((L0, True), (L1, False)):
-        m = (t > ts) & (t < ts + 240e-9)
-        tt, vv, bb = t[m], vl[m], b7[m]
-        tb = cross(tt, bb, vdd / 2, ts, rising, "lad")
-        v0 = at(t, vl, ts - 1e-9)
-        vf = at(t, vl, ts + 240e-9)
-        recs.append((tt - tb, (vv - vf) / (v0 - vf), 1))
-    norms = [math.sqrt(len(y) * np.mean(y ** 2)) for _, y, _ in recs]
+        fail("lad: VLAD did not rise under the current step (%.3g V)" % Rl)
+    recs = [("inj", ti, vinj, None, None, 3.0, 1e-6 * Rl)]
+    for (c0, c1, wgt), key in zip(LAD_STEPS, ("L0", "L1", "L4", "L5")):
+        ts = sc[key]
+        mm = (t > ts) & (t < ts + LAD_WIN)
+        tt, vv, bb = t[mm], vl[mm], b7[mm]
+        tb = cross(tt, bb, vdd / 2, ts, bool(c1 >> 7 & 1), "lad")
+        vf = at(t, vl, ts + LAD_WIN)
+        y = vv - vf
+        scale = abs(at(t, vl, ts - 1e-9) - vf) if c0 ^ c1 == 0xff and c0 in (0, 0xff) else float(np.max(np.abs(y)))
+        recs.append(("step", tt - tb, y, c0, c1, wgt, scale))
+    span = 0.6
 
     def params(p):
-        Ra = Rl / (1 + math.exp(-p[0]))
-        return Ra, Rl - Ra, math.exp(p[1]), math.exp(p[2]), p[3] * 1e-9
+        Ra = 2 * Rl / (1 + math.exp(-p[0]))
+        return Ra, 2 * Rl - Ra, math.exp(p[1]), math.exp(p[2]), p[3] * 1e-9, p[4] * 1e-9, p[5] * 1e-9
 
-    # p: the logit of Ra / (Ra + Rb), whose sum the current step's end fixes; log C1, log C2;
-    # the delay in ns
-    def res_cols(X):
-        cols = []
-        for p in X:
-            Ra, Rb, C1, C2, td = params(p)
-            r = []
-            for (tt, y, step), nrm in zip(recs, norms):
-                if step is None:
-                    r.append((lad_resp(tt, Ra, Rb, C1, C2, 0.0, 1e-6) - y) / nrm)
-                else:
-                    r.append((1 - lad_resp(tt - td, Ra, Rb, C1, C2, 1.0, 0.0) - y) / nrm)
-            r = np.concatenate(r)
-            cols.append(np.where(np.isfinite(r), r, 1e3))
-        return np.stack(cols, axis=1)
-    p, cost = solve(res_cols, [0.0, math.log(0.4e-12), math.log(0.3e-12), 3.0], 1e-6, 400)
-    Ra, Rb, C1, C2, td = params(p)
-    return Ra, Rb, C1, C2, td, cost
+    def resid(p):
+        Ra, Rb, C1, C2, td, tmh, tml = params(p)
+        r = []
+        for kind, tt, y, c0, c1, wgt, scale in recs:
+            if kind == "inj":
+                f = lad_inj(tt, Ra, Rb, C1, C2, 1e-6)
+            else:
+                f = lad_window(tt, Ra, Rb, C1, C2, c0, c1, td, tmh, tml, span)
+            r.append(wgt * (f - y) / (scale * math.sqrt(len(y))))
+        r = np.concatenate(r)
+        return np.where(np.isfinite(r), r, 1e3)
+    # p: the logit of Ra / 2Rl (ra + rb = 2R, twice the ladder's output resistance that the
+    # current step gives); log C1, log C2; the delay and the two makes in ns
+    x0 = [2.0, math.log(0.4e-12), math.log(2e-12), 1.0, 0.5, 0.1]
+    lo = [-10.0, math.log(1e-15), math.log(1e-15), 0.0, 0.0, 0.0]
+    hi = [10.0, math.log(1e-10), math.log(1e-10), 10.0, 10.0, 10.0]
+    r = least_squares(resid, x0, bounds=(lo, hi), method="trf", x_scale=1.0, ftol=1e-12, xtol=1e-10,
+                      gtol=1e-12, max_nfev=400)
+    Ra, Rb, C1, C2, td, tmh, tml = params(r.x)
+    peaks = []
+    for kind, tt, y, c0, c1, wgt, scale in recs[3:]:
+        f = lad_window(tt, Ra, Rb, C1, C2, c0, c1, td, tmh, tml, span)
+        peaks.append((float(y[np.argmax(np.abs(y))]) * 1e3, float(f[np.argmax(np.abs(f))]) * 1e3))
+    return dict(ra=Ra, rb=Rb, c1l=C1, c2l=C2, td=td, tmh=tmh, tml=tml, cost=float(r.fun @ r.fun), peaks=peaks, rl=Rl)

@@ -1,20 +1,24 @@
 // the model on benches/glitch.sp's clocking: reset for the first 100 ns; MODE and 0x7F clocked in
 // at t1 = 200 ns, 0x80 at t2 (carry up), 0x7F at t3 (carry down), the other MODE at t4 and this
 // one again at t5; D and MODE change 100 ns after each CLK rising edge. VOUT to glitch.txt
-// ("time_ns volts") at each change, and the edges on its first line.
+// ("time_ns volts") at each change, and the edges on its first line. VH and VL: the references
+// (the model bench's fit of dn1 holds both at 0.8 V, so only the mode changes move VOUT).
 `timescale 1ns/1ps
 module tb_glitch;
     parameter integer MODE_FAST = 1;
     parameter real STEP_NS = 0.1;
+    parameter real TOL = 20.0e-6;
+    parameter real VH = 0.8;
+    parameter real VL = 0.2;
     localparam real WC = (MODE_FAST != 0) ? 600.0 : 800.0;
     localparam real WM = 800.0;
     localparam real T1 = 200.0;
     reg clk = 1'b0, rst_n = 1'b0, mode = (MODE_FAST != 0);
     reg [7:0] d = 8'h7f;
-    real vrefh = 0.8, vrefl = 0.2, vout;
+    real vrefh = VH, vrefl = VL, vout;
     integer f;
     real t_edge [1:5];
-    wendac #(.STEP_NS(STEP_NS)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
+    wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
                                      .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     task edge_at(input integer k, input real t);
         #(t - $realtime) clk = 1'b1;

@@ -30,7 +30,7 @@ def main():
             log = os.path.join(run, "command.log")
             tab = os.path.join(run, "params", "%s_%s.svh" % (corner, name))
             text = open(log).read() if os.path.exists(log) else ""
-            if not os.path.exists(tab) or not re.search(r"^settle_err_pct = ", text, re.M):
+            if not os.path.exists(tab) or not re.search(r"^fit_err_pct = ", text, re.M):
                 bad.append("%s %s" % (corner, name))
                 continue
             tables[(corner, name)] = (tab, mode)

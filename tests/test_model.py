@@ -240,3 +240,98 @@ def resample_short():
 
 
 CASES += [("resample_known", resample_known), ("resample_trace_short", resample_short)]
+
+
+def area_known():
+    # 10 mV decaying with 20 ns onto 0.5 V from 100 ns, in a window of 100 to 1100 ns
+    t = np.arange(0.0, 1200e-9, 0.1e-9)
+    v = 0.5 + np.where(t >= 100e-9, 10e-3 * np.exp(-(t - 100e-9) / 20e-9), 0.0)
+    for sign in (1.0, -1.0):
+        kind, got = call(model.glitch_area, t, 0.5 + sign * (v - 0.5), 100e-9, 1100e-9)
+        check(kind == "value", "failed on a good record: %s" % (got,))
+        near(got, sign * 10e-3 * 20e-9, 1e-13, "glitch area")
+
+
+def area_level_moves():
+    # a step of 2 mV at 100 ns, no glitch: the area is 0 against the final level
+    t = np.arange(0.0, 1200e-9, 0.5e-9)
+    v = np.where(t >= 100e-9, 0.502, 0.5)
+    kind, got = call(model.glitch_area, t, v, 100e-9, 1100e-9)
+    check(kind == "value", "failed on a good record: %s" % (got,))
+    near(got, 0.0, 1e-15, "glitch area of a clean step")
+
+
+def area_bad(make):
+    def fn():
+        t, v, a, b = make()
+        must_raise(model.glitch_area, t, v, a, b)
+    return fn
+
+
+def area_nan():
+    t = np.arange(0.0, 1200e-9, 1e-9)
+    v = np.full(len(t), 0.5)
+    v[500] = np.nan
+    return t, v, 100e-9, 1100e-9
+
+
+GHEAD = "# tc1=200.0000 tc2=800.0000 tc3=1400.0000 tc4=2000.0000 tc5=2800.0000 t_end=3600.0000\n"
+
+
+def gtrace_file(path, first=GHEAD, end=3600.0):
+    with open(path, "w") as f:
+        f.write(first)
+        for a in np.arange(0.0, end + 1e-9, 5.0):
+            f.write("%.4f %.9e\n" % (a, 0.5))
+
+
+def gtrace_known():
+    from common import scratch
+    with scratch() as d:
+        p = os.path.join(d, "glitch.txt")
+        gtrace_file(p)
+        kind, got = call(model.glitch_trace, p)
+        check(kind == "value", "failed on a good record: %s" % (got,))
+        hd, tr = got
+        near(hd["tc5"], 2800.0, 1e-9, "tc5")
+        near(hd["t_end"], 3600.0, 1e-9, "t_end")
+        check(tr.shape == (721, 2), "trace of %s" % (tr.shape,))
+
+
+def gtrace_bad(**kw):
+    def fn():
+        from common import scratch
+        with scratch() as d:
+            p = os.path.join(d, "glitch.txt")
+            gtrace_file(p, **kw)
+            must_raise(model.glitch_trace, p)
+    return fn
+
+
+def refstep_between_samples():
+    # a model trace with few points: VOUT linear between them, 0.5 V at 1450 ns and 0.51 V at
+    # 1460 ns (a point past 250 ns after the step at 1200 ns), so the error reads 10 mV
+    from common import scratch
+    with scratch() as d:
+        p = os.path.join(d, "refstep.txt")
+        pts = [(0.0, 0.0), (1199.0, 0.0)] + [(1200.0 + 2.0 * k, 0.5) for k in range(100)]
+        pts += [(1450.0, 0.5), (1460.0, 0.51), (1470.0, 0.5), (2200.0, 0.5), (2201.0, 0.47), (3200.0, 0.47)]
+        with open(p, "w") as f:
+            f.write(HEAD)
+            for a, b in sorted(set(pts)):
+                f.write("%.4f %.9e\n" % (a, b))
+        kind, got = call(model.refstep_error, p, 250.0)
+        check(kind == "value", "failed on a good record: %s" % (got,))
+        near(got, 10e-3 / model.LSB, 1e-6, "refstep_err_lsb")
+
+
+CASES += [
+    ("glitch_area_known", area_known),
+    ("glitch_area_clean_step", area_level_moves),
+    ("glitch_area_nan", area_bad(area_nan)),
+    ("glitch_area_window_outside", area_bad(lambda: (np.arange(0.0, 1e-6, 1e-9), np.full(1000, 0.5), 100e-9, 1100e-9))),
+    ("glitch_trace_known", gtrace_known),
+    ("glitch_trace_no_edges", gtrace_bad(first="0.0 0.5\n")),
+    ("glitch_trace_ends_early", gtrace_bad(end=3000.0)),
+    ("refstep_between_samples", refstep_between_samples),
+]

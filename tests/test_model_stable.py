@@ -71,7 +71,7 @@ def stable(corner, mode):
                     kind, fb = call(model_fit.fit_buffer, t, vo, vi, ii, pb, vmq, sc, fast, h, lin)
                 check(kind == "value", "the fit with %s scaled by 1%+g failed: %s" % (what, eps, fb))
                 tab = table(os.path.join(wd, "p.svh"), committed, mode, fb)
-                kind, got = call(model.table_check, os.path.join(wd, "check"), tab, base, other, mode, h)
+                kind, got = call(model.table_check, os.path.join(wd, "check"), tab, base, other, mode)
                 check(kind == "value", "the table check failed: %s" % (got,))
                 d, where, dvos = got
                 worst.append("%s %+g: %.3g LSB (%s), offset %.2g LSB" % (what, eps, d, where, dvos))

@@ -300,15 +300,22 @@ to build.
 - The model: `model/wendac.sv` is a real-number SystemVerilog model of the macro (ports as the
   top, references and VOUT as reals; Icarus, `iverilog -g2012`) for the chip's simulations, with
   parameter tables `model/params/CORNER_MODE.svh` (`WENDAC_PARAMS_FAST` and `WENDAC_PARAMS_SLOW`
-  name the two it loads; compile with `-I model` for the default tables). `make model-check`
-  (CORNER= and TEMP= as for `make dac`, default tt) runs the model bench (`benches/model.py`) in
-  both modes: it simulates the register, the ladder and the buffer alone at that corner and the
-  INL bench's deck on nominal devices (the INL table), fits the model to them, runs it on the
-  settle bench's full-scale steps and on a 101.6 kHz sine, runs the settle bench's deck on the
-  macro, and prints settle_model_ns, settle_tran_ns, settle_err_pct, sfdr_db (fast mode) and
-  table_drift_pct, the largest difference between the committed table and this fit (a row keeps
-  it at most 2%). `make model-params` runs the bench at all five corners and both modes (two runs
-  at a time, about 10 CPU-minutes) and writes the tables with `scripts/model_params.py`; rerun it
+  name the two it loads; compile with `-I model` for the default tables). Its step follows the
+  state's own rate (an error-controlled linearly implicit step), and it takes no steps at rest.
+  `make model-check` (CORNER= and TEMP= as for `make dac`, default tt) runs the model bench
+  (`benches/model.py`; the fits in `benches/model_fit.py`, on SciPy's least_squares) in both
+  modes: it simulates the register, the ladder (with the major carry each way) and the buffer
+  (with MODE changed and back) alone at that corner and the INL bench's deck on nominal devices
+  (the INL table), fits the model to them, and runs the settle bench's deck and the glitch deck
+  (`benches/glitch.sp`: the major carry and MODE changed each way) on the macro. The model runs
+  with the committed tables, as a chip's simulation loads them, on the same steps and clocking
+  and on a 101.6 kHz sine, and the bench prints settle_err_pct (the committed tables' model
+  error), fit_err_pct (this run's fit), carry_err_pct, carry_glitch_err_pct,
+  mode_glitch_err_pct, step_err_pct (against the same model on a fixed step), cpu_ratio (the
+  transistors' CPU time over the model's on the settle steps), sfdr_db (fast mode) and
+  table_lsb, the largest VOUT difference between the committed table and this fit (a row keeps
+  it within 1 LSB). `make model-params` runs the bench at all five corners and both modes (two
+  runs at a time) and writes the tables with `scripts/model_params.py`; rerun it
   and commit the tables after any change to a block.
 
 ## Files
