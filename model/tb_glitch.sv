@@ -6,6 +6,7 @@
 module tb_glitch;
     parameter integer MODE_FAST = 1;
     parameter real STEP_NS = 0.1;
+    parameter real TOL = 10.0e-6;
     localparam real WC = (MODE_FAST != 0) ? 600.0 : 800.0;
     localparam real WM = 800.0;
     localparam real T1 = 200.0;
@@ -14,8 +15,8 @@ module tb_glitch;
     real vrefh = 0.8, vrefl = 0.2, vout;
     integer f;
     real t_edge [1:5];
-    wendac #(.STEP_NS(STEP_NS)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
-                                     .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
+    wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
+                                                .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     task edge_at(input integer k, input real t);
         #(t - $realtime) clk = 1'b1;
         t_edge[k] = $realtime;
@@ -25,6 +26,7 @@ module tb_glitch;
         f = $fopen("glitch.txt", "w");
         $fwrite(f, "# tc1=%.4f tc2=%.4f tc3=%.4f tc4=%.4f tc5=%.4f t_end=%.4f\n", T1, T1 + WC,
                 T1 + 2.0 * WC, T1 + 3.0 * WC, T1 + 3.0 * WC + WM, T1 + 3.0 * WC + 2.0 * WM);
+        rec_start;
         #100 rst_n = 1'b1;
         edge_at(1, T1);
         #1 d = 8'h80;
@@ -36,9 +38,26 @@ module tb_glitch;
         #1 mode = ~mode;
         edge_at(5, T1 + 3.0 * WC + WM);
         #(T1 + 3.0 * WC + 2.0 * WM - $realtime);
-        $fwrite(f, "%.4f %.9e\n", $realtime, vout);
+        rec_end;
         $fclose(f);
         $finish;
     end
-    always @(vout) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
+    // VOUT's last value at each time it changes, and at the end
+    reg  rec = 1'b0;
+    real tp, vp;
+    always @(vout) if (rec) begin
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
+        tp = $realtime;
+        vp = vout;
+    end
+    task rec_start;
+        tp = $realtime;
+        vp = vout;
+        rec = 1'b1;
+    endtask
+    task rec_end;
+        rec = 1'b0;
+        $fwrite(f, "%.4f %.9e\n", tp, vp);
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
+    endtask
 endmodule

@@ -1,35 +1,49 @@
 // Hold bench of the model: reset for the first 100 ns, MODE and CODE clocked in on the CLK
-// rising edge at 200 ns, then CLK held for HOLD_US at the rated references. VOUT is written once
-// a microsecond to hold.txt (time_ns volts); the run's CPU time is the model's cost over a held
-// code.
+// rising edge at 200 ns, then CLK held for HOLD_US at the rated references. VOUT is written to
+// hold.txt (time_ns volts) at each change and at the end; the run's CPU time is the model's cost
+// over a held code.
 `timescale 1ns/1ps
 module tb_hold;
     parameter integer MODE_FAST = 1;
     parameter real STEP_NS = 0.1;
+    parameter real TOL = 10.0e-6;
     parameter integer CODE = 128;
     parameter real HOLD_US = 100.0;
     reg clk = 1'b0, rst_n = 1'b0, mode = (MODE_FAST != 0);
     reg [7:0] d = CODE;
     real vrefh = 0.8, vrefl = 0.2, vout;
     integer f;
-    wendac #(.STEP_NS(STEP_NS)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
-                                     .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
+    wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
+                                                .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     initial begin
         f = $fopen("hold.txt", "w");
+        rec_start;
         #100 rst_n = 1'b1;
         #100 clk = 1'b1;
         #100 clk = 1'b0;
         #(HOLD_US * 1000.0 - 100.0);
         $display("hold mode=%0d step_ns=%g code=%0d hold_us=%g vout=%.9f", MODE_FAST, STEP_NS, CODE,
                  HOLD_US, vout);
+        rec_end;
         $fclose(f);
         $finish;
     end
-    initial begin
-        #200.5;
-        forever begin
-            $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-            #1000;
-        end
+    // VOUT's last value at each time it changes, and at the end
+    reg  rec = 1'b0;
+    real tp, vp;
+    always @(vout) if (rec) begin
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
+        tp = $realtime;
+        vp = vout;
     end
+    task rec_start;
+        tp = $realtime;
+        vp = vout;
+        rec = 1'b1;
+    endtask
+    task rec_end;
+        rec = 1'b0;
+        $fwrite(f, "%.4f %.9e\n", tp, vp);
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
+    endtask
 endmodule

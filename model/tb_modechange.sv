@@ -1,21 +1,22 @@
 // Mode-change bench of the model, as benches/modechange.sp: reset for the first 100 ns; code 0x80
 // and MODE high clocked in at t1 = 200 ns; MODE low clocked in at t2 = t1 + tw (fast to slow),
 // high again at t3 = t1 + 2 tw (slow to fast), tw = 6 us; D and MODE change at CLK falling edges.
-// VOUT is written every SAMPLE_NS to modechange.txt ("time_ns volts").
+// VOUT is written to modechange.txt ("time_ns volts") at each change and at the end.
 `timescale 1ns/1ps
 module tb_modechange;
     parameter real STEP_NS = 0.1;
-    parameter real SAMPLE_NS = 1.0;
+    parameter real TOL = 10.0e-6;
     localparam real TW = 6000.0;
     localparam real T1 = 200.0;
     reg clk = 1'b0, rst_n = 1'b0, mode = 1'b1;
     reg [7:0] d = 8'h80;
     real vrefh = 0.8, vrefl = 0.2, vout;
     integer f;
-    wendac #(.STEP_NS(STEP_NS)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
-                                     .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
+    wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
+                                                .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     initial begin
         f = $fopen("modechange.txt", "w");
+        rec_start;
         #100 rst_n = 1'b1;
         #(T1 - 100.0);
         repeat (3) begin
@@ -24,14 +25,26 @@ module tb_modechange;
             mode = ~mode;
             #(TW / 2.0);
         end
+        rec_end;
         $fclose(f);
         $finish;
     end
-    initial begin
-        #(SAMPLE_NS / 2.0);
-        forever begin
-            $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-            #(SAMPLE_NS);
-        end
+    // VOUT's last value at each time it changes, and at the end
+    reg  rec = 1'b0;
+    real tp, vp;
+    always @(vout) if (rec) begin
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
+        tp = $realtime;
+        vp = vout;
     end
+    task rec_start;
+        tp = $realtime;
+        vp = vout;
+        rec = 1'b1;
+    endtask
+    task rec_end;
+        rec = 1'b0;
+        $fwrite(f, "%.4f %.9e\n", tp, vp);
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
+    endtask
 endmodule

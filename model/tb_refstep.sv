@@ -3,12 +3,14 @@
 // step to 0.8 and 0.2 V, at TR2 = TR1 + TW VREFH steps to 0.74 V, and the run ends at TR2 + TW;
 // TW = 1 us (fast) or 6 us (slow), as the settle bench's windows. The due level after each step is
 // the model's: VREFL + (VREFH - VREFL) * (128 + inl) / 256 + vos, from the mode's table. VOUT is
-// written once a model step to refstep.txt (time_ns volts, after a first line of event times and
-// levels that starts with #); the same line and VOUT at the end of each window go to the log.
+// written to refstep.txt (time_ns volts, after a first line of event times and levels that starts
+// with #) at each change and at the end; the same line and VOUT at the end of each window go to
+// the log.
 `timescale 1ns/1ps
 module tb_refstep;
     parameter integer MODE_FAST = 1;
     parameter real STEP_NS = 0.1;
+    parameter real TOL = 10.0e-6;
     localparam real TW = (MODE_FAST != 0) ? 1000.0 : 6000.0;
     localparam real T1 = 200.0;
     localparam real TR1 = T1 + TW;
@@ -19,8 +21,8 @@ module tb_refstep;
     real vrefh = 0.0, vrefl = 0.0, vout, lev1, lev2;
     integer f, m;
     reg [8*160-1:0] head;
-    wendac #(.STEP_NS(STEP_NS)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
-                                     .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
+    wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
+                                                .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     function automatic real due(input real hi, input real lo);
         due = lo + (hi - lo) * (128.0 + dut.p_inl[256 * m + 128]) / 256.0 + dut.p_vos[m];
     endfunction
@@ -35,6 +37,7 @@ module tb_refstep;
             m, STEP_NS, T1, TR1, TR2, TR2 + TW, lev1, lev2);
         $fdisplay(f, "# %0s", head);
         $display("refstep %0s", head);
+        rec_start;
         #99 rst_n = 1'b1;
         #(T1 - 100.0) clk = 1'b1;
         #(TW / 2.0) clk = 1'b0;
@@ -49,15 +52,26 @@ module tb_refstep;
         #(TW);
         $display("refstep t=%g vout=%.9f level2=%.9f err_lsb=%.4f", $realtime, vout, lev2,
                  (vout - lev2) / LSB);
+        rec_end;
         $fclose(f);
         $finish;
     end
-    // one sample a model step, half a step after each update, from the first line on
-    initial begin
-        #(1.0 + STEP_NS / 2.0);
-        forever begin
-            $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-            #(STEP_NS);
-        end
+    // VOUT's last value at each time it changes, and at the end
+    reg  rec = 1'b0;
+    real tp, vp;
+    always @(vout) if (rec) begin
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
+        tp = $realtime;
+        vp = vout;
     end
+    task rec_start;
+        tp = $realtime;
+        vp = vout;
+        rec = 1'b1;
+    endtask
+    task rec_end;
+        rec = 1'b0;
+        $fwrite(f, "%.4f %.9e\n", tp, vp);
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
+    endtask
 endmodule

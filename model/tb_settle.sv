@@ -8,7 +8,7 @@
 module tb_settle;
     parameter integer MODE_FAST = 1;
     parameter real STEP_NS = 0.1;
-    parameter real TOL = 20.0e-6;
+    parameter real TOL = 10.0e-6;
     localparam real TW = (MODE_FAST != 0) ? 1000.0 : 6000.0;
     localparam real T1 = 200.0;
     reg clk = 1'b0, rst_n = 1'b0, mode = (MODE_FAST != 0);

@@ -2,22 +2,23 @@
 // the fast mode's rate of 4 MHz (M prime, so the record is coherent and every code phase differs;
 // N = 512, M = 13 gives 101.6 kHz), code(n) = round(127.5 + 127.5 sin(2 pi M n / N)), loaded on
 // CLK rising, D changed at CLK falling edges, MODE high. After 16 updates for the model to leave
-// its reset state, VOUT is written 16 times an update period for N periods to sfdr.txt; the model
-// bench takes its spectrum.
+// its reset state, VOUT is written to sfdr.txt ("time_ns volts") at each change for N periods
+// and at their end; the model bench takes its spectrum from 16 samples an update period.
 `timescale 1ns/1ps
 module tb_sfdr;
     parameter integer N = 512;
     parameter integer M = 13;
     parameter real STEP_NS = 0.2;
+    parameter real TOL = 10.0e-6;
     localparam real TCLK = 250.0;
     localparam integer LEAD = 16;
     localparam integer OS = 16;
     reg clk = 1'b0, rst_n = 1'b0, mode = 1'b1;
     reg [7:0] d = 8'h00;
     real vrefh = 0.8, vrefl = 0.2, vout;
-    integer f, k, j;
-    wendac #(.STEP_NS(STEP_NS)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
-                                     .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
+    integer f, k;
+    wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
+                                                .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     function automatic [7:0] code(input integer n);
         real x;
         x = 127.5 + 127.5 * $sin(2.0 * 3.14159265358979323846 * M * n / N);
@@ -35,14 +36,31 @@ module tb_sfdr;
             #(TCLK / 2.0);
         end
     end
-    // samples at fixed phases of each update period of the record
+    // the record: N update periods from the end of the lead
     initial begin
         #(200.0 + LEAD * TCLK);
-        for (j = 0; j < N * OS; j = j + 1) begin
-            #(TCLK / OS);
-            $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-        end
+        rec_start;
+        #(N * TCLK);
+        rec_end;
         $fclose(f);
         $finish;
     end
+    // VOUT's last value at each time it changes, and at the end
+    reg  rec = 1'b0;
+    real tp, vp;
+    always @(vout) if (rec) begin
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
+        tp = $realtime;
+        vp = vout;
+    end
+    task rec_start;
+        tp = $realtime;
+        vp = vout;
+        rec = 1'b1;
+    endtask
+    task rec_end;
+        rec = 1'b0;
+        $fwrite(f, "%.4f %.9e\n", tp, vp);
+        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
+    endtask
 endmodule

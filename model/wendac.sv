@@ -59,18 +59,22 @@
 //
 //   stepping     the state (a, l, n, vc, o, dm, and w while it moves) steps by verwer's ros2, a
 //                linearly implicit method on jac's jacobian (gamma = 1 + 1/sqrt(2): order 2 with
-//                any jacobian, l-stable). a step's error is its distance to the embedded first-order
-//                solution, held under TOL volts in every state (dm as dm / gm1); the next step
-//                grows or shrinks with it, and a step over TOL is taken again, shorter. steps land
-//                on next_event's times, and end at any change of an input (taken again to the
-//                change, on the inputs they had). VOUT follows each step. TOL = 0: heun's rule at
-//                STEP_NS on the same deriv, the reference. the events: the ladder's break and its
-//                two makes.
+//                any jacobian, l-stable), its matrix factored along the jacobian's sparsity. a
+//                step's error is its trapezoidal residual z - y - h (f(y) + f(z)) / 2, of order h^3
+//                as the step's own, through the step's matrix; it is held under TOL volts in every
+//                state, dm as the charge it puts on Cc over the mirror's lag (dm tm / Cc) and w by
+//                its reach into VOUT (|dn1| + 10 mV a unit). the next step grows or shrinks with
+//                it as its cube root, and a step over TOL is taken again, shorter. steps land on
+//                next_event's times, and end at any change of an input (taken again to the change,
+//                on the inputs they had). VOUT follows each step, and inside a long one the cubic
+//                through its ends and their slopes, at as many points as keep the lines between
+//                them within TOL of it. TOL = 0: heun's rule at STEP_NS on the same deriv, the
+//                reference. the events: the ladder's break and its two makes.
 //   rest         no steps once no event is due, w has arrived and the state's speed times 10 us is
 //                under 1 uV. it wakes on CLK rising, RST_N falling, a change of the code, MQ, VREFH
 //                or VREFL, and steps on from the time of the event.
 `timescale 1ns/1ps
-module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 20.0e-6) (
+module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 10.0e-6) (
     input  wire       CLK,
     input  wire       RST_N,
     input  wire       MODE,
@@ -264,17 +268,15 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 20.0e-6) (
         d_l = ((a - l) / ra + c7 * (v7_ - l) / (ra + rb) + cq_ * d_o) / (c1l + cq_);
     endtask
 
-    // their jacobian at the state: jm[6 r + c] = d d_r / d c over (a, l, n, vc, o, dm), and j_w for
-    // w. the slopes of the section's interpolation over the level, of the parameters over w and of
+    // their jacobian at the state, its nonzeros: j_rc = d d_r / d c over (a, l, n, vc, o, dm, w).
+    // the slopes of the section's interpolation over the level, of the parameters over w and of
     // the steps of the input-charge table are left out.
-    localparam integer IA = 0, IL = 1, IN = 2, IC = 3, IO = 4, IM = 5, IW = 6;
-    real jm[0:35];
-    real j_w;
+    real j_aa, j_al, j_la, j_ll, j_nl, j_nn, j_nc, j_no, j_nm, j_nw, j_cn, j_cc, j_co, j_cw;
+    real j_on, j_oc, j_oo, j_ml, j_mo, j_mm, j_ww;
     real gi_, g5_, q_, r_;
     integer n_jac;
     task jac(input real a, input real l, input real n, input real vc, input real o,
              input real dm, input real w);
-        integer i;
         n_jac = n_jac + 1;
         if (w != wb) blend(w);
         lev_ = (o - VB) / (VT - VB);
@@ -295,54 +297,97 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 20.0e-6) (
         il_ = $rtoi((e_ + 0.65) * 1000.0 + 0.5);
         il_ = (il_ < 0) ? 0 : ((il_ > NLUT - 1) ? NLUT - 1 : il_);
         cq_ = cq_lut[lut_base + il_];
-        for (i = 0; i < 36; i = i + 1) jm[i] = 0.0;
         // N1
-        jm[6 * IN + IL] = -0.5 * gi_ / c1_;
-        jm[6 * IN + IN] = -1.0 / (rz_ * c1_);
-        jm[6 * IN + IC] = 1.0 / (rz_ * c1_);
-        jm[6 * IN + IO] = (0.5 * gi_ + 1.0 / rz_) / c1_;
-        jm[6 * IN + IM] = -1.0 / c1_;
+        j_nl = -0.5 * gi_ / c1_;
+        j_nn = -1.0 / (rz_ * c1_);
+        j_nc = 1.0 / (rz_ * c1_);
+        j_no = (0.5 * gi_ + 1.0 / rz_) / c1_;
+        j_nm = -1.0 / c1_;
         // Cc
-        jm[6 * IC + IN] = 1.0 / (rz_ * CC);
-        jm[6 * IC + IC] = -1.0 / (rz_ * CC);
-        jm[6 * IC + IO] = -1.0 / (rz_ * CC);
+        j_cn = 1.0 / (rz_ * CC);
+        j_cc = -1.0 / (rz_ * CC);
+        j_co = -1.0 / (rz_ * CC);
         // OUT
-        jm[6 * IO + IN] = (1.0 / rz_ - g5_) / CL;
-        jm[6 * IO + IC] = -1.0 / (rz_ * CL);
-        jm[6 * IO + IO] = -(1.0 / rz_ + GL) / CL;
+        j_on = (1.0 / rz_ - g5_) / CL;
+        j_oc = -1.0 / (rz_ * CL);
+        j_oo = -(1.0 / rz_ + GL) / CL;
         // mirror
-        jm[6 * IM + IL] = 0.5 * gi_ / tm;
-        jm[6 * IM + IO] = -0.5 * gi_ / tm;
-        jm[6 * IM + IM] = -1.0 / tm;
-        // ladder, VLAD with the input charge's share of OUT's rate
+        j_ml = 0.5 * gi_ / tm;
+        j_mo = -0.5 * gi_ / tm;
+        j_mm = -1.0 / tm;
+        // ladder; VLAD's row over n, vc and o is r_ times OUT's (the input charge's share of its rate)
         r_ = cq_ / (c1l + cq_);
-        jm[6 * IA + IA] = -(1.0 / rbe + 1.0 / ra) / c2l;
-        jm[6 * IA + IL] = 1.0 / (ra * c2l);
-        jm[6 * IL + IA] = 1.0 / (ra * (c1l + cq_));
-        jm[6 * IL + IL] = -(1.0 / ra + c7 / (ra + rb)) / (c1l + cq_);
-        jm[6 * IL + IN] = r_ * jm[6 * IO + IN];
-        jm[6 * IL + IC] = r_ * jm[6 * IO + IC];
-        jm[6 * IL + IO] = r_ * jm[6 * IO + IO];
-        // bias weight
-        j_w = -1.0 / tbq;
+        j_aa = -(1.0 / rbe + 1.0 / ra) / c2l;
+        j_al = 1.0 / (ra * c2l);
+        j_la = 1.0 / (ra * (c1l + cq_));
+        j_ll = -(1.0 / ra + c7 / (ra + rb)) / (c1l + cq_);
+        // bias weight, and N1's shift with it
+        j_ww = -1.0 / tbq;
+        j_nw = dnq / tbq;
+        j_cw = dnq / tbq;
+    endtask
+
+    // the step's matrix I - g J, g = GAM h, factored along the jacobian's sparsity: a from l, dm
+    // and l from o (VLAD's row holds OUT's), which leaves a 3x3 in (n, vc, o), inverted by its
+    // cofactors (its rows n and vc are near multiples of each other at long steps, so no pivots)
+    real gf_, ua_, ul_, ql_, um_, qm_, uw_;
+    real i11, i12, i13, i21, i22, i23, i31, i32, i33;
+    task factor(input real g);
+        real b11, b12, b13, b21, b22, b23, b31, b32, b33, c11, c12, c13, dt;
+        gf_ = g;
+        ua_ = 1.0 / (1.0 - g * j_aa);
+        ul_ = 1.0 / (1.0 - g * j_ll - g * g * j_la * j_al * ua_);
+        ql_ = r_ * ul_;
+        um_ = 1.0 / (1.0 - g * j_mm);
+        qm_ = g * (j_ml * ql_ + j_mo) * um_;
+        uw_ = 1.0 / (1.0 - g * j_ww);
+        b11 = 1.0 - g * j_nn;  b12 = -g * j_nc;        b13 = -g * (j_no + j_nl * ql_ + j_nm * qm_);
+        b21 = -g * j_cn;       b22 = 1.0 - g * j_cc;  b23 = -g * j_co;
+        b31 = -g * j_on;       b32 = -g * j_oc;        b33 = 1.0 - g * j_oo;
+        c11 = b22 * b33 - b23 * b32;  c12 = b23 * b31 - b21 * b33;  c13 = b21 * b32 - b22 * b31;
+        dt = 1.0 / (b11 * c11 + b12 * c12 + b13 * c13);
+        i11 = c11 * dt;  i12 = (b13 * b32 - b12 * b33) * dt;  i13 = (b12 * b23 - b13 * b22) * dt;
+        i21 = c12 * dt;  i22 = (b11 * b33 - b13 * b31) * dt;  i23 = (b13 * b21 - b11 * b23) * dt;
+        i31 = c13 * dt;  i32 = (b12 * b31 - b11 * b32) * dt;  i33 = (b11 * b22 - b12 * b21) * dt;
+    endtask
+    // x := (I - g J)^-1 b on factor's terms: w, then l and dm as p + q x_o, then (n, vc, o)
+    real x_a, x_l, x_n, x_c, x_o, x_m, x_w;
+    task back_sub(input real ba, input real bl, input real bn, input real bc, input real bo,
+               input real bm, input real bw);
+        real pl, pm, rn, rc;
+        x_w = bw * uw_;
+        pl = (bl + gf_ * j_la * ua_ * ba - r_ * bo) * ul_;
+        pm = (bm + gf_ * j_ml * pl) * um_;
+        rn = bn + gf_ * (j_nl * pl + j_nm * pm + j_nw * x_w);
+        rc = bc + gf_ * j_cw * x_w;
+        x_n = i11 * rn + i12 * rc + i13 * bo;
+        x_c = i21 * rn + i22 * rc + i23 * bo;
+        x_o = i31 * rn + i32 * rc + i33 * bo;
+        x_l = pl + ql_ * x_o;
+        x_m = pm + qm_ * x_o;
+        x_a = (ba + gf_ * j_al * x_l) * ua_;
     endtask
 
     // the stepper. steps: the first after an event or a new input, the largest, the least (the
     // simulator's resolution); the next step from the error, within FMIN and FMAX of the last,
-    // with a margin; EPS, half the resolution
+    // with a margin; EPS, half the resolution; NSUB, the most points of VOUT inside a step
     localparam real H0 = 0.05e-9;
-    localparam real HMAX = 50.0e-9;
+    localparam real HMAX = 200.0e-9;
     localparam real HMIN = 1.0e-12;
     localparam real FMIN = 0.2, FMAX = 4.0, SAFE = 0.9;
     localparam real EPS = 0.5e-12;
     localparam real GAM = 1.7071067811865476;     // 1 + 1/sqrt(2)
-    localparam integer NS = 7;
-    real y[0:NS-1], y1[0:NS-1];     // the state at t, and at the step's end
-    real f0[0:NS-1], k1[0:NS-1], k2[0:NS-1], tl[0:NS-1];
-    real mm[0:35], bb[0:5];
-    integer piv[0:5];
-    real t, h, hn, err, tn;
-    reg  rest;
+    localparam integer NSUB = 16;
+    // w's reach into VOUT beyond N1's shift, V a unit (the modes' offsets and INL, a few mV apart)
+    localparam real DVW = 10.0e-3;
+    // the state at t (y_), its slopes there (f_), the step's end (z_) and the slopes there (s_)
+    real y_a, y_l, y_n, y_c, y_o, y_m, y_w;
+    real f_a, f_l, f_n, f_c, f_o, f_m, f_w;
+    real z_a, z_l, z_n, z_c, z_o, z_m, z_w;
+    real s_a, s_l, s_n, s_c, s_o, s_m, s_w;
+    real k_a, k_l, k_n, k_c, k_o, k_m, k_w;
+    real t, h, hn, err, tn, tlm, tlw;
+    reg  rest, fok, cut;
     integer n_step, n_rej, n_cut;
 
     // the times the stepper lands on and never steps across (s; TNONE: none): the ladder's break
@@ -380,96 +425,81 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 20.0e-6) (
         end
     endtask
 
-    // lu of mm in place, partial pivoting
-    task lu;
-        integer i, j, k, p;
-        real mx, v;
-        for (k = 0; k < 6; k = k + 1) begin
-            p = k;
-            mx = (mm[7 * k] < 0.0) ? -mm[7 * k] : mm[7 * k];
-            for (i = k + 1; i < 6; i = i + 1) begin
-                v = (mm[6 * i + k] < 0.0) ? -mm[6 * i + k] : mm[6 * i + k];
-                if (v > mx) begin mx = v; p = i; end
-            end
-            piv[k] = p;
-            if (p != k)
-                for (j = 0; j < 6; j = j + 1) begin
-                    v = mm[6 * k + j]; mm[6 * k + j] = mm[6 * p + j]; mm[6 * p + j] = v;
-                end
-            for (i = k + 1; i < 6; i = i + 1) begin
-                v = mm[6 * i + k] / mm[7 * k];
-                mm[6 * i + k] = v;
-                if (v != 0.0)
-                    for (j = k + 1; j < 6; j = j + 1) mm[6 * i + j] = mm[6 * i + j] - v * mm[6 * k + j];
-            end
-        end
-    endtask
-    // bb := mm^-1 bb, on lu's factors
-    task back_sub;
-        integer i, j;
-        real v;
-        for (i = 0; i < 6; i = i + 1) begin
-            if (piv[i] != i) begin v = bb[i]; bb[i] = bb[piv[i]]; bb[piv[i]] = v; end
-            for (j = i + 1; j < 6; j = j + 1) bb[j] = bb[j] - mm[6 * j + i] * bb[i];
-        end
-        for (i = 5; i >= 0; i = i - 1) begin
-            for (j = i + 1; j < 6; j = j + 1) bb[i] = bb[i] - mm[6 * i + j] * bb[j];
-            bb[i] = bb[i] / mm[7 * i];
-        end
-    endtask
-
-    // one ros2 step of h from y (f0 and jm at y) into y1, and its error against tl (1: at TOL):
-    //   (I - gam h J) k1 = f(y),  (I - gam h J) k2 = f(y + h k1) - 2 k1,
-    //   y1 = y + h (3 k1 + k2) / 2, error h (k1 + k2) / 2 (y1 less the first-order y + h k1)
+    function automatic real amax(input real x, input real m);
+        amax = (x > m) ? x : ((-x > m) ? -x : m);
+    endfunction
+    // one ros2 step of h from y (f at y, jac at y) into z, with the slopes at z:
+    //   (I - g J) k1 = f(y),  (I - g J) k2 = f(y + h k1) - 2 k1,  z = y + h (3 k1 + k2) / 2,
+    // and its error against the tolerances (1: at them): the trapezoidal residual
+    // z - y - h (f(y) + f(z)) / 2, of the step's own order h^3, through (I - g J)^-1
     task ros2(input real h, output real err);
-        integer i;
-        real e;
-        for (i = 0; i < 36; i = i + 1) mm[i] = -GAM * h * jm[i];
-        for (i = 0; i < 6; i = i + 1) mm[7 * i] = mm[7 * i] + 1.0;
-        lu;
-        for (i = 0; i < 6; i = i + 1) bb[i] = f0[i];
-        back_sub;
-        for (i = 0; i < 6; i = i + 1) k1[i] = bb[i];
-        k1[IW] = f0[IW] / (1.0 - GAM * h * j_w);
-        deriv(y[IA] + h * k1[IA], y[IL] + h * k1[IL], y[IN] + h * k1[IN], y[IC] + h * k1[IC],
-              y[IO] + h * k1[IO], y[IM] + h * k1[IM], y[IW] + h * k1[IW]);
-        bb[IA] = d_a - 2.0 * k1[IA];  bb[IL] = d_l - 2.0 * k1[IL];  bb[IN] = d_n - 2.0 * k1[IN];
-        bb[IC] = d_vc - 2.0 * k1[IC]; bb[IO] = d_o - 2.0 * k1[IO];  bb[IM] = d_m - 2.0 * k1[IM];
-        back_sub;
-        for (i = 0; i < 6; i = i + 1) k2[i] = bb[i];
-        k2[IW] = (d_w - 2.0 * k1[IW]) / (1.0 - GAM * h * j_w);
-        err = 0.0;
-        for (i = 0; i < NS; i = i + 1) begin
-            y1[i] = y[i] + h * (1.5 * k1[i] + 0.5 * k2[i]);
-            e = 0.5 * h * (k1[i] + k2[i]) / tl[i];
-            e = (e < 0.0) ? -e : e;
-            if (e > err) err = e;
-        end
+        factor(GAM * h);
+        back_sub(f_a, f_l, f_n, f_c, f_o, f_m, f_w);
+        k_a = x_a; k_l = x_l; k_n = x_n; k_c = x_c; k_o = x_o; k_m = x_m; k_w = x_w;
+        deriv(y_a + h * k_a, y_l + h * k_l, y_n + h * k_n, y_c + h * k_c, y_o + h * k_o,
+              y_m + h * k_m, y_w + h * k_w);
+        back_sub(d_a - 2.0 * k_a, d_l - 2.0 * k_l, d_n - 2.0 * k_n, d_vc - 2.0 * k_c, d_o - 2.0 * k_o,
+              d_m - 2.0 * k_m, d_w - 2.0 * k_w);
+        z_a = y_a + h * (1.5 * k_a + 0.5 * x_a);  z_l = y_l + h * (1.5 * k_l + 0.5 * x_l);
+        z_n = y_n + h * (1.5 * k_n + 0.5 * x_n);  z_c = y_c + h * (1.5 * k_c + 0.5 * x_c);
+        z_o = y_o + h * (1.5 * k_o + 0.5 * x_o);  z_m = y_m + h * (1.5 * k_m + 0.5 * x_m);
+        z_w = y_w + h * (1.5 * k_w + 0.5 * x_w);
+        deriv(z_a, z_l, z_n, z_c, z_o, z_m, z_w);
+        s_a = d_a; s_l = d_l; s_n = d_n; s_c = d_vc; s_o = d_o; s_m = d_m; s_w = d_w;
+        back_sub(z_a - y_a - 0.5 * h * (f_a + s_a), z_l - y_l - 0.5 * h * (f_l + s_l),
+              z_n - y_n - 0.5 * h * (f_n + s_n), z_c - y_c - 0.5 * h * (f_c + s_c),
+              z_o - y_o - 0.5 * h * (f_o + s_o), z_m - y_m - 0.5 * h * (f_m + s_m),
+              z_w - y_w - 0.5 * h * (f_w + s_w));
+        err = amax(x_a, amax(x_l, amax(x_n, amax(x_c, amax(x_o, 0.0))))) / TOL;
+        err = amax(x_m / tlm, amax(x_w / tlw, err));
     endtask
-    // heun's rule, the reference: one step of h from y (f0 at y) into y1
+    // the factor on the step from the error: SAFE err^(-1/3), within FMIN and FMAX
+    function real grow(input real err);
+        grow = (err * FMAX * FMAX * FMAX < SAFE * SAFE * SAFE) ? FMAX : SAFE / (err ** (1.0 / 3.0));
+        if (grow < FMIN) grow = FMIN;
+    endfunction
+    // heun's rule, the reference: one step of h from y (f at y) into z
     task heun(input real h);
-        integer i;
-        deriv(y[IA] + h * f0[IA], y[IL] + h * f0[IL], y[IN] + h * f0[IN], y[IC] + h * f0[IC],
-              y[IO] + h * f0[IO], y[IM] + h * f0[IM], y[IW] + h * f0[IW]);
-        k1[IA] = d_a; k1[IL] = d_l; k1[IN] = d_n; k1[IC] = d_vc; k1[IO] = d_o; k1[IM] = d_m; k1[IW] = d_w;
-        for (i = 0; i < NS; i = i + 1) y1[i] = y[i] + 0.5 * h * (f0[i] + k1[i]);
+        deriv(y_a + h * f_a, y_l + h * f_l, y_n + h * f_n, y_c + h * f_c, y_o + h * f_o,
+              y_m + h * f_m, y_w + h * f_w);
+        z_a = y_a + 0.5 * h * (f_a + d_a);  z_l = y_l + 0.5 * h * (f_l + d_l);
+        z_n = y_n + 0.5 * h * (f_n + d_n);  z_c = y_c + 0.5 * h * (f_c + d_vc);
+        z_o = y_o + 0.5 * h * (f_o + d_o);  z_m = y_m + 0.5 * h * (f_m + d_m);
+        z_w = y_w + 0.5 * h * (f_w + d_w);
     endtask
     // at rest: the step's mean slopes (the mirror's current referred to the input by gm1 at 0.2 V)
     // times TREST under VREST, no event due and the weight arrived
     function reg still(input real h);
-        integer i;
         real s, q;
         still = 1'b0;
-        s = (y1[IO] - y[IO]) / h;
-        if (s * s < SMAX * SMAX && next_event(t) == TNONE && y1[IW] == wq) begin
-            q = 0.0;
-            for (i = 0; i < 6; i = i + 1) begin
-                s = (y1[i] - y[i]) / h;
-                if (i == IM) s = s / (wu_b * CC);
-                q = q + s * s;
-            end
+        s = (z_o - y_o) / h;
+        if (s * s < SMAX * SMAX && next_event(t) == TNONE && z_w == wq) begin
+            q = s * s;
+            s = (z_a - y_a) / h;  q = q + s * s;
+            s = (z_l - y_l) / h;  q = q + s * s;
+            s = (z_n - y_n) / h;  q = q + s * s;
+            s = (z_c - y_c) / h;  q = q + s * s;
+            s = (z_m - y_m) / (h * wu_b * CC);  q = q + s * s;
             still = q < SMAX * SMAX;
         end
+    endfunction
+    // VOUT inside a step: the cubic through its ends and their slopes at u = (time - t) / h, on
+    // as many points as keep the lines between them within TOL of it (the chord's distance from
+    // the cubic is under h/4 of the larger difference of an end's slope from the chord's)
+    integer nsub, jsub;
+    real tsub;
+    function automatic real dense(input real u, input real h);
+        dense = (1.0 - u) * (1.0 - u) * ((1.0 + 2.0 * u) * y_o + u * h * f_o)
+                + u * u * ((3.0 - 2.0 * u) * z_o + (u - 1.0) * h * s_o);
+    endfunction
+    function integer points(input real h);
+        real ch, dv;
+        ch = (z_o - y_o) / h;
+        dv = 0.25 * h * amax(f_o - ch, amax(s_o - ch, 0.0));
+        points = (dv > TOL) ? $rtoi($ceil($sqrt(dv / TOL))) : 1;
+        if (points > NSUB) points = NSUB;
+        if (points > $rtoi(h / 20.0e-12)) points = $rtoi(h / 20.0e-12);
+        if (points < 1) points = 1;
     endfunction
 
     initial begin
@@ -477,67 +507,85 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 20.0e-6) (
         code_old = 8'h00; conn = 8'hff; t_mh = 0.0; t_ml = 0.0;
         n_step = 0; n_rej = 0; n_cut = 0; n_der = 0; n_jac = 0;
         #0;
-        // Cq(e) = -dQin/de >= 0, on the 1 mV grid, for both modes
+        // Cq(e) = -dQin/de >= 0, on the 1 mV grid, for both modes: each segment of the table
+        // over the grid's levels in it (ee > qe[i], ee <= qe[i + 1]; the ends take the end segments)
         for (integer m = 0; m < 2; m = m + 1) begin
-            integer i;
-            i = 0;
-            for (integer j = 0; j < NLUT; j = j + 1) begin
-                real ee, c;
-                ee = -0.65 + 0.001 * j;
-                while (i < NQ - 2 && ee > qe[i + 1]) i = i + 1;
+            integer j, jb;
+            real c;
+            j = 0;
+            for (integer i = 0; i < NQ - 1; i = i + 1) begin
                 c = -(p_q[m * NQ + i + 1] - p_q[m * NQ + i]) / (qe[i + 1] - qe[i]);
-                cq_lut[m * NLUT + j] = (c < 0.0) ? 0.0 : c;
+                if (c < 0.0) c = 0.0;
+                if (i == NQ - 2) jb = NLUT - 1;
+                else begin
+                    jb = $rtoi($floor((qe[i + 1] + 0.65) * 1000.0));
+                    while (jb < NLUT - 1 && -0.65 + 0.001 * (jb + 1) <= qe[i + 1]) jb = jb + 1;
+                    while (jb >= 0 && -0.65 + 0.001 * jb > qe[i + 1]) jb = jb - 1;
+                end
+                for (; j <= jb; j = j + 1) cq_lut[m * NLUT + j] = c;
             end
         end
         blend(0.0);
         // steady state at code 0x00 in slow mode: e = 0, iz = 0, i5 = -GL (o - OQ)
         vrh = VREFH; vrl = VREFL; wq = 0.0; tbq = p_tbias[0]; dnq = p_dn1[0];
-        y[IL] = vrl + (vrh - vrl) * lc / 256.0;
-        y[IA] = y[IL] + (vrl + (vrh - vrl) * fr - y[IL]) * ra / (ra + rb);
-        y[IO] = y[IL] + vos;
-        y[IN] = vt_f * $ln(1.0 - GL * (y[IO] - OQ) / (gm5_b * vt_f));
-        y[IC] = y[IN] - y[IO];
-        y[IM] = 0.0;
-        y[IW] = 0.0;
-        for (integer i = 0; i < NS; i = i + 1) tl[i] = TOL;
-        VOUT = y[IO];
+        y_l = vrl + (vrh - vrl) * lc / 256.0;
+        y_a = y_l + (vrl + (vrh - vrl) * fr - y_l) * ra / (ra + rb);
+        y_o = y_l + vos;
+        y_n = vt_f * $ln(1.0 - GL * (y_o - OQ) / (gm5_b * vt_f));
+        y_c = y_n - y_o;
+        y_m = 0.0;
+        y_w = 0.0;
+        VOUT = y_o;
         t = 0.0;
         hn = H0;
+        fok = 1'b0;
         forever begin
             // the inputs over this step; a new transient starts from a short step
-            if (VREFH != vrh || VREFL != vrl || (mq ? 1.0 : 0.0) != wq) hn = H0;
+            if (VREFH != vrh || VREFL != vrl || (mq ? 1.0 : 0.0) != wq) begin
+                hn = H0;
+                fok = 1'b0;
+            end
             vrh = VREFH; vrl = VREFL; wq = mq ? 1.0 : 0.0; tbq = p_tbias[mq]; dnq = p_dn1[mq];
-            deriv(y[IA], y[IL], y[IN], y[IC], y[IO], y[IM], y[IW]);
-            f0[IA] = d_a; f0[IL] = d_l; f0[IN] = d_n; f0[IC] = d_vc; f0[IO] = d_o; f0[IM] = d_m; f0[IW] = d_w;
+            tlm = TOL * CC / tm;
+            tlw = TOL / (((dnq < 0.0) ? -dnq : dnq) + DVW);
+            if (!fok) begin
+                deriv(y_a, y_l, y_n, y_c, y_o, y_m, y_w);
+                f_a = d_a; f_l = d_l; f_n = d_n; f_c = d_vc; f_o = d_o; f_m = d_m; f_w = d_w;
+            end
             // the step, to the next event at most
             h = (TOL > 0.0) ? ((hn < HMAX) ? hn : HMAX) : STEP_NS * 1.0e-9;
             h = 1.0e-12 * $floor(h * 1.0e12 + 0.5);
             if (h > next_event(t) - t) h = next_event(t) - t;
             if (h < HMIN) h = HMIN;
             if (TOL > 0.0) begin
-                jac(y[IA], y[IL], y[IN], y[IC], y[IO], y[IM], y[IW]);
-                tl[IM] = TOL * wu_b * CC;
+                jac(y_a, y_l, y_n, y_c, y_o, y_m, y_w);
                 ros2(h, err);
                 while (err > 1.0 && h > HMIN) begin
                     n_rej = n_rej + 1;
-                    h = h * ((SAFE / $sqrt(err) > FMIN) ? SAFE / $sqrt(err) : FMIN);
-                    h = 1.0e-12 * $floor(h * 1.0e12 + 0.5);
+                    h = 1.0e-12 * $floor(h * grow(err) * 1.0e12 + 0.5);
                     if (h < HMIN) h = HMIN;
                     ros2(h, err);
                 end
-                hn = (err * FMAX * FMAX < SAFE * SAFE) ? FMAX * h : SAFE * h / $sqrt(err);
-                if (hn < FMIN * h) hn = FMIN * h;
-            end else
+                hn = h * grow(err);
+                nsub = points(h);
+            end else begin
                 heun(h);
-            // its end, or a change of an input before it: then the step to the change, on the
-            // inputs it had
+                nsub = 1;
+            end
+            // its end, VOUT on the way, or a change of an input before it: then the step to the
+            // change, on the inputs it had
             fork
-                #(h * 1.0e9);
+                for (jsub = 1; jsub <= nsub; jsub = jsub + 1) begin
+                    tsub = (jsub == nsub) ? t + h : t + 1.0e-12 * $floor(h * jsub / nsub * 1.0e12 + 0.5);
+                    #(tsub * 1.0e9 - $realtime);
+                    if (jsub < nsub) VOUT = dense(1.0 * jsub / nsub, h);
+                end
                 @(code_q or mq or t_due or VREFH or VREFL);
             join_any
             disable fork;
             tn = $realtime * 1.0e-9;
-            if (tn < t + h - EPS) begin
+            cut = tn < t + h - EPS;
+            if (cut) begin
                 n_cut = n_cut + 1;
                 h = 1.0e-12 * $floor((tn - t) * 1.0e12 + 0.5);
                 if (h > 0.0) begin
@@ -546,23 +594,32 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 20.0e-6) (
                 end
             end
             rest = 1'b0;
+            moved = 1'b0;
             if (h > 0.0) begin
                 n_step = n_step + 1;
-                if (y1[IW] != wq && (y1[IW] - wq) * (y1[IW] - wq) < 1.0e-18) y1[IW] = wq;
+                if (z_w != wq && (z_w - wq) * (z_w - wq) < 1.0e-18) begin
+                    z_w = wq;
+                    fok = 1'b0;
+                end else
+                    fok = TOL > 0.0;
                 t = tn;
-                moved = 1'b0;
                 take_events(t);
-                rest = !moved && still(h);
-                for (integer i = 0; i < NS; i = i + 1) y[i] = y1[i];
-                VOUT = y[IO];
+                // not after an input changed, over the step or at its end
+                rest = !moved && !cut && still(h) && VREFH == vrh && VREFL == vrl && (mq ? 1.0 : 0.0) == wq;
+                y_a = z_a; y_l = z_l; y_n = z_n; y_c = z_c; y_o = z_o; y_m = z_m; y_w = z_w;
+                f_a = s_a; f_l = s_l; f_n = s_n; f_c = s_c; f_o = s_o; f_m = s_m; f_w = s_w;
+                VOUT = y_o;
             end
             t = tn;
             take_events(t);
+            if (moved) fok = 1'b0;
             if (rest) begin
                 // asleep until an event that can move the state, then on from its time
                 @(code_q or mq or t_due or VREFH or VREFL);
                 t = $realtime * 1.0e-9;
+                moved = 1'b0;
                 take_events(t);
+                if (moved) fok = 1'b0;
             end
         end
     end
