@@ -3,7 +3,8 @@ wendac design review table
 
 One line a finding of the design reviews (wendac design review: of the plan, R1 to R11; the
 second review of the plan, S1; of the first cut, F1 to F8; of the whole design, G1 to G7; of the
-plan for the drawn ladder and compensation, H1 to H6), with
+plan for the drawn ladder and compensation, H1 to H6; of the landed sign-off and the model, K1
+to K5), with
 its failing case, its severity, the fix or the reason for none, and the row, test or run that
 covers it. Severity: **high**, a binding row of the specification fails or a failure passes the
 sign-off; **medium**, a budget of the plan, a cost or a check that says less than it should;
@@ -11,7 +12,7 @@ sign-off; **medium**, a budget of the plan, a cost or a check that says less tha
 op-amp core extracted into every row), **CI-10** of commit 8485d7d (with the model, the
 register's bench and flow, the datasheet), **CI-14** of commit 1460a98 (the specification's last
 parts), **CI-15** of commit cbfbbef, the closing run of the H rows (the ladder and the
-compensation drawn). The figures of the design that CI-14 leaves unchanged are the same in CI-10
+compensation drawn), **CI-16** the closing run of the model's rework (K1 and K2). The figures of the design that CI-14 leaves unchanged are the same in CI-10
 and CI-14.
 
 .. list-table::
@@ -254,3 +255,45 @@ and CI-14.
        array's centre and the series units placed so that their weighted centroid is the centre
      - `layout/wendac_ladder.py` prints the first-order gradient error at the MSB carry and at the
        bit-6 carry: -7.0e-13 and -1.4e-12 LSB per %/mm (zero to rounding); rows dnl and inl (CI-15)
+   * - K1
+     - the locked rows model_fast and model_slow read this run's fit, not the committed table a
+       chip's simulation loads; at ff_hot slow a fit read 11.28% because its rising step
+       undershot 6.5 uV past the band
+     - high
+     - settle_err_pct taken with the committed tables of both modes, fit_err_pct printed beside
+       it, the table check kept; the project's row model_margin at 5%; the undershoot traced to
+       the bias lines' response to the slew, which the model leaves out (design notes, item 56)
+     - rows model_fast, model_slow and model_margin (CI-16); three recorded attempts on the tail
+       (design notes, item 56)
+   * - K2
+     - the model has no glitches: the major carry settles three times too fast and a MODE change
+       moves VOUT by 0.09 mV against 18 to 40 mV
+     - high
+     - the ladder as two branches with the drivers' break and makes, fitted to the ladder's own
+       carry steps; N1's shift with the bias weight, fitted to the buffer's MQ toggle; the glitch
+       deck (benches/glitch.sp) on the macro and the model (design notes, items 57 and 58)
+     - rows model_carry, model_carry_glitch and model_mode_glitch (CI-16); model_carry not met at
+       two corners after three recorded attempts: pending (wendac:spec:model_carry)
+   * - K3
+     - off after reset turns every whole-macro bench's first edge into a wake-up
+     - high
+     - none yet: the macro has no EN today; whole-macro benches clock EN = 1 in with their first
+       code and start judging one wake bound later, with the wake rows reading those runs
+     - to be built with the power-down (issue "Power-down: an enable pin that stops every
+       current, a clean wake-up, and the model with it")
+   * - K4
+     - the bench's IBIAS source must stay the specification's 10 uA once the macro can open its
+       path
+     - medium
+     - none yet: today every bench drives IBIAS from the ideal 10 uA source, which the macro never
+       opens; with the power-down, the ideal 10 uA mirrored 1:1 by a long-channel pfet pair and a
+       readback row on the delivered current
+     - to be built with the power-down (the same issue)
+   * - K5
+     - the CPU budget has no room for what is planned
+     - medium
+     - each new row's cost estimated before it is built: the model's rework added the glitch
+       deck (27 and 14 CPU-s a corner, fast and slow) and the ladder's carry steps; the
+       power-down's rows are estimated with it
+     - the CPU time that `.ci/run` prints (CI-16); the power-down's rows with the power-down (the
+       same issue)

@@ -285,8 +285,10 @@ def model_text(fig):
 # with them to within 1 LSB of what it does with the run's own fit):
 # (name in the table, what, scale, unit)
 PARAMS = [
-    ("treg", "CLK pin to the ladder's new code", 1e9, "ns"),
-    ("ra+rb", "ladder's output resistance, two sections", 1e-3, "kOhm"),
+    ("treg", "CLK pin to the changing legs' break", 1e9, "ns"),
+    ("tmh", "break to make, legs going to VREFH", 1e9, "ns"),
+    ("tml", "break to make, legs going to VREFL", 1e9, "ns"),
+    ("ra+rb", "ladder: bit 7's leg, twice the output resistance", 1e-3, "kOhm"),
     ("vos", "buffer offset at 0.5 V, nominal devices", 1e3, "mV"),
     ("sr_r", "slew rate, rising (first-stage clip / Cc)", 1e-6, "V/us"),
     ("sr_f", "slew rate, falling", 1e-6, "V/us"),
@@ -298,6 +300,7 @@ PARAMS = [
     ("rz_t", "nulling resistor at 0.8 V", 1.0, "Ohm"),
     ("tm", "lag of the mirror M3/M4", 1e9, "ns"),
     ("tbias", "bias settling after a change of MODE", 1e9, "ns"),
+    ("dn1", "N1's shift entering the mode (the MODE change's kick)", 1e3, "mV"),
 ]
 
 

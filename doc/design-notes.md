@@ -697,3 +697,111 @@ ladder), 9,908 CPU-seconds.
       largest steps leave up to 55 uV of drift over a hold's last quarter (hold_drift_uv, CI-15).
     - Cost: CI-15 took 7,499 CPU-seconds (1,417 s on 8 cores) against CI-14's 8,232, with the
       three drawn blocks simulated merged and the Gray INL order.
+
+56. **The model as shipped, and its rising tail** (review of the landed sign-off, K1). The rows
+    model_fast and model_slow read this run's fit; a chip's simulation loads the committed table.
+    Fix: the model bench runs the model with the committed tables of both modes on the settle
+    bench's steps and prints that error as settle_err_pct (the locked rows read it), the fit's
+    own as fit_err_pct, and the table check stays as the drift guard; the project's row
+    model_margin holds settle_err_pct within 5%. The tail: on the buffer alone (its own full-scale
+    rising step from an ideal source, ff_hot slow, the tables' run) the model's twin overshoots
+    9.89 mV and then undershoots to -0.779 mV (settling 284.7 ns) where the transistors overshoot
+    9.24 mV and undershoot -0.138 mV (294.0 ns); fast mode -0.251 against -0.000 mV, tt slow
+    -0.194 against -0.024 mV. The model's recovery after the slew rings where the circuit's is
+    nearly monotonic; the ladder is not the cause (the buffer alone shows it). Attempts, each a
+    scratch run at ff_hot slow:
+    - (1) the circuit, to find what damps it: the buffer as wired, and with PB, VGZ or both held
+      by ideal sources at their operating points. As built: overshoot 9.23 mV, undershoot
+      -0.137 mV, settling 293.6 ns; PB held: 7.87, -0.127 mV, 280.6 ns; VGZ held: 10.82,
+      -0.281 mV, 285.6 ns; both held: 9.02, -0.408 mV, 269.1 ns. The bias lines move during the
+      slew (PB +2.8 mV near its end, from the tail's swing; VGZ -12.7 mV at first and +5.1 mV as
+      N1 returns, through Mz's gate) and recover in about 100 ns, and that damps the circuit's
+      tail: the model's bias is static between MODE changes. Half of the gap in the undershoot is
+      there; the rest is in the buffer's own recovery (the mirror node D1 4 mV under its level
+      240 ns after the edge, back in 80 ns).
+    - (2) the model's twin with Rz following Mz's overdrive, VGZ from the circuit's record and N1
+      from the twin's own state (overdrive 0.1 to 0.5 V): undershoot -0.776 to -0.821 mV, no gain.
+    - (3) the twin with M6 and the tail following the circuit's PB record (gm6 0.3 to 1.4 mS, the
+      tail 0 to 12 /V of its current): undershoot -0.737 to -0.664 mV, settling 287.5 to
+      298.7 ns, but the overshoot grows to 10.0 to 12.1 mV. Not taken: it needs the bias lines'
+      kick as a state of the model, fitted from the buffer run's PB and VGZ, which no row asks
+      for while the margin holds.
+    The margin holds on the two-branch ladder (item 57) and the regenerated tables: the figures
+    are in the datasheet and the README's table (CI-16).
+
+57. **The major carry** (K2). Held-out runs had the model settle 0x7F to 0x80 three times too
+    fast. Cause: the ladder's carry glitch is not the drivers' gap but the R-2R's own skew. On
+    the ladder alone (ss_hot) VLAD goes +58.5 mV on the carry up and -79 mV down, within 16 ns:
+    bit 7's leg reaches VLAD through 2R alone, the other legs through the chain's nodes; with the
+    legs that change all floating, the gap alone moves VLAD by -3 to -5 mV. Fix: the model's
+    ladder as two branches into VLAD, bit 7's leg (RA + RB) straight from its reference and the
+    rest (bits 6 to 0) lumped as a source behind RBE into node A (C2L) and RA; from the break
+    (p_treg after the edge) the changing legs float until their make, p_tmh later to VREFH and
+    p_tml later to VREFL, and the rest branch's source and RBE are the chain's Thevenin with
+    those legs open. Fitted to the ladder-alone run, which gains the carry each way with bit 7
+    driven apart from bits 6 to 0 (benches/model_fit.py, fit_ladder; the current step into VLAD
+    fixes RA + RB at twice the output resistance). Carry peaks of the ladder alone, the fit
+    against the transistors: +58.8 / -80.9 against +58.9 / -79.3 mV at ss_hot, within 4% at
+    every corner. The macro's own run of the same steps (benches/glitch.sp, with the MODE
+    changes of item 58) and the model on the same clocking (model/tb_glitch.sv) give the rows
+    model_carry (settling, 15%) and model_carry_glitch (peak, 25%). Attempts at the settling:
+    - (1) the lumped ladder before this fix (one source behind two RC sections and a delay):
+      70.6 / 70.3 ns against 101.2 / 102.0 ns at ss_hot fast (31% short; the held-out runs of
+      the review: 35 against 107 to 108 ns).
+    - (2) the two branches with the break and the makes: eight of ten corners and modes within
+      3.7% (ss_hot fast 100.5 / 102.8 against 101.2 / 102.0 ns), but the carry down at ff_cold
+      slow (123.5 against 90.3 ns) and ff_hot fast (79.2 against 60.0 ns): the model's recovery
+      from the -28 and -46 mV glitch overshoots the band by +1.29 and +1.37 mV where the
+      transistors reach +0.53 and +0.74 mV (the tables' run).
+    - (3) the buffer alone on the ladder's own carry-down record from an ideal source (ff_hot
+      fast, scratch runs): the recovery overshoots +0.20 mV in the twin and +0.06 mV in the
+      circuit, both far inside the band; the twin's knee (k from 1.5 to 6) moves it by 0.01 mV.
+      The excess in the macro comes with the input pair's charge kicking the ladder during the
+      glitch (the ladder's output resistance is 26.6 kOhm at ff_hot) and with the tail's damping
+      of item 56, neither of which the model follows after a glitch of this size.
+    The row stays on the pending list with its figures (wendac:spec:model_carry).
+
+58. **The MODE change's glitch** (K2). With the code held, the model's VOUT moved by 0.09 mV where
+    the transistors glitch by 18 to 40 mV. Cause: the model blended its parameters with the bias
+    line's time constant but left N1's operating point, which moves with the bias (M5 carries
+    another current in each mode), so the loop saw no disturbance. Fix: N1 and Cc's voltage take
+    -p_dn1 dw/dt while the bias weight w moves, p_dn1 of the mode being entered; fitted from the
+    buffer-alone run's MQ toggle back into the run's mode, so that the model's glitch area
+    (tb_glitch with both references at 0.8 V, the other mode from its committed table) equals
+    the transistors'. The area is linear in p_dn1, so two model runs give it (0 and 0.05 V):
+    ss_hot fast 1.489 V.ns (transistors), 0.323 and 1.693 V.ns, p_dn1 42.56 mV (the tables' run). The row
+    model_mode_glitch holds the peak within 25% in both directions.
+
+59. **The model's step** (the model's cost). The model stepped at 0.1 ns (0.25 ns slow) for as
+    long as it moved: 0.31 to 0.40 CPU-s on the settle steps (CI-15), 45 to 80 times less than
+    the transistors. Fix: the state (with the bias weight) steps by Verwer's ROS2, a linearly
+    implicit method on the model's own jacobian (order 2 with any jacobian, L-stable), its step
+    from its error; the break and the makes are events that a step lands on; the fixed step
+    stays as the reference (TOL = 0). Attempts, each tb_settle on the ten committed tables of
+    the time (CPU with the compile):
+    - (1) ROS2 on a general LU of the 6 x 6 matrix, the error from the embedded first-order
+      solution, TOL 20 uV: 1,373 to 1,849 steps, tt fast 0.73 s against 0.74 s at the fixed
+      step; the embedded estimate is of order h^2 while the step's error is of order h^3, so
+      steps stayed at 0.05 to 0.2 ns through the slew; at ff_hot and ff_cold fast it stalled.
+    - (2) the matrix factored along the jacobian's sparsity in straight-line code (a and the
+      mirror eliminated, then VLAD, then N1, Cc and OUT by cofactors; 62 us a step in Icarus
+      against about 300), the error from the trapezoidal residual (order h^3): 422 to 597
+      steps, 0.067 to 0.114 s, settling within 0.47% of the fixed step.
+    - (3) the mirror's error scaled by the charge it puts on Cc over its lag and the bias weight's
+      by N1's shift, VOUT moved inside long steps by the step's cubic, TOL 10 uV: 486 to 584
+      steps, 0.074 to 0.111 s, settling within 0.31%; at TOL 20, 50, 100 and 200 uV the worst
+      settling differences are 0.47, 0.78, 1.3 and 2.5%, while the steps fall only as the cube
+      root of TOL.
+    The compile (0.022 to 0.026 s) and the simulator's start with the tables (0.013 s) are
+    already about a tenth of CI-15's figure, so ten times less is out of reach in Icarus with
+    any step; the run's ratio to the transistors is in the datasheet, and the target stays on
+    the pending list (model_speed). The row model_stepping holds every settling figure within 1%
+    of the fixed step on the same tables. At rest the model still takes no steps (tb_hold writes
+    the same 249 samples and costs the same at 10 and at 100 us).
+
+60. **The fits on SciPy.** The model bench's two optimisers (Nelder-Mead and Levenberg-Marquardt,
+    written in the bench) are replaced by SciPy's least_squares (trust region, exact subproblem,
+    the same central-difference jacobian and the same holds), in benches/model_fit.py with the
+    model's Python twin; benches/model.py keeps the runs and the printed figures. The stability
+    test keeps its bounds: at most 0.0534 LSB for inputs scaled by 1e-5 and 0.188 LSB for 1e-4
+    (ff_cold fast and ss_cold slow; `make unit` on the regenerated tables).
