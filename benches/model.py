@@ -17,9 +17,10 @@ Block simulations (never the macro's full-scale step, which the model is judged 
          toggled to the other mode and back (the bias line PB's settling).
   reg    wendac_ctrl alone, its inputs through buf_2 cells as in the macro: the clock-to-output
          delay from the CLK pin to B7, both edges.
-  lad    wendac_ladder alone, B7..B0 through buf_2 cells, VLAD loaded by the buffer's fixed input
-         capacitance (from the buf run): 0x00 -> 0xFF -> 0x00 and a 1 uA current step into VLAD
-         (its two RC sections and the delay of its drivers).
+  lad    wendac_ladder alone, B7 and B6..B0 apart through buf_2 cells, VLAD loaded by the buffer's
+         fixed input capacitance (from the buf run): 0x00 -> 0xFF -> 0x00, a 1 uA current step
+         into VLAD, then 0x7F, 0x80 and 0x7F (the major carry each way): its two branches, the
+         drivers' break and the makes.
   inl    the INL bench's deck (benches/inl.sp, as it is) on the ladder and the buffer, nominal
          devices, references behind the rated 30 Ohm: VOUT at each of the 256 codes, the nominal
          transfer. The INL table is VOUT(code) - (0.2 V + code x 1 LSB) - the buffer's offset, in
@@ -27,22 +28,27 @@ Block simulations (never the macro's full-scale step, which the model is judged 
   macro  the settle bench's deck (benches/settle.sp, as it is, with one wrdata line added) on the
          whole macro: settle_tran_ns, and VOUT for a check that this script's settling rule reads
          the same time from it as the deck's own rule.
+  glitch the glitch deck (benches/glitch.sp) on the whole macro: the major carry each way and MODE
+         changed each way with the code held.
 
 The fits (benches/model_fit.py): least squares (SciPy's least_squares) to one minimum, with faint
 holds on the directions that the block runs leave flat (a small-signal section's fourth parameter;
 the knees, M5's slopes and the mirror's lag), so that runs a few parts in 1e5 apart give tables as
-close.
+close. dn1 from two model runs of the buffer's MQ toggle (tb_glitch, both references at 0.8 V).
 
 The model: parameters fitted here are written to $SIGNOFF_DIR/params/CORNER_MODE.svh (the table
-that `make model-params` commits), Icarus runs model/tb_settle.sv on the settle bench's steps
-(settle_model_ns with the same rule), model/tb_refstep.sv on reference steps with a code held
-(refstep_err_lsb) and, in fast mode, model/tb_sfdr.sv on a sine (sfdr_db). The committed table is
-judged by what it does: table_lsb, the largest |VOUT| difference between the model with the
-committed table and with this run's fit on the settle steps, the mode changes
-(model/tb_modechange.sv) and the reference steps, and of each code's level at rest; table_vos_lsb
-their offsets' difference. cpu_model_settle_s and cpu_tran_settle_s are the CPU time of the model
-and of the transistor macro on the same settle steps. Exits non-zero when a simulation fails or a
-figure cannot be read.
+that `make model-params` commits). Icarus runs the model with the committed tables of both modes,
+as a chip's simulation loads them, on the settle bench's steps (settle_err_pct with the same rule;
+the same on the fixed step for step_err_pct), on the glitch deck's clocking (model/tb_glitch.sv:
+carry_err_pct, carry_glitch_err_pct, mode_glitch_err_pct) and, in fast mode, on a sine (sfdr_db);
+with this run's fit on the settle steps (fit_err_pct) and on reference steps with a code held
+(refstep_err_lsb). The committed table is judged by what it does: table_lsb, the largest |VOUT|
+difference between the model with the committed table and with this run's fit on the settle steps,
+the mode changes (model/tb_modechange.sv) and the reference steps, and of each code's level at
+rest; table_vos_lsb their offsets' difference. cpu_model_settle_s and cpu_tran_settle_s are the CPU
+time of the model (with its compile) and of the transistor macro on the same settle steps, and
+cpu_ratio their ratio. Without committed tables only the fit's figures are printed. Exits non-zero
+when a simulation fails or a figure cannot be read.
 """
 import math
 import os
