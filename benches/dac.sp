@@ -20,6 +20,9 @@ vpmode pmode 0 {mode}
 * time steps of at most 25 ns (fast) and 100 ns (slow), where VOUT is read settled; longer steps
 * let the trapezoidal rule ring by 0.1 mV (the INL bench's scratch runs)
 .param tmax={mode > 0.5 ? 25n : 100n}
+* KLU as the direct solver: the same figures to the printed digits and a tenth to a fifth less
+* CPU time (design notes, item 61)
+.option klu
 .tran 1n {tend} 0 {tmax}
 .control
 run

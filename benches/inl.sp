@@ -28,7 +28,9 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * Time steps are at most 100 ns: VOUT is read by linear interpolation between them, and with
 * 250 ns steps (trapezoidal rule) the figures moved by 0.01 LSB or more (scratch runs, tt and
 * ff_cold).
-.option method=gear trtol=50
+* KLU as the direct solver: the same INL and DNL to the printed digits, a fifth less CPU time
+* (design notes, item 61)
+.option method=gear trtol=50 klu
 .param mode=1
 .param th={mode > 0.5 ? 1u : 1.2u}
 .param rref=30

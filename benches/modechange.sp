@@ -26,6 +26,9 @@ vd0 d0_i 0 0
 vptw ptw 0 {tw}
 .save v(vout) v(clk) v(ptw) v(vdd) v(xdut.mq)
 * time steps of at most 4 ns: recover_ns to a step against its 1.5 us bound
+* KLU as the direct solver: the same figures to the printed digits and a tenth to a fifth less
+* CPU time (design notes, item 61)
+.option klu
 .tran 0.1n {tend} 0 4n
 .control
 run

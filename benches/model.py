@@ -28,8 +28,6 @@ Block simulations (never the macro's full-scale step, which the model is judged 
   macro  the settle bench's deck (benches/settle.sp, as it is, with one wrdata line added) on the
          whole macro: settle_tran_ns, and VOUT for a check that this script's settling rule reads
          the same time from it as the deck's own rule.
-  glitch the glitch deck (benches/glitch.sp) on the whole macro: the major carry each way and MODE
-         changed each way with the code held.
 
 The fits (benches/model_fit.py): least squares (SciPy's least_squares) to one minimum, with faint
 holds on the directions that the block runs leave flat (a small-signal section's fourth parameter;
@@ -39,8 +37,7 @@ close. dn1 from two model runs of the buffer's MQ toggle (tb_glitch, both refere
 The model: parameters fitted here are written to $SIGNOFF_DIR/params/CORNER_MODE.svh (the table
 that `make model-params` commits). Icarus runs the model with the committed tables of both modes,
 as a chip's simulation loads them, on the settle bench's steps (settle_err_pct with the same rule;
-the same on the fixed step for step_err_pct), on the glitch deck's clocking (model/tb_glitch.sv:
-carry_err_pct, carry_glitch_err_pct, mode_glitch_err_pct) and, in fast mode, on a sine (sfdr_db);
+the same on the fixed step for step_err_pct) and, in fast mode, on a sine (sfdr_db);
 with this run's fit on the settle steps (fit_err_pct) and on reference steps with a code held
 (refstep_err_lsb). The committed table is judged by what it does: table_lsb, the largest |VOUT|
 difference between the model with the committed table and with this run's fit on the settle steps,
@@ -265,7 +262,7 @@ def glitch_trace(path):
     except OSError as ex:
         fail("cannot read %s: %s" % (path, ex))
     got = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", first))
-    keys = ("tc1", "tc2", "tc3", "tc4", "tc5", "t_end")
+    keys = ("tc1", "tc2", "tc3", "tc4", "t_end")
     if not first.startswith("#") or any(k not in got for k in keys):
         fail("%s: no line of edge times" % path)
     hd = dict((k, float(got[k])) for k in keys)
@@ -484,7 +481,7 @@ def main():
     body += "vin inp 0 %s\n" % pwl(lev)
     body += "xbuf vdd 0 ibias mq inp out out wendac_buf\nrl out 0 20k\ncl out 0 10p\n"
     body += ".save v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n"
-    body += ".tran 0.1n %.6e 0 %.3gn\n" % (TE, 1.0 * S)
+    body += ".option klu\n.tran 0.1n %.6e 0 %.3gn\n" % (TE, 1.0 * S)
     body += ".control\nrun\nwrdata buf.txt v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n.endc\n.end\n"
     ngspice("buf", body)
     t, (vo, vi, ii, pb, vmq) = wrdata(os.path.join(OUT, "buf.txt"), 5)
@@ -505,7 +502,7 @@ def main():
         body += "xdr%s %s_i 0 0 vdrv vdrv %s sky130_fd_sc_hd__buf_2\n" % (nm, nm, node)
     body += "xctrl vdd 0 clk rst_n mode d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0 mq wendac_ctrl\n"
     body += "".join("cb%d b%d 0 3f\n" % (k, k) for k in range(8))
-    body += ".save v(clk) v(b7)\n.tran 0.01n 65n 0 0.5n\n"
+    body += ".save v(clk) v(b7)\n.option klu\n.tran 0.01n 65n 0 0.5n\n"
     body += ".control\nrun\nwrdata reg.txt v(clk) v(b7)\n.endc\n.end\n"
     ngspice("reg", body)
     t_r, (clk, b7) = wrdata(os.path.join(OUT, "reg.txt"), 2)
@@ -535,7 +532,7 @@ def main():
     body += "xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder\n"
     body += "cvlad vlad 0 %.4g\n" % cfix
     body += "iinj 0 vlad %s\n" % pwl([(0, 0), (L2, 0), (L2 + 0.1e-9, 1e-6), (LE, 1e-6)])
-    body += ".save v(vlad) v(b7)\n.tran 0.1n %.6e 0 2n\n" % LE
+    body += ".save v(vlad) v(b7)\n.option klu\n.tran 0.1n %.6e 0 2n\n" % LE
     body += ".control\nrun\nwrdata lad.txt v(vlad) v(b7)\n.endc\n.end\n"
     ngspice("lad", body)
     t_l, (vl, b7l) = wrdata(os.path.join(OUT, "lad.txt"), 2)
@@ -588,8 +585,8 @@ def main():
     other_c = os.path.join(ROOT, "model/params", "%s_%s.svh" % (CORNER, "slow" if fast else "fast"))
     have_c = os.path.exists(committed) and os.path.exists(other_c)
     if not have_c:
-        print("model: no committed tables %s and %s (make model-params): settle_err_pct, the glitch "
-              "figures and table_lsb not printed" % (committed, other_c))
+        print("model: no committed tables %s and %s (make model-params): settle_err_pct and table_lsb "
+              "not printed" % (committed, other_c))
     pf_c, ps_c = (committed, other_c) if fast else (other_c, committed)
 
     # ---------------- dn1: VOUT's glitch when MQ returns to this mode (buf run, T8), its area
@@ -609,7 +606,7 @@ def main():
                    tab if fast else other_c, other_c if fast else tab)
             hd, d = glitch_trace(os.path.join(sub, "glitch.txt"))
             g, v = resample(d, h, hd["t_end"] * 1e-9)
-            areas.append(glitch_area(g, v, hd["tc5"] * 1e-9, hd["t_end"] * 1e-9))
+            areas.append(glitch_area(g, v, hd["tc2"] * 1e-9, hd["tc3"] * 1e-9))
         if areas[1] == areas[0]:
             fail("dn1: the model's glitch area does not move with dn1")
         P["dn1"] = DN1_TRY * (area_t - areas[0]) / (areas[1] - areas[0])
@@ -682,30 +679,6 @@ def main():
             fail("sfdr: the record (%g to %g ns) does not hold the samples" % (d[0, 0], d[-1, 0]))
         sfdr_db = sfdr_of(np.interp(ts, d[:, 0], d[:, 1]), N, M, OS)
 
-    # ---------------- the glitches: the major carry each way and a change of MODE each way, on
-    # the whole macro (benches/glitch.sp) and on the model with the committed tables (tb_glitch)
-    glitch = None
-    if have_c:
-        log = ngspice("glitch", bench_deck("glitch.sp"))
-        gt = {}
-        for k in ("tc1", "tc2", "tc3", "tc4", "tc5", "v_mq", "v_mq_other"):
-            mm = re.search(r"^%s\s*=\s*([-+0-9.eE]+)" % k, log, re.M)
-            if not mm:
-                fail("the glitch deck printed no %s" % k)
-            gt[k] = float(mm.group(1))
-        tgl, (vgl,) = wrdata(os.path.join(OUT, "glitch_vout.txt"), 1)
-        wd = os.path.join(OUT, "glitch")
-        icarus(wd, "model_glitch", "tb_glitch", {"MODE_FAST": mode}, pf_c, ps_c)
-        hd, d = glitch_trace(os.path.join(wd, "glitch.txt"))
-        gg, vg = resample(d, h, hd["t_end"] * 1e-9)
-        et = [gt["tc%d" % k] for k in range(1, 6)] + [tgl[-1]]
-        em = [hd["tc%d" % k] * 1e-9 for k in range(1, 6)] + [hd["t_end"] * 1e-9]
-        glitch = []
-        for k, what in ((1, "carry up"), (2, "carry down"), (3, "mode to the other"), (4, "mode back")):
-            ft = step_figures(tgl, vgl, et[k - 1], et[k], et[k + 1])
-            fm = step_figures(gg, vg, em[k - 1], em[k], em[k + 1])
-            glitch.append((what, ft, fm))
-
     # ---------------- the model after reference steps (finding G1: its level follows them)
     lim_ns = 250.0 if fast else 1500.0
     icarus(os.path.join(OUT, "refstep"), "model_refstep", "tb_refstep", {"MODE_FAST": mode}, pf, ps)
@@ -742,10 +715,6 @@ def main():
         print("model (committed tables): rise %.2f ns, fall %.2f ns; %d steps (%d taken again, %d cut at an "
               "input), %d derivatives, %d jacobians; fixed step %.3g ns: %.2f ns, %d steps, %d derivatives"
               % (smr, smf, cnt[0], cnt[1], cnt[2], cnt[3], cnt[4], h * 1e9, sx, cnt_x[0], cnt_x[3]))
-    if glitch is not None:
-        for what, ft, fm in glitch:
-            print("glitch: %s: transistors settle %.1f ns, peak %+.2f mV, step %+.2f mV; model %.1f ns, %+.2f mV, %+.2f mV"
-                  % ((what,) + ft + fm))
     tot = 0.0
     for name, c in CPU:
         print("cpu: %s %.2f s" % (name, c))
@@ -783,18 +752,6 @@ def main():
             print("sfdr_db = %.6g" % sfdr_db)
         print("table_lsb = %.6g" % table_lsb)
         print("table_vos_lsb = %.6g" % table_vos_lsb)
-        print("glitch_v_mq = %.6g" % gt["v_mq"])
-        print("glitch_v_mq_other = %.6g" % gt["v_mq_other"])
-        (_, cu_t, cu_m), (_, cd_t, cd_m), (_, mo_t, mo_m), (_, mb_t, mb_m) = glitch
-        print("carry_tran_ns = %.6g" % max(cu_t[0], cd_t[0]))
-        print("carry_model_ns = %.6g" % max(cu_m[0], cd_m[0]))
-        print("carry_err_pct = %.6g" % max(abs(m_[0] - t_[0]) / t_[0] * 100 for t_, m_ in ((cu_t, cu_m), (cd_t, cd_m))))
-        print("carry_glitch_tran_mv = %.6g" % max(abs(cu_t[1]), abs(cd_t[1])))
-        print("carry_glitch_err_pct = %.6g" % max(abs(m_[1] - t_[1]) / abs(t_[1]) * 100
-                                                  for t_, m_ in ((cu_t, cu_m), (cd_t, cd_m))))
-        print("mode_glitch_tran_mv = %.6g" % max(abs(mo_t[1]), abs(mb_t[1])))
-        print("mode_glitch_err_pct = %.6g" % max(abs(m_[1] - t_[1]) / abs(t_[1]) * 100
-                                                 for t_, m_ in ((mo_t, mo_m), (mb_t, mb_m))))
     print("cpu_s = %.6g" % tot)
 
 

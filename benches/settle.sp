@@ -31,6 +31,9 @@ vd0 d0_i dall 0
 * the window length as a node, for the .control section
 vptw ptw 0 {tw}
 .save v(vout) v(clk) v(ptw) v(vdd) v(xdut.mq)
+* KLU as the direct solver: the same figures to the printed digits and a tenth to a fifth less
+* CPU time (design notes, item 61)
+.option klu
 .tran 0.1n {tend} 0 {tmax}
 .control
 run

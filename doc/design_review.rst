@@ -293,7 +293,9 @@ and CI-14.
      - the CPU budget has no room for what is planned
      - medium
      - each new row's cost estimated before it is built: the model's rework added the glitch
-       deck (27 and 14 CPU-s a corner, fast and slow) and the ladder's carry steps; the
+       deck, a bench of its own that the planted fault does not rerun (15 and 7 CPU-s a run at
+       ff_hot, fast and slow), and the ladder's carry steps; KLU in the costliest transient
+       decks, the same figures at a tenth to a fifth less CPU (design notes, item 61); the
        power-down's rows are estimated with it
      - the CPU time that `.ci/run` prints (CI-16); the power-down's rows with the power-down (the
        same issue)

@@ -1,8 +1,8 @@
-// the model on benches/glitch.sp's clocking: reset for the first 100 ns; MODE and 0x7F clocked in
-// at t1 = 200 ns, 0x80 at t2 (carry up), 0x7F at t3 (carry down), the other MODE at t4 and this
-// one again at t5; D and MODE change 100 ns after each CLK rising edge. VOUT to glitch.txt
+// the model on benches/glitch.sp's clocking: reset for the first 100 ns; the other MODE and 0x7F
+// clocked in at t1 = 200 ns, this MODE at t2 (the code held), 0x80 at t3 (carry up) and 0x7F at
+// t4 (carry down); D and MODE change 100 ns after each CLK rising edge. VOUT to glitch.txt
 // ("time_ns volts") at each change, and the edges on its first line. VH and VL: the references
-// (the model bench's fit of dn1 holds both at 0.8 V, so only the mode changes move VOUT).
+// (the model bench's fit of dn1 holds both at 0.8 V, so only the mode change moves VOUT).
 `timescale 1ns/1ps
 module tb_glitch;
     parameter integer MODE_FAST = 1;
@@ -10,37 +10,33 @@ module tb_glitch;
     parameter real TOL = 10.0e-6;
     parameter real VH = 0.8;
     parameter real VL = 0.2;
-    localparam real WC = (MODE_FAST != 0) ? 600.0 : 800.0;
-    localparam real WM = 800.0;
+    localparam real WC = (MODE_FAST != 0) ? 400.0 : 600.0;
+    localparam real WM = 600.0;
     localparam real T1 = 200.0;
-    reg clk = 1'b0, rst_n = 1'b0, mode = (MODE_FAST != 0);
+    reg clk = 1'b0, rst_n = 1'b0, mode = (MODE_FAST == 0);
     reg [7:0] d = 8'h7f;
     real vrefh = VH, vrefl = VL, vout;
     integer f;
-    real t_edge [1:5];
     wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
                                                 .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
-    task edge_at(input integer k, input real t);
+    task edge_at(input real t);
         #(t - $realtime) clk = 1'b1;
-        t_edge[k] = $realtime;
         #100.0 clk = 1'b0;
     endtask
     initial begin
         f = $fopen("glitch.txt", "w");
-        $fwrite(f, "# tc1=%.4f tc2=%.4f tc3=%.4f tc4=%.4f tc5=%.4f t_end=%.4f\n", T1, T1 + WC,
-                T1 + 2.0 * WC, T1 + 3.0 * WC, T1 + 3.0 * WC + WM, T1 + 3.0 * WC + 2.0 * WM);
+        $fwrite(f, "# tc1=%.4f tc2=%.4f tc3=%.4f tc4=%.4f t_end=%.4f\n", T1, T1 + WM, T1 + 2.0 * WM,
+                T1 + 2.0 * WM + WC, T1 + 2.0 * WM + 2.0 * WC);
         rec_start;
         #100 rst_n = 1'b1;
-        edge_at(1, T1);
+        edge_at(T1);
+        #1 mode = ~mode;
+        edge_at(T1 + WM);
         #1 d = 8'h80;
-        edge_at(2, T1 + WC);
+        edge_at(T1 + 2.0 * WM);
         #1 d = 8'h7f;
-        edge_at(3, T1 + 2.0 * WC);
-        #1 mode = ~mode;
-        edge_at(4, T1 + 3.0 * WC);
-        #1 mode = ~mode;
-        edge_at(5, T1 + 3.0 * WC + WM);
-        #(T1 + 3.0 * WC + 2.0 * WM - $realtime);
+        edge_at(T1 + 2.0 * WM + WC);
+        #(T1 + 2.0 * WM + 2.0 * WC - $realtime);
         rec_end;
         $fclose(f);
         $finish;

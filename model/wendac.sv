@@ -33,8 +33,9 @@
 //                buffer's fixed input capacitance.
 //   input charge the buffer's input pair takes a charge Qin(e) from VLAD that depends on its
 //                differential input e (M2 turns off while the buffer slews up, and on again as VOUT
-//                arrives): C1L dVLAD/dt = (A - VLAD)/RA - dQin(e)/dt. This kick into the ladder's
-//                30 kOhm is what makes the rising full-scale step overshoot after its slew.
+//                arrives): C1L dVLAD/dt takes -dQin(e)/dt besides the two branches' currents. This
+//                kick into the ladder's output resistance is what makes the rising full-scale step
+//                overshoot after its slew.
 //   buffer       the two-stage Miller op-amp in unity gain, as its circuit: a first stage whose
 //                current I(e) is gm1 e for small e and clips at the per-edge slew current SR x Cc;
 //                node N1 (C1) driving the second stage M5 (exponential law, slope gm5 at the

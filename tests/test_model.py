@@ -275,10 +275,10 @@ def area_nan():
     return t, v, 100e-9, 1100e-9
 
 
-GHEAD = "# tc1=200.0000 tc2=800.0000 tc3=1400.0000 tc4=2000.0000 tc5=2800.0000 t_end=3600.0000\n"
+GHEAD = "# tc1=200.0000 tc2=800.0000 tc3=1400.0000 tc4=1800.0000 t_end=2200.0000\n"
 
 
-def gtrace_file(path, first=GHEAD, end=3600.0):
+def gtrace_file(path, first=GHEAD, end=2200.0):
     with open(path, "w") as f:
         f.write(first)
         for a in np.arange(0.0, end + 1e-9, 5.0):
@@ -293,9 +293,9 @@ def gtrace_known():
         kind, got = call(model.glitch_trace, p)
         check(kind == "value", "failed on a good record: %s" % (got,))
         hd, tr = got
-        near(hd["tc5"], 2800.0, 1e-9, "tc5")
-        near(hd["t_end"], 3600.0, 1e-9, "t_end")
-        check(tr.shape == (721, 2), "trace of %s" % (tr.shape,))
+        near(hd["tc4"], 1800.0, 1e-9, "tc4")
+        near(hd["t_end"], 2200.0, 1e-9, "t_end")
+        check(tr.shape == (441, 2), "trace of %s" % (tr.shape,))
 
 
 def gtrace_bad(**kw):
@@ -332,6 +332,6 @@ CASES += [
     ("glitch_area_window_outside", area_bad(lambda: (np.arange(0.0, 1e-6, 1e-9), np.full(1000, 0.5), 100e-9, 1100e-9))),
     ("glitch_trace_known", gtrace_known),
     ("glitch_trace_no_edges", gtrace_bad(first="0.0 0.5\n")),
-    ("glitch_trace_ends_early", gtrace_bad(end=3000.0)),
+    ("glitch_trace_ends_early", gtrace_bad(end=2000.0)),
     ("refstep_between_samples", refstep_between_samples),
 ]

@@ -306,15 +306,16 @@ to build.
   (`benches/model.py`; the fits in `benches/model_fit.py`, on SciPy's least_squares) in both
   modes: it simulates the register, the ladder (with the major carry each way) and the buffer
   (with MODE changed and back) alone at that corner and the INL bench's deck on nominal devices
-  (the INL table), fits the model to them, and runs the settle bench's deck and the glitch deck
-  (`benches/glitch.sp`: the major carry and MODE changed each way) on the macro. The model runs
-  with the committed tables, as a chip's simulation loads them, on the same steps and clocking
-  and on a 101.6 kHz sine, and the bench prints settle_err_pct (the committed tables' model
-  error), fit_err_pct (this run's fit), carry_err_pct, carry_glitch_err_pct,
-  mode_glitch_err_pct, step_err_pct (against the same model on a fixed step), cpu_ratio (the
-  transistors' CPU time over the model's on the settle steps), sfdr_db (fast mode) and
-  table_lsb, the largest VOUT difference between the committed table and this fit (a row keeps
-  it within 1 LSB). `make model-params` runs the bench at all five corners and both modes (two
+  (the INL table), fits the model to them, and runs the settle bench's deck on the macro. The
+  model runs with the committed tables, as a chip's simulation loads them, on the same steps and
+  on a 101.6 kHz sine, and the bench prints settle_err_pct (the committed tables' model error),
+  fit_err_pct (this run's fit), step_err_pct (against the same model on a fixed step),
+  cpu_ratio (the transistors' CPU time over the model's on the settle steps), sfdr_db (fast
+  mode) and table_lsb, the largest VOUT difference between the committed table and this fit (a
+  row keeps it within 1 LSB). The glitch bench (`benches/model_glitch.py`, a command bench of
+  its own) runs the glitch deck (`benches/glitch.sp`: MODE changed into the run's mode with the
+  code held, then the major carry each way) on the macro and the model on the same clocking,
+  and prints carry_err_pct, carry_glitch_err_pct and mode_glitch_err_pct. `make model-params` runs the bench at all five corners and both modes (two
   runs at a time) and writes the tables with `scripts/model_params.py`; rerun it
   and commit the tables after any change to a block.
 
@@ -334,7 +335,8 @@ to build.
 | `tb/wendac_ctrl_tb.sv`, `tb/run_logic.py` | the register's self-checking testbench and its runner (RTL and gate level) |
 | `flow/config.mk`, `flow/constraint.sdc`, `flow/report.py` | the register's OpenROAD flow on sky130hd and the script that reads its reports |
 | `model/wendac.sv`, `model/tb_*.sv` | the real-number model and its benches: the settle bench's steps, the sine for SFDR, reference steps with a code held, the mode changes, a held code (its cost) |
-| `benches/model.py`, `scripts/model_params.py`, `model/params/*.svh` | the model bench (a command bench of the sign-off), the tables' generator, the tables (generated) |
+| `benches/model.py`, `benches/model_fit.py`, `scripts/model_params.py`, `model/params/*.svh` | the model bench (a command bench of the sign-off) and its fits, the tables' generator, the tables (generated) |
+| `benches/model_glitch.py`, `benches/glitch.sp`, `model/tb_glitch.sv` | the glitch bench: the major carry and a change of MODE on the macro and on the model |
 | `scripts/model_cases.py`, `tests/cases/model/` | the buffer-alone runs that the table check's stability test refits (generated from model bench runs) |
 | `tests/faults/` | planted faults (patches applied to a copy by signoff's faults check) |
 | `tests/run.py`, `tests/test_*.py`, `tests/cases/`, `tests/fixtures/`, `tests/misses` | the measurements' tests (`make unit`), their inputs and the list of known misses |

@@ -742,9 +742,12 @@ ladder), 9,908 CPU-seconds.
     driven apart from bits 6 to 0 (benches/model_fit.py, fit_ladder; the current step into VLAD
     fixes RA + RB at twice the output resistance). Carry peaks of the ladder alone, the fit
     against the transistors: +58.8 / -80.9 against +58.9 / -79.3 mV at ss_hot, within 4% at
-    every corner. The macro's own run of the same steps (benches/glitch.sp, with the MODE
-    changes of item 58) and the model on the same clocking (model/tb_glitch.sv) give the rows
-    model_carry (settling, 15%) and model_carry_glitch (peak, 25%). Attempts at the settling:
+    every corner. The glitch bench (benches/model_glitch.py) runs the macro on the glitch deck
+    (benches/glitch.sp: the other MODE, this MODE with the code held at 0x7F, then the carry up
+    and down) and the model with the committed tables on the same clocking
+    (model/tb_glitch.sv): the rows model_carry (settling, 15%), model_carry_glitch (peak, 25%)
+    and model_mode_glitch (item 58). It is a bench of its own so that the planted fault of the
+    bias, which reruns the model bench at every corner, does not rerun it (item 61). Attempts at the settling:
     - (1) the lumped ladder before this fix (one source behind two RC sections and a delay):
       70.6 / 70.3 ns against 101.2 / 102.0 ns at ss_hot fast (31% short; the held-out runs of
       the review: 35 against 107 to 108 ns).
@@ -769,8 +772,9 @@ ladder), 9,908 CPU-seconds.
     buffer-alone run's MQ toggle back into the run's mode, so that the model's glitch area
     (tb_glitch with both references at 0.8 V, the other mode from its committed table) equals
     the transistors'. The area is linear in p_dn1, so two model runs give it (0 and 0.05 V):
-    ss_hot fast 1.489 V.ns (transistors), 0.323 and 1.693 V.ns, p_dn1 42.56 mV (the tables' run). The row
-    model_mode_glitch holds the peak within 25% in both directions.
+    ss_hot fast 1.489 V.ns (transistors), 0.323 and 1.693 V.ns, p_dn1 42.56 mV (the tables'
+    run). The row model_mode_glitch holds the peak within 25%, each mode's run taking the change
+    into its own mode.
 
 59. **The model's step** (the model's cost). The model stepped at 0.1 ns (0.25 ns slow) for as
     long as it moved: 0.31 to 0.40 CPU-s on the settle steps (CI-15), 45 to 80 times less than
@@ -805,3 +809,25 @@ ladder), 9,908 CPU-seconds.
     model's Python twin; benches/model.py keeps the runs and the printed figures. The stability
     test keeps its bounds: at most 0.0534 LSB for inputs scaled by 1e-5 and 0.188 LSB for 1e-4
     (ff_cold fast and ss_cold slow; `make unit` on the regenerated tables).
+
+61. **The CPU budget** (review of the landed sign-off, K5). CI-16's first run of the model's
+    rework printed 9,420 CPU-seconds against the 9,000 of the plan (spec 1,210 s and faults
+    438 s on 8 cores). Run folders' spans put 4,590 s in the INL bench's 165 runs, 2,190 s in the
+    dac bench's ten, 1,092 s in the model bench (ten runs of 95 to 118 s: the macro's settle
+    deck 22 to 44 s, the glitch deck 19 to 38 s, the INL deck 22 to 27 s, the fits 7 to 16 s)
+    and 781 s in the planted fault of the bias, which reruns the model bench in fast mode at the
+    five corners. The same settle deck took 22.3 to 44.5 CPU-s there against 18.2 to 30.9 s in
+    CI-15: this machine's CPU-second is dearer. What was cut, each checked against the same run:
+    - the glitch deck moved to a bench of its own, with the change of MODE taken into the run's
+      mode only (the other mode's run takes the other way) and windows of 400 to 600 ns in place
+      of 600 to 800 ns, slow mode at 4 ns steps as the settle deck: 14.7 and 7.3 CPU-s at
+      ff_hot against 33.8 and 24.7 s, and the fault no longer runs it; the transistors' carry
+      figures within 1.1 ns and 0.05 mV of the longer deck's, the change into fast mode the same
+      (59.5 ns, +38.64 mV; ff_hot, a scratch run of the new bench against CI-16's first run).
+    - KLU as ngspice's direct solver in the transient decks that cost most (INL, dac, settle,
+      mode change, glitch, and the model bench's block runs): a scratch run of each deck's CI-16
+      netlist with and without it printed the same figures to the last digit (INL 0.202937 and
+      DNL 0.104694 LSB at ff_hot fast nominal; settle 361.419 ns; the mode change's glitches and
+      recoveries) and VOUT within 0.65 uV on the dac deck (2.8e-4 LSB), at 18%, 9%, 23% and 17%
+      less CPU (INL, dac, settle, mode change).
+    The closing run's CPU time is in the README (CI-16).
