@@ -207,14 +207,15 @@ def resample(d, dt, t_end):
 
 # ------------------------------------------------------------------ the model in Icarus
 def icarus(wd, name, top, params, pf, ps):
-    """Compile model/TOP.sv with model/wendac.sv and the tables pf (fast) and ps (slow), run it
-    in wd; its log is wd/NAME.log. Fails unless the bench finished."""
+    """Compile model/TOP.sv with model/wendac.sv, the benches' VOUT writer and the tables pf (fast)
+    and ps (slow), run it in wd; its log is wd/NAME.log. Fails unless the bench finished."""
     os.makedirs(wd, exist_ok=True)
     vvp = os.path.join(wd, name + ".vvp")
     cmd = ["iverilog", "-g2012", "-o", vvp,
            '-DWENDAC_PARAMS_FAST="%s"' % os.path.abspath(pf), '-DWENDAC_PARAMS_SLOW="%s"' % os.path.abspath(ps)]
     cmd += ["-P%s.%s=%s" % (top, k, v) for k, v in params.items()]
-    cmd += [os.path.join(ROOT, "model", top + ".sv"), os.path.join(ROOT, "model/wendac.sv")]
+    cmd += [os.path.join(ROOT, "model", top + ".sv"), os.path.join(ROOT, "model/vout_log.sv"),
+            os.path.join(ROOT, "model/wendac.sv")]
     c0 = child_cpu()
     p1 = subprocess.run(cmd, cwd=wd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if p1.returncode != 0:
@@ -242,30 +243,26 @@ def trace(path):
     return d
 
 
-def refstep_header(path):
-    """The event times (ns) and due levels (V) on the first line of tb_refstep's refstep.txt."""
+def header_line(path, keys, what):
+    """The values of keys on the first line ("# key=value ...") of a model bench's record."""
     try:
         first = open(path).readline()
     except OSError as ex:
         fail("cannot read %s: %s" % (path, ex))
     got = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", first))
-    keys = ("t_ref1", "t_ref2", "t_end", "level1", "level2")
     if not first.startswith("#") or any(k not in got for k in keys):
-        fail("%s: no line of event times and levels" % path)
+        fail("%s: no line of %s" % (path, what))
     return dict((k, float(got[k])) for k in keys)
+
+
+def refstep_header(path):
+    """The event times (ns) and due levels (V) on the first line of tb_refstep's refstep.txt."""
+    return header_line(path, ("t_ref1", "t_ref2", "t_end", "level1", "level2"), "event times and levels")
 
 
 def glitch_trace(path):
     """tb_glitch's record: the edges and the end (ns) on its first line, and the trace."""
-    try:
-        first = open(path).readline()
-    except OSError as ex:
-        fail("cannot read %s: %s" % (path, ex))
-    got = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", first))
-    keys = ("tc1", "tc2", "tc3", "tc4", "t_end")
-    if not first.startswith("#") or any(k not in got for k in keys):
-        fail("%s: no line of edge times" % path)
-    hd = dict((k, float(got[k])) for k in keys)
+    hd = header_line(path, ("tc1", "tc2", "tc3", "tc4", "t_end"), "edge times")
     d = trace(path)
     if d[-1, 0] < hd["t_end"] - 1e-3:
         fail("%s: the record ends at %g ns, before %g ns" % (path, d[-1, 0], hd["t_end"]))

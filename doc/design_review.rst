@@ -263,8 +263,8 @@ and CI-14.
      - settle_err_pct taken with the committed tables of both modes, fit_err_pct printed beside
        it, the table check kept; the project's row model_margin at 5%; the undershoot traced to
        the bias lines' response to the slew, which the model leaves out (design notes, item 56)
-     - rows model_fast, model_slow and model_margin (CI-16); three recorded attempts on the tail
-       (design notes, item 56)
+     - rows model_fast, model_slow and model_margin: at most 3.66% fast and 1.50% slow, 1.26% at
+       ff_hot slow (CI-16); three recorded attempts on the tail (design notes, item 56)
    * - K2
      - the model has no glitches: the major carry settles three times too fast and a MODE change
        moves VOUT by 0.09 mV against 18 to 40 mV
@@ -272,8 +272,9 @@ and CI-14.
      - the ladder as two branches with the drivers' break and makes, fitted to the ladder's own
        carry steps; N1's shift with the bias weight, fitted to the buffer's MQ toggle; the glitch
        deck (benches/glitch.sp) on the macro and the model (design notes, items 57 and 58)
-     - rows model_carry, model_carry_glitch and model_mode_glitch (CI-16); model_carry not met at
-       two corners after three recorded attempts: pending (wendac:spec:model_carry)
+     - rows model_carry_glitch and model_mode_glitch: peaks within 10.6% and 19.7% (CI-16);
+       model_carry within 3.7% at eight of ten corners and modes, 35.6% at ff_cold slow and 29.9%
+       at ff_hot fast after three recorded attempts: pending (wendac:spec:model_carry)
    * - K3
      - off after reset turns every whole-macro bench's first edge into a wake-up
      - high

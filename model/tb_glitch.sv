@@ -27,7 +27,7 @@ module tb_glitch;
         f = $fopen("glitch.txt", "w");
         $fwrite(f, "# tc1=%.4f tc2=%.4f tc3=%.4f tc4=%.4f t_end=%.4f\n", T1, T1 + WM, T1 + 2.0 * WM,
                 T1 + 2.0 * WM + WC, T1 + 2.0 * WM + 2.0 * WC);
-        rec_start;
+        log.start(f);
         #100 rst_n = 1'b1;
         edge_at(T1);
         #1 mode = ~mode;
@@ -37,26 +37,8 @@ module tb_glitch;
         #1 d = 8'h7f;
         edge_at(T1 + 2.0 * WM + WC);
         #(T1 + 2.0 * WM + 2.0 * WC - $realtime);
-        rec_end;
-        $fclose(f);
+        log.stop;
         $finish;
     end
-    // VOUT's last value at each time it changes, and at the end
-    reg  rec = 1'b0;
-    real tp, vp;
-    always @(vout) if (rec) begin
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
-        tp = $realtime;
-        vp = vout;
-    end
-    task rec_start;
-        tp = $realtime;
-        vp = vout;
-        rec = 1'b1;
-    endtask
-    task rec_end;
-        rec = 1'b0;
-        $fwrite(f, "%.4f %.9e\n", tp, vp);
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-    endtask
+    vout_log log (.vout(vout));
 endmodule

@@ -17,33 +17,15 @@ module tb_hold;
                                                 .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     initial begin
         f = $fopen("hold.txt", "w");
-        rec_start;
+        log.start(f);
         #100 rst_n = 1'b1;
         #100 clk = 1'b1;
         #100 clk = 1'b0;
         #(HOLD_US * 1000.0 - 100.0);
         $display("hold mode=%0d step_ns=%g code=%0d hold_us=%g vout=%.9f", MODE_FAST, STEP_NS, CODE,
                  HOLD_US, vout);
-        rec_end;
-        $fclose(f);
+        log.stop;
         $finish;
     end
-    // VOUT's last value at each time it changes, and at the end
-    reg  rec = 1'b0;
-    real tp, vp;
-    always @(vout) if (rec) begin
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
-        tp = $realtime;
-        vp = vout;
-    end
-    task rec_start;
-        tp = $realtime;
-        vp = vout;
-        rec = 1'b1;
-    endtask
-    task rec_end;
-        rec = 1'b0;
-        $fwrite(f, "%.4f %.9e\n", tp, vp);
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-    endtask
+    vout_log log (.vout(vout));
 endmodule

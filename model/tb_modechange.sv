@@ -16,7 +16,7 @@ module tb_modechange;
                                                 .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     initial begin
         f = $fopen("modechange.txt", "w");
-        rec_start;
+        log.start(f);
         #100 rst_n = 1'b1;
         #(T1 - 100.0);
         repeat (3) begin
@@ -25,26 +25,8 @@ module tb_modechange;
             mode = ~mode;
             #(TW / 2.0);
         end
-        rec_end;
-        $fclose(f);
+        log.stop;
         $finish;
     end
-    // VOUT's last value at each time it changes, and at the end
-    reg  rec = 1'b0;
-    real tp, vp;
-    always @(vout) if (rec) begin
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
-        tp = $realtime;
-        vp = vout;
-    end
-    task rec_start;
-        tp = $realtime;
-        vp = vout;
-        rec = 1'b1;
-    endtask
-    task rec_end;
-        rec = 1'b0;
-        $fwrite(f, "%.4f %.9e\n", tp, vp);
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-    endtask
+    vout_log log (.vout(vout));
 endmodule

@@ -37,7 +37,7 @@ module tb_refstep;
             m, STEP_NS, T1, TR1, TR2, TR2 + TW, lev1, lev2);
         $fdisplay(f, "# %0s", head);
         $display("refstep %0s", head);
-        rec_start;
+        log.start(f);
         #99 rst_n = 1'b1;
         #(T1 - 100.0) clk = 1'b1;
         #(TW / 2.0) clk = 1'b0;
@@ -52,26 +52,8 @@ module tb_refstep;
         #(TW);
         $display("refstep t=%g vout=%.9f level2=%.9f err_lsb=%.4f", $realtime, vout, lev2,
                  (vout - lev2) / LSB);
-        rec_end;
-        $fclose(f);
+        log.stop;
         $finish;
     end
-    // VOUT's last value at each time it changes, and at the end
-    reg  rec = 1'b0;
-    real tp, vp;
-    always @(vout) if (rec) begin
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
-        tp = $realtime;
-        vp = vout;
-    end
-    task rec_start;
-        tp = $realtime;
-        vp = vout;
-        rec = 1'b1;
-    endtask
-    task rec_end;
-        rec = 1'b0;
-        $fwrite(f, "%.4f %.9e\n", tp, vp);
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-    endtask
+    vout_log log (.vout(vout));
 endmodule

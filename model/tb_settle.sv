@@ -19,7 +19,7 @@ module tb_settle;
                                                 .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     initial begin
         f = $fopen("vout.txt", "w");
-        rec_start;
+        log.start(f);
         #100 rst_n = 1'b1;
         #(T1 - 100.0);
         repeat (3) begin
@@ -28,28 +28,10 @@ module tb_settle;
             d = ~d;
             #(TW / 2.0);
         end
-        rec_end;
-        $fclose(f);
+        log.stop;
         $display("settle mode=%0d tol=%g step_ns=%g: model steps=%0d rejected=%0d cut=%0d derivs=%0d jacobians=%0d",
                  MODE_FAST, TOL, STEP_NS, dut.n_step, dut.n_rej, dut.n_cut, dut.n_der, dut.n_jac);
         $finish;
     end
-    // VOUT's last value at each time it changes, and at the end
-    reg  rec = 1'b0;
-    real tp, vp;
-    always @(vout) if (rec) begin
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
-        tp = $realtime;
-        vp = vout;
-    end
-    task rec_start;
-        tp = $realtime;
-        vp = vout;
-        rec = 1'b1;
-    endtask
-    task rec_end;
-        rec = 1'b0;
-        $fwrite(f, "%.4f %.9e\n", tp, vp);
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-    endtask
+    vout_log log (.vout(vout));
 endmodule

@@ -39,28 +39,10 @@ module tb_sfdr;
     // the record: N update periods from the end of the lead
     initial begin
         #(200.0 + LEAD * TCLK);
-        rec_start;
+        log.start(f);
         #(N * TCLK);
-        rec_end;
-        $fclose(f);
+        log.stop;
         $finish;
     end
-    // VOUT's last value at each time it changes, and at the end
-    reg  rec = 1'b0;
-    real tp, vp;
-    always @(vout) if (rec) begin
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", tp, vp);
-        tp = $realtime;
-        vp = vout;
-    end
-    task rec_start;
-        tp = $realtime;
-        vp = vout;
-        rec = 1'b1;
-    endtask
-    task rec_end;
-        rec = 1'b0;
-        $fwrite(f, "%.4f %.9e\n", tp, vp);
-        if ($realtime > tp) $fwrite(f, "%.4f %.9e\n", $realtime, vout);
-    endtask
+    vout_log log (.vout(vout));
 endmodule

@@ -11,7 +11,8 @@
 // model/params/CORNER_MODE.svh; WENDAC_PARAMS_FAST and WENDAC_PARAMS_SLOW name the two that a
 // simulation loads (default: the typical corner, found with -I model), e.g.
 //   iverilog -g2012 -I model -DWENDAC_PARAMS_FAST='"params/ss_hot_fast.svh"' \
-//            -DWENDAC_PARAMS_SLOW='"params/ss_hot_slow.svh"' model/tb_settle.sv model/wendac.sv
+//            -DWENDAC_PARAMS_SLOW='"params/ss_hot_slow.svh"' model/tb_settle.sv model/vout_log.sv \
+//            model/wendac.sv
 //
 //   register     on CLK rising, the code and MODE are loaded; RST_N low clears both (slow mode,
 //                code 0x00). p_treg after the CLK edge at the pin (the register's clock-to-output
@@ -226,6 +227,19 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 10.0e-6) (
     real v7_, vr_, e_, lev_, wu_, gm5_, c1_, rz_, cur_, di_, iz_, i5_, vt_, cq_, u_, au_, k_, s_;
     integer il_;
     integer n_der;
+    // the small-signal section at the output level o, between the 0.2 V and 0.8 V fits, and the
+    // first stage's input e, its edge's slew current s_ and knee k_, and u_ = gm1 e / s_
+    task section(input real l, input real o);
+        lev_ = (o - VB) / (VT - VB);
+        lev_ = (lev_ < 0.0) ? 0.0 : ((lev_ > 1.0) ? 1.0 : lev_);
+        wu_ = wu_b + lev_ * (wu_t - wu_b);    gm5_ = gm5_b + lev_ * (gm5_t - gm5_b);
+        c1_ = c1_b + lev_ * (c1_t - c1_b);    rz_ = rz_b + lev_ * (rz_t - rz_b);
+        e_ = l + vos - o;
+        if (e_ >= 0.0) begin s_ = sr_r * CC; k_ = k_r; end
+        else           begin s_ = sr_f * CC; k_ = k_f; end
+        u_ = wu_ * CC * e_ / s_;
+        au_ = (u_ < 0.0) ? -u_ : u_;
+    endtask
     task deriv(input real a, input real l, input real n, input real vc, input real o,
                input real dm, input real w);
         n_der = n_der + 1;
@@ -233,20 +247,11 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 10.0e-6) (
         if (w != wb) blend(w);
         v7_ = vrl + (vrh - vrl) * f7;
         vr_ = vrl + (vrh - vrl) * fr;
-        // small-signal section at the present output level, between the 0.2 V and 0.8 V fits
-        lev_ = (o - VB) / (VT - VB);
-        lev_ = (lev_ < 0.0) ? 0.0 : ((lev_ > 1.0) ? 1.0 : lev_);
-        wu_ = wu_b + lev_ * (wu_t - wu_b);    gm5_ = gm5_b + lev_ * (gm5_t - gm5_b);
-        c1_ = c1_b + lev_ * (c1_t - c1_b);    rz_ = rz_b + lev_ * (rz_t - rz_b);
-        e_ = l + vos - o;
+        section(l, o);
         // first stage: the pair's current difference gm1 e, clipped at the edge's slew current
         // SR x Cc with knee k: dI = SR Cc sat(gm1 e / (SR Cc)), sat(u) = u / (1 + |u|^k)^(1/k);
         // M2 takes half of it from N1 at once, the mirror M4 the other half with its lag tm:
         // I = dI/2 + dm, tm dm/dt = dI/2 - dm
-        if (e_ >= 0.0) begin s_ = sr_r * CC; k_ = k_r; end
-        else           begin s_ = sr_f * CC; k_ = k_f; end
-        u_ = wu_ * CC * e_ / s_;
-        au_ = (u_ < 0.0) ? -u_ : u_;
         if (au_ <= 1.0) di_ = s_ * u_ / ((1.0 + au_ ** k_) ** (1.0 / k_));
         else            di_ = s_ * ((u_ < 0.0) ? -1.0 : 1.0) / ((1.0 + au_ ** (-k_)) ** (1.0 / k_));
         cur_ = 0.5 * di_ + dm;
@@ -280,16 +285,8 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 10.0e-6) (
              input real dm, input real w);
         n_jac = n_jac + 1;
         if (w != wb) blend(w);
-        lev_ = (o - VB) / (VT - VB);
-        lev_ = (lev_ < 0.0) ? 0.0 : ((lev_ > 1.0) ? 1.0 : lev_);
-        wu_ = wu_b + lev_ * (wu_t - wu_b);    gm5_ = gm5_b + lev_ * (gm5_t - gm5_b);
-        c1_ = c1_b + lev_ * (c1_t - c1_b);    rz_ = rz_b + lev_ * (rz_t - rz_b);
-        e_ = l + vos - o;
+        section(l, o);
         // first stage: dI/de = gm1 / (1 + |u|^k)^(1 + 1/k)
-        if (e_ >= 0.0) begin s_ = sr_r * CC; k_ = k_r; end
-        else           begin s_ = sr_f * CC; k_ = k_f; end
-        u_ = wu_ * CC * e_ / s_;
-        au_ = (u_ < 0.0) ? -u_ : u_;
         if (au_ <= 1.0) begin q_ = 1.0 + au_ ** k_; gi_ = wu_ * CC / ((q_ ** (1.0 / k_)) * q_); end
         else begin q_ = 1.0 + au_ ** (-k_); gi_ = wu_ * CC * (q_ - 1.0) / (au_ * (q_ ** (1.0 / k_)) * q_); end
         // M5: gm5 exp(n / vt)

@@ -726,8 +726,9 @@ ladder), 9,908 CPU-seconds.
       298.7 ns, but the overshoot grows to 10.0 to 12.1 mV. Not taken: it needs the bias lines'
       kick as a state of the model, fitted from the buffer run's PB and VGZ, which no row asks
       for while the margin holds.
-    The margin holds on the two-branch ladder (item 57) and the regenerated tables: the figures
-    are in the datasheet and the README's table (CI-16).
+    The margin holds on the two-branch ladder (item 57) and the regenerated tables: in CI-16
+    settle_err_pct reads 0.009 to 3.66% in fast mode and 0.71 to 1.50% in slow mode (ff_hot slow
+    1.26%), the same as fit_err_pct, and table_lsb at most 0.037 LSB.
 
 57. **The major carry** (K2). Held-out runs had the model settle 0x7F to 0x80 three times too
     fast. Cause: the ladder's carry glitch is not the drivers' gap but the R-2R's own skew. On
@@ -762,7 +763,12 @@ ladder), 9,908 CPU-seconds.
       The excess in the macro comes with the input pair's charge kicking the ladder during the
       glitch (the ladder's output resistance is 26.6 kOhm at ff_hot) and with the tail's damping
       of item 56, neither of which the model follows after a glitch of this size.
-    The row stays on the pending list with its figures (wendac:spec:model_carry).
+    The row stays on the pending list with its figures (wendac:spec:model_carry; CI-16: 35.6% at
+    ff_cold slow, 123.5 against 91.1 ns, and 29.9% at ff_hot fast, 79.2 against 61.0 ns, the
+    other eight within 3.7%; the peaks within 2.9 to 10.6%). With the carry's glitches in the
+    model, its SFDR on the 101.6 kHz sine fell from 63.16 to 63.19 dB (CI-15) to 50.48 to
+    56.10 dB (CI-16; the stretch row holds 48 dB): at ss_hot the fixed step gives 50.55 dB and
+    the stepped model 50.48 dB, so the fall is the glitches' and not the step's.
 
 58. **The MODE change's glitch** (K2). With the code held, the model's VOUT moved by 0.09 mV where
     the transistors glitch by 18 to 40 mV. Cause: the model blended its parameters with the bias
@@ -798,8 +804,9 @@ ladder), 9,908 CPU-seconds.
       root of TOL.
     The compile (0.022 to 0.026 s) and the simulator's start with the tables (0.013 s) are
     already about a tenth of CI-15's figure, so ten times less is out of reach in Icarus with
-    any step; the run's ratio to the transistors is in the datasheet, and the target stays on
-    the pending list (model_speed). The row model_stepping holds every settling figure within 1%
+    any step. CI-16: 540 to 637 steps against 5,561 to 12,043, 0.080 to 0.120 CPU-s, 185 to 326
+    times less than the transistors (CI-15: 48 to 97), settling within 0.32% of the fixed step;
+    the target stays on the pending list (model_speed). The row model_stepping holds every settling figure within 1%
     of the fixed step on the same tables. At rest the model still takes no steps (tb_hold writes
     the same 249 samples and costs the same at 10 and at 100 us).
 
@@ -830,4 +837,5 @@ ladder), 9,908 CPU-seconds.
       DNL 0.104694 LSB at ff_hot fast nominal; settle 361.419 ns; the mode change's glitches and
       recoveries) and VOUT within 0.65 uV on the dac deck (2.8e-4 LSB), at 18%, 9%, 23% and 17%
       less CPU (INL, dac, settle, mode change).
-    The closing run's CPU time is in the README (CI-16).
+    CI-16 on the cut: 7,326 CPU-seconds (1,308 s on 8 cores), the model bench 64 to 75 s a run
+    and its fault's reruns without the glitch deck.
