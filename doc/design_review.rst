@@ -12,7 +12,8 @@ sign-off; **medium**, a budget of the plan, a cost or a check that says less tha
 op-amp core extracted into every row), **CI-10** of commit 8485d7d (with the model, the
 register's bench and flow, the datasheet), **CI-14** of commit 1460a98 (the specification's last
 parts), **CI-15** of commit cbfbbef, the closing run of the H rows (the ladder and the
-compensation drawn), **CI-16** the closing run of the model's rework (K1 and K2). The figures of the design that CI-14 leaves unchanged are the same in CI-10
+compensation drawn), **CI-16** of commit 280cf61, the closing run of the model's rework (K1,
+K2 and K5). The figures of the design that CI-14 leaves unchanged are the same in CI-10
 and CI-14.
 
 .. list-table::

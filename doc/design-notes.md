@@ -804,7 +804,7 @@ ladder), 9,908 CPU-seconds.
       root of TOL.
     The compile (0.022 to 0.026 s) and the simulator's start with the tables (0.013 s) are
     already about a tenth of CI-15's figure, so ten times less is out of reach in Icarus with
-    any step. CI-16: 540 to 637 steps against 5,561 to 12,043, 0.080 to 0.120 CPU-s, 185 to 326
+    any step. CI-16: 540 to 637 steps against 5,561 to 12,043, 0.086 to 0.122 CPU-s, 198 to 401
     times less than the transistors (CI-15: 48 to 97), settling within 0.32% of the fixed step;
     the target stays on the pending list (model_speed). The row model_stepping holds every settling figure within 1%
     of the fixed step on the same tables. At rest the model still takes no steps (tb_hold writes
@@ -817,9 +817,9 @@ ladder), 9,908 CPU-seconds.
     test keeps its bounds: at most 0.0534 LSB for inputs scaled by 1e-5 and 0.188 LSB for 1e-4
     (ff_cold fast and ss_cold slow; `make unit` on the regenerated tables).
 
-61. **The CPU budget** (review of the landed sign-off, K5). CI-16's first run of the model's
-    rework printed 9,420 CPU-seconds against the 9,000 of the plan (spec 1,210 s and faults
-    438 s on 8 cores). Run folders' spans put 4,590 s in the INL bench's 165 runs, 2,190 s in the
+61. **The CPU budget** (review of the landed sign-off, K5). A first run of `.ci/run` on a clean
+    clone of the model's rework (commit 73c3a64) printed 9,420 CPU-seconds against the 9,000 of
+    the plan (spec 1,210 s and faults 438 s on 8 cores). Run folders' spans put 4,590 s in the INL bench's 165 runs, 2,190 s in the
     dac bench's ten, 1,092 s in the model bench (ten runs of 95 to 118 s: the macro's settle
     deck 22 to 44 s, the glitch deck 19 to 38 s, the INL deck 22 to 27 s, the fits 7 to 16 s)
     and 781 s in the planted fault of the bias, which reruns the model bench in fast mode at the
@@ -830,12 +830,14 @@ ladder), 9,908 CPU-seconds.
       of 600 to 800 ns, slow mode at 4 ns steps as the settle deck: 14.7 and 7.3 CPU-s at
       ff_hot against 33.8 and 24.7 s, and the fault no longer runs it; the transistors' carry
       figures within 1.1 ns and 0.05 mV of the longer deck's, the change into fast mode the same
-      (59.5 ns, +38.64 mV; ff_hot, a scratch run of the new bench against CI-16's first run).
+      (59.5 ns, +38.64 mV; ff_hot, a scratch run of the new bench against that first run).
     - KLU as ngspice's direct solver in the transient decks that cost most (INL, dac, settle,
-      mode change, glitch, and the model bench's block runs): a scratch run of each deck's CI-16
-      netlist with and without it printed the same figures to the last digit (INL 0.202937 and
+      mode change, glitch, and the model bench's block runs): a scratch run of each deck's netlist
+      from that first run with and without it printed the same figures to the last digit (INL 0.202937 and
       DNL 0.104694 LSB at ff_hot fast nominal; settle 361.419 ns; the mode change's glitches and
       recoveries) and VOUT within 0.65 uV on the dac deck (2.8e-4 LSB), at 18%, 9%, 23% and 17%
       less CPU (INL, dac, settle, mode change).
-    CI-16 on the cut: 7,326 CPU-seconds (1,308 s on 8 cores), the model bench 64 to 75 s a run
-    and its fault's reruns without the glitch deck.
+    A second run with the cuts (commit 6f4007e) printed 7,326 CPU-seconds (1,308 s on 8 cores);
+    CI-16, on the same design with the benches' VOUT writer shared, 7,705 (1,473 s), the same
+    figures but for CPU times: the model bench 68.8 to 82.2 s a run, the glitch bench 8.8 to
+    12.7 s (slow) and 22.8 to 24.1 s (fast).
