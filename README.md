@@ -37,7 +37,9 @@ Every figure below is from **CI-16**: `.ci/run` (that is `make test`) on a clean
 CPU-seconds (the plan's budget: 9,000), ending `SIGNOFF PASS` for the op-amp core, the ladder and
 the compensation and `SIGNOFF OPEN` for the macro: every locked row met, the lock compared and
 passed, the project's row model_carry open at two corners and the faults check open only on the
-planted fault of finding R3 (both on signoff/pending). "Extracted:
+planted fault of finding R3 (both on signoff/pending). A run of the same benches on the final
+head (documents only after 280cf61) printed 9,500 CPU-seconds, the same decks taking up to a
+third longer on this machine: the budget is on the pending list as at risk (cpu_budget). "Extracted:
 opamp+ladder+comp" means those drawn blocks simulated from their layouts' C-extracted netlists
 (552, 1,660 and 133 fF of wiring), the bias, the replica and the register from their schematics;
 "model" the real-number model with this corner's parameters. The tables below are generated

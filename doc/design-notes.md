@@ -841,3 +841,8 @@ ladder), 9,908 CPU-seconds.
     CI-16, on the same design with the benches' VOUT writer shared, 7,705 (1,473 s), the same
     figures but for CPU times: the model bench 68.8 to 82.2 s a run, the glitch bench 8.8 to
     12.7 s (slow) and 22.8 to 24.1 s (fast).
+    A run of `.ci/run` on the final head (commit d34887d, documents only after 280cf61) printed
+    9,500 CPU-seconds (1,690 s): the INL bench's runs took 5,105 s against 3,772 s in CI-16 for
+    the same decks, the settle bench's 370 s against 247 s. The budget holds on CI-16 but not
+    with a third of margin; it stays on the pending list (cpu_budget) until the INL deck's cost is
+    cut (K5).
