@@ -4,10 +4,12 @@
 Runs synth/wendac_ctrl.ys in Yosys (mapping onto sky130_fd_sc_hd with the kit's typical Liberty),
 reads the mapped netlist that Yosys writes as JSON, and writes it as one SPICE subcircuit:
 
-    .subckt wendac_ctrl VDD VSS CLK RST_N MODE D7 .. D0 B7 .. B0 MQ
+    .subckt wendac_ctrl VDD VSS CLK RST_N MODE EN D7 .. D0 B7 .. B0 MQ EQ
 
 Each kit cell is instantiated with the kit's own port order, read from the kit's SPICE cell file
-(read only, never included); power pins VPWR and VPB go to VDD, VGND and VNB to VSS.
+(read only, never included); power pins VPWR and VPB go to VDD, VGND and VNB to VSS. Fails when
+a bit of B is not driven straight by a reset flop's Q (a gate after the flops, which could glitch
+the ladder).
 
 Usage, from the project's root (python3 and yosys on PATH, PDK_ROOT set):
     python3 scripts/ctrl_netlist.py [--build build/ctrl] [--out spice/wendac_ctrl.spice]
@@ -25,10 +27,10 @@ import sys
 
 TOP = "wendac_ctrl"
 # Port order of the subcircuit, fixed by the architecture (wendac_ctrl row of its port table).
-PORTS = (["VDD", "VSS", "CLK", "RST_N", "MODE"]
+PORTS = (["VDD", "VSS", "CLK", "RST_N", "MODE", "EN"]
          + [f"D{i}" for i in range(7, -1, -1)]
          + [f"B{i}" for i in range(7, -1, -1)]
-         + ["MQ"])
+         + ["MQ", "EQ"])
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 LIB_REL = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELLS_REL = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -133,10 +135,24 @@ def convert(json_path, out_path):
             fail(f"cell {t} is not a kit cell: the mapping is incomplete")
     orders = kit_port_orders(types)
 
+    # B7..B0 straight from the reset flops' Q (the AND with EN sits at their D inputs): a gate
+    # after the flops could glitch the ladder when EN and the code change at one edge, and the
+    # testbench's zero-delay runs cannot see it.
+    drivers = {}
+    for cell in cells.values():
+        for pin, d in cell.get("port_directions", {}).items():
+            if d == "output":
+                for bit in cell["connections"][pin]:
+                    drivers[bit] = (cell["type"], pin)
+    for bit in mod["ports"]["B"]["bits"]:
+        cell_type, pin = drivers.get(bit, ("nothing", ""))
+        if not (cell_type.startswith("sky130_fd_sc_hd__dfrtp_") and pin == "Q"):
+            fail(f"{names[bit]} is driven by {cell_type} {pin}, not by a reset flop's Q")
+
     lines = [HEADER,
-             "* wendac_ctrl: input register of wendac (B <= D, MQ <= MODE on CLK rising; RST_N low",
-             "* clears B and MQ). Kit cells in the kit's own port order; power VPWR/VPB on VDD,",
-             "* VGND/VNB on VSS. The sign-off tool supplies the kit cells.",
+             "* wendac_ctrl: input register of wendac (B <= D AND EN, MQ <= MODE, EQ <= EN on CLK",
+             "* rising; RST_N low clears B, MQ and EQ). Kit cells in the kit's own port order; power",
+             "* VPWR/VPB on VDD, VGND/VNB on VSS. The sign-off tool supplies the kit cells.",
              "* cells: " + ", ".join(
                  f"{sum(1 for c in cells.values() if c['type'] == t)} x {t}" for t in types),
              "",
