@@ -23,7 +23,7 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * Parameter rref is the references' source resistance, 30 Ohm as the specification rates it. The
 * reference term of finding R1 is systematic, so the same transfer with 0 Ohm references (rref =
 * 0.001) runs once a corner on nominal devices (rows inl_ref and dnl_ref), not in every sample.
-* The MSB switches' on-resistance is the ladder bench's. State: prints v_mq, span_mv (V255 - V0)
+* The MSB switches' on-resistance is the ladder bench's. State: prints v_mq, v_eq, span_mv (V255 - V0)
 * and rref_ohm.
 * Time steps are at most 100 ns: VOUT is read by linear interpolation between them, and with
 * 250 ns steps (trapezoidal rule) the figures moved by 0.01 LSB or more (scratch runs, tt and
@@ -32,6 +32,7 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 * (design notes, item 61)
 .option method=gear trtol=50 klu
 .param mode=1
+.param en=1
 .param th={mode > 0.5 ? 1u : 1.2u}
 .param rref=30
 .csparam rref={rref}
@@ -39,13 +40,13 @@ wendac inl: static transfer of the ladder and buffer over all 256 codes (Specifi
 .include ../spice/wendac_buf.spice
 .include inc/state.inc
 vvdd vdd 0 {vdd}
-vibr vibr 0 {vdd}
-ibias vibr ibias 10u
+.include inc/ibias.inc
 vrefh_src refh_s 0 0.8
 rrefh refh_s vrefh {rref}
 vrefl_src refl_s 0 0.2
 rrefl refl_s vrefl {rref}
 vmq mq_i 0 {mode*vdd}
+veq eq_i 0 {en*vdd}
 * a Gray counter: hold n carries the code n xor n/2, one bit changing at each hold; bit k (k < 7)
 * toggles every 2^(k+1) holds from hold 2^k, bit 7 once at hold 128
 vb0 b0_i 0 pulse(0 {vdd} {1*th} 1n 1n {2*th-1n} {4*th})
@@ -57,11 +58,11 @@ vb5 b5_i 0 pulse(0 {vdd} {32*th} 1n 1n {64*th-1n} {128*th})
 vb6 b6_i 0 pulse(0 {vdd} {64*th} 1n 1n {128*th-1n} {256*th})
 vb7 b7_i 0 pulse(0 {vdd} {128*th} 1n 1n {128*th-1n} {256*th})
 xlad vdd 0 vrefh vrefl b7 b6 b5 b4 b3 b2 b1 b0 vlad wendac_ladder
-xbuf vdd 0 ibias mq vlad out out wendac_buf
+xbuf vdd 0 ibias mq eq_d vlad out out wendac_buf
 rl out 0 20k
 cl out 0 10p
 * only what the figures read: storing every node cost 5% of the run (same figures, scratch run, tt)
-.save v(out) v(mq)
+.save v(out) v(mq) v(eq_d)
 .control
 let lsbi = 0.6/256
 let tend = 256 * th
@@ -96,6 +97,7 @@ while n lt 256
   let n = n + 1
 end
 let vq = mean({$p30}.v(mq))
+let vqe = mean({$p30}.v(eq_d))
 let idx = vector(256)
 let lsb = (vv[255] - vv[0]) / 255
 let inl = (vv - vv[0]) / lsb - idx
@@ -119,6 +121,7 @@ echo "offset_err_lsb = $&offset_err_lsb"
 echo "span_mv = $&span_mv"
 echo "hold_drift_uv = $&hold_drift_uv"
 echo "v_mq = $&vq"
+echo "v_eq = $&vqe"
 echo "rref_ohm = $&rref"
 end
 wrdata inl_vout.txt vv

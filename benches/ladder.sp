@@ -17,6 +17,8 @@ rrefh refh_s vrefh 30
 vrefl_src refl_s 0 0.2
 rrefl refl_s vrefl 30
 vmq mq_i 0 0
+* state.inc's EQ driver, which the ladder alone does not use
+veq eq_i 0 0
 vb7 b7_i 0 {vdd}
 vb6 b6_i 0 {vdd}
 vb5 b5_i 0 {vdd}

@@ -16,12 +16,13 @@ wendac stab: loop gain and phase margin of the buffer, with the ladder behind IN
 * the pair's size that belong to this bench (so their probes survive the extraction), each held by
 * ideal followers at its pair device's gate, source, drain and body voltages, so each threshold is
 * that device's own, with the same body effect.
-* State: MQ and the code 0x80 through buf_2 cells; prints v_mq.
+* State: MQ, EQ and the code 0x80 through buf_2 cells; prints v_mq and v_eq.
 .param mode=1
+.param en=1
 .param cload=10p
 .include ../spice/wendac_buf.spice
 .include inc/level.inc
-xbuf vdd 0 ibias mq vlad inn out wendac_buf
+xbuf vdd 0 ibias mq eq_d vlad inn out wendac_buf
 cl out 0 {cload}
 rl out 0 20k
 vinj inn out dc 0 ac 1
@@ -44,12 +45,14 @@ let gain_db = 1000
 let gain_hi = -1000
 let vgz_headroom_mv = 1e6
 let vq = 0
+let ve = 0
 foreach lev 0.2 0.5 0.8
   alter vlev_h dc = $lev
   alter vlev_l dc = $lev
   op
   let hr = (v(vdd) - v(xbuf.vgz)) * 1e3
   let vq = v(mq)
+  let ve = v(eq_d)
   let vo = v(out)
   let vtp1 = abs(@m.xrep1.msky130_fd_pr__pfet_01v8_lvt[vth])
   let vtp2 = abs(@m.xrep2.msky130_fd_pr__pfet_01v8_lvt[vth])
@@ -103,5 +106,6 @@ echo "gain_var_db = $&gain_var_db"
 echo "vgz_headroom_mv = $&vgz_headroom_mv"
 echo "pair_headroom_mv = $&pair_headroom_mv"
 echo "v_mq = $&vq"
+echo "v_eq = $&ve"
 .endc
 .end

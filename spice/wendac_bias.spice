@@ -22,10 +22,31 @@
 * tt; 63/122 ns at ss_cold, 75/146 ns at ff_hot (scratch bench bias_tran). A full-scale step on
 * the M6 drain kicks PB by at most 3.5 mV through the units' gate-drain capacitance.
 *
+* Power-down (EQ low): the IBIAS path opens (the chip's source saturates at its supply), the
+* mirror's gate line NG is grounded and the diode line PBI and the op-amp's PB are pulled to VDD,
+* so the tail, M6 and IREP stop; no static current remains. Wake-up (EQ high): IREP starts first,
+* from PBI, and sets up the replica (VGZ, and M5R, the level of N1 for M5's current); HOLD keeps
+* N1 on M5R (wendac_rzbias) and PB at VDD until a delay, timed by a fraction of I_u into a small
+* capacitor, has passed; then PB joins PBI and the loop takes over with M5 already biased
+* (architecture, section 6; review finding M3).
+*
 * Ports: VDD VSS supply; IBIAS bias current in (10 uA pushed in); MQ logic level, VDD = fast;
-* PB pfet gate line out; IREP I_u out, into wendac_rzbias (that node sits at 0.9 to 1.2 V).
+* EQ logic level, VDD = on; PB pfet gate line out; IREP I_u out, into wendac_rzbias (that node
+* sits at 0.9 to 1.2 V); EQB and HOLD logic levels out, into wendac_rzbias.
 
-.subckt wendac_bias VDD VSS IBIAS MQ PB IREP
+.subckt wendac_bias VDD VSS IBIAS MQ EQ PB IREP EQB HOLD
+
+* --- power-down switches
+* IBIAS path: lvt, since its source sits at VGS of the diode (0.73 V at ss_cold): a regular nfet
+* there had 0.97 V of gate drive against a threshold lifted by the body and dropped 0.87 V
+XIS IBIAS EQ NG VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror gate line to VSS when off
+XNG NG EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* diode line to VDD when off
+XPU PBI EQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* EQB: minimum inverter
+XIP EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- IBIAS diode: five separate units (one mismatch draw each), 2 uA each.
 * nfet_01v8 w=2 l=2: L >= 1 um for output resistance; W/L = 1 at 2 uA puts the units in
@@ -33,35 +54,49 @@
 * on PB (0.41 V at ss_cold fast, the lowest), keep Vds 0.31 V or more above Vds,sat.
 * Separate instances, so that each unit draws its own mismatch: sigma(I_u) 2.3 to 2.9% at tt
 * (10 seeds; the nfet legs and the single PB diode together).
-XD1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD5 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD4 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD5 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- Always-on leg: two units, 2/5 of IBIAS = 4 uA, drain on PB.
-XA1 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XA2 PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA1 PBI NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2 PBI NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- Switched leg: four units, 4/5 of IBIAS = 8 uA, into node NS.
-XS1 NS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2 NS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3 NS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4 NS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1 NS NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 NS NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3 NS NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4 NS NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- Mode switch in the drain of the switched leg, gate MQ. w=2 l=0.15: drop 6 mV at 8 uA at
 * tt (4.5 mV ss_cold, 8 mV ff_hot), so the two legs' Vds differ by under 1%; small enough that
 * its channel charge (a few fF.V) moves the PB line by at most a few mV when MQ falls.
 * With MQ low NS sits at VSS (leg in triode, no current); its charge, shared onto PB when MQ
 * rises, pulls PB the way it has to go.
-XSW PB MQ NS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW PBI MQ NS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- PB diode: THE pfet unit of the macro, pfet_01v8 w=10 l=1, source and body on VDD.
 * VSG 1.19 V fast at tt, 1.29 V at ss_cold (PB 0.41 V), 1.09 V at ff_hot; gm 118 / 56 uS.
-XP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP0 PBI PBI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * --- IREP source: one more unit, gate PB, I_u into wendac_rzbias. With IREP from 0.9 to 1.2 V
 * the current moves 1.1% (11.83 to 11.70 uA fast, tt); 0.35 V from Vsd,sat at ss_cold, 1.2 V.
-XP1 IREP PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP1 IREP PBI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* --- wake-up delay: a twentieth of I_u from PBI charges CD from VSS; HOLD stays high until CD
+* passes the inverter's threshold. Both scale with I_u, so the slow mode waits three times longer.
+XPD DLY PBI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XDR DLY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CD: pfet gate on DLY, channel on VDD, inverted over the whole ramp: about 0.7 pF
+XCD VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XHP HOLD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XHN HOLD DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XKN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- PB: joined to PBI once the replica is set up, held at VDD before
+XPS PB HOLDB PBI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH PB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 .ends wendac_bias

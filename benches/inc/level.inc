@@ -5,13 +5,13 @@
 * VDD and the 10 uA of IBIAS. The including deck places wendac_buf and its load.
 .include state.inc
 vvdd vdd 0 {vdd}
-vibr vibr 0 {vdd}
-ibias vibr ibias 10u
+.include ibias.inc
 vlev_h refh_s 0 0.5
 rrefh refh_s vrefh 30
 vlev_l refl_s 0 0.5
 rrefl refl_s vrefl 30
 vmq mq_i 0 {mode*vdd}
+veq eq_i 0 {en*vdd}
 vb7 b7_i 0 {vdd}
 vb6 b6_i 0 0
 vb5 b5_i 0 0
