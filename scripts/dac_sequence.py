@@ -43,7 +43,7 @@ def rising_edges(mode):
     """(time, code) of every CLK rising edge: phase A, then phase B."""
     tp, th = PERIOD[mode], HOLD[mode]
     a = [(T0 + WAKE[mode] + k * tp, c) for k, c in enumerate(codes())]
-    tb = T0 + len(a) * tp
+    tb = T0 + WAKE[mode] + len(a) * tp
     b = [(tb + j * th, c) for j, c in enumerate(settle_codes())]
     return a, b, tb + len(b) * th
 

@@ -22,13 +22,10 @@
 * tt; 63/122 ns at ss_cold, 75/146 ns at ff_hot (scratch bench bias_tran). A full-scale step on
 * the M6 drain kicks PB by at most 3.5 mV through the units' gate-drain capacitance.
 *
-* Power-down (EQ low): the IBIAS path opens (the chip's source saturates at its supply), the
-* mirror's gate line NG is grounded and the diode line PBI and the op-amp's PB are pulled to VDD,
-* so the tail, M6 and IREP stop; no static current remains. Wake-up (EQ high): IREP starts first,
-* from PBI, and sets up the replica (VGZ, and M5R, the level of N1 for M5's current); HOLD keeps
-* N1 on M5R (wendac_rzbias) and PB at VDD until a delay, timed by a fraction of I_u into a small
-* capacitor, has passed; then PB joins PBI and the loop takes over with M5 already biased
-* (architecture, section 6; review finding M3).
+* Power-down and wake-up (architecture, section 6; review finding M3): EQ low opens the IBIAS
+* path, grounds the mirror's gate line NG and pulls the diode line PBI and the op-amp's PB to VDD.
+* At wake-up IREP starts first, from PBI, and sets up the replica; HOLD keeps N1 on the replica's
+* M5 node and PB at VDD until a delay has passed, so that M5 is biased before M6 carries current.
 *
 * Ports: VDD VSS supply; IBIAS bias current in (10 uA pushed in); MQ logic level, VDD = fast;
 * EQ logic level, VDD = on; PB pfet gate line out; IREP I_u out, into wendac_rzbias (that node
@@ -40,11 +37,11 @@
 * IBIAS path: lvt, since its source sits at VGS of the diode (0.73 V at ss_cold): a regular nfet
 * there had 0.97 V of gate drive against a threshold lifted by the body and dropped 0.87 V
 XIS IBIAS EQ NG VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* mirror gate line to VSS when off
+* NG to VSS when off: minimum, it only discharges NG's 0.4 pF
 XNG NG EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* diode line to VDD when off
+* PBI to VDD when off, with the legs off: minimum
 XPU PBI EQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* EQB: minimum inverter
+* EQB, into this block and wendac_rzbias: minimum inverter
 XIP EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIN EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -74,7 +71,7 @@ XS4 NS NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * tt (4.5 mV ss_cold, 8 mV ff_hot), so the two legs' Vds differ by under 1%; small enough that
 * its channel charge (a few fF.V) moves the PB line by at most a few mV when MQ falls.
 * With MQ low NS sits at VSS (leg in triode, no current); its charge, shared onto PB when MQ
-* rises, pulls PB the way it has to go.
+* rises, pulls PBI the way it has to go.
 XSW PBI MQ NS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- PB diode: THE pfet unit of the macro, pfet_01v8 w=10 l=1, source and body on VDD.
@@ -85,18 +82,26 @@ XP0 PBI PBI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 * the current moves 1.1% (11.83 to 11.70 uA fast, tt); 0.35 V from Vsd,sat at ss_cold, 1.2 V.
 XP1 IREP PBI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* --- wake-up delay: a twentieth of I_u from PBI charges CD from VSS; HOLD stays high until CD
-* passes the inverter's threshold. Both scale with I_u, so the slow mode waits three times longer.
+* --- wake-up delay: XPD, a twentieth of a unit (0.6 / 0.2 uA fast / slow), charges CD from VSS
+* once PBI has fallen; HOLD stays high until DLY passes the inverter's threshold, 315 / 950 ns
+* after EQ rises at tt: about twice what the replica, N1 and Cc take to settle (150 ns fast at tt).
+* It scales with I_u, as the loop does. Shorter (0.2 pF) released N1 a tenth of a volt early and
+* VOUT overshot by 87 mV waking to 0x00 (tt, fast).
 XPD DLY PBI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* DLY to VSS when off: minimum
 XDR DLY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* CD: pfet gate on DLY, channel on VDD, inverted over the whole ramp: about 0.7 pF
+* CD: pfet gate on DLY, channel on VDD, inverted over the whole ramp (an nfet on VSS is in
+* depletion below its threshold, and its first 0.4 V came in 15 ns): about 0.7 pF
 XCD VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* HOLD and HOLDB: minimum inverters
 XHP HOLD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XHN HOLD DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XKN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* --- PB: joined to PBI once the replica is set up, held at VDD before
+* --- PB: joined to PBI by XPS once the replica is set up, held at VDD by XPH before. XPS about
+* 0.4 kOhm against the diode's 8.5 kOhm (fast): four times wider settled the same (ss_hot, fast)
 XPS PB HOLDB PBI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XPH: PB's 3 pF to VDD in under 10 ns when off
 XPH PB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 .ends wendac_bias

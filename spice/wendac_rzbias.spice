@@ -19,8 +19,10 @@ xmzr VGZ  VGZ  M5R VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.6 ad=4.06 as=4.06 pd
 * mid-range, 28 (fast) and 24 (slow) times IREP, so 26 keeps V(M5R) within about 5 mV of V(N1)
 * in both modes
 xm5r M5R  M5R  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.15 l=0.6 ad=4.68 as=4.68 pd=32.88 ps=32.88
-* VGZ to VSS when off
+* VGZ to VSS when off, so that Mz is off too: minimum
 xoff VGZ  EQB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* N1 held on M5R while HOLD is high: on-resistance about 1 kOhm against 1/gm of M5r
+* N1 held on M5R while HOLD is high, so that M5 runs at 26 replica currents when PB is let go:
+* about 1 kOhm, well under 1/gm of M5r; without it VOUT overshot by 256 mV waking to 0x00
+* (ss_hot, fast)
 xhold N1  HOLD M5R VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends wendac_rzbias
