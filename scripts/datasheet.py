@@ -13,6 +13,7 @@ file signoff/wendac.limits.toml:
   {{core}}, {{ladder}}, {{comp}}  each drawn block's checks (DRC, LVS, extraction), its area and
                     wiring capacitance
   {{modes}}         fast against slow mode
+  {{powerdown}}     the power-down's figures, fast against slow mode
   {{others}}        figures that the benches print and no row judges
   {{model}}         every figure of the bench "model" by corner, or why there is none
 The README's table (between the two marker lines below) is the rows tables, the same text from
@@ -82,6 +83,18 @@ MODES = [
     ("INL (mean of the seeds)", "row", "inl", "mode=1", "inl", "mode=0"),
     ("DNL (mean of the seeds)", "row", "dnl", "mode=1", "dnl", "mode=0"),
     ("update error, 100-update sequence", "row", "dac_fast", "mode=1", "dac_slow", "mode=0"),
+]
+
+# the power-down (EN low, and the wake-up when EN rises), as MODES
+POWERDOWN = [
+    ("wake-up to within +/-1.2 mV, the slower of 0x00 and 0xFF", "row", "wake_fast", "mode=1", "wake_slow", "mode=0"),
+    ("wake-up to 0x00", "figure", "settle.wake_00_ns", "mode=1", "settle.wake_00_ns", "mode=0"),
+    ("wake-up to 0xFF", "figure", "settle.wake_ff_ns", "mode=1", "settle.wake_ff_ns", "mode=0"),
+    ("VOUT beyond its settled level while waking", "figure", "settle.wake_glitch_mv", "mode=1", "settle.wake_glitch_mv", "mode=0"),
+    ("off current: VDD, VREFH, VREFL and IBIAS, after a turn-off", "figure", "settle.idd_off_ua", "mode=1", "settle.idd_off_ua", "mode=0"),
+    ("off current, off since reset (off bench)", "figure", "off.idd_off_ua", "mode=1", "off.idd_off_ua", "mode=0"),
+    ("VOUT off, forced to 0.8 V through 1 MOhm", "figure", "off.vout_off_v", "mode=1", "off.vout_off_v", "mode=0"),
+    ("current delivered into IBIAS, on", "figure", "settle.ibias_ua", "mode=1", "settle.ibias_ua", "mode=0"),
 ]
 
 UNITS = [("_um2", "um^2"), ("_fF", "fF"), ("_vus", "V/us"), ("_ns", "ns"), ("_mhz", "MHz"), ("_db", "dB"), ("_mv", "mV"), ("_uv", "uV"),
@@ -215,9 +228,9 @@ def others_table(fig):
     return "\n".join(out)
 
 
-def modes_table(fig):
+def modes_table(fig, lines=None):
     out = ["| figure | fast mode | slow mode | unit |", "|---|---|---|---|"]
-    for what, kind, nf, af, ns, as_ in MODES:
+    for what, kind, nf, af, ns, as_ in (MODES if lines is None else lines):
         cells, unit = [], ""
         for name, at in ((nf, af), (ns, as_)):
             vals = fig.values(kind, name, at)
@@ -360,6 +373,7 @@ def main():
         "ladder": block_text(fig, "wendac_ladder"),
         "comp": block_text(fig, "wendac_comp"),
         "modes": modes_table(fig),
+        "powerdown": modes_table(fig, POWERDOWN),
         "others": others_table(fig),
         "model": model_text(fig),
     })

@@ -98,9 +98,10 @@ XHP HOLD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XHN HOLD DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XKN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* --- PB: joined to PBI by XPS once the replica is set up, held at VDD by XPH before. XPS about
-* 0.4 kOhm against the diode's 8.5 kOhm (fast): four times wider settled the same (ss_hot, fast)
-XPS PB HOLDB PBI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- PB: joined to PBI by XPS once the replica is set up, held at VDD by XPH before. XPS w=20,
+* a few tens of Ohm: the slew's kick on PB returns to the diode through it, and w=2 (about
+* 0.4 kOhm) slowed the fast rising step by 1 ns at ss_hot; w=10 gave it back
+XPS PB HOLDB PBI VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * XPH: PB's 3 pF to VDD in under 10 ns when off
 XPH PB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

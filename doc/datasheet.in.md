@@ -7,8 +7,9 @@
 ## What it is
 
 wendac turns an 8-bit code into a voltage between the chip's two references. On each rising edge
-of CLK a register of nine reset flip-flops (sky130_fd_sc_hd) loads the code D7..D0 and the mode
-bit MODE. The code switches a voltage-mode R-2R ladder of res_high_po (unit R 30 kOhm) between
+of CLK a register of ten reset flip-flops (sky130_fd_sc_hd) loads the code D7..D0, the mode bit
+MODE and the enable EN; the code is ANDed with EN at the flops' inputs, so that a powered-down
+ladder sits at 0x00. The code switches a voltage-mode R-2R ladder of res_high_po (unit R 30 kOhm) between
 VREFL and VREFH; a two-stage Miller op-amp in unity gain (pfet_01v8_lvt input pair, NMOS
 common-source second stage, compensation on cap_mim_m3_1) buffers the ladder onto VOUT. MODE high
 selects the fast mode, MODE low the slow, low-current mode: the op-amp's bias currents scale by
@@ -31,10 +32,11 @@ the bias, the replica and the register are simulated from their schematics.
 | VSS | supply | 0 V | ground |
 | VREFH | analog input | 0.8 V, source impedance at most 30 Ohm | top reference of the ladder; the ladder's current comes from VREFH and returns into VREFL |
 | VREFL | analog input | 0.2 V, source impedance at most 30 Ohm | bottom reference of the ladder |
-| IBIAS | analog input (current) | 10 uA into the pin | bias of the op-amp and of the Rz replica, mirrored and scaled by the mode |
-| CLK | digital input | CMOS, VSS to VDD | a rising edge loads D7..D0 and MODE |
-| RST_N | digital input | CMOS, VSS to VDD | low: code 0x00 and slow mode at once (asynchronous clear) |
+| IBIAS | analog input (current) | 10 uA into the pin | bias of the op-amp and of the Rz replica, mirrored and scaled by the mode; the path opens when off, so the source must saturate at its supply |
+| CLK | digital input | CMOS, VSS to VDD | a rising edge loads D7..D0, MODE and EN |
+| RST_N | digital input | CMOS, VSS to VDD | low: code 0x00, slow mode and off at once (asynchronous clear) |
 | MODE | digital input | CMOS, VSS to VDD | 1: fast mode; 0: slow, low-current mode; takes effect at the next CLK rising edge |
+| EN | digital input | CMOS, VSS to VDD | 1: on; 0: powered down (every current off, VOUT high impedance, the ladder at 0x00); takes effect at the next CLK rising edge |
 | D7..D0 | digital input | CMOS, VSS to VDD | the code, D7 the MSB, straight binary |
 | VOUT | analog output | 0.2 to 0.8 V (VREFL to VREFH) | buffered ladder voltage, rated into 10 pF in parallel with 20 kOhm to VSS |
 
@@ -50,7 +52,7 @@ the fast mode's 250 ns period (rows flow_setup_slack and flow_hold_slack, below)
 | temperature | -40 to 85 C (27 C typical) |
 | process | the kit's tt, ss and ff corners, with resistors and capacitors at their typical, high and low corners |
 | references | VREFH 0.8 V and VREFL 0.2 V, each with a source impedance of at most 30 Ohm, no added decoupling (the largest source impedance at which INL and DNL are rated) |
-| bias | 10 uA from a current source into IBIAS |
+| bias | 10 uA from a current source into IBIAS that saturates at its supply when the macro opens the pin (the benches: an ideal 10 uA mirrored 1:1 by a pfet pair, W/L 100/4 um, on VDD) |
 | load | 10 pF in parallel with 20 kOhm from VOUT to VSS (the stab bench also runs 50 pF) |
 | update period | at least 250 ns in fast mode, at least 1.5 us in slow mode (the full-scale settling limits) |
 
@@ -68,6 +70,25 @@ recovers as the table below gives (modechange). Figures at tt, with the least an
 the five corners in brackets:
 
 {{modes}}
+
+## Power-down
+
+EN low, clocked in, powers the macro down (and RST_N does, so the macro is off after reset): the
+bias block opens the IBIAS path, grounds its mirror's gate line and pulls the op-amp's pfet gate
+line PB to VDD, so the input stage's tail, the output source M6 and the replica's current stop;
+the replica pulls the nulling MOS's gate low; the ladder sits at 0x00 and draws nothing from
+VREFH. VOUT is then high impedance: into the rated load it decays to VSS with the load's own time
+constant (about 200 ns), and forced through 1 MOhm it stays where it is forced. EN high, clocked
+in, wakes it: the replica's current starts first and sets the level of N1, the output device's
+gate, which is held there while a delay (a twentieth of the bias unit's current into about
+0.7 pF, so three times longer in the slow mode) runs; then PB is let go and the loop slews VOUT
+to the code's level with its output device already biased. Without that hold, VOUT overshot a
+wake-up to 0x00 by 256 mV (ss_hot, fast). The wake-up is timed from the CLK edge that loads
+EN = 1 until VOUT last leaves +/-1.2 mV of its settled level, waking from VSS to 0x00 and to 0xFF
+(the settle bench's first and fifth edges). Figures at tt, with the least and greatest over the
+five corners in brackets:
+
+{{powerdown}}
 
 ## Rows of the sign-off
 
