@@ -4,7 +4,8 @@ wendac is an 8-bit voltage-output DAC macro for a SKY130 microcontroller. An upd
 code into a register; a voltage-mode R-2R ladder of res_high_po between the chip's 0.2 V and 0.8 V
 references turns it into a voltage, and a two-stage Miller op-amp in unity gain drives VOUT into
 10 pF || 20 kOhm. MODE selects a fast mode (full-scale settling to +/-1.2 mV in 250 ns) or a slow,
-low-current mode (1.5 us). The op-amp's Miller nulling resistor is a triode MOS whose gate comes
+low-current mode (1.5 us); EN powers it down (every current off, VOUT high impedance) and wakes it
+within 1 us (fast) or 3 us (slow), without overshoot. The op-amp's Miller nulling resistor is a triode MOS whose gate comes
 from a stacked replica of the output device, so Rz tracks 1/gm5 in both modes. Full scale is 0.6 V
 and 1 LSB 2.34 mV. Every block is in transistors of the kit; three are drawn, each passing DRC
 and LVS alone: the op-amp core (`layout/wendac_opamp.py`), the R-2R ladder with its switches and
@@ -16,18 +17,19 @@ fitted to the blocks at every corner and judged against the transistors. The dat
 `doc/datasheet.md`; the design review table is `doc/design_review.rst`.
 
 ```
- D7..D0 CLK RST_N MODE
-    |     |    |    |
- +--v-----v----v----v--+ B7..B0  +-------------------+  VLAD  +-- wendac_buf -------------------+
- | wendac_ctrl         |-------->| wendac_ladder     |------->| INP   wendac_opamp              |
- | 9 reset flops       |         | R-2R, 30 kOhm     |        |       M1/M2 lvt pfet pair       |--+--> VOUT
- | (sky130_fd_sc_hd)   |         | lvt TG to VREFH,  |    +-->| INN   M3/M4 lvt mirror, M5 lvt  |  |  10 pF
- +---------+-----------+         | nfet to VREFL,    |    |   |       M6 pfet source            |  |  || 20 kOhm
-           | MQ                  | non-overlap drive |    |   | N1 -- wendac_comp: Mz + Cc --OUT |  |
-           |                     +---^---------^-----+    |   | wendac_bias: PB, IREP (x3 by MQ) |  |
-           +-------------------------|---------|----------|-->| wendac_rzbias: VGZ for Mz        |  |
- IBIAS (10 uA) ----------------------|---------|----------|-->+----------------------------------+  |
-                                   VREFH     VREFL        +--------- INN tied to VOUT -------------+
+ D7..D0 CLK RST_N MODE EN
+    |     |    |    |   |
+ +--v-----v----v----v---v--+ B7..B0  +-------------------+  VLAD  +-- wendac_buf -------------------+
+ | wendac_ctrl             |-------->| wendac_ladder     |------->| INP   wendac_opamp              |
+ | 10 reset flops          |         | R-2R, 30 kOhm     |        |       M1/M2 lvt pfet pair       |--+--> VOUT
+ | (sky130_fd_sc_hd),      |         | lvt TG to VREFH,  |    +-->| INN   M3/M4 lvt mirror, M5 lvt  |  |  10 pF
+ | B = D AND EN            |         | nfet to VREFL,    |    |   |       M6 pfet source            |  |  || 20 kOhm
+ +---------+---------------+         | non-overlap drive |    |   | N1 -- wendac_comp: Mz + Cc --OUT |  |
+           | MQ, EQ                  +---^---------^-----+    |   | wendac_bias: PB, IREP (x3 by MQ) |  |
+           |                             |         |          |   |   off and wake-up by EQ          |  |
+           +-----------------------------|---------|----------|-->| wendac_rzbias: VGZ for Mz        |  |
+ IBIAS (10 uA) --------------------------|---------|----------|-->+----------------------------------+  |
+                                       VREFH     VREFL        +--------- INN tied to VOUT -------------+
 ```
 
 ## Results
@@ -314,7 +316,8 @@ to build.
 - The register: `make logic` (`tb/run_logic.py`) maps the RTL with the project's own synthesis
   into `build/logic/` and runs the self-checking testbench `tb/wendac_ctrl_tb.sv` in Icarus
   Verilog, on the RTL and on the mapped netlist with the kit's Verilog cell models: power-up and
-  mid-sequence resets, every D bit and MODE toggled, 1,200 seeded random cycles at the fast mode's
+  mid-sequence resets (also with EN high), every D bit, MODE and EN toggled, EN and MODE changing
+  at one edge, 1,200 seeded random cycles at the fast mode's
   250 ns. It prints `vectors`, `failures`, `gate_vectors`, `gate_failures`, and `spice_differs`
   (1 when the committed `spice/wendac_ctrl.spice` is not the view of the netlist just checked).
   `make flow` lays that netlist out with OpenROAD-flow-scripts on sky130hd (`flow/config.mk`,
@@ -355,7 +358,7 @@ to build.
 | `layout/lib/draw.py`, `layout/lib/ladder_slice.py` | the drawing primitives that the blocks share; the ladder's switch-and-driver slice |
 | `scripts/merge_fingers.py`, `scripts/layout_png.py` | the extracted netlists with parallel fingers merged (what the rows simulate); the layouts' pictures |
 | `rtl/wendac_ctrl.sv`, `synth/wendac_ctrl.ys`, `scripts/ctrl_netlist.py` | the register and its generator; `spice/wendac_ctrl.spice` is generated (`make ctrl`) |
-| `benches/*.sp`, `benches/inc/` | plain ngspice benches: settle, stab, inl, offset, supply, dac, modechange, ladder, opamp_gain, comp_cap, rzprobe |
+| `benches/*.sp`, `benches/inc/` | plain ngspice benches: settle (with the wake-ups and the off current), stab, inl, offset, supply, dac, modechange, off, ladder, opamp_gain, comp_cap, rzprobe; the bench conditions they share (the macro, the register's outputs, the IBIAS mirror) |
 | `scripts/dac_sequence.py`, `benches/dac_stim.inc`, `benches/dac_post.py` | the dac bench's code sequence, its generated stimulus and its after-run figures |
 | `signoff/` | the four configurations (the macro's and each drawn block's), the locked limits, `pending` |
 | `tb/wendac_ctrl_tb.sv`, `tb/run_logic.py` | the register's self-checking testbench and its runner (RTL and gate level) |
