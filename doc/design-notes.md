@@ -846,3 +846,108 @@ ladder), 9,908 CPU-seconds.
     the same decks, the settle bench's 370 s against 247 s. The budget holds on CI-16 but not
     with a third of margin; it stays on the pending list (cpu_budget) until the INL deck's cost is
     cut (K5).
+
+62. **The INL bench's cost, once more** (review of the landed sign-off, K5). A run at tt, fast,
+    sample 1 (`signoff sim signoff/wendac.toml inl --corner tt --at mode=1 --samples 2`, its
+    run.sp rerun with `rusage all`) took 7,430 time points, 494 rejected, and 29,358 Newton
+    iterations, 72% of the time in matrix loads. About 13 points a code fell in the first 5 ns
+    after each change: each 1 ns PULSE edge is two breakpoints, after which ngspice cuts the step
+    to a tenth of the last and at most doubles it a step; then 8 to 10 points at the 100 ns limit
+    through the hold, where nearly every device is still. Cause: breakpoints where nothing is
+    read, and devices evaluated again while at rest. Fix, in the deck: the bits come from B
+    sources with the same 1 ns ramps (no breakpoints), and a repeating zero-volt PWL puts one time
+    point on each reading, 10 ns before each change; a change is crossed in two or three steps
+    of 10 to 20 ns (the same figures to 3e-6 LSB, 46% fewer points). Device bypass takes two
+    fifths off the matrix loads (the same figures to 5e-5 LSB; item 26's finding was on the
+    trapezoidal deck). Gear's trtol from 50 to 20: hold_drift_uv reads Gear's own tail at 100 ns
+    steps after the largest changes, not VOUT's settling (ss_hot slow sample 1: 44 uV, and
+    2e-4 uV with 20 ns steps, the same figures to 1e-5 LSB); over 16 samples at ss_hot slow it
+    reached 55.4 uV with the old deck and 39.2 uV now, for 7 to 13% more iterations. Against the
+    old deck, seven runs (tt fast and slow, ff_cold fast samples 1 and 2, ss_cold slow, ss_hot
+    fast, tt with 0 Ohm references) took 46% less CPU (medians of paired reruns, 37 to 55% a
+    run), the figures within 1.9e-4 LSB over those runs, four more corners and modes and 16
+    samples at ss_hot slow. Tried and dropped (64-code runs at tt unless named): a 1 us step
+    limit with 20 ns ramps (drift 288 uV, gain error 0.006 LSB off); 200 ns with 20 ns ramps
+    (103 uV at ss_cold slow); centred PULSE ramps of 10 to 50 ns (28 to 32% fewer iterations, the
+    ramp's end still a breakpoint); maxord 3 or 6 (no fewer points); B sources without the
+    reading's breakpoint (a 100 ns step crossed each change, readings mV off); the reading 2 or
+    5 ns before the change (8 to 10% more iterations); a breakpoint at the change itself (50%
+    more); step limits of 150 and 200 ns (drift 59 and 55 uV); trtol 30 (43 uV); backward Euler
+    (0.4 uV but 2,029 rejected steps at ss_hot slow, dearer than the old deck). With the
+    power-down's bench conditions the samples draw other mismatch (the bench's IBIAS mirror and
+    the bias's switches are devices too): tt fast samples 1 and 2 read INL 0.200 and 0.208 LSB
+    where the old deck's sample 1 read 0.190; the 0 Ohm run, nominal, is the same (0.02706 LSB).
+
+63. **Power-down and the wake-up** (review of the plan for power-down and 50 pF, M1 to M3). EQ
+    low opens the IBIAS path (an nfet in series with the pin), grounds the mirror's gate line and
+    pulls the diode line and PB to VDD; the replica's VGZ goes low. The op-amp core keeps its
+    ports and layout; with M6 and M5 off VOUT is high impedance (no clamp on N1, M2). The wake-up
+    is the part that needed work (scratch runs of the settle bench, which wakes to 0x00 at its
+    first edge and to 0xFF at its fifth, extracted core, ladder and compensation):
+    - (1) the replica's current and PB released together would have M6 charge VOUT while N1 is
+      still at VSS (M3's 345 to 454 mV); so the diode line PBI, which feeds IREP, is split from
+      the op-amp's PB by a pass switch, PB is held at VDD, and N1 is held on the replica's M5
+      node (wendac_rzbias) until a delay ends: M5 is biased before M6 carries current. With a
+      0.2 pF nfet gate as the delay's capacitor (in depletion below its threshold: its first
+      0.4 V came in 15 ns) the hold ended 60 ns after the edge, N1 at 0.26 V against the
+      replica's 0.42 V: 138 mV of overshoot waking to 0x00 (tt, fast).
+    - (2) a pfet gate on VDD (inverted over the whole ramp), 0.2 pF: the hold ended at 110 ns,
+      N1 still charging Cc through Mz: 86.8 mV.
+    - (3) the same pfet at 0.7 pF (w=8 l=10): the hold ends 315 ns after the edge fast and
+      950 ns slow at tt, about twice what the replica, N1 and Cc need: 8.1 mV, wake-ups of 508
+      and 566 ns (fast) and 1,091 and 1,330 ns (slow) at tt. Kept. Over the five corners: fast
+      475 to 612 ns (ss_hot), slow 978 to 1,447 ns (ss_hot), overshoot at most 13.95 mV (ff_hot
+      fast), off current 0.005 to 0.93 uA (ff_hot slow), 0.10 and 0.007 uA at tt.
+    Without the N1 hold (the rest kept) VOUT overshot a wake-up to 0x00 by 256 mV (ss_hot, fast).
+    The off bench (VOUT forced to 0.8 V through 1 MOhm, 10 pF only, EN low from reset) reads
+    0.789 V at ff_hot and 0.799 V elsewhere, and 6 nA at tt, 0.94 uA at ff_hot (M1's scratch
+    figures: 6 nA and 0.91 uA). The planted fault of the plan, the bias block's EQ input on VDD,
+    reads 0.2007 V and 430 uA (tt).
+
+64. **The IBIAS path at ss_cold, and the bench's mirror** (M1, K4). The path's switch sits
+    between the pin and the diode, so its source is at the diode's VGS, 0.73 V at ss_cold: a
+    regular nfet had 0.97 V of gate drive against a threshold lifted by the body and dropped
+    0.87 V; the pin rose to 1.61 V, the bench's mirror left saturation and delivered 9.14 uA
+    (the settle bench read 8.94 uA, and settled the slower). Fix: nfet_01v8_lvt, 46 mV at
+    ss_cold, 9.977 uA. The bench's mirror (the specification's bench conditions: the ideal
+    10 uA mirrored 1:1 by a long-channel pfet pair on its own supply at VDD) was first two pfets
+    of 20 x 20 um: at 10 uA their VSG is 1.6 V, and the output's VSD about 1.1 V, so it
+    delivered 9.948 uA at tt, outside the 0.5% of the readback row. Fix: 100 x 4 um, VSG 1.0 to
+    1.26 V over the corners, close to the output's VSD; a sweep of the pin from 0.5 to 0.9 V
+    moved it by 0.2% (tt), and the settle bench reads 9.976 to 10.014 uA. Its 400 um^2 keep its
+    own mismatch (about 0.2% sigma) inside the row's band.
+
+65. **PB's pass switch slowed the fast rising step.** With PB joined to PBI through an nfet of
+    w=2 (about 0.4 kOhm), the fast mode's full-scale rise settled 1 ns later at ss_hot (145.8
+    against 144.8 ns) and at tt (123.1 against 122.0 ns), the slow mode's up to 3.9 ns later:
+    the slew's kick on PB returns to the diode through the switch. Scratch runs of the settle
+    bench at ss_hot, fast: 400 Ohm in its place 145.8 ns, 50 Ohm 144.8 ns; the switch at w=10 or
+    20 144.8 ns; without the N1 hold or the VGZ pull-down, with the ideal 10 uA into the pin (a
+    diode clamp for the off state), or with the bias of the last release (always on), the rise
+    moved only with the switch. Fix: w=20.
+
+66. **The benches with EN** (review of the landed sign-off, K3; M4). Off after reset makes every
+    whole-macro bench's first edge a wake-up. The settle bench now wakes to 0x00 at its first
+    edge (its first window, 1 us or 6 us, is at least the wake bound) and to 0xFF at its fifth,
+    after an off window, so the wake rows and the off current come from its runs; the dac
+    bench's sequence has a wake edge at 200 ns and starts its 100 updates one wake bound (1 us,
+    3 us) later; the mode change and supply benches load EN with their first code, 6 us and 5 us
+    before they judge anything. Buffer-only benches drive EQ from `en` through a buf_2 and read
+    it back. Two slips on the way: the dac sequence's phase B kept its old start (the wake bound
+    was added to phase A's edges only), so each held code was read one hold early: 254.7 LSB
+    and a full-scale step of -180 mV (dac_step and the dac rows caught it; tt fast); and a
+    buffer-only deck's EQ node named `eq` is the equality operator in ngspice's control language
+    (`v(eq)` does not parse): it is `eq_d`. The ladder bench has no buffer and so no EQ to read;
+    it drives the EQ input of the shared drivers low.
+
+67. **The register's EN** (issue "Power-down", part 1). EQ <= EN and B <= D AND EN at the CLK
+    rising edge, the AND at the B flops' D inputs (eight and2_0 before ten dfrtp_1), so that B
+    changes only at clock-to-Q and a powered-down ladder sits at 0x00; RST_N clears EQ (off
+    after reset). scripts/ctrl_netlist.py refuses a mapping where a bit of B is not driven
+    straight by a flop's Q: the testbench's zero-delay runs cannot see a gate after the flops
+    (B = Bq AND EQ passed the testbench). The testbench adds reset with EN high, EN and MODE at
+    one edge in all four directions, EN toggling while codes change, and monitors for an output
+    changing twice after one edge and for B not 0x00 while EQ is low: 1,315 checked updates on
+    the RTL and at gate level, 0 failures (`make logic`); the planted D-bit swap fails 897 of
+    them. Flow: setup 1.29 ns, hold 0.19 ns (1.30 and 0.18 before), DRC, route DRC and antennas
+    0, 362 um^2 of cells at 24% of the same core (`make flow`).
