@@ -884,7 +884,7 @@ ladder), 9,908 CPU-seconds.
     ports and layout; with M6 and M5 off VOUT is high impedance (no clamp on N1, M2). The wake-up
     is the part that needed work (scratch runs of the settle bench, which wakes to 0x00 at its
     first edge and to 0xFF at its fifth, extracted core, ladder and compensation):
-    - (1) the replica's current and PB released together would have M6 charge VOUT while N1 is
+    - (1) released together, the replica's current and PB would have M6 charge VOUT while N1 is
       still at VSS (M3's 345 to 454 mV); so the diode line PBI, which feeds IREP, is split from
       the op-amp's PB by a pass switch, PB is held at VDD, and N1 is held on the replica's M5
       node (wendac_rzbias) until a delay ends: M5 is biased before M6 carries current. With a
@@ -922,9 +922,9 @@ ladder), 9,908 CPU-seconds.
     against 144.8 ns) and at tt (123.1 against 122.0 ns), the slow mode's up to 3.9 ns later:
     the slew's kick on PB returns to the diode through the switch. Scratch runs of the settle
     bench at ss_hot, fast: 400 Ohm in its place 145.8 ns, 50 Ohm 144.8 ns; the switch at w=10 or
-    20 144.8 ns; without the N1 hold or the VGZ pull-down, with the ideal 10 uA into the pin (a
-    diode clamp for the off state), or with the bias of the last release (always on), the rise
-    moved only with the switch. Fix: w=20.
+    20 144.8 ns. Without the N1 hold or the VGZ pull-down, or with the ideal 10 uA into the pin
+    (a diode clamp for the off state), it stayed at 145.8 ns; with the bias of the last release
+    (always on) it read 144.8 ns. Fix: w=20.
 
 66. **The benches with EN** (review of the landed sign-off, K3; M4). Off after reset makes every
     whole-macro bench's first edge a wake-up. The settle bench now wakes to 0x00 at its first
