@@ -8,15 +8,17 @@ A command bench of signoff/wendac.toml, run once for each corner and mode (param
 (the listed blocks, the op-amp core as extracted) and runs in $SIGNOFF_DIR, one ngspice at a time.
 
 Block simulations (never the macro's full-scale step, which the model is judged on):
-  buf    wendac_buf alone in unity gain into 10 pF || 20 kOhm, INP from an ideal source, MQ from
-         `mode` through a buf_2 cell: a full-scale step up and down (per-edge slew, knee and M5
+  buf    wendac_buf alone in unity gain into 10 pF || 20 kOhm, INP from an ideal source, MQ and EQ
+         through buf_2 cells, IBIAS from the bench's mirror: a full-scale step up and down (per-edge slew, knee and M5
          law, and the input pair's charge Qin(e) from the source's current); a 20 mV step at each
          end of the range, 0.22 -> 0.2 V and 0.78 -> 0.8 V, approached as the full-scale steps
          approach them (the small-signal section at each end); holds at 0.2, 0.22, 0.5, 0.78 and
          0.8 V (the buffer's static transfer; at 0.5 V its offset, the DC of the offset bench); MQ
-         toggled to the other mode and back (the bias line PB's settling).
-  reg    wendac_ctrl alone, its inputs through buf_2 cells as in the macro: the clock-to-output
-         delay from the CLK pin to B7, both edges.
+         toggled to the other mode and back (the bias line PB's settling); EQ low for 1 us and high
+         with INP at 0.2 V, then the same to 0.8 V (the wake-up: M6's current, N1's hold, the dead
+         times and PB's progress).
+  reg    wendac_ctrl alone, its inputs through buf_2 cells as in the macro, EN high: the
+         clock-to-output delay from the CLK pin to B7, both edges.
   lad    wendac_ladder alone, B7 and B6..B0 apart through buf_2 cells, VLAD loaded by the buffer's
          fixed input capacitance (from the buf run): 0x00 -> 0xFF -> 0x00, a 1 uA current step
          into VLAD, then 0x7F, 0x80 and 0x7F (the major carry each way): its two branches, the
@@ -26,8 +28,9 @@ Block simulations (never the macro's full-scale step, which the model is judged 
          transfer. The INL table is VOUT(code) - (0.2 V + code x 1 LSB) - the buffer's offset, in
          LSB. About 25 CPU-seconds at tt (Gear integration; design notes, item 30).
   macro  the settle bench's deck (benches/settle.sp, as it is, with one wrdata line added) on the
-         whole macro: settle_tran_ns, and VOUT for a check that this script's settling rule reads
-         the same time from it as the deck's own rule.
+         whole macro: settle_tran_ns, its two wake-ups (to 0x00 at the first edge, to 0xFF at the
+         fifth), v_eq, and VOUT for a check that this script's rules read the same times from it as
+         the deck's own.
 
 The fits (benches/model_fit.py): least squares (SciPy's least_squares) to one minimum, with faint
 holds on the directions that the block runs leave flat (a small-signal section's fourth parameter;
@@ -36,9 +39,11 @@ close. dn1 from two model runs of the buffer's MQ toggle (tb_glitch, both refere
 
 The model: parameters fitted here are written to $SIGNOFF_DIR/params/CORNER_MODE.svh (the table
 that `make model-params` commits). Icarus runs the model with the committed tables of both modes,
-as a chip's simulation loads them, on the settle bench's steps (settle_err_pct with the same rule;
-the same on the fixed step for step_err_pct) and, in fast mode, on a sine (sfdr_db);
-with this run's fit on the settle steps (fit_err_pct) and on reference steps with a code held
+as a chip's simulation loads them, on the settle bench's five edges (settle_err_pct with the same
+rule on the two steps; the same on the fixed step for step_err_pct; wake_model_ns and
+wake_err_pct, the worse of the two wake-ups against the macro's) and, in fast mode, on a sine
+(sfdr_db);
+with this run's fit on the settle steps (fit_err_pct, wake_fit_err_pct) and on reference steps with a code held
 (refstep_err_lsb). The committed table is judged by what it does: table_lsb, the largest |VOUT|
 difference between the model with the committed table and with this run's fit on the settle steps,
 the mode changes (model/tb_modechange.sv) and the reference steps, and of each code's level at
@@ -59,7 +64,7 @@ import time
 import numpy as np
 
 sys.dont_write_bytecode = True    # no cache beside the sources
-from model_fit import BAND, CC, QE, cross, fail, fit_buffer, fit_ladder  # noqa: E402
+from model_fit import BAND, CC, QE, at, cross, fail, fit_buffer, fit_ladder, fit_wake  # noqa: E402
 
 ROOT = os.getcwd()
 OUT = os.environ.get("SIGNOFF_DIR", "")
@@ -139,31 +144,64 @@ def state_inc():
 
 
 # ------------------------------------------------------------------ settling rule
-def settle_rule(t, v, tc2, tc3, tw):
+def window_avg(t, v, a, b):
+    """The mean of v from a to b, trapezoidal, the window's ends interpolated (ngspice's
+    `meas avg`)."""
+    m = (t >= a) & (t <= b)
+    tt = np.concatenate([[a], t[m], [b]])
+    vv = np.concatenate([[np.interp(a, t, v)], v[m], [np.interp(b, t, v)]])
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
+
+
+def settle_rule(t, v, tc2, tc3, tc4, tw):
     """The settle bench's rule (benches/settle.sp): final values are the mean of VOUT over the
     last 5% of each window (ngspice's `meas avg`, trapezoidal); settling is the last sample
-    outside +/-1.2 mV of it, from the CLK edge; the slower of the two steps."""
-    def avg(a, b):
-        m = (t >= a) & (t <= b)
-        tt, vv = t[m], v[m]
-        # include the window's ends by interpolation, as meas avg does
-        tt = np.concatenate([[a], tt, [b]])
-        vv = np.concatenate([[np.interp(a, t, v)], vv, [np.interp(b, t, v)]])
-        return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
+    outside +/-1.2 mV of it, from the CLK edge; the slower of the two steps, 0x00 -> 0xFF at tc2
+    and back at tc3, the window after it ending at tc4."""
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         fail("settling: the record holds a value that is not a number")
-    if t[0] > tc2 - 0.05 * tw or t[-1] < tc3 + 0.95 * tw:
+    if not tc2 < tc3 < tc4 or t[0] > tc2 - 0.05 * tw or t[-1] < tc4:
         fail("settling: the record (%.4g to %.4g s) does not hold both windows" % (t[0], t[-1]))
-    tend = t[-1]
-    v00 = avg(tc2 - 0.05 * tw, tc2)
-    vff = avg(tc3 - 0.05 * tw, tc3)
-    v00e = avg(tend - 0.05 * tw, tend)
+    v00 = window_avg(t, v, tc2 - 0.05 * tw, tc2)
+    vff = window_avg(t, v, tc3 - 0.05 * tw, tc3)
+    v00e = window_avg(t, v, tc4 - 0.05 * tw, tc4)
     outr = (np.abs(v - vff) > BAND) & (t >= tc2) & (t < tc3)
-    outf = (np.abs(v - v00e) > BAND) & (t >= tc3)
+    outf = (np.abs(v - v00e) > BAND) & (t >= tc3) & (t < tc4)
     sr = (np.max(t[outr]) - tc2) * 1e9 if outr.any() else 0.0
     sf = (np.max(t[outf]) - tc3) * 1e9 if outf.any() else 0.0
     step_mv = min(abs(vff - v00), abs(vff - v00e)) * 1e3
     return max(sr, sf), sr, sf, step_mv
+
+
+def wake_rule(t, v, tc1, tc2, tc5, tend, tw):
+    """The settle bench's wake-up (benches/settle.sp): from the CLK edge that loads EN = 1 (tc1,
+    with 0x00; tc5, with 0xFF) to the last sample outside +/-1.2 mV of the window's final value,
+    the mean over its last 5% of tw (the window of tc1 ends at tc2, that of tc5 at tend). Returns
+    the two times (ns), 0x00 first."""
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        fail("wake-up: the record holds a value that is not a number")
+    if not tc1 < tc2 <= tc5 < tend or t[0] > tc1 or t[-1] < tend - 1e-12:
+        fail("wake-up: the record (%.4g to %.4g s) does not hold both windows" % (t[0], t[-1]))
+    out = []
+    for te, tn in ((tc1, tc2), (tc5, tend)):
+        vf = window_avg(t, v, tn - 0.05 * tw, tn)
+        o = (np.abs(v - vf) > BAND) & (t >= te) & ((t < tn) | (tn == tend))
+        out.append((np.max(t[o]) - te) * 1e9 if o.any() else 0.0)
+    return tuple(out)
+
+
+def wake_error(model_ns, tran_ns):
+    """The model error of the wake-ups, in %: abs(t_model - t_tran) / t_tran x 100, the worse of
+    the pairs given (each model time against the transistors' of the same wake-up)."""
+    if len(model_ns) != len(tran_ns) or not model_ns:
+        fail("wake-up error: %d model times against %d transistor times" % (len(model_ns), len(tran_ns)))
+    worst = None
+    for m_, t_ in zip(model_ns, tran_ns):
+        if not (math.isfinite(m_) and math.isfinite(t_)) or not t_ > 0:
+            fail("wake-up error: a time that is not a positive number (model %r, transistors %r)" % (m_, t_))
+        e = abs(m_ - t_) / t_ * 100.0
+        worst = e if worst is None else max(worst, e)
+    return worst
 
 
 def step_figures(t, v, tp, te, tn):
@@ -366,7 +404,7 @@ def sfdr_of(v, n, m, os_):
 # ------------------------------------------------------------------ tables
 PSCALAR = ["treg", "tmh", "tml", "ra", "rb", "c1l", "c2l", "vos", "tbias", "dn1",
            "wu_b", "gm5_b", "c1_b", "rz_b", "wu_t", "gm5_t", "c1_t", "rz_t",
-           "sr_r", "k_r", "vt_r", "sr_f", "k_f", "vt_f", "tm"]
+           "sr_r", "k_r", "vt_r", "sr_f", "k_f", "vt_f", "tm", "twd", "tpb", "twn", "nh", "i6"]
 PDOC = {
     "treg": "s, CLK pin to the changing legs' break: register (reg run) plus the ladder's drivers (lad run)",
     "tmh": "s, break to make of the legs going to VREFH (lad run: full-scale and carry steps)",
@@ -393,6 +431,11 @@ PDOC = {
     "k_f": "knee, falling edge (same step)",
     "vt_f": "V, M5's exponential slope above its operating point, falling edge (same step)",
     "tm": "s, lag of the mirror M3/M4 behind M1's current (buf run, both full-scale steps)",
+    "twd": "s, wake-up: the break (EQ at the buffer) to PB at the threshold of M6 and the tail (buf run: both wake-ups, less the drivers' delay of the lad run)",
+    "tpb": "s, wake-up: PB's progress past that threshold (buf run: both wake-ups)",
+    "twn": "s, wake-up: the break (EQ at the buffer) to N1 let go by the replica's hold (buf run: both wake-ups, less the drivers' delay)",
+    "nh": "V, wake-up: N1's level held by the replica, against its level at 0.5 V (buf run)",
+    "i6": "A, M6's current at full bias (buf run: the supply current on less that in the wake-up's hold, 30 of the 33 units on PB)",
 }
 
 
@@ -412,6 +455,15 @@ def write_table(path, P, m, first_line):
         f.write("\n".join(lines) + "\n")
 
 
+def table_lacks(path, m):
+    """The parameters of index m that the table at path does not set, as p_NAME[i]."""
+    P = read_table(path)
+    lack = ["p_%s[%d]" % (k, m) for k in PSCALAR if k not in P.get("idx", {}) or m not in P["idx"][k]]
+    lack += ["p_q[%d]" % (m * len(QE) + i) for i in range(len(QE)) if m * len(QE) + i not in P["q"]]
+    lack += ["p_inl[%d]" % (m * 256 + c) for c in range(256) if m * 256 + c not in P["inl"]]
+    return lack
+
+
 def read_table(path):
     P = {"q": {}, "inl": {}}
     pat = re.compile(r"^p_(\w+)\[(\d+)\]\s*=\s*([-+0-9.eE]+);")
@@ -425,6 +477,7 @@ def read_table(path):
                 P[k][i] = v
             else:
                 P[k] = v
+                P.setdefault("idx", {}).setdefault(k, set()).add(i)
     return P
 
 
@@ -432,8 +485,13 @@ def read_table(path):
 def buf_schedule(S):
     """Times (s) of the buffer-alone run and its input levels: a full-scale step up (T0) and down
     (T1), 20 mV steps at the bottom (T2, T3) and the top (T5, T6), holds (at 0.5 V from T4), MQ
-    to the other mode (T7) and back (T8), end TE; S is the mode's time scale."""
+    to the other mode (T7) and back (T8); EQ low (T9) and high again with INP at 0.2 V (T10), low
+    (T11) and high with INP at 0.8 V (T12): the wake-up each way, from VOUT decayed; end TE. S is
+    the mode's time scale; EQ is low for WF, each wake-up's window WW."""
     WL, WS, WO, WB = 400e-9 * S, 250e-9 * S, 400e-9 * S, 300e-9
+    # VOUT decays for five of the load's time constants (206 ns); the wake-up takes at most half
+    # of its window at tt (500 and 1,330 ns)
+    WF, WW = 1e-6, (1e-6 if S == 1.0 else 2.5e-6)
     tr = 0.5e-9
     T0 = 20e-9
     T1 = T0 + WL            # down
@@ -444,12 +502,16 @@ def buf_schedule(S):
     T6 = T5 + WS            # 0.78 -> 0.8 (top section)
     T7 = T6 + WS            # MQ to the other mode
     T8 = T7 + WB            # MQ back
-    TE = T8 + WB
+    T9 = T8 + WB            # EQ low, INP to 0.2 V
+    T10 = T9 + WF           # EQ high: the wake-up to 0.2 V
+    T11 = T10 + WW          # EQ low, INP to 0.8 V
+    T12 = T11 + WF          # EQ high: the wake-up to 0.8 V
+    TE = T12 + WW
     lev = [(0, 0.2), (T0, 0.2), (T0 + tr, 0.8), (T1, 0.8), (T1 + tr, 0.2), (T2, 0.2), (T2 + tr, 0.22),
            (T3, 0.22), (T3 + tr, 0.2), (T4, 0.2), (T4 + tr, 0.5), (T5, 0.5), (T5 + tr, 0.78),
-           (T6, 0.78), (T6 + tr, 0.8), (TE, 0.8)]
-    return dict(WL=WL, WS=WS, WO=WO, WB=WB, tr=tr, T0=T0, T1=T1, T2=T2, T3=T3, T4=T4, T5=T5,
-                T6=T6, T7=T7, T8=T8, TE=TE, lev=lev)
+           (T6, 0.78), (T6 + tr, 0.8), (T9, 0.8), (T9 + tr, 0.2), (T11, 0.2), (T11 + tr, 0.8), (TE, 0.8)]
+    return dict(WL=WL, WS=WS, WO=WO, WB=WB, WF=WF, WW=WW, tr=tr, T0=T0, T1=T1, T2=T2, T3=T3, T4=T4,
+                T5=T5, T6=T6, T7=T7, T8=T8, T9=T9, T10=T10, T11=T11, T12=T12, TE=TE, lev=lev)
 
 
 def main():
@@ -467,37 +529,46 @@ def main():
 
     # ---------------- buf: the buffer alone
     sc = buf_schedule(S)
-    T7, T8, TE, lev = sc["T7"], sc["T8"], sc["TE"], sc["lev"]
+    T7, T8, T9, TE, lev = sc["T7"], sc["T8"], sc["T9"], sc["TE"], sc["lev"]
     mq0 = vdd * mode
     mq1 = vdd * (1 - mode)
     mqw = [(0, mq0), (T7, mq0), (T7 + 0.1e-9, mq1), (T8, mq1), (T8 + 0.1e-9, mq0), (TE, mq0)]
+    eqw = [(0, vdd)]
+    for tk, lv in ((T9, 0), (sc["T10"], vdd), (sc["T11"], 0), (sc["T12"], vdd)):
+        eqw += [(tk, eqw[-1][1]), (tk + 0.1e-9, lv)]
+    eqw.append((TE, vdd))
     body = state_inc() + ".include %s\n" % os.path.join(ROOT, "spice/wendac_buf.spice")
-    body += "vvdd vdd 0 {vdd}\nvibr vibr 0 {vdd}\nibias vibr ibias 10u\n"
+    body += "vvdd vdd 0 {vdd}\n.include %s\n" % os.path.join(ROOT, "benches/inc/ibias.inc")
     body += "vmq mq_i 0 %s\n" % pwl(mqw)
+    body += "veq eq_i 0 %s\n" % pwl(eqw)
     body += "".join("vb%d b%d_i 0 0\n" % (k, k) for k in range(8))
     body += "vin inp 0 %s\n" % pwl(lev)
-    body += "xbuf vdd 0 ibias mq inp out out wendac_buf\nrl out 0 20k\ncl out 0 10p\n"
-    body += ".save v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n"
+    body += "xbuf vdd 0 ibias mq eq_d inp out out wendac_buf\nrl out 0 20k\ncl out 0 10p\n"
+    body += ".save v(out) v(inp) i(vin) v(xbuf.pb) v(mq) v(eq_d) v(xbuf.n1) i(vvdd)\n"
     body += ".option klu\n.tran 0.1n %.6e 0 %.3gn\n" % (TE, 1.0 * S)
-    body += ".control\nrun\nwrdata buf.txt v(out) v(inp) i(vin) v(xbuf.pb) v(mq)\n.endc\n.end\n"
+    body += (".control\nrun\nwrdata buf.txt v(out) v(inp) i(vin) v(xbuf.pb) v(mq) v(eq_d) v(xbuf.n1) i(vvdd)\n"
+             ".endc\n.end\n")
     ngspice("buf", body)
-    t, (vo, vi, ii, pb, vmq) = wrdata(os.path.join(OUT, "buf.txt"), 5)
+    t, (vo, vi, ii, pb, vmq, veq, vn1, idd) = wrdata(os.path.join(OUT, "buf.txt"), 8)
 
     fb = fit_buffer(t, vo, vi, ii, pb, vmq, sc, fast, h)
     vos, v_mq, qtab, cfix, lin, edge = fb["vos"], fb["v_mq"], fb["qtab"], fb["cfix"], fb["lin"], fb["edge"]
+    buf_v_eq = at(t, veq, T9 - 1e-9)
+    # the wake-up: the supply current as drawn (ngspice's source current is negative)
+    fw = fit_wake(t, vo, veq, vn1, -idd, sc, vdd, fast, h, lin, edge, vos)
     large_rms_mv, buf_settle, tbias_this, tbias_other = fb["large_rms_mv"], fb["buf_settle"], fb["tbias_this"], fb["tbias_other"]
 
     # ---------------- reg: the register's clock-to-output delay
     body = "vvdd vdd 0 {vdd}\nvdrv vdrv 0 {vdd}\n"
     body += "vclk clk_i 0 pulse(0 {vdd} 20n 0.1n 0.1n 15n 30n)\n"
-    body += "vrst rst_i 0 pwl(0 0 10n 0 10.1n {vdd})\nvmode mode_i 0 {vdd}\n"
+    body += "vrst rst_i 0 pwl(0 0 10n 0 10.1n {vdd})\nvmode mode_i 0 {vdd}\nven en_i 0 {vdd}\n"
     body += "vdall dall 0 pwl(0 {vdd} 35n {vdd} 35.1n 0)\n"
     for k in range(8):
         body += "vd%d d%d_i dall 0\n" % (k, k)
-    for nm in ["clk", "rst", "mode"] + ["d%d" % k for k in range(8)]:
+    for nm in ["clk", "rst", "mode", "en"] + ["d%d" % k for k in range(8)]:
         node = {"clk": "clk", "rst": "rst_n", "mode": "mode"}.get(nm, nm)
         body += "xdr%s %s_i 0 0 vdrv vdrv %s sky130_fd_sc_hd__buf_2\n" % (nm, nm, node)
-    body += "xctrl vdd 0 clk rst_n mode d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0 mq wendac_ctrl\n"
+    body += "xctrl vdd 0 clk rst_n mode en d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0 mq eqo wendac_ctrl\n"
     body += "".join("cb%d b%d 0 3f\n" % (k, k) for k in range(8))
     body += ".save v(clk) v(b7)\n.option klu\n.tran 0.01n 65n 0 0.5n\n"
     body += ".control\nrun\nwrdata reg.txt v(clk) v(b7)\n.endc\n.end\n"
@@ -522,7 +593,7 @@ def main():
         return pwl(pts + [(LE, pts[-1][1])])
     body = state_inc()
     body += "vvdd vdd 0 {vdd}\nvrefh_src refh_s 0 0.8\nrrefh refh_s vrefh 30\n"
-    body += "vrefl_src refl_s 0 0.2\nrrefl refl_s vrefl 30\nvmq mq_i 0 0\n"
+    body += "vrefl_src refl_s 0 0.2\nrrefl refl_s vrefl 30\nvmq mq_i 0 0\nveq eq_i 0 0\n"
     body += "vbhi bhi 0 %s\n" % bits([(L0, vdd), (L1, 0), (L4, vdd), (L5, 0)])
     body += "vblo blo 0 %s\n" % bits([(L0, vdd), (L1, 0), (L3, vdd), (L4, 0), (L5, vdd)])
     body += "vb7 b7_i bhi 0\n" + "".join("vb%d b%d_i blo 0\n" % (k, k) for k in range(7))
@@ -565,7 +636,8 @@ def main():
              c2l=fl["c2l"], vos=vos, tbias=tbias_this, dn1=0.0,
              wu_b=lin["b"]["wu"], gm5_b=lin["b"]["gm5"], c1_b=lin["b"]["c1"], rz_b=lin["b"]["rz"],
              wu_t=lin["t"]["wu"], gm5_t=lin["t"]["gm5"], c1_t=lin["t"]["c1"], rz_t=lin["t"]["rz"],
-             q=list(qtab), inl=list(inl))
+             q=list(qtab), inl=list(inl),
+             twd=fw["twd"] - fl["td"], tpb=fw["tpb"], twn=fw["twn"] - fl["td"], nh=fw["nh"], i6=fw["i6"])
     P.update(edge)
     pdir = os.path.join(OUT, "params")
     os.makedirs(pdir, exist_ok=True)
@@ -581,16 +653,21 @@ def main():
     committed = os.path.join(ROOT, "model/params", tname)
     other_c = os.path.join(ROOT, "model/params", "%s_%s.svh" % (CORNER, "slow" if fast else "fast"))
     have_c = os.path.exists(committed) and os.path.exists(other_c)
+    if have_c:
+        lack = table_lacks(committed, mode) + table_lacks(other_c, 1 - mode)
+        have_c = not lack
+        if lack:
+            print("model: the committed tables lack %s (make model-params)" % ", ".join(lack))
     if not have_c:
-        print("model: no committed tables %s and %s (make model-params): settle_err_pct and table_lsb "
-              "not printed" % (committed, other_c))
+        print("model: no complete committed tables %s and %s (make model-params): settle_err_pct, the "
+              "wake-up's figures and table_lsb not printed" % (committed, other_c))
     pf_c, ps_c = (committed, other_c) if fast else (other_c, committed)
 
     # ---------------- dn1: VOUT's glitch when MQ returns to this mode (buf run, T8), its area
     # matched by the model's on the same toggle (tb_glitch with VREFH = VREFL = 0.8 V, the other
     # mode from its committed table); the area is linear in dn1, so two runs give it
     if have_c:
-        area_t = glitch_area(t, vo, T8, TE)
+        area_t = glitch_area(t, vo, T8, T9)
         pdn = os.path.join(OUT, "dn1")
         areas = []
         for k, dn in enumerate((0.0, DN1_TRY)):
@@ -617,44 +694,53 @@ def main():
     fig = {}
     for mm in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M):
         fig[mm.group(1)] = float(mm.group(2))
-    for k in ("settle_ns", "settle_rise_ns", "settle_fall_ns", "step_mv", "v_mq", "slew_rise_vus", "slew_fall_vus"):
+    for k in ("settle_ns", "settle_rise_ns", "settle_fall_ns", "step_mv", "v_mq", "v_eq", "slew_rise_vus",
+              "slew_fall_vus", "wake_00_ns", "wake_ff_ns"):
         if k not in fig:
             fail("the settle deck printed no %s" % k)
     tm, (vm,) = wrdata(os.path.join(OUT, "macro.txt"), 1)
     tcs = []
     # the CLK edges as the deck measures them: v(clk) = vdd/2, rising (from the deck's own meas)
-    for i in (2, 3):
+    for i in (1, 2, 3, 4, 5):
         mm = re.search(r"^tc%d\s*=\s*([-+0-9.eE]+)" % i, log, re.M)
         if not mm:
             fail("the settle deck's tc%d is not in its log" % i)
         tcs.append(float(mm.group(1)))
     tw = 1e-6 if fast else 6e-6
     t1 = 200e-9
-    chk, _, _, _ = settle_rule(tm, vm, tcs[0], tcs[1], tw)
+    chk, _, _, _ = settle_rule(tm, vm, tcs[1], tcs[2], tcs[3], tw)
     if abs(chk - fig["settle_ns"]) > 0.05:
         fail("this script's rule reads %.3f ns on the macro, the settle deck %.3f ns" % (chk, fig["settle_ns"]))
     st = fig["settle_ns"]
+    wt = (fig["wake_00_ns"], fig["wake_ff_ns"])
+    chk = wake_rule(tm, vm, tcs[0], tcs[1], tcs[4], tm[-1], tw)
+    if max(abs(a_ - b_) for a_, b_ in zip(chk, wt)) > 0.05:
+        fail("this script's rule reads wake-ups of %.3f and %.3f ns on the macro, the settle deck %.3f and %.3f ns"
+             % (chk + wt))
 
     # ---------------- the model on the settle bench's steps: with this run's fit, and with the
     # committed tables stepped as shipped and on the fixed-step reference (TOL = 0)
     def model_settle(name, pf, ps, params):
         wd = os.path.join(OUT, name)
         out = icarus(wd, name, "tb_settle", dict({"MODE_FAST": mode}, **params), pf, ps)
-        g, v = resample(trace(os.path.join(wd, "vout.txt")), h, t1 + 3 * tw)
-        r = settle_rule(g, v, t1 + tw, t1 + 2 * tw, tw)
-        if not all(np.isfinite(r)):
-            fail("%s: settling is not a number" % name)
+        g, v = resample(trace(os.path.join(wd, "vout.txt")), h, t1 + 5 * tw)
+        r = settle_rule(g, v, t1 + tw, t1 + 2 * tw, t1 + 3 * tw, tw)
+        wk = wake_rule(g, v, t1, t1 + tw, t1 + 4 * tw, t1 + 5 * tw, tw)
+        if not all(np.isfinite(r)) or not all(np.isfinite(wk)):
+            fail("%s: settling or wake-up is not a number" % name)
         mm = re.search(r"model steps=(\d+) rejected=(\d+) cut=(\d+) derivs=(\d+) jacobians=(\d+)", out)
         if not mm:
             fail("%s: no count of the model's steps in its log" % name)
-        return r, g, v, [int(x) for x in mm.groups()]
-    (sf, sfr, sff, fit_step_mv), _, _, _ = model_settle("model_settle_fit", pf, ps, {})
+        return r, wk, g, v, [int(x) for x in mm.groups()]
+    (sf, sfr, sff, fit_step_mv), wf, _, _, _ = model_settle("model_settle_fit", pf, ps, {})
     fit_err = abs(sf - st) / st * 100.0
+    wake_fit_err = wake_error(wf, wt)
     if have_c:
-        (sm, smr, smf, model_step_mv), gm, vgm, cnt = model_settle("model_settle", pf_c, ps_c, {})
-        (sx, _, _, _), _, _, cnt_x = model_settle("model_settle_fixed", pf_c, ps_c, {"TOL": 0, "STEP_NS": h * 1e9})
+        (sm, smr, smf, model_step_mv), wm, gm, vgm, cnt = model_settle("model_settle", pf_c, ps_c, {})
+        (sx, _, _, _), wx, _, _, cnt_x = model_settle("model_settle_fixed", pf_c, ps_c, {"TOL": 0, "STEP_NS": h * 1e9})
         err = abs(sm - st) / st * 100.0
         step_err = abs(sm - sx) / sx * 100.0
+        wake_err = wake_error(wm, wt)
         # the model's and the transistors' VOUT on one time grid (the same clocking), for the
         # datasheet's plot of the steps (scripts/plots.py): model_steps.csv in this run's folder
         tg = np.arange(t1, t1 + 3 * tw, 1e-9 if fast else 4e-9)
@@ -706,12 +792,20 @@ def main():
           % tuple(buf_settle))
     print("fit: input charge over +/-0.6 V %.2f / %.2f fC, fixed input C %.1f fF; bias tau %.1f ns (this mode), %.1f ns (other)"
           % (qtab[0] * 1e15, qtab[-1] * 1e15, cfix * 1e15, tbias_this * 1e9, tbias_other * 1e9))
+    print("fit: wake-up, buffer alone: M6 %.1f uA, N1 held %+.1f mV, PB at threshold %.1f ns after EQ, progress %.1f ns, "
+          "N1 let go %.1f ns after EQ; from EQ to the band: to 0.2 V %.1f ns (fit %.1f), to 0.8 V %.1f ns (fit %.1f); "
+          "rms %.2f mV" % ((fw["i6"] * 1e6, fw["nh"] * 1e3, fw["twd"] * 1e9, fw["tpb"] * 1e9, fw["twn"] * 1e9)
+                          + tuple(fw["times"]) + (fw["rms_mv"],)))
     print("model (this run's fit): settle %.2f ns; transistors: rise %.2f ns, fall %.2f ns"
           % (sf, fig["settle_rise_ns"], fig["settle_fall_ns"]))
+    print("model (this run's fit): wake-up to 0x00 %.1f ns, to 0xFF %.1f ns; transistors %.1f ns, %.1f ns"
+          % (wf + wt))
     if have_c:
         print("model (committed tables): rise %.2f ns, fall %.2f ns; %d steps (%d taken again, %d cut at an "
               "input), %d derivatives, %d jacobians; fixed step %.3g ns: %.2f ns, %d steps, %d derivatives"
               % (smr, smf, cnt[0], cnt[1], cnt[2], cnt[3], cnt[4], h * 1e9, sx, cnt_x[0], cnt_x[3]))
+        print("model (committed tables): wake-up to 0x00 %.1f ns, to 0xFF %.1f ns; fixed step %.1f ns, %.1f ns"
+              % (wm + wx))
     tot = 0.0
     for name, c in CPU:
         print("cpu: %s %.2f s" % (name, c))
@@ -721,12 +815,16 @@ def main():
     print("cpu: python %.2f s; wall %.1f s" % (own.ru_utime + own.ru_stime, time.time() - t_start))
     print("mode = %d" % mode)
     print("v_mq = %.6g" % fig["v_mq"])
+    print("v_eq = %.6g" % fig["v_eq"])
     print("buf_v_mq = %.6g" % v_mq)
+    print("buf_v_eq = %.6g" % buf_v_eq)
     print("step_mv = %.6g" % fig["step_mv"])
     print("settle_tran_ns = %.6g" % st)
     print("settle_fit_ns = %.6g" % sf)
     print("fit_err_pct = %.6g" % fit_err)
     print("refstep_err_lsb = %.6g" % refstep_lsb)
+    print("wake_tran_ns = %.6g" % max(wt))
+    print("wake_fit_err_pct = %.6g" % wake_fit_err)
     cpu_t = sum(c for name, c in CPU if name == "macro")
     print("cpu_tran_settle_s = %.4g" % cpu_t)
     if have_c:
@@ -735,6 +833,8 @@ def main():
         print("settle_err_pct = %.6g" % err)
         print("settle_fixed_ns = %.6g" % sx)
         print("step_err_pct = %.6g" % step_err)
+        print("wake_model_ns = %.6g" % max(wm))
+        print("wake_err_pct = %.6g" % wake_err)
         print("model_steps = %d" % cnt[0])
         print("fixed_steps = %d" % cnt_x[0])
         # the work of a step: each derivative, and each jacobian with its factoring, as one

@@ -8,6 +8,7 @@ CC = 3.0e-12          # as model/wendac.sv: Cc of wendac_comp
 CL = 10.3e-12         # rated load 10 pF plus the output node's own 0.3 pF
 GL = 1.0 / 20.0e3     # rated load 20 kOhm
 OQ = 0.5              # level where n = 0
+VK = 0.1              # M5 in triode below it
 QE = np.array([-0.6, -0.45, -0.3, -0.2, -0.15, -0.1, -0.07, -0.05, -0.03, -0.02, -0.01, -0.005, 0.0,
                0.005, 0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6])
 SEC_HOLD = 3e-5       # pull of a small-signal section's log-parameters toward their start
@@ -125,6 +126,190 @@ def twin_buffer(h, vin, vos, lin, edge, v0):
     return out
 
 
+def twin_wake(h, vin, vos, lin, edge, wk, n_t, trel, trn=None):
+    """The buffer's wake-up as model/wendac.sv steps it (Heun's rule on the fixed step h), from
+    rest in the hold (N1 at nh, VOUT at 0 V, Cc between them) on a grid of n_t steps: vin (K,),
+    vos (K,), lin and edge as twin_buffer (edge values (K,)), wk: dict nh, i6 and tpb (each (K,));
+    trel (K,): the step index (fractional) of PB's release. Returns VOUT (n_t, K)."""
+    K = len(vin)
+    lb, lt = lin["b"], lin["t"]
+    nh, i6, tpb = wk["nh"], wk["i6"], wk["tpb"]
+    n = nh.copy()
+    vc = nh.copy()
+    o = np.zeros(K)
+    dm = np.zeros(K)
+    g = np.zeros(K)
+    out = np.empty((n_t, K))
+
+    def f(n, vc, o, dm, g, rel, free):
+        lev = np.clip((o - 0.2) / 0.6, 0.0, 1.0)
+        wu = lb["wu"] + lev * (lt["wu"] - lb["wu"])
+        gm5 = lb["gm5"] + lev * (lt["gm5"] - lb["gm5"])
+        c1 = lb["c1"] + lev * (lt["c1"] - lb["c1"])
+        rz = lb["rz"] + lev * (lt["rz"] - lb["rz"])
+        e = vin + vos - o
+        pos = e >= 0
+        s = np.where(pos, edge["sr_r"], edge["sr_f"]) * CC
+        k = np.where(pos, edge["k_r"], edge["k_f"])
+        pw = g * g
+        di = pw * s * sat(wu * CC * e / s, k)
+        cur = 0.5 * di + dm
+        iz = (n - (o + vc)) / rz
+        vt = np.where(n < 0, edge["vt_r"], edge["vt_f"])
+        i5 = gm5 * vt * np.expm1(n / vt)
+        tri = np.where(o < VK, (2.0 - o / VK) * o / VK, 1.0)
+        i5a = tri * np.maximum(i6 - GL * OQ + i5, 0.0)
+        dn = np.where(free, (-cur - iz) / c1, 0.0)
+        return (dn, iz / CC, (iz + pw * i6 - i5a - GL * o) / CL, (0.5 * di - dm) / edge["tm"],
+                np.where(rel, (1.0 - g) / tpb, 0.0))
+
+    if trn is None:
+        trn = trel
+
+    def heun(n, vc, o, dm, g, hh, rel, free):
+        a1, b1, c1_, d1, e1 = f(n, vc, o, dm, g, rel, free)
+        a2, b2, c2_, d2, e2 = f(n + hh * a1, vc + hh * b1, o + hh * c1_, dm + hh * d1, g + hh * e1, rel, free)
+        return (n + 0.5 * hh * (a1 + a2), vc + 0.5 * hh * (b1 + b2), o + 0.5 * hh * (c1_ + c2_),
+                dm + 0.5 * hh * (d1 + d2), g + 0.5 * hh * (e1 + e2))
+
+    for i in range(n_t):
+        out[i] = o
+        if i == n_t - 1:
+            break
+        # a step that holds a release is taken in parts, as the model lands on it
+        a = np.clip(trel - i, 0.0, 1.0)
+        b = np.clip(trn - i, 0.0, 1.0)
+        if np.any((a > 0.0) & (a < 1.0)) or np.any((b > 0.0) & (b < 1.0)):
+            lo, hi = np.minimum(a, b), np.maximum(a, b)
+            for u0, u1 in ((0.0, lo), (lo, hi), (hi, 1.0)):
+                n, vc, o, dm, g = heun(n, vc, o, dm, g, h * (u1 - u0), a <= u0, b <= u0)
+        else:
+            n, vc, o, dm, g = heun(n, vc, o, dm, g, h, a == 0.0, b == 0.0)
+    return out
+
+
+def wake_onset(t, vo, teq, tend, frac=0.5):
+    """The wake's first time after teq at which VOUT has gone frac of the way from its level at
+    teq to its final one (the mean over the last 5% of teq to tend), and that final level. Half
+    the way by default: the kick of the replica's start (some 20 mV) stays under it."""
+    m = (t >= teq) & (t <= tend)
+    tt, vv = t[m], vo[m]
+    if len(tt) < 10:
+        fail("wake: too few samples from %.4g to %.4g s" % (teq, tend))
+    vf = float(np.mean(vv[tt >= tend - 0.05 * (tend - teq)]))
+    v0 = float(vv[0])
+    if not abs(vf - v0) > 0.05:
+        fail("wake: VOUT did not rise from %.4g V (final %.4g V)" % (v0, vf))
+    y = (vv - v0) / (vf - v0)
+    j = int(np.argmax(y > frac))
+    if j == 0:
+        fail("wake: VOUT never went %g of the way" % frac)
+    return float(tt[j - 1] + (frac - y[j - 1]) * (tt[j] - tt[j - 1]) / (y[j] - y[j - 1])), vf
+
+
+def wake_readings(t, vo, eqd, n1, idd, sc, vdd):
+    """What the buffer's run shows of its wake-ups (time, VOUT, EQ at the buffer's pin, N1, the
+    supply current as drawn; schedule sc: EQ high at T10 with INP at 0.2 V and at T12 with INP at
+    0.8 V, windows ending at T11 and TE): each wake's EQ edge, the midpoint of its rise and its
+    final level; nh, N1's level in the hold (the mean of both, 60% of the way from EQ to the
+    rise's midpoint) against its level at 0.5 V (before T5); i6, M6's current at full bias: the
+    supply current on (over the last 5% of each window) less that in the hold (40% to 60% of the
+    way), 30 of the 33 units on PB."""
+    T5, T10, T11, T12, TE = (sc[k] for k in ("T5", "T10", "T11", "T12", "TE"))
+    for name, x in (("time", t), ("VOUT", vo), ("EQ", eqd), ("N1", n1), ("supply current", idd)):
+        if len(x) != len(t) or not np.all(np.isfinite(x)):
+            fail("wake: the buffer's %s is not a finite record as long as its time" % name)
+    if len(t) < 10 or t[0] > T5 - 2e-9 or t[-1] < TE - 1e-12:
+        fail("wake: the buffer's record (%.4g to %.4g s) does not hold its wake-ups" % (t[0] if len(t) else 0, t[-1] if len(t) else 0))
+    segs = []
+    for ta, tb, lv in ((T10, T11, 0.2), (T12, TE, 0.8)):
+        teq = cross(t, eqd, vdd / 2, ta - 1e-9, True, "buf wake")
+        t5, vf = wake_onset(t, vo, teq, tb)
+        segs.append(dict(teq=teq, t5=t5, tb=tb, lv=lv, vf=vf))
+    # the hold's level and its supply current, halfway between EQ and the rise; on, the end of
+    # each window
+    n1q = at(t, n1, T5 - 1e-9)
+    nh, ih, ion = [], [], []
+    for sg in segs:
+        a, b = sg["teq"] + 0.4 * (sg["t5"] - sg["teq"]), sg["teq"] + 0.6 * (sg["t5"] - sg["teq"])
+        m = (t >= a) & (t <= b)
+        ih.append(float(np.mean(idd[m])))
+        nh.append(at(t, n1, b) - n1q)
+        m = t >= sg["tb"] - 0.05 * (sg["tb"] - sg["teq"])
+        m &= t <= sg["tb"]
+        ion.append(float(np.mean(idd[m])))
+    i6 = (np.mean(ion) - np.mean(ih)) * 30.0 / 33.0
+    nh = float(np.mean(nh))
+    if not (10e-6 < i6 < 2e-3):
+        fail("wake: M6's current %.4g A is out of reason (supply %.4g A on, %.4g A in the hold)"
+             % (i6, np.mean(ion), np.mean(ih)))
+    return segs, nh, i6
+
+
+def fit_wake(t, vo, eqd, n1, idd, sc, vdd, fast, h, lin, edge, vos):
+    """The buffer's wake-ups (wake_readings) to the model's: nh and i6 as read; twd, EQ at the
+    buffer's pin to PB at the threshold of M6 and the tail (s), tpb, PB's progress past it (s),
+    and twn, EQ to N1 let go (s), fitted to VOUT by the model's own equations. Returns those, the
+    fit's rms (mV) and each wake's time from EQ to its last exit from the 1.2 mV band
+    (transistors, fit; ns)."""
+    S = 1.0 if fast else 3.0
+    segs, nh, i6 = wake_readings(t, vo, eqd, n1, idd, sc, vdd)
+    # the grids: from 150 ns (fast) or 450 ns (slow) before each rise's midpoint to 250 or 750 ns
+    # after it, on steps of 2.5 h (the wake's fastest pole, Rz C1, is about 0.6 ns fast and
+    # 1.9 ns slow: Heun's rule stays within 1% of it)
+    hw = 2.5 * h
+    for sg in segs:
+        sg["t0"] = sg["t5"] - 150e-9 * S
+        sg["n"] = int(round(400e-9 * S / hw)) + 1
+        tg = sg["t0"] + hw * np.arange(sg["n"])
+        sg["tg"] = tg
+        sg["vo"] = np.interp(tg, t, vo)
+        dd = np.abs(sg["vo"] - sg["vf"])
+        sg["w"] = np.sqrt((1.0 + 20.0 / (1.0 + (dd / 0.03) ** 8) + 300.0 / (1.0 + (dd / 0.005) ** 8)) / sg["n"])
+    nseg = len(segs)
+    ed1 = dict((k, np.array([v])) for k, v in edge.items())
+
+    # x: log of twd, tpb and twn in ns
+    def resid_cols(X):
+        nc = len(X)
+        twd, tpb, twn = np.exp(X[:, 0]) * 1e-9, np.exp(X[:, 1]) * 1e-9, np.exp(X[:, 2]) * 1e-9
+        vin = np.concatenate([np.full(nc, sg["lv"]) for sg in segs])
+        trel = np.concatenate([(sg["teq"] + twd - sg["t0"]) / hw for sg in segs])
+        trn = np.concatenate([(sg["teq"] + twn - sg["t0"]) / hw for sg in segs])
+        wk = dict(nh=np.full(nc * nseg, nh), i6=np.full(nc * nseg, i6), tpb=np.tile(tpb, nseg))
+        ed = dict((k, np.repeat(v, nc * nseg)) for k, v in ed1.items())
+        n_t = max(sg["n"] for sg in segs)
+        with np.errstate(all="ignore"):
+            mo = twin_wake(hw, vin, np.full(nc * nseg, vos), lin, ed, wk, n_t, trel, trn)
+        R = []
+        for j, sg in enumerate(segs):
+            R.append(sg["w"][:, None] * (mo[:sg["n"], j * nc:(j + 1) * nc] - sg["vo"][:, None]))
+        R = np.concatenate(R, axis=0)
+        bad = np.concatenate([np.minimum(trel, trn)[j * nc:(j + 1) * nc] < 1 for j in range(nseg)]).reshape(nseg, nc).any(axis=0)
+        R[:, bad] = 1e3
+        return np.where(np.isfinite(R), R, 1e3)
+    # start: PB at the threshold 60 ns (fast) or 180 ns (slow) before the rise's midpoint, its
+    # progress 20 or 60 ns, N1 free at the midpoint
+    tmid = np.mean([sg["t5"] - sg["teq"] for sg in segs]) * 1e9
+    x0 = np.array([math.log(tmid - 60.0 * S), math.log(20.0 * S), math.log(tmid)])
+    x, c = solve(resid_cols, x0, 1e-4, 30)
+    twd, tpb, twn = (math.exp(v) * 1e-9 for v in x)
+    # the fitted wake against the transistors': from EQ to the last exit from the band
+    mo = twin_wake(hw, np.array([sg["lv"] for sg in segs]), np.full(nseg, vos), lin,
+                   dict((k, np.repeat(v, nseg)) for k, v in ed1.items()),
+                   dict(nh=np.full(nseg, nh), i6=np.full(nseg, i6), tpb=np.full(nseg, tpb)),
+                   max(sg["n"] for sg in segs), np.array([(sg["teq"] + twd - sg["t0"]) / hw for sg in segs]),
+                   np.array([(sg["teq"] + twn - sg["t0"]) / hw for sg in segs]))
+    times = []
+    for j, sg in enumerate(segs):
+        tg = sg["tg"]
+        for y in (sg["vo"], mo[:sg["n"], j]):
+            o = np.abs(y - sg["vf"]) > BAND
+            times.append((tg[o].max() - sg["teq"]) * 1e9 if o.any() else 0.0)
+    rms = math.sqrt(float(np.mean(np.concatenate([(mo[:sg["n"], j] - sg["vo"]) ** 2 for j, sg in enumerate(segs)])))) * 1e3
+    return dict(twd=twd, tpb=tpb, twn=twn, nh=nh, i6=i6, rms_mv=rms, times=times, cost=c)
+
+
 def fit_buffer(t, vo, vi, ii, pb, vmq, sc, fast, h, lin=None):
     """The buffer-alone run's waveforms (time, VOUT, VIN, the source's current, PB, MQ) on its
     schedule sc (model.buf_schedule) to the model's buffer parameters: offset, static transfer,
@@ -133,7 +318,7 @@ def fit_buffer(t, vo, vi, ii, pb, vmq, sc, fast, h, lin=None):
     fitted on those instead."""
     S = 1.0 if fast else 3.0
     tr, WS = sc["tr"], sc["WS"]
-    T0, T1, T2, T3, T4, T5, T6, T7, T8, TE = (sc[k] for k in ("T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "T8", "TE"))
+    T0, T1, T2, T3, T4, T5, T6, T7, T8, T9 = (sc[k] for k in ("T0", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "T8", "T9"))
 
     # static transfer: VOUT - VIN at the ends of the holds
     st_lv = []
@@ -315,7 +500,7 @@ def fit_buffer(t, vo, vi, ii, pb, vmq, sc, fast, h, lin=None):
             fail("bias line: too few points to fit its settling")
         sl = np.polyfit(tt[j], np.log(r[j]), 1)[0]
         return -1.0 / sl
-    tbias_this = tau_of(T8 + 0.1e-9, TE - 1e-9)
+    tbias_this = tau_of(T8 + 0.1e-9, T9 - 1e-9)
     tbias_other = tau_of(T7 + 0.1e-9, T8 - 1e-9)
 
     return dict(vos=vos, v_mq=v_mq, qtab=qtab, cfix=cfix, lin=lin, edge=edge,

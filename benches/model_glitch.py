@@ -27,7 +27,7 @@ def main():
 
     log = ngspice("glitch", bench_deck("glitch.sp"))
     gt = {}
-    for k in ("tc1", "tc2", "tc3", "tc4", "v_mq", "v_mq_other"):
+    for k in ("tc1", "tc2", "tc3", "tc4", "v_mq", "v_mq_other", "v_eq"):
         mm = re.search(r"^%s\s*=\s*([-+0-9.eE]+)" % k, log, re.M)
         if not mm:
             fail("the glitch deck printed no %s" % k)
@@ -53,6 +53,7 @@ def main():
     print("mode = %d" % mode)
     print("v_mq = %.6g" % gt["v_mq"])
     print("v_mq_other = %.6g" % gt["v_mq_other"])
+    print("v_eq = %.6g" % gt["v_eq"])
     print("carry_tran_ns = %.6g" % max(cu_t[0], cd_t[0]))
     print("carry_model_ns = %.6g" % max(cu_m[0], cd_m[0]))
     print("carry_err_pct = %.6g" % max(abs(m_[0] - t_[0]) / t_[0] * 100 for t_, m_ in ((cu_t, cu_m), (cd_t, cd_m))))

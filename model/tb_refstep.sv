@@ -1,5 +1,6 @@
-// Reference-step bench of the model: reset for the first 100 ns; MODE and code 0x80 clocked in on
-// the CLK rising edge at T1 = 200 ns with both references at 0 V; at TR1 = T1 + TW the references
+// Reference-step bench of the model: reset for the first 100 ns; EN, MODE and code 0x80 clocked in
+// on the CLK rising edge at T1 = 200 ns with both references at 0 V (the wake-up, over by TR1); at
+// TR1 = T1 + TW the references
 // step to 0.8 and 0.2 V, at TR2 = TR1 + TW VREFH steps to 0.74 V, and the run ends at TR2 + TW;
 // TW = 1 us (fast) or 6 us (slow), as the settle bench's windows. The due level after each step is
 // the model's: VREFL + (VREFH - VREFL) * (128 + inl) / 256 + vos, from the mode's table. VOUT is
@@ -16,12 +17,12 @@ module tb_refstep;
     localparam real TR1 = T1 + TW;
     localparam real TR2 = TR1 + TW;
     localparam real LSB = 0.6 / 256.0;
-    reg clk = 1'b0, rst_n = 1'b0, mode = (MODE_FAST != 0);
+    reg clk = 1'b0, rst_n = 1'b0, mode = (MODE_FAST != 0), en = 1'b1;
     reg [7:0] d = 8'h80;
     real vrefh = 0.0, vrefl = 0.0, vout, lev1, lev2;
     integer f, m;
     reg [8*160-1:0] head;
-    wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .D(d),
+    wendac #(.STEP_NS(STEP_NS), .TOL(TOL)) dut (.CLK(clk), .RST_N(rst_n), .MODE(mode), .EN(en), .D(d),
                                                 .VREFH(vrefh), .VREFL(vrefl), .VOUT(vout));
     function automatic real due(input real hi, input real lo);
         due = lo + (hi - lo) * (128.0 + dut.p_inl[256 * m + 128]) / 256.0 + dut.p_vos[m];

@@ -8,7 +8,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
 
-MODULES = ["test_dac_post", "test_model", "test_model_fit", "test_flow_report", "test_figures", "test_datasheet", "test_model_stable",
+MODULES = ["test_dac_post", "test_model", "test_model_wake", "test_model_fit", "test_flow_report", "test_figures", "test_datasheet", "test_model_stable",
            "test_merge_fingers"]
 MISSES = os.path.join(common.ROOT, "tests", "misses")
 

@@ -36,7 +36,7 @@ def steps(s_rise, s_fall, v0=0.2, vf=0.8, v1=0.2, bumps=(), end=TEND):
 
 
 def rule(t, v):
-    kind, got = call(model.settle_rule, t, v, TC2, TC3, TW)
+    kind, got = call(model.settle_rule, t, v, TC2, TC3, TEND, TW)
     check(kind == "value", "failed on a good record: %s" % (got,))
     return got
 
@@ -64,7 +64,7 @@ def last_exit():
 def bad_settle(make):
     def case():
         t, v = make()
-        must_raise(model.settle_rule, t, v, TC2, TC3, TW)
+        must_raise(model.settle_rule, t, v, TC2, TC3, TEND, TW)
     return case
 
 
