@@ -555,7 +555,7 @@ def main():
     vos, v_mq, qtab, cfix, lin, edge = fb["vos"], fb["v_mq"], fb["qtab"], fb["cfix"], fb["lin"], fb["edge"]
     buf_v_eq = at(t, veq, T9 - 1e-9)
     # the wake-up: the supply current as drawn (ngspice's source current is negative)
-    fw = fit_wake(t, vo, veq, vn1, -idd, sc, vdd, fast, h, lin, edge, vos)
+    fw = fit_wake(t, vo, veq, vn1, -idd, pb, sc, vdd, fast, h, lin, edge, vos)
     large_rms_mv, buf_settle, tbias_this, tbias_other = fb["large_rms_mv"], fb["buf_settle"], fb["tbias_this"], fb["tbias_other"]
 
     # ---------------- reg: the register's clock-to-output delay

@@ -207,12 +207,13 @@ def wake_onset(t, vo, teq, tend, frac=0.5):
     return float(tt[j - 1] + (frac - y[j - 1]) * (tt[j] - tt[j - 1]) / (y[j] - y[j - 1])), vf
 
 
-def wake_readings(t, vo, eqd, n1, idd, sc, vdd):
+def wake_readings(t, vo, eqd, n1, idd, sc, vdd, pb=None):
     """What the buffer's run shows of its wake-ups (time, VOUT, EQ at the buffer's pin, N1, the
     supply current as drawn; schedule sc: EQ high at T10 with INP at 0.2 V and at T12 with INP at
     0.8 V, windows ending at T11 and TE): each wake's EQ edge, the midpoint of its rise and its
-    final level; nh, N1's level in the hold (the mean of both, 60% of the way from EQ to the
-    rise's midpoint) against its level at 0.5 V (before T5); i6, M6's current at full bias: the
+    final level; nh, N1's level in the hold (the mean of both, where PB leaves VDD by 50 mV, the
+    hold's end, or without PB 60% of the way from EQ to the rise's midpoint) against its level at
+    0.5 V (before T5); i6, M6's current at full bias: the
     supply current on (over the last 5% of each window) less that in the hold (40% to 60% of the
     way), 30 of the 33 units on PB."""
     T5, T10, T11, T12, TE = (sc[k] for k in ("T5", "T10", "T11", "T12", "TE"))
@@ -234,6 +235,8 @@ def wake_readings(t, vo, eqd, n1, idd, sc, vdd):
         a, b = sg["teq"] + 0.4 * (sg["t5"] - sg["teq"]), sg["teq"] + 0.6 * (sg["t5"] - sg["teq"])
         m = (t >= a) & (t <= b)
         ih.append(float(np.mean(idd[m])))
+        if pb is not None:
+            b = cross(t, pb, vdd - 0.05, sg["teq"], False, "buf wake, PB")
         nh.append(at(t, n1, b) - n1q)
         m = t >= sg["tb"] - 0.05 * (sg["tb"] - sg["teq"])
         m &= t <= sg["tb"]
@@ -246,21 +249,22 @@ def wake_readings(t, vo, eqd, n1, idd, sc, vdd):
     return segs, nh, i6
 
 
-def fit_wake(t, vo, eqd, n1, idd, sc, vdd, fast, h, lin, edge, vos):
+def fit_wake(t, vo, eqd, n1, idd, pb, sc, vdd, fast, h, lin, edge, vos):
     """The buffer's wake-ups (wake_readings) to the model's: nh and i6 as read; twd, EQ at the
     buffer's pin to PB at the threshold of M6 and the tail (s), tpb, PB's progress past it (s),
     and twn, EQ to N1 let go (s), fitted to VOUT by the model's own equations. Returns those, the
     fit's rms (mV) and each wake's time from EQ to its last exit from the 1.2 mV band
     (transistors, fit; ns)."""
     S = 1.0 if fast else 3.0
-    segs, nh, i6 = wake_readings(t, vo, eqd, n1, idd, sc, vdd)
-    # the grids: from 150 ns (fast) or 450 ns (slow) before each rise's midpoint to 250 or 750 ns
-    # after it, on steps of 2.5 h (the wake's fastest pole, Rz C1, is about 0.6 ns fast and
-    # 1.9 ns slow: Heun's rule stays within 1% of it)
+    segs, nh, i6 = wake_readings(t, vo, eqd, n1, idd, sc, vdd, pb)
+    # the grids: from halfway between EQ and the earlier rise's midpoint to 250 ns (fast) or
+    # 750 ns (slow) after each midpoint, on steps of 2.5 h (the wake's fastest pole, Rz C1, is
+    # about 0.6 ns fast and 1.9 ns slow: Heun's rule stays within 1% of it)
     hw = 2.5 * h
+    tmin = min(sg["t5"] - sg["teq"] for sg in segs)
     for sg in segs:
-        sg["t0"] = sg["t5"] - 150e-9 * S
-        sg["n"] = int(round(400e-9 * S / hw)) + 1
+        sg["t0"] = sg["teq"] + 0.5 * tmin
+        sg["n"] = int(round((sg["t5"] + 250e-9 * S - sg["t0"]) / hw)) + 1
         tg = sg["t0"] + hw * np.arange(sg["n"])
         sg["tg"] = tg
         sg["vo"] = np.interp(tg, t, vo)
@@ -288,10 +292,10 @@ def fit_wake(t, vo, eqd, n1, idd, sc, vdd, fast, h, lin, edge, vos):
         bad = np.concatenate([np.minimum(trel, trn)[j * nc:(j + 1) * nc] < 1 for j in range(nseg)]).reshape(nseg, nc).any(axis=0)
         R[:, bad] = 1e3
         return np.where(np.isfinite(R), R, 1e3)
-    # start: PB at the threshold 60 ns (fast) or 180 ns (slow) before the rise's midpoint, its
-    # progress 20 or 60 ns, N1 free at the midpoint
-    tmid = np.mean([sg["t5"] - sg["teq"] for sg in segs]) * 1e9
-    x0 = np.array([math.log(tmid - 60.0 * S), math.log(20.0 * S), math.log(tmid)])
+    # start: PB at the threshold 60 ns (fast) or 180 ns (slow) before the earlier rise's midpoint
+    # (at least 60% of the way to it), its progress 20 or 60 ns, N1 free at that midpoint
+    tm = tmin * 1e9
+    x0 = np.array([math.log(max(tm - 60.0 * S, 0.6 * tm)), math.log(20.0 * S), math.log(tm)])
     x, c = solve(resid_cols, x0, 1e-4, 30)
     twd, tpb, twn = (math.exp(v) * 1e-9 for v in x)
     # the fitted wake against the transistors': from EQ to the last exit from the band
