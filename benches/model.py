@@ -344,15 +344,18 @@ def refstep_error(path, limit_ns):
 def table_check(wd, fit_tab, com_tab, other_tab, mode):
     """What the committed table does against what this run's fit does, in LSB: the model run with
     each (the other mode's committed table beside both) on the settle bench's steps, the mode
-    changes and the reference steps, the largest |VOUT| difference; and at rest, each code's level
+    changes and the reference steps, the largest |VOUT| difference from one wake bound after the
+    first edge; and at rest, each code's level
     (its INL entry plus the offset). Returns (largest difference, where, offset difference)."""
     pairs = {"fit": (fit_tab, other_tab) if mode else (other_tab, fit_tab),
              "committed": (com_tab, other_tab) if mode else (other_tab, com_tab)}
-    stims = (("settle", "tb_settle", {"MODE_FAST": mode}, "vout.txt"),
-             ("modechange", "tb_modechange", {}, "modechange.txt"),
-             ("refstep", "tb_refstep", {"MODE_FAST": mode}, "refstep.txt"))
+    # each from one wake bound after its first edge at 200 ns (1 us fast, 3 us slow; tb_modechange
+    # wakes in fast mode), as the benches judge (review finding K3)
+    stims = (("settle", "tb_settle", {"MODE_FAST": mode}, "vout.txt", 1200.0 if mode else 3200.0),
+             ("modechange", "tb_modechange", {}, "modechange.txt", 1200.0),
+             ("refstep", "tb_refstep", {"MODE_FAST": mode}, "refstep.txt", 1200.0 if mode else 3200.0))
     worst, where = 0.0, ""
-    for stim, top, params, fname in stims:
+    for stim, top, params, fname, t_from in stims:
         tr = {}
         for k, (pf, ps) in pairs.items():
             sub = os.path.join(wd, "%s_%s" % (k, stim))
@@ -363,6 +366,7 @@ def table_check(wd, fit_tab, com_tab, other_tab, mode):
             fail("table check: the %s runs do not span the same time" % stim)
         # both at every time point of either, VOUT linear between each run's own points
         tt = np.union1d(a[:, 0], b[:, 0])
+        tt = tt[tt >= t_from]
         d = float(np.max(np.abs(np.interp(tt, a[:, 0], a[:, 1]) - np.interp(tt, b[:, 0], b[:, 1])))) / LSB
         if d > worst or not where:
             worst, where = d, stim
