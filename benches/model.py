@@ -345,15 +345,19 @@ def table_check(wd, fit_tab, com_tab, other_tab, mode):
     """What the committed table does against what this run's fit does, in LSB: the model run with
     each (the other mode's committed table beside both) on the settle bench's steps, the mode
     changes and the reference steps, the largest |VOUT| difference from one wake bound after the
-    first edge; and at rest, each code's level
+    first edge (and, on the settle steps, outside the wake-up at the fifth edge: the wake-ups are
+    the row model_wake's, against the transistors); and at rest, each code's level
     (its INL entry plus the offset). Returns (largest difference, where, offset difference)."""
     pairs = {"fit": (fit_tab, other_tab) if mode else (other_tab, fit_tab),
              "committed": (com_tab, other_tab) if mode else (other_tab, com_tab)}
     # each from one wake bound after its first edge at 200 ns (1 us fast, 3 us slow; tb_modechange
     # wakes in fast mode), as the benches judge (review finding K3)
-    stims = (("settle", "tb_settle", {"MODE_FAST": mode}, "vout.txt", 1200.0 if mode else 3200.0),
+    tw, tk = (1000.0, 1000.0) if mode else (6000.0, 3000.0)
+    # the settle steps' fifth edge, the wake-up to 0xFF, at 200 ns + 4 tw
+    skip = {"settle": (200.0 + 4 * tw, 200.0 + 4 * tw + tk)}
+    stims = (("settle", "tb_settle", {"MODE_FAST": mode}, "vout.txt", 200.0 + tk),
              ("modechange", "tb_modechange", {}, "modechange.txt", 1200.0),
-             ("refstep", "tb_refstep", {"MODE_FAST": mode}, "refstep.txt", 1200.0 if mode else 3200.0))
+             ("refstep", "tb_refstep", {"MODE_FAST": mode}, "refstep.txt", 200.0 + tk))
     worst, where = 0.0, ""
     for stim, top, params, fname, t_from in stims:
         tr = {}
@@ -367,6 +371,8 @@ def table_check(wd, fit_tab, com_tab, other_tab, mode):
         # both at every time point of either, VOUT linear between each run's own points
         tt = np.union1d(a[:, 0], b[:, 0])
         tt = tt[tt >= t_from]
+        if stim in skip:
+            tt = tt[(tt < skip[stim][0]) | (tt >= skip[stim][1])]
         d = float(np.max(np.abs(np.interp(tt, a[:, 0], a[:, 1]) - np.interp(tt, b[:, 0], b[:, 1])))) / LSB
         if d > worst or not where:
             worst, where = d, stim

@@ -157,7 +157,7 @@ def twin_wake(h, vin, vos, lin, edge, wk, n_t, trel, trn=None):
         iz = (n - (o + vc)) / rz
         vt = np.where(n < 0, edge["vt_r"], edge["vt_f"])
         i5 = gm5 * vt * np.expm1(n / vt)
-        tri = np.where(o < VK, (2.0 - o / VK) * o / VK, 1.0)
+        tri = np.where((o < VK) & ~np.asarray(free, dtype=bool), (2.0 - o / VK) * o / VK, 1.0)
         i5a = tri * np.maximum(i6 - GL * OQ + i5, 0.0)
         dn = np.where(free, (-cur - iz) / c1, 0.0)
         return (dn, iz / CC, (iz + pw * i6 - i5a - GL * o) / CL, (0.5 * di - dm) / edge["tm"],

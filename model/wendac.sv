@@ -60,11 +60,12 @@
 //                nh and M5 conducts while PB is held at VDD; p_twd after EQ, PB has fallen to the
 //                threshold of M6 and the tail, and its progress g past it rises as tpb dg/dt = 1 - g;
 //                M6 and the tail carry g^2 of their current (square law); p_twn after EQ the hold
-//                lets go of N1. With i6, M6's current at full bias, and M5 in triode below VK:
+//                lets go of N1. With i6, M6's current at full bias, and M5 in triode below VK while
+//                N1 is held (r = 1 once it is free, where the loop sets N1 and M5 as it needs):
 //                  CL do/dt = iz + g^2 i6 - i5 - GL o,   dI(e) as above, times g^2
 //                  i5 = r(o) (i6 - GL OQ + gm5 vt (exp(n/vt) - 1)),  r(o) = (2 - o/VK) o/VK below VK
 //                and i5 >= 0 (M5 off no lower)
-//                on, with g = 1 and VOUT above VK, this is the buffer's equation for OUT above. The
+//                on, with g = 1 and N1 free, this is the buffer's equation for OUT above. The
 //                two dead times, tpb, nh and i6 come from the buffer's wake-up to 0.2 V and to 0.8 V.
 //   bias         after MODE changes, the parameters move from one mode's to the other's with the
 //                bias line's time constant (PB, from the buffer's MQ toggles): w' = (mq - w)/tau.
@@ -293,7 +294,7 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 10.0e-6) (
         vt_ = (n < 0.0) ? vt_r : vt_f;
         i5_ = gm5_ * vt_ * ($exp(n / vt_) - 1.0);
         iz_ = eqb ? (n - (o + vc)) / rz_ : 0.0;
-        tri_ = (o < VK) ? (2.0 - o / VK) * o / VK : 1.0;
+        tri_ = (!free && o < VK) ? (2.0 - o / VK) * o / VK : 1.0;
         i5a_ = i6 - GL * OQ + i5_;
         i5a_ = (eqb && i5a_ > 0.0) ? tri_ * i5a_ : 0.0;
         // the bias weight, and N1's operating point moving with it (n and vc are taken from it)
@@ -337,10 +338,10 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 10.0e-6) (
             gi_ = pw_ * wu_ * CC * (q_ - 1.0) / (au_ * (q_ ** (1.0 / k_)) * q_);
             sd_ = s_ * ((u_ < 0.0) ? -1.0 : 1.0) / (q_ ** (1.0 / k_));
         end
-        // M5: gm5 exp(n / vt), in triode below VK
+        // M5: gm5 exp(n / vt), in triode below VK while N1 is held
         vt_ = (n < 0.0) ? vt_r : vt_f;
         g5_ = gm5_ * $exp(n / vt_);
-        tri_ = (o < VK) ? (2.0 - o / VK) * o / VK : 1.0;
+        tri_ = (!free && o < VK) ? (2.0 - o / VK) * o / VK : 1.0;
         i5_ = gm5_ * vt_ * ($exp(n / vt_) - 1.0);
         il_ = $rtoi((e_ + 0.65) * 1000.0 + 0.5);
         il_ = (il_ < 0) ? 0 : ((il_ > NLUT - 1) ? NLUT - 1 : il_);
@@ -362,7 +363,7 @@ module wendac #(parameter real STEP_NS = 0.1, parameter real TOL = 10.0e-6) (
         j_on = eqb ? (1.0 / rz_ - tri_ * g5_) / CL : 0.0;
         j_oc = eqb ? -1.0 / (rz_ * CL) : 0.0;
         j_oo = -((eqb ? 1.0 / rz_ : 0.0) + GL) / CL;
-        if (eqb && o < VK) j_oo = j_oo - 2.0 * (1.0 - o / VK) / VK * i5a_ / CL;
+        if (eqb && !free && o < VK) j_oo = j_oo - 2.0 * (1.0 - o / VK) / VK * i5a_ / CL;
         j_og = dpw_ * i6 / CL;
         // mirror
         j_ml = 0.5 * gi_ / tm;
