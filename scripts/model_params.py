@@ -2,7 +2,8 @@
 """Generator of the model's parameter tables model/params/CORNER_MODE.svh (`make model-params`).
 
 Runs the model bench (benches/model.py) at the five corners of the locked file and in both modes
-through `signoff sim signoff/wendac.toml model`, two runs at a time, and copies the table that
+through `signoff sim signoff/wendac.toml model`, two runs at a time (JOBS=N in the environment for
+another count), and copies the table that
 each run fitted ($SIGNOFF_DIR/params/CORNER_MODE.svh) into model/params/, with a first line that
 says so. Prints each run's figures. Exits non-zero if a run left no table or printed no figures,
 and writes nothing then.
@@ -16,10 +17,11 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CONFIG = "signoff/wendac.toml"
 OUT = "build/signoff/wendac.sim.model"
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
+JOBS = os.environ.get("JOBS", "2")
 
 
 def main():
-    cmd = [SIGNOFF, "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "--at", "mode=0,1", "-j", "2"]
+    cmd = [SIGNOFF, "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "--at", "mode=0,1", "-j", JOBS]
     print(" ".join(cmd), flush=True)
     p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     sys.stdout.write(p.stdout)

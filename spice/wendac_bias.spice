@@ -92,7 +92,7 @@ XPD DLY PBI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps
 XDR DLY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * CD: pfet gate on DLY, channel on VDD, inverted over the whole ramp (an nfet on VSS is in
 * depletion below its threshold, and its first 0.4 V came in 15 ns): about 0.7 pF
-XCD VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCD VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * HOLD and HOLDB: minimum inverters
 XHP HOLD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XHN HOLD DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
