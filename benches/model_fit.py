@@ -189,9 +189,11 @@ def twin_wake(h, vin, vos, lin, edge, wk, n_t, trel, trn=None):
 
 
 def wake_onset(t, vo, teq, tend, frac=0.5):
-    """The wake's first time after teq at which VOUT has gone frac of the way from its level at
-    teq to its final one (the mean over the last 5% of teq to tend), and that final level. Half
-    the way by default: the kick of the replica's start (some 20 mV) stays under it."""
+    """The wake's rise: the last time after teq at which VOUT passes frac of the way from its level
+    at teq to its final one (the mean over the last 5% of teq to tend), going that way, and that
+    final level. Half the way by default; the last passage, since the replica's start kicks VOUT
+    through Cc while N1 is held (21 mV at tt fast, 108 mV at ss_cold fast waking to 0.2 V after
+    1 us off) and a kick may pass the half and fall back."""
     m = (t >= teq) & (t <= tend)
     tt, vv = t[m], vo[m]
     if len(tt) < 10:
@@ -201,9 +203,10 @@ def wake_onset(t, vo, teq, tend, frac=0.5):
     if not abs(vf - v0) > 0.05:
         fail("wake: VOUT did not rise from %.4g V (final %.4g V)" % (v0, vf))
     y = (vv - v0) / (vf - v0)
-    j = int(np.argmax(y > frac))
-    if j == 0:
+    up = np.nonzero((y[:-1] <= frac) & (y[1:] > frac))[0]
+    if len(up) == 0:
         fail("wake: VOUT never went %g of the way" % frac)
+    j = int(up[-1]) + 1
     return float(tt[j - 1] + (frac - y[j - 1]) * (tt[j] - tt[j - 1]) / (y[j] - y[j - 1])), vf
 
 

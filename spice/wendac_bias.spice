@@ -83,15 +83,16 @@ XP0 PBI PBI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 XP1 IREP PBI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * --- wake-up delay: XPD, a twentieth of a unit (0.6 / 0.2 uA fast / slow), charges CD from VSS
-* once PBI has fallen; HOLD stays high until DLY passes the inverter's threshold, 315 / 950 ns
-* after EQ rises at tt: about twice what the replica, N1 and Cc take to settle (150 ns fast at tt).
-* It scales with I_u, as the loop does. Shorter (0.2 pF) released N1 a tenth of a volt early and
-* VOUT overshot by 87 mV waking to 0x00 (tt, fast).
+* once PBI has fallen; HOLD stays high until DLY passes the inverter's threshold, about 500 /
+* 1,050 ns after EQ rises at tt, when the replica, N1 and Cc have settled (N1 within 8 mV of its
+* level in slow mode, where IREP charges them at a third of the rate). 0.2 pF released N1 a tenth
+* of a volt early and VOUT overshot by 87 mV waking to 0x00 (tt, fast); 0.7 pF left N1 96 mV
+* short in slow mode, which the loop made up (5 mV of overshoot) but the model did not follow.
 XPD DLY PBI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * DLY to VSS when off: minimum
 XDR DLY EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * CD: pfet gate on DLY, channel on VDD, inverted over the whole ramp (an nfet on VSS is in
-* depletion below its threshold, and its first 0.4 V came in 15 ns): about 0.7 pF
+* depletion below its threshold, and its first 0.4 V came in 15 ns): about 1.1 pF
 XCD VDD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * HOLD and HOLDB: minimum inverters
 XHP HOLD DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

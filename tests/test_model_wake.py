@@ -97,6 +97,19 @@ def onset(frac, want):
     return case
 
 
+def onset_kick(want):
+    def case():
+        # a kick through Cc that passes half the way (108 mV of 0.2 V) and falls back before the
+        # rise: the rise is the last passage
+        t = np.arange(0, 1e-6, 0.1e-9)
+        v = 0.108 * np.clip(1 - np.abs(t - 180e-9) / 120e-9, 0, None)
+        v = v + 0.2 * np.clip((t - 500e-9) / 100e-9, 0, 1)
+        kind, got = call(model_fit.wake_onset, t, v, 0.0, 1e-6)
+        check(kind == "value", "failed on a good record: %s" % (got,))
+        near(got[0] * 1e9, want, 1e-3, "onset ns")
+    return case
+
+
 def bad_onset(v):
     def case():
         t = np.arange(0, 1e-6, 0.1e-9)
@@ -180,6 +193,7 @@ CASES = [
     ("wake_err_nan", bad_err([float("nan"), 560.0], [500.0, 560.0])),
     ("wake_onset_half", onset(0.5, 150.0)),
     ("wake_onset_quarter", onset(0.25, 125.0)),
+    ("wake_onset_kick", onset_kick(550.0)),
     ("wake_onset_flat", bad_onset(lambda t: np.full_like(t, 1e-3))),
     ("wake_onset_nan", bad_onset(lambda t: np.where(t > 5e-7, np.nan, 0.0))),
     ("wake_readings_known", readings(-0.015, 400e-6 * 30 / 33, n1_hold=(0.50, 0.51))),
