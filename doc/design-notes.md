@@ -951,3 +951,59 @@ ladder), 9,908 CPU-seconds.
     the RTL and at gate level, 0 failures (`make logic`); the planted D-bit swap fails 897 of
     them. Flow: setup 1.29 ns, hold 0.19 ns (1.30 and 0.18 before), DRC, route DRC and antennas
     0, 362 um^2 of cells at 24% of the same core (`make flow`).
+
+68. **The model with EN** (issue "Power-down", part 6). The model's register has EQ as the
+    circuit's (EQ <= EN, the code ANDed with EN at the edge, cleared by RST_N); the buffer takes
+    EQ with the ladder's break. Off: every buffer current stops, Mz opens, N1, Cc and the mirror's
+    state are held and VOUT decays into the load (CL dVOUT/dt = -GL VOUT), with no steps once it
+    has decayed. Wake-up: N1 held at the replica's level nh, M5 conducting while PB is held; p_twd
+    after EQ PB reaches the threshold of M6 and the tail and its progress g rises with time
+    constant p_tpb (M6 and the tail carry g^2 of their current); p_twn after EQ N1 is let go.
+    The two dead times and p_tpb are fitted (SciPy's least_squares on the model's own equations,
+    model_fit.twin_wake) to the buffer's own wake-ups to 0.2 and 0.8 V at the same corner, nh
+    and M6's current read from the same run; the macro's wake-ups (the settle deck's first and
+    fifth edges) only judge it (row model_wake). Failures on the way (model bench runs at tt and
+    ss_cold):
+    - N1's hold level read early came out at -218 mV; M5's exponential law then went below zero
+      current and, in triode below 0 V, turned into positive feedback: the tt fast run ran for 15
+      CPU-minutes in Icarus with VOUT at -0.6 V. Fix: M5's current floored at zero, nh read where
+      PB leaves VDD by 50 mV, and a table without the wake-up parameters stops the model.
+    - the rise first timed at 5% of the way caught the replica's kick (about 21 mV, 50 ns after
+      EQ); the fit's start was wrong and stayed there. Fix: the midpoint; and at ss_cold fast a
+      kick of 108 mV (VOUT lifted through Cc while N1 charges, after 1 us off) passed the midpoint
+      of a wake to 0.2 V and fell back, so the rise is the last passage of the midpoint.
+    - one dead time for PB and N1 together woke twice as fast as the transistors and overshot to
+      0.207 V (rms 18 mV, tt fast): the hold lets N1 go about 40 ns after PB starts to fall. Fix:
+      N1's release is a dead time of its own (rms 5.4 mV, 0.54%).
+    - the fit's grid started after trial release times at ss_cold fast (cost 3.2e9). Fix: the
+      grids start halfway to the earlier rise.
+
+69. **The slow mode's wake-up, in the model and in the circuit** (row model_wake). With the
+    delay's capacitor at 0.7 pF the model's slow-mode wake-up missed the transistors' by 14.97%
+    at tt, 17.6% at ff_cold and 31.6% at ss_cold (the tables of the first `make model-params`);
+    the buffer-alone fit itself missed the wake to 0.2 V by 1,245 against 1,033 ns at tt (rms
+    21.9 mV). Cause, in the buffer's run: in slow mode IREP charges the replica, N1 and Cc at a
+    third of the fast rate, but the delay (whose first part is PBI's fast start) only doubled,
+    so PB was let go with N1 96 mV below its level (tt); the loop made it up without overshoot,
+    but the model, whose N1 is held at one level, slewed in too fast and overshot by 8 mV. Tried:
+    (1) M5's triode factor only while N1 is held (item 70): the same 14.2 and 29.6% at tt and
+    ss_cold slow on the committed tables, 16.1 and 30.7% on their own fits; (2) the capacitor at
+    1.1 pF (w=8 l=16), so that N1 has settled before PB is let go in slow mode too (within 8 mV
+    at tt): every wake-up fit's rms 3.5 to 11 mV, and with the third pass's tables the model's
+    wake-up within 0.19 to 5.83% of the transistors' (ss_cold slow the most). Kept. The
+    transistors' wake-ups grew to 658 to 814 ns (fast) and 1,378 to 1,879 ns (slow), within the
+    1 and 3 us bounds, and the full-scale settling is back to the last release's figures (the
+    extra capacitance has nothing to do with it: the rising step at ss_hot, fast, 144.8 ns).
+
+70. **The table check and the wake-up** (rows model_table_fast and model_table_slow; the
+    stability test). With the wake-ups in the settle steps and the reference steps, the
+    stability test's fits, a few parts in 1e4 apart, moved the table check by 1.01 to 1.05 LSB
+    (refstep) and, once that was fixed, by 0.43 LSB on the settle steps, against its quarter of
+    1 LSB. Cause: the reference steps wake with both references at 0 V, where M5's triode factor
+    drove N1 to 0.9 V and the slew after the step started from there; and the wake-up to 0xFF
+    at the settle steps' fifth edge, a 0.8 V slew from rest, turns a part in 1e4 of the
+    buffer's edges into a millivolt (4.67 us, 470 ns after the edge, ff_cold fast). Fix: M5's
+    triode factor applies while N1 is held (the loop sets N1 and M5 as it needs once N1 is
+    free); the table check leaves out the fifth edge's wake-up, as it leaves out the first edge's
+    (finding K3): the wake-ups are model_wake's, against the transistors. The test reads 0.125
+    LSB at the most (ff_cold fast, 1e-4), and `make unit` passes 139 of 139.
