@@ -3,8 +3,8 @@ wendac design review table
 
 One line a finding of the design reviews (wendac design review: of the plan, R1 to R11; the
 second review of the plan, S1; of the first cut, F1 to F8; of the whole design, G1 to G7; of the
-plan for the drawn ladder and compensation, H1 to H6; of the landed sign-off and the model, K1
-to K5), with
+plan for the drawn ladder and compensation, H1 to H6; of the plan for power-down and 50 pF, M1
+to M5; of the landed sign-off and the model, K1 to K5), with
 its failing case, its severity, the fix or the reason for none, and the row, test or run that
 covers it. Severity: **high**, a binding row of the specification fails or a failure passes the
 sign-off; **medium**, a budget of the plan, a cost or a check that says less than it should;
@@ -13,8 +13,8 @@ op-amp core extracted into every row), **CI-10** of commit 8485d7d (with the mod
 register's bench and flow, the datasheet), **CI-14** of commit 1460a98 (the specification's last
 parts), **CI-15** of commit cbfbbef, the closing run of the H rows (the ladder and the
 compensation drawn), **CI-16** of commit 280cf61, the closing run of the model's rework (K1,
-K2 and K5). The figures of the design that CI-14 leaves unchanged are the same in CI-10
-and CI-14.
+K2 and K5), **CI-18** of commit 245dd92, the closing run of the power-down (M1 to M4, K3 to
+K5). The figures of the design that CI-14 leaves unchanged are the same in CI-10 and CI-14.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +256,50 @@ and CI-14.
        array's centre and the series units placed so that their weighted centroid is the centre
      - `layout/wendac_ladder.py` prints the first-order gradient error at the MSB carry and at the
        bit-6 carry: -7.0e-13 and -1.4e-12 LSB per %/mm (zero to rounding); rows dnl and inl (CI-15)
+   * - M1
+     - an ideal IBIAS source has no off state: with the IBIAS path open it drives the pin to 79 to
+       148 V in the operating point and idd_off reads 10 uA
+     - high
+     - the benches' IBIAS is the specification's 10 uA mirrored 1:1 by a pfet pair of 100 x 4 um on
+       its own supply at VDD (benches/inc/ibias.inc), which saturates when the macro opens the
+       pin; the path's switch is an lvt nfet, which a regular one at ss_cold left 0.87 V short
+       (design notes, items 63 and 64)
+     - rows idd_off_tt and idd_off: 0.0071 and 0.1004 uA at tt (0.5 uA), at most 0.93 uA at
+       ff_hot (5 uA); ibias_on: 9.976 to 10.014 uA (CI-18)
+   * - M2
+     - a clamp on N1 is not needed, and its row (VOUT through 1 MOhm with the rated 20 kOhm) reads
+       16 mV whatever the design
+     - medium
+     - no clamp: the op-amp core keeps its ports and layout, M6 off (PB at VDD) and M5 off (N1 on
+       the replica's node, near VSS) leave VOUT high impedance; the off row runs with 10 pF only;
+       the planted fault is the bias block's EQ stuck high
+     - row vout_off: 0.7892 V (ff_hot) to 0.7995 V; the fault bias_eq_stuck_high fails it
+       (0.2006 to 0.2011 V) (CI-18)
+   * - M3
+     - waking up with N1 at VSS overshoots by 345 to 454 mV, and only the wake to 0xFF was timed
+     - high
+     - the replica's current starts first and N1 is held on its M5 node while PB is held at VDD,
+       until a delay (a twentieth of a bias unit into 1.1 pF) has passed; the wake-up timed to
+       0x00 and to 0xFF in the settle bench's runs, and a glitch row. Without the hold: 256 mV at
+       ss_hot fast (design notes, items 63 and 69)
+     - rows wake_fast 658 to 814 ns (1 us), wake_slow 1,378 to 1,879 ns (3 us), wake_glitch
+       13.8 mV at the most (20 mV) (CI-18)
+   * - M4
+     - buffer-only benches have no register to clock EN: with EQ a port they fail or run a
+       powered-down buffer
+     - high
+     - EQ driven from `en` through a buf_2 and read back in stab, offset, inl and the model's
+       buffer runs (benches/inc/state.inc, node eq_d: `eq` is an operator in ngspice's control
+       language; design notes, item 66)
+     - rows stab_eq, inl_eq, offset_eq, model_eq and the other benches' EQ readbacks: met at every
+       corner and sample (CI-18)
+   * - M5
+     - 50 pF binds in the slow mode: Mz sized for the fast mode leaves 48.8 deg slow at 50 pF
+     - medium
+     - none yet: the stretch rows into 50 pF go with the next mode of the plan (stability into
+       50 pF: the nulling resistor sized for the slow mode); the power-down leaves them as they were
+     - stretch rows pm_fast_50p and pm_slow_50p: 41.1 and 40.0 deg at the least (CI-18), missed
+       as before
    * - K1
      - the locked rows model_fast and model_slow read this run's fit, not the committed table a
        chip's simulation loads; at ff_hot slow a fit read 11.28% because its rising step
@@ -265,7 +309,8 @@ and CI-14.
        it, the table check kept; the project's row model_margin at 5%; the undershoot traced to
        the bias lines' response to the slew, which the model leaves out (design notes, item 56)
      - rows model_fast, model_slow and model_margin: at most 3.66% fast and 1.50% slow, 1.26% at
-       ff_hot slow (CI-16); three recorded attempts on the tail (design notes, item 56)
+       ff_hot slow (CI-16); three recorded attempts on the tail (design notes, item 56); at most
+       3.86% fast and 1.52% slow on the power-down's tables (CI-18)
    * - K2
      - the model has no glitches: the major carry settles three times too fast and a MODE change
        moves VOUT by 0.09 mV against 18 to 40 mV
@@ -273,31 +318,34 @@ and CI-14.
      - the ladder as two branches with the drivers' break and makes, fitted to the ladder's own
        carry steps; N1's shift with the bias weight, fitted to the buffer's MQ toggle; the glitch
        deck (benches/glitch.sp) on the macro and the model (design notes, items 57 and 58)
-     - rows model_carry_glitch and model_mode_glitch: peaks within 10.6% and 19.7% (CI-16);
-       model_carry within 3.7% at eight of ten corners and modes, 35.6% at ff_cold slow and 29.9%
-       at ff_hot fast after three recorded attempts: pending (wendac:spec:model_carry)
+     - rows model_carry_glitch and model_mode_glitch: peaks within 8.5% and 19.0% (CI-18; 10.6
+       and 19.7% in CI-16); model_carry within 4.4% at eight of ten corners and modes, 35.5% at
+       ff_cold slow and 31.8% at ff_hot fast after three recorded attempts: pending
+       (wendac:spec:model_carry)
    * - K3
      - off after reset turns every whole-macro bench's first edge into a wake-up
      - high
-     - none yet: the macro has no EN today; whole-macro benches clock EN = 1 in with their first
-       code and start judging one wake bound later, with the wake rows reading those runs
-     - to be built with the power-down (issue "Power-down: an enable pin that stops every
-       current, a clean wake-up, and the model with it")
+     - whole-macro benches clock EN = 1 in with their first code and judge one wake bound later:
+       the settle bench's first window (1 or 6 us), the dac bench's wake edge 1 or 3 us before
+       its 100 updates, the mode change's and supply's 6 and 5 us; the wake rows read the settle
+       bench's runs; the model's testbenches and the table check likewise (design notes, items
+       66 and 70)
+     - rows settle_fast, settle_slow, dac_typ, dac_fast, dac_slow with their state readbacks
+       (settle_eq, dac_eq); model_wake 0.19 to 5.83% (CI-18)
    * - K4
      - the bench's IBIAS source must stay the specification's 10 uA once the macro can open its
        path
      - medium
-     - none yet: today every bench drives IBIAS from the ideal 10 uA source, which the macro never
-       opens; with the power-down, the ideal 10 uA mirrored 1:1 by a long-channel pfet pair and a
-       readback row on the delivered current
-     - to be built with the power-down (the same issue)
+     - an ideal 10 uA into a pfet diode of 100 x 4 um on its own supply, mirrored 1:1 into IBIAS
+       (first 20 x 20 um: 9.948 uA at tt, its VSG 1.6 V against the output's 1.1 V; design notes,
+       item 64); idd_ua adds the delivered current
+     - row ibias_on: 9.976 to 10.014 uA (CI-18)
    * - K5
      - the CPU budget has no room for what is planned
      - medium
-     - each new row's cost estimated before it is built: the model's rework added the glitch
-       deck, a bench of its own that the planted fault does not rerun (15 and 7 CPU-s a run at
-       ff_hot, fast and slow), and the ladder's carry steps; KLU in the costliest transient
-       decks, the same figures at a tenth to a fifth less CPU (design notes, item 61); the
-       power-down's rows are estimated with it
-     - the CPU time that `.ci/run` prints (CI-16); the power-down's rows with the power-down (the
-       same issue)
+     - each new row's cost estimated before it was built (design notes, item 71): the wake-ups
+       and the off current ride on the settle bench's runs, the off bench is 5 CPU-s a run; the
+       INL deck's cost cut first (B sources for its code bits, device bypass; 46% less a run,
+       design notes, item 62)
+     - the CPU time that `.ci/run` prints: 10,358 CPU-s, over the 9,000 (CI-18); three recorded
+       attempts (design notes, items 61, 62 and 71); pending (cpu_budget)

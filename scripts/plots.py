@@ -140,13 +140,14 @@ def steps():
         d = table(os.path.join(run, "settle_vout.txt"), 4, 1000)
         t, v, clk = d[:, 0], d[:, 1], d[:, 3]
         clk_edges = edges(t, clk, clk.max() / 2, True)
-        if len(clk_edges) != 3:
-            fail("%s: expected three CLK rising edges, found %d" % (run, len(clk_edges)))
+        # the settle deck's five edges: the wake-up to 0x00, the two steps, off, the wake-up to 0xFF
+        if len(clk_edges) != 5:
+            fail("%s: expected five CLK rising edges, found %d" % (run, len(clk_edges)))
         limit = SETTLE_LIMIT_NS[mode]
         shown = {}
         for k, (tc, name, colour) in enumerate(((clk_edges[1], "0x00 to 0xFF", "tab:blue"),
                                                 (clk_edges[2], "0xFF to 0x00", "tab:red"))):
-            end = clk_edges[2] if k == 0 else t[-1]
+            end = clk_edges[k + 2]
             sel = (t >= tc - 0.05 * limit * 1e-9) & (t <= end)
             tn = (t[sel] - tc) * 1e9
             ax.plot(tn, v[sel], color=colour, lw=1.4, label=name + ", transistors")

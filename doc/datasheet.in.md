@@ -90,6 +90,17 @@ five corners in brackets:
 
 {{powerdown}}
 
+The model (model/wendac.sv) has EN as the macro has it. Off, it holds the ladder at 0x00 and stops
+every buffer current: VOUT decays into the rated 20 kOhm with the load's time constant (about
+206 ns with 10 pF and the output node's own 0.3 pF), and the model takes no steps once VOUT has
+decayed. VOUT is a real-number output into the model's own rated load, so the model cannot show
+VOUT held by another driver while off (the off bench's 1 MOhm case is the transistors'). At wake-up it holds N1 at the replica's level while PB is held, lets PB
+fall past the threshold of M6 and the tail after a dead time, lets N1 go after a second one, and
+slews and settles VOUT from where it is; the dead times, PB's progress, N1's hold level and M6's
+current come from the buffer's own wake-ups at the same corner. Its wake-up time with the
+committed tables is within 6% of the transistors' at every corner and mode (row model_wake,
+below).
+
 ## Rows of the sign-off
 
 Every row of the specification (locked) and of the project, from one sign-off run, {{run}}.

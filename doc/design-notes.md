@@ -1007,3 +1007,23 @@ ladder), 9,908 CPU-seconds.
     free); the table check leaves out the fifth edge's wake-up, as it leaves out the first edge's
     (finding K3): the wake-ups are model_wake's, against the transistors. The test reads 0.125
     LSB at the most (ff_cold fast, 1e-4), and `make unit` passes 139 of 139.
+
+71. **The CPU budget with the power-down** (review of the landed sign-off, K5). Estimated before
+    building, on CI-16's spans: the INL deck's cut (item 62) about -2,100 CPU-s; the settle
+    bench's two more windows (the off window and the wake-up to 0xFF) +350, in the model bench's
+    macro run +350 and in the planted bias fault's reruns +175; the dac bench's wake edge +60;
+    the off bench +80 with its fault's reruns; the wake fit +300; the glitch deck's longer first
+    window +90: about 6,600 CPU-s in CI-16's conditions. CI-17 (commit df8bdec, the same benches
+    but for one fault's patch that did not apply) took 800 s for the macro's rows and 683 s for
+    its faults on 8 cores; its run folders' spans add up to about 7,600 s (INL 2,090, dac 1,754,
+    settle 475, model 1,174, the bias fault's model reruns 1,208, glitch 170). CI-18 (commit
+    245dd92, the closing run) took 1,270 s and 592 s for the same and printed 10,358 CPU-s, the
+    same decks' spans mostly 30 to 120% longer (INL 2,904, dac 2,933, settle 824, model 1,515,
+    glitch 372; the bias fault's reruns 1,073, 11% shorter). With eight runs at a time on this machine a run's CPU-seconds also
+    nearly double against fewer at once (the settle deck at ss_hot, fast: 107 CPU-s with eight
+    runs at once, against a span of 36 s in CI-17). Tried for more: device bypass in the dac and settle decks (a rerun of CI-18's
+    run folders, eight at once): 7 to 13% less CPU, but the fast rising step at ss_hot settled
+    7.0 ns later (151.8 against 144.8 ns) and the slow one 4.0 ns later: rejected. The budget is
+    on the pending list (cpu_budget) with CI-18's figure; where the time goes now: the dac bench
+    (28% of CI-18's spans, its 68 holds of four settling limits), the INL bench (27%), the model
+    bench with the fault that reruns it (24%), the settle bench (8%).
