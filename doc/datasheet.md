@@ -94,9 +94,9 @@ VREFH. VOUT is then high impedance: into the rated load it decays to VSS with th
 constant (about 200 ns), and forced through 1 MOhm it stays where it is forced. EN high, clocked
 in, wakes it: the replica's current starts first and sets the level of N1, the output device's
 gate, which is held there while a delay (a twentieth of the bias unit's current into about
-0.7 pF, so three times longer in the slow mode) runs; then PB is let go and the loop slews VOUT
+1.1 pF, about twice as long in the slow mode) runs; then PB is let go and the loop slews VOUT
 to the code's level with its output device already biased. Without that hold, VOUT overshot a
-wake-up to 0x00 by 256 mV (ss_hot, fast). The wake-up is timed from the CLK edge that loads
+wake-up to 0x00 by 256 mV (a scratch run at ss_hot, fast; design notes, item 63). The wake-up is timed from the CLK edge that loads
 EN = 1 until VOUT last leaves +/-1.2 mV of its settled level, waking from VSS to 0x00 and to 0xFF
 (the settle bench's first and fifth edges). Figures at tt, with the least and greatest over the
 five corners in brackets:
