@@ -1023,7 +1023,10 @@ ladder), 9,908 CPU-seconds.
     nearly double against fewer at once (the settle deck at ss_hot, fast: 107 CPU-s with eight
     runs at once, against a span of 36 s in CI-17). Tried for more: device bypass in the dac and settle decks (a rerun of CI-18's
     run folders, eight at once): 7 to 13% less CPU, but the fast rising step at ss_hot settled
-    7.0 ns later (151.8 against 144.8 ns) and the slow one 4.0 ns later: rejected. The budget is
+    7.0 ns later (151.8 against 144.8 ns) and the slow one 4.0 ns later: rejected. Gear's rule
+    (trtol 20) in the dac deck with its step limits doubled to 50 and 200 ns (the same rerun at
+    tt, four at once): 12% less CPU, but the fast mode's worst update error rose from 0.0012 to
+    0.065 LSB and the carry glitch moved by 1.5 mV: rejected. The budget is
     on the pending list (cpu_budget) with CI-18's figure; where the time goes now: the dac bench
     (28% of CI-18's spans, its 68 holds of four settling limits), the INL bench (27%), the model
     bench with the fault that reruns it (24%), the settle bench (8%).
