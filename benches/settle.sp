@@ -10,7 +10,8 @@ wendac settle: full-scale settling and slew of the whole macro (Specification, "
 * v_eq (MQ and EQ as the buffer receives them, over the last 5% of the rising step's window) and
 * ibias_ua (the current delivered into IBIAS there). Wake-up: wake_00_ns, wake_ff_ns, wake_ns
 * (the slower), wake_glitch_mv (VOUT beyond its settled level, away from where it started, the
-* larger of the two wake-ups). Off: idd_off_ua, the current from VDD, VREFH and VREFL and into
+* larger of the two wake-ups), wake_step_mv (the rise of the wake-up to 0xFF, from VOUT at its
+* edge to its final value: a macro that did not wake again reads about 0). Off: idd_off_ua, the current from VDD, VREFH and VREFL and into
 * IBIAS over the last 5% of the off window, each taken by its magnitude.
 .param mode=1
 .param tw={mode > 0.5 ? 1u : 6u}
@@ -104,6 +105,7 @@ let up1 = 2*(vffw ge vs1) - 1
 let g0 = vecmax(up0 * (v(vout) - v00) * (time ge tc1) * (time lt tc2))
 let g1 = vecmax(up1 * (v(vout) - vffw) * (time ge tc5))
 let wake_glitch_mv = ((g0 gt g1)*g0 + (g0 le g1)*g1) * 1e3
+let wake_step_mv = (vffw - vs1) * 1e3
 * off: each supply's current by its magnitude, over the last 5% of the off window
 meas tran ioff_dd avg i(vvdd) from=a3 to=tc5
 meas tran ioff_h avg i(vrefh_src) from=a3 to=tc5
@@ -123,6 +125,7 @@ echo "wake_00_ns = $&wake_00_ns"
 echo "wake_ff_ns = $&wake_ff_ns"
 echo "wake_ns = $&wake_ns"
 echo "wake_glitch_mv = $&wake_glitch_mv"
+echo "wake_step_mv = $&wake_step_mv"
 echo "idd_off_ua = $&idd_off_ua"
 wrdata settle_vout.txt v(vout) v(clk)
 .endc
