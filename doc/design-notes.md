@@ -938,7 +938,10 @@ ladder), 9,908 CPU-seconds.
     and a full-scale step of -180 mV (dac_step and the dac rows caught it; tt fast); and a
     buffer-only deck's EQ node named `eq` is the equality operator in ngspice's control language
     (`v(eq)` does not parse): it is `eq_d`. The ladder bench has no buffer and so no EQ to read;
-    it drives the EQ input of the shared drivers low.
+    it drives the EQ input of the shared drivers low. A macro that stays off after the settle
+    bench's fourth edge would hold VOUT at its off level, where the wake rows see no band exit
+    and no glitch: the bench prints wake_step_mv, the wake-up to 0xFF's rise from VOUT at its
+    edge (796.9 mV at tt, fast), and the row wake_step holds it to at least 590 mV.
 
 67. **The register's EN** (issue "Power-down", part 1). EQ <= EN and B <= D AND EN at the CLK
     rising edge, the AND at the B flops' D inputs (eight and2_0 before ten dfrtp_1), so that B
