@@ -398,7 +398,7 @@ to build.
   its own) runs the glitch deck (`benches/glitch.sp`: MODE changed into the run's mode with the
   code held, then the major carry each way) on the macro and the model on the same clocking,
   and prints carry_err_pct, carry_glitch_err_pct and mode_glitch_err_pct. `make model-params` runs the bench at all five corners and both modes (two
-  runs at a time) and writes the tables with `scripts/model_params.py`; rerun it
+  runs at a time; JOBS=N for N) and writes the tables with `scripts/model_params.py`; rerun it
   and commit the tables after any change to a block.
 
 ## Files
