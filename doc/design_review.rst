@@ -13,8 +13,9 @@ op-amp core extracted into every row), **CI-10** of commit 8485d7d (with the mod
 register's bench and flow, the datasheet), **CI-14** of commit 1460a98 (the specification's last
 parts), **CI-15** of commit cbfbbef, the closing run of the H rows (the ladder and the
 compensation drawn), **CI-16** of commit 280cf61, the closing run of the model's rework (K1,
-K2 and K5), **CI-18** of commit 245dd92, the closing run of the power-down (M1 to M4, K3 to
-K5). The figures of the design that CI-14 leaves unchanged are the same in CI-10 and CI-14.
+K2 and K5), **CI-18** of commit 245dd92, the power-down's run whose figures the rows below
+quote (M1 to M4, K3 to K5), and **CI-19** of commit a291303, its closing run, with the same
+figures and the row wake_step. The figures of the design that CI-14 leaves unchanged are the same in CI-10 and CI-14.
 
 .. list-table::
    :header-rows: 1
@@ -347,5 +348,6 @@ K5). The figures of the design that CI-14 leaves unchanged are the same in CI-10
        and the off current ride on the settle bench's runs, the off bench is 5 CPU-s a run; the
        INL deck's cost cut first (B sources for its code bits, device bypass; 46% less a run,
        design notes, item 62)
-     - the CPU time that `.ci/run` prints: 10,358 CPU-s, over the 9,000 (CI-18); three recorded
-       attempts (design notes, items 61, 62 and 71); pending (cpu_budget)
+     - the CPU time that `.ci/run` prints: 7,605 CPU-s (CI-19, commit a291303), 10,358 on the
+       same benches in CI-18; three recorded attempts (design notes, items 61, 62 and 71); at
+       risk on the pending list (cpu_budget)

@@ -1029,7 +1029,10 @@ ladder), 9,908 CPU-seconds.
     7.0 ns later (151.8 against 144.8 ns) and the slow one 4.0 ns later: rejected. Gear's rule
     (trtol 20) in the dac deck with its step limits doubled to 50 and 200 ns (the same rerun at
     tt, four at once): 12% less CPU, but the fast mode's worst update error rose from 0.0012 to
-    0.065 LSB and the carry glitch moved by 1.5 mV: rejected. The budget is
-    on the pending list (cpu_budget) with CI-18's figure; where the time goes now: the dac bench
+    0.065 LSB and the carry glitch moved by 1.5 mV: rejected. CI-19 (commit a291303, the same
+    benches with the row wake_step added) printed 7,605 CPU-s (1,594 s; spans INL 2,335, dac
+    1,751, settle 560, model 1,197, the bias fault 1,003, glitch 260): within the budget, but
+    CI-18's 10,358 on the same work leaves it on the pending list as at risk (cpu_budget). Where
+    the time goes now: the dac bench
     (28% of CI-18's spans, its 68 holds of four settling limits), the INL bench (27%), the model
     bench with the fault that reruns it (24%), the settle bench (8%).
