@@ -320,8 +320,9 @@ Not met (signoff/pending, with the reasons): the plan's gain budget (56 dB and 6
 three recorded attempts, design notes item 21); the planted fault of finding R3, not caught
 because that failing case does not break this design (design notes, item 25); and the drawn
 ladder's aim of INL and DNL within 0.01 LSB of the schematic's (three recorded attempts, design
-notes item 55). Stretch rows missed as the review of the plan expected (R9): phase margin into
-50 pF, 41.1 and 40.0 deg at the least.
+notes item 55); the CPU budget, met by CI-19 (7,605 CPU-s) but not by CI-18 on the same benches
+(10,358), at risk (design notes, item 71). Stretch rows missed as the review of the plan expected
+(R9): phase margin into 50 pF, 41.1 and 40.0 deg at the least.
 
 ## Sign-off
 
