@@ -96,6 +96,12 @@ let outw0 = (abs(v(vout) - v00) gt 1.2e-3) * (time ge tc1) * (time lt tc2)
 let outw1 = (abs(v(vout) - vffw) gt 1.2e-3) * (time ge tc5)
 let wake_00_ns = (vecmax(outw0 * time) - tc1) * 1e9
 let wake_ff_ns = (vecmax(outw1 * time) - tc5) * 1e9
+* a window whose final value is not its code's settled level from a full step (the third window's
+* 0x00, the second's 0xFF) did not wake within it: twice the window, never a good number
+let ok0 = abs(v00 - v00e) le 1.2e-3
+let ok1 = abs(vffw - vff) le 1.2e-3
+let wake_00_ns = ok0 * wake_00_ns + (1 - ok0) * 2 * tw * 1e9
+let wake_ff_ns = ok1 * wake_ff_ns + (1 - ok1) * 2 * tw * 1e9
 let wake_ns = (wake_00_ns gt wake_ff_ns)*wake_00_ns + (wake_00_ns le wake_ff_ns)*wake_ff_ns
 * glitch: VOUT beyond the final value on the far side from its level at the edge
 meas tran vs0 find v(vout) at=tc1

@@ -941,7 +941,11 @@ ladder), 9,908 CPU-seconds.
     it drives the EQ input of the shared drivers low. A macro that stays off after the settle
     bench's fourth edge would hold VOUT at its off level, where the wake rows see no band exit
     and no glitch: the bench prints wake_step_mv, the wake-up to 0xFF's rise from VOUT at its
-    edge (796.9 mV at tt, fast), and the row wake_step holds it to at least 590 mV.
+    edge (796.9 mV at tt, fast), and the row wake_step holds it to at least 590 mV. A wake-up
+    window whose final value is not its code's level from a full step (0x00 from the third
+    window, 0xFF from the second) reads twice the window: a scratch copy of the deck with EN
+    loaded only at the second edge read wake_00_ns = 2000 where it had read about -200 ns (tt,
+    fast); a working macro reads the same as before (700.4 and 1,498.9 ns at tt).
 
 67. **The register's EN** (issue "Power-down", part 1). EQ <= EN and B <= D AND EN at the CLK
     rising edge, the AND at the B flops' D inputs (eight and2_0 before ten dfrtp_1), so that B
