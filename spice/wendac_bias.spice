@@ -78,7 +78,7 @@ XSW PBI MQ NS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * VSG 1.19 V fast at tt, 1.29 V at ss_cold (PB 0.41 V), 1.09 V at ff_hot; gm 118 / 56 uS.
 XP0 PBI PBI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* --- IREP source: one more unit, gate PB, I_u into wendac_rzbias. With IREP from 0.9 to 1.2 V
+* --- IREP source: one more unit, gate PBI (the diode line), I_u into wendac_rzbias. With IREP from 0.9 to 1.2 V
 * the current moves 1.1% (11.83 to 11.70 uA fast, tt); 0.35 V from Vsd,sat at ss_cold, 1.2 V.
 XP1 IREP PBI VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -103,7 +103,7 @@ XKN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * a few tens of Ohm: the slew's kick on PB returns to the diode through it, and w=2 (about
 * 0.4 kOhm) slowed the fast rising step by 1 ns at ss_hot; w=10 gave it back
 XPS PB HOLDB PBI VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* XPH: PB's 3 pF to VDD in under 10 ns when off
+* XPH: minimum; holds PB's 3 pF at VDD while HOLD is high, with no current to fight
 XPH PB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 .ends wendac_bias
