@@ -14,8 +14,8 @@ register's bench and flow, the datasheet), **CI-14** of commit 1460a98 (the spec
 parts), **CI-15** of commit cbfbbef, the closing run of the H rows (the ladder and the
 compensation drawn), **CI-16** of commit 280cf61, the closing run of the model's rework (K1,
 K2 and K5), **CI-18** of commit 245dd92, the power-down's run whose figures the rows below
-quote (M1 to M4, K3 to K5), and **CI-19** of commit a291303, its closing run, with the same
-figures and the row wake_step. The figures of the design that CI-14 leaves unchanged are the same in CI-10 and CI-14.
+quote (M1 to M4, K3 to K5), **CI-19** of commit a291303 with the row wake_step, and **CI-20** of
+commit 71eb32a, the closing run, with the same figures. The figures of the design that CI-14 leaves unchanged are the same in CI-10 and CI-14.
 
 .. list-table::
    :header-rows: 1
@@ -348,6 +348,6 @@ figures and the row wake_step. The figures of the design that CI-14 leaves uncha
        and the off current ride on the settle bench's runs, the off bench is 5 CPU-s a run; the
        INL deck's cost cut first (B sources for its code bits, device bypass; 46% less a run,
        design notes, item 62)
-     - the CPU time that `.ci/run` prints: 7,605 CPU-s (CI-19, commit a291303), 10,358 on the
-       same benches in CI-18; three recorded attempts (design notes, items 61, 62 and 71); at
+     - the CPU time that `.ci/run` prints: 8,073 CPU-s (CI-20, commit 71eb32a), 7,605 (CI-19)
+       and 10,358 on the same benches in CI-18; three recorded attempts (design notes, items 61, 62 and 71); at
        risk on the pending list (cpu_budget)

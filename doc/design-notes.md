@@ -1036,7 +1036,8 @@ ladder), 9,908 CPU-seconds.
     0.065 LSB and the carry glitch moved by 1.5 mV: rejected. CI-19 (commit a291303, the same
     benches with the row wake_step added) printed 7,605 CPU-s (1,594 s; spans INL 2,335, dac
     1,751, settle 560, model 1,197, the bias fault 1,003, glitch 260): within the budget, but
-    CI-18's 10,358 on the same work leaves it on the pending list as at risk (cpu_budget). Where
+    CI-18's 10,358 on the same work leaves it on the pending list as at risk (cpu_budget); CI-20
+    (commit 71eb32a, the closing run, with the wake windows' own check) printed 8,073. Where
     the time goes now: the dac bench
     (28% of CI-18's spans, its 68 holds of four settling limits), the INL bench (27%), the model
     bench with the fault that reruns it (24%), the settle bench (8%).
