@@ -4,8 +4,8 @@ wendac design review table
 One line a finding of the design reviews (wendac design review: of the plan, R1 to R11; the
 second review of the plan, S1; of the first cut, F1 to F8; of the whole design, G1 to G7; of the
 plan for the drawn ladder and compensation, H1 to H6; of the plan for power-down and 50 pF, M1
-to M5; of the landed sign-off and the model, K1 to K5), with
-its failing case, its severity, the fix or the reason for none, and the row, test or run that
+to M5; of the landed sign-off and the model, K1 to K5; of the README's model paragraph, K6),
+with its failing case, its severity, the fix or the reason for none, and the row, test or run that
 covers it. Severity: **high**, a binding row of the specification fails or a failure passes the
 sign-off; **medium**, a budget of the plan, a cost or a check that says less than it should;
 **low**, words and form. Runs: **CI-5** is `.ci/run` on a clean clone of commit 18fcf60 (the
@@ -351,3 +351,8 @@ commit 71eb32a, the closing run, with the same figures. The figures of the desig
      - the CPU time that `.ci/run` prints: 8,073 CPU-s (CI-20, commit 71eb32a), 7,605 (CI-19)
        and 10,358 on the same benches in CI-18; three recorded attempts (design notes, items 61, 62 and 71); at
        risk on the pending list (cpu_budget)
+   * - K6
+     - the README's model settling figures read as both full-scale steps'; rows judge the slower
+     - low
+     - the sentence says so: falling step at ss_hot fast, model 104.4 against 127.6 ns
+     - README's model paragraph (model bench, ss_hot fast, commit d58a00e)
